@@ -1,0 +1,160 @@
+//! Sized cells
+
+/// Kit transistor kinds
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    Nfet5,
+    Pfet5,
+}
+
+impl MosKind {
+    /// Kit model name
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nfet5 => "sky130_fd_pr__nfet_g5v0d10v5",
+            MosKind::Pfet5 => "sky130_fd_pr__pfet_g5v0d10v5",
+        }
+    }
+}
+
+/// Precision resistor widths that Magic extracts as named devices
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ResWidth {
+    W069,
+    W141,
+}
+
+impl ResWidth {
+    /// Drawn width in nm
+    pub fn nm(self) -> i64 {
+        match self {
+            ResWidth::W069 => 690,
+            ResWidth::W141 => 1410,
+        }
+    }
+
+    /// Kit model name
+    pub fn model(self) -> &'static str {
+        match self {
+            ResWidth::W069 => "sky130_fd_pr__res_xhigh_po_0p69",
+            ResWidth::W141 => "sky130_fd_pr__res_xhigh_po_1p41",
+        }
+    }
+}
+
+/// One transistor finger
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mos {
+    pub name: String,
+    pub kind: MosKind,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+}
+
+/// One resistor unit
+#[derive(Clone, Debug, PartialEq)]
+pub struct Res {
+    pub name: String,
+    pub width: ResWidth,
+    /// Drawn body length in nm
+    pub l_nm: i64,
+    pub a: String,
+    pub b: String,
+    pub sub: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Device {
+    Mos(Mos),
+    Res(Res),
+}
+
+impl Device {
+    pub fn name(&self) -> &str {
+        match self {
+            Device::Mos(m) => &m.name,
+            Device::Res(r) => &r.name,
+        }
+    }
+}
+
+/// A sized cell: ports and unit devices
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+impl Cell {
+    pub fn new(name: &str, ports: &[&str]) -> Cell {
+        Cell {
+            name: name.to_string(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            devices: Vec::new(),
+        }
+    }
+
+    /// Add `count` equal fingers named PREFIX_0, PREFIX_1, ...
+    #[allow(clippy::too_many_arguments)]
+    pub fn add_mos(
+        &mut self,
+        prefix: &str,
+        count: usize,
+        kind: MosKind,
+        w_nm: i64,
+        l_nm: i64,
+        nets: [&str; 4],
+    ) {
+        for index in 0..count {
+            self.devices.push(Device::Mos(Mos {
+                name: format!("{prefix}_{index}"),
+                kind,
+                w_nm,
+                l_nm,
+                drain: nets[0].to_string(),
+                gate: nets[1].to_string(),
+                source: nets[2].to_string(),
+                body: nets[3].to_string(),
+            }));
+        }
+    }
+
+    /// Add a series chain of `count` resistor units from `a` to `b`
+    pub fn add_res_chain(
+        &mut self,
+        prefix: &str,
+        count: usize,
+        width: ResWidth,
+        l_nm: i64,
+        a: &str,
+        b: &str,
+        sub: &str,
+    ) {
+        for index in 0..count {
+            let top = if index == 0 { a.to_string() } else { format!("{prefix}_n{index}") };
+            let bottom = if index + 1 == count { b.to_string() } else { format!("{prefix}_n{}", index + 1) };
+            self.devices.push(Device::Res(Res {
+                name: format!("{prefix}_{index}"),
+                width,
+                l_nm,
+                a: top,
+                b: bottom,
+                sub: sub.to_string(),
+            }));
+        }
+    }
+
+    /// Devices whose name starts with PREFIX_
+    pub fn group(&self, prefix: &str) -> Vec<&Device> {
+        let head = format!("{prefix}_");
+        self.devices
+            .iter()
+            .filter(|d| d.name().starts_with(&head) && d.name()[head.len()..].chars().all(|c| c.is_ascii_digit()))
+            .collect()
+    }
+}

@@ -1,0 +1,5 @@
+//! puktrip library
+
+pub mod cells;
+pub mod circuit;
+pub mod netlist;

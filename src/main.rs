@@ -1,0 +1,5 @@
+//! puktrip command line
+
+fn main() {
+    println!("puktrip");
+}
