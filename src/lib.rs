@@ -2,4 +2,6 @@
 
 pub mod cells;
 pub mod circuit;
+pub mod kit;
 pub mod netlist;
+pub mod tiler;

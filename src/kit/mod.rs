@@ -1,0 +1,3 @@
+//! SKY130 kit facts
+
+pub mod layers;

@@ -1,0 +1,4 @@
+//! Layout of sized cells
+
+pub mod gds;
+pub mod geometry;
