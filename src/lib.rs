@@ -1,7 +1,12 @@
 //! puktrip library
 
+pub mod bench;
 pub mod cells;
 pub mod circuit;
+pub mod flow;
 pub mod kit;
+pub mod measure;
 pub mod netlist;
+pub mod sizer;
+pub mod spec;
 pub mod tiler;

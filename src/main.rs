@@ -1,5 +1,69 @@
 //! puktrip command line
 
-fn main() {
-    println!("puktrip");
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use puktrip::flow;
+
+#[derive(Parser)]
+#[command(name = "puktrip", about = "Sizes and tiles a thermal-shutdown monitor on SKY130")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+
+    /// Locked limits that hold the corners
+    #[arg(long, global = true, default_value = "signoff/tsd.limits.toml")]
+    limits: PathBuf,
+
+    /// Folder for sizing runs, GDS and other unversioned output
+    #[arg(long, global = true, default_value = "build")]
+    build: PathBuf,
+
+    /// Project root that receives the committed views
+    #[arg(long, global = true, default_value = ".")]
+    root: PathBuf,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Print the ported equations of the peaking source
+    Derive,
+    /// Measure the kit's devices and size every cell
+    Size { spec: PathBuf },
+    /// Write cells/*.spice and benches/*.sp from the last sizing
+    Netlist { spec: PathBuf },
+    /// Write the GDS and LEF of every laid-out cell from the last sizing
+    Tile { spec: PathBuf },
+    /// Size, then write every view
+    Build { spec: PathBuf },
+}
+
+fn run(cli: &Cli) -> Result<(), String> {
+    let context = flow::Context { limits: cli.limits.clone(), build: cli.build.clone(), root: cli.root.clone() };
+    match &cli.command {
+        Command::Derive => {
+            flow::print_equations();
+            Ok(())
+        }
+        Command::Size { spec } => flow::size(&context, spec).map(|_| ()),
+        Command::Netlist { spec } => flow::views(&context, spec, &[flow::View::Netlist]),
+        Command::Tile { spec } => flow::views(&context, spec, &[flow::View::Layout]),
+        Command::Build { spec } => {
+            flow::size(&context, spec)?;
+            flow::views(&context, spec, &[flow::View::Netlist, flow::View::Layout])
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match run(&cli) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("puktrip: {message}");
+            ExitCode::FAILURE
+        }
+    }
 }

@@ -1,3 +1,4 @@
 //! SKY130 kit facts
 
 pub mod layers;
+pub mod rules;

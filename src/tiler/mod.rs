@@ -2,3 +2,10 @@
 
 pub mod gds;
 pub mod geometry;
+pub mod mos;
+pub mod ring;
+pub mod via;
+pub mod block;
+pub mod route;
+pub mod views;
+pub use views::views;

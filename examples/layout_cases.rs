@@ -1,0 +1,78 @@
+//! Layout test cells for sign-off
+
+// Writes GDS and SPICE of small device groups into a scratch project, so
+// that each primitive of the tiler meets Magic, KLayout and netgen:
+//   cargo run --example layout_cases -- /work/scratch/layout
+
+use std::path::{Path, PathBuf};
+
+use puktrip::circuit::{Cell, Device, Mos, MosKind};
+use puktrip::netlist::cell_spice;
+use puktrip::tiler::block::{assemble, block, check};
+use puktrip::tiler::geometry::Layout;
+use puktrip::tiler::gds;
+use puktrip::tiler::mos::{mos_row, Finger, GateSide, RowSpec};
+
+/// Transistors of a cell in the group `prefix`
+fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
+    cell.group(prefix)
+        .into_iter()
+        .filter_map(|d| match d {
+            Device::Mos(m) => Some(m),
+            Device::Res(_) => None,
+        })
+        .collect()
+}
+
+/// Two mirror outputs with their own drains, two fingers each
+fn pair_row(name: &str, kind: MosKind) -> (Cell, Layout) {
+    let (rail, ports) = match kind {
+        MosKind::Pfet5 => ("VDD", vec!["D1", "D2", "G", "VDD", "VSS"]),
+        MosKind::Nfet5 => ("VSS", vec!["D1", "D2", "G", "VSS"]),
+    };
+    let mut cell = Cell::new(name, &ports);
+    cell.add_mos("MA", 2, kind, 5000, 1000, ["D1", "G", rail, rail]);
+    cell.add_mos("MB", 2, kind, 5000, 1000, ["D2", "G", rail, rail]);
+
+    // Share the middle source between the two devices
+    let mut fingers: Vec<Finger> = RowSpec::alternate(&transistors(&cell, "MA"));
+    fingers.extend(RowSpec::alternate(&transistors(&cell, "MB")));
+    let spec = RowSpec { kind, w_nm: 5000, l_nm: 1000, rail: rail.to_string(), gates: GateSide::Top, fingers };
+    let row = mos_row(&spec);
+    let well = (kind == MosKind::Pfet5).then_some("VDD");
+    let guarded = block(&[row], well, "VSS");
+    let (layout, _) = assemble(name, &[guarded], "VSS", false, &cell.ports);
+    (cell, layout)
+}
+
+/// Write one case's GDS and SPICE
+fn write(root: &Path, cell: &Cell, layout: &Layout) -> Result<(), String> {
+    check(layout)?;
+    let gds_path = root.join("build/gds").join(format!("{}.gds", cell.name));
+    gds::write(layout, &gds_path)?;
+    let spice_path = root.join("cells").join(format!("{}.spice", cell.name));
+    std::fs::create_dir_all(spice_path.parent().expect("cells folder"))
+        .map_err(|e| format!("cannot create cells folder: {e}"))?;
+    std::fs::write(&spice_path, cell_spice(cell, &[])).map_err(|e| format!("cannot write {}: {e}", spice_path.display()))?;
+    let bbox = layout.bbox().expect("layout has shapes");
+    println!(
+        "{}: {} shapes, {:.2} x {:.2} um, written to {}",
+        cell.name,
+        layout.shapes.len(),
+        bbox.width() as f64 / 1000.0,
+        bbox.height() as f64 / 1000.0,
+        gds_path.display()
+    );
+    Ok(())
+}
+
+fn main() {
+    let root = PathBuf::from(std::env::args().nth(1).unwrap_or_else(|| "/work/scratch/layout".to_string()));
+    let cases = [pair_row("lay_prow", MosKind::Pfet5), pair_row("lay_nrow", MosKind::Nfet5)];
+    for (cell, layout) in &cases {
+        if let Err(message) = write(&root, cell, layout) {
+            eprintln!("{message}");
+            std::process::exit(1);
+        }
+    }
+}

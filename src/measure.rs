@@ -1,0 +1,382 @@
+//! Kit device measurements in ngspice
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use crate::circuit::{MosKind, ResWidth};
+use crate::netlist::microns;
+
+/// Boltzmann constant over electron charge, in V/K
+pub const K_OVER_Q: f64 = 8.617_333e-5;
+
+/// Thermal voltage at a temperature in C
+pub fn thermal_voltage(temp_c: f64) -> f64 {
+    K_OVER_Q * (temp_c + 273.15)
+}
+
+/// Process and passive corner of a measurement
+#[derive(Clone, Debug, PartialEq)]
+pub struct ModelCorner {
+    pub process: String,
+    pub res: String,
+}
+
+impl ModelCorner {
+    pub fn new(process: &str, res: &str) -> ModelCorner {
+        ModelCorner { process: process.to_string(), res: res.to_string() }
+    }
+
+    pub fn typical() -> ModelCorner {
+        ModelCorner::new("tt", "typical")
+    }
+
+    /// Short name for run folders
+    pub fn tag(&self) -> String {
+        format!("{}_{}", self.process, self.res)
+    }
+}
+
+/// Model lines for a corner, with the passive corner swapped in
+pub fn model_lines(corner: &ModelCorner) -> Result<Vec<String>, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let folder = Path::new(&root).join("sky130A/libs.tech/combined");
+    let library = folder.join("sky130.lib.spice");
+    let text = std::fs::read_to_string(&library).map_err(|e| format!("cannot read {}: {e}", library.display()))?;
+
+    // Find the section's include lines
+    let start = format!(".lib {}", corner.process);
+    let mut inside = false;
+    let mut lines = Vec::new();
+    for line in text.lines() {
+        let trimmed = line.trim_end();
+        if trimmed == start {
+            inside = true;
+            continue;
+        }
+        if inside && trimmed.starts_with(".endl") {
+            break;
+        }
+        if inside && trimmed.starts_with('.') {
+            lines.push(trimmed.to_string());
+        }
+    }
+    if lines.is_empty() {
+        return Err(format!("{}: no section {}", library.display(), corner.process));
+    }
+
+    // Swap the passive corner; the kit pairs these files with typical transistors only
+    let (parameters, rescap) = match corner.res.as_str() {
+        "typical" => ("res_nom", "res_typical__cap_typical"),
+        "high" => ("res_high", "res_high__cap_high"),
+        "low" => ("res_low", "res_low__cap_low"),
+        other => return Err(format!("unknown resistor corner '{other}'")),
+    };
+    let lines = lines
+        .into_iter()
+        .map(|line| {
+            let line = line.replace("parameters_res_nom", &format!("parameters_{parameters}"));
+            let line = line.replace("parameters_cap_nom", &format!("parameters_cap_{}", cap_of(&corner.res)));
+            let line = line.replace("res_typical__cap_typical", rescap);
+            match line.strip_prefix(".include ") {
+                Some(file) => format!(".include \"{}\"", folder.join(file.trim_matches('"')).display()),
+                None => line,
+            }
+        })
+        .collect();
+    Ok(lines)
+}
+
+/// Capacitor corner that moves with a resistor corner
+fn cap_of(res: &str) -> &'static str {
+    match res {
+        "high" => "high",
+        "low" => "low",
+        _ => "nom",
+    }
+}
+
+/// Run one ngspice deck in its own folder and return what it printed
+pub fn run_deck(folder: &Path, deck: &str) -> Result<String, String> {
+    std::fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        .map_err(|e| format!("cannot write in {}: {e}", folder.display()))?;
+    std::fs::write(folder.join("deck.sp"), deck).map_err(|e| format!("cannot write deck: {e}"))?;
+
+    // Run in batch mode with this folder's start-up file
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg("deck.sp")
+        .current_dir(folder)
+        .env("SPICE_USERINIT_DIR", folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| format!("cannot run ngspice ({e}); install ngspice and put it on PATH"))?;
+    let mut text = String::from_utf8_lossy(&output.stdout).to_string();
+    text.push_str(&String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join("run.out"), &text).ok();
+    if !output.status.success() {
+        return Err(format!("ngspice failed in {} (exit {:?})", folder.display(), output.status.code()));
+    }
+    for line in text.lines() {
+        let lower = line.to_lowercase();
+        if lower.starts_with("error") || lower.contains("fatal") {
+            return Err(format!("ngspice in {}: {line}", folder.display()));
+        }
+    }
+    Ok(text)
+}
+
+/// Read a two-column wrdata file
+pub fn read_columns(path: &Path) -> Result<Vec<(f64, f64)>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("sweep gave no data: {}: {e}", path.display()))?;
+    let mut rows = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|word| word.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .map_err(|_| format!("{} line {}: not a number row: '{line}'", path.display(), number + 1))?;
+        if values.len() != 2 || !values.iter().all(|v| v.is_finite()) {
+            return Err(format!("{} line {}: expected two numbers", path.display(), number + 1));
+        }
+        rows.push((values[0], values[1]));
+    }
+    if rows.len() < 2 {
+        return Err(format!("{}: sweep gave fewer than two points", path.display()));
+    }
+    Ok(rows)
+}
+
+/// Read "name = value" lines printed by a deck
+pub fn printed(text: &str, name: &str) -> Result<f64, String> {
+    let head = format!("{name} = ");
+    let mut found = None;
+    for line in text.lines() {
+        if let Some(rest) = line.trim().strip_prefix(&head) {
+            let value: f64 = rest
+                .split_whitespace()
+                .next()
+                .unwrap_or("")
+                .parse()
+                .map_err(|_| format!("value of {name} is not a number: '{line}'"))?;
+            if !value.is_finite() {
+                return Err(format!("value of {name} is not finite"));
+            }
+            found = Some(value);
+        }
+    }
+    found.ok_or_else(|| format!("the run printed no value of {name}"))
+}
+
+/// Current against gate drive of one transistor at one temperature
+#[derive(Clone, Debug, PartialEq)]
+pub struct MosCurve {
+    pub temp_c: f64,
+    /// (|V_GS|, |I_D|), rising in both
+    pub points: Vec<(f64, f64)>,
+}
+
+impl MosCurve {
+    /// Gate drive at a current, interpolated on log current
+    pub fn drive_at(&self, current: f64) -> Result<f64, String> {
+        if current <= 0.0 {
+            return Err(format!("current {current} is not positive"));
+        }
+        let target = current.ln();
+        for pair in self.points.windows(2) {
+            let (v0, i0) = pair[0];
+            let (v1, i1) = pair[1];
+            if i0 > 0.0 && i1 > i0 && i0 <= current && current <= i1 {
+                let f = (target - i0.ln()) / (i1.ln() - i0.ln());
+                return Ok(v0 + f * (v1 - v0));
+            }
+        }
+        Err(format!("{current:.3e} A lies outside the swept range at {} C", self.temp_c))
+    }
+
+    /// Current at a gate drive, interpolated on log current
+    pub fn current_at(&self, drive: f64) -> Result<f64, String> {
+        for pair in self.points.windows(2) {
+            let (v0, i0) = pair[0];
+            let (v1, i1) = pair[1];
+            if v0 <= drive && drive <= v1 && i0 > 0.0 && i1 > 0.0 {
+                let f = (drive - v0) / (v1 - v0);
+                return Ok((i0.ln() + f * (i1.ln() - i0.ln())).exp());
+            }
+        }
+        Err(format!("{drive:.4} V lies outside the swept range at {} C", self.temp_c))
+    }
+
+    /// Slope factor n from d V_GS / d ln I at a current
+    pub fn slope_factor(&self, current: f64) -> Result<f64, String> {
+        let low = self.drive_at(current / 1.2)?;
+        let high = self.drive_at(current * 1.2)?;
+        let n = (high - low) / (1.44f64.ln() * thermal_voltage(self.temp_c));
+        if !(n > 1.0 && n < 3.0) {
+            return Err(format!("slope factor {n:.3} at {current:.3e} A is not that of weak inversion"));
+        }
+        Ok(n)
+    }
+}
+
+/// One transistor's bias for a sweep
+#[derive(Clone, Debug, PartialEq)]
+pub struct MosBias {
+    pub kind: MosKind,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    /// |V_DS|, or zero for a diode-connected device
+    pub vds: f64,
+    /// |V_SB|, source above body for NMOS, below for PMOS
+    pub vsb: f64,
+}
+
+/// Sweep |V_GS| of one transistor at each temperature
+pub fn mos_curves(
+    run: &Path,
+    corner: &ModelCorner,
+    bias: &MosBias,
+    temps_c: &[f64],
+) -> Result<Vec<MosCurve>, String> {
+    let mut deck = format!("* {} sweep\n", bias.kind.model());
+    for line in model_lines(corner)? {
+        deck.push_str(&line);
+        deck.push('\n');
+    }
+
+    // Bias with magnitudes so one deck serves both kinds
+    let size = format!("w={} l={}", microns(bias.w_nm), microns(bias.l_nm));
+    match bias.kind {
+        MosKind::Pfet5 => {
+            deck.push_str("Vb b 0 6\n");
+            deck.push_str(&format!("Vs b s {}\n", bias.vsb));
+            deck.push_str("Vgs s g 0\n");
+            deck.push_str(&format!("Vds s d {}\n", bias.vds));
+            let drain = if bias.vds == 0.0 { "g" } else { "d" };
+            deck.push_str(&format!("X1 {drain} g s b {} {size}\n", bias.kind.model()));
+        }
+        MosKind::Nfet5 => {
+            deck.push_str(&format!("Vs s 0 {}\n", bias.vsb));
+            deck.push_str("Vgs g s 0\n");
+            deck.push_str(&format!("Vds d s {}\n", bias.vds));
+            let drain = if bias.vds == 0.0 { "g" } else { "d" };
+            deck.push_str(&format!("X1 {drain} g s 0 {} {size}\n", bias.kind.model()));
+        }
+    }
+
+    // Step the temperature inside one run
+    deck.push_str(".control\n");
+    for (index, temp) in temps_c.iter().enumerate() {
+        deck.push_str(&format!("option temp={temp}\n"));
+        deck.push_str("dc vgs 0.2 2.0 0.005\n");
+        let current = if bias.vds == 0.0 { "abs(i(vgs))" } else { "abs(i(vds))" };
+        deck.push_str(&format!("wrdata curve{index}.txt {current}\n"));
+    }
+    deck.push_str(".endc\n.end\n");
+
+    run_deck(run, &deck)?;
+    let mut curves = Vec::new();
+    for (index, temp) in temps_c.iter().enumerate() {
+        let points = read_columns(&run.join(format!("curve{index}.txt")))?;
+        if points.windows(2).any(|p| p[1].1 <= p[0].1) {
+            return Err(format!("{}: current does not rise with gate drive at {temp} C", run.display()));
+        }
+        curves.push(MosCurve { temp_c: *temp, points });
+    }
+    Ok(curves)
+}
+
+/// Resistance of one resistor unit at each temperature
+pub fn resistor(
+    run: &Path,
+    corner: &ModelCorner,
+    width: ResWidth,
+    l_nm: i64,
+    temps_c: &[f64],
+) -> Result<Vec<(f64, f64)>, String> {
+    let mut deck = format!("* {} unit\n", width.model());
+    for line in model_lines(corner)? {
+        deck.push_str(&line);
+        deck.push('\n');
+    }
+    deck.push_str(&format!("Vr a 0 1\nX1 a 0 0 {} l={}\n", width.model(), microns(l_nm)));
+    deck.push_str(".control\n");
+    for (index, temp) in temps_c.iter().enumerate() {
+        deck.push_str(&format!("option temp={temp}\nop\necho \"r{index} = $&{{1/abs(i(vr))}}\"\n"));
+    }
+    deck.push_str(".endc\n.end\n");
+    let text = run_deck(run, &deck)?;
+    temps_c
+        .iter()
+        .enumerate()
+        .map(|(index, temp)| {
+            let value = printed(&text, &format!("r{index}"))?;
+            if value <= 0.0 {
+                return Err(format!("resistance at {temp} C is not positive"));
+            }
+            Ok((*temp, value))
+        })
+        .collect()
+}
+
+/// Folder for one measurement run
+pub fn run_folder(root: &Path, name: &str) -> PathBuf {
+    root.join(name)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn curve() -> MosCurve {
+        // Ideal weak inversion with n = 1.5 at 175 C
+        let vt = thermal_voltage(175.0);
+        let points = (0..200).map(|k| {
+            let v = 0.2 + 0.005 * k as f64;
+            (v, 1e-9 * ((v - 0.5) / (1.5 * vt)).exp())
+        });
+        MosCurve { temp_c: 175.0, points: points.collect() }
+    }
+
+    #[test]
+    fn slope_factor_of_ideal_curve() {
+        let n = curve().slope_factor(1e-7).unwrap();
+        assert!((n - 1.5).abs() < 1e-3, "n = {n}");
+    }
+
+    #[test]
+    fn drive_and_current_invert() {
+        let c = curve();
+        let v = c.drive_at(2e-7).unwrap();
+        assert!((c.current_at(v).unwrap() / 2e-7 - 1.0).abs() < 1e-6);
+        assert!(c.drive_at(1.0).is_err());
+        assert!(c.drive_at(-1e-9).is_err());
+    }
+
+    #[test]
+    fn printed_values() {
+        assert_eq!(printed("x = 1.5\nr0 = 2e3\n", "r0").unwrap(), 2000.0);
+        assert!(printed("r0 = abc\n", "r0").is_err());
+        assert!(printed("nothing\n", "r0").is_err());
+    }
+
+    #[test]
+    fn columns_refuse_garbage() {
+        let folder = std::env::temp_dir().join(format!("puktrip-columns-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let good = folder.join("good.txt");
+        std::fs::write(&good, " 1 2\n 2 3\n").unwrap();
+        assert_eq!(read_columns(&good).unwrap().len(), 2);
+        let bad = folder.join("bad.txt");
+        std::fs::write(&bad, " 1 2\n 2 x\n").unwrap();
+        assert!(read_columns(&bad).is_err());
+        let short = folder.join("short.txt");
+        std::fs::write(&short, " 1 2\n").unwrap();
+        assert!(read_columns(&short).is_err());
+        assert!(read_columns(&folder.join("missing.txt")).is_err());
+        std::fs::remove_dir_all(&folder).ok();
+    }
+}

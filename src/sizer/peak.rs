@@ -1,0 +1,388 @@
+//! Peaking source sizer
+
+use crate::cells::PeakSizing;
+use crate::measure::{thermal_voltage, MosCurve};
+use crate::spec::Spec;
+
+/// Operating point of the peak, x = I_R3 R3 / (n V_T), at the design temperature
+pub const X_TARGET: f64 = 0.95;
+/// Lowest x allowed at the design temperature
+pub const X_MIN: f64 = 0.9;
+/// Highest x allowed anywhere
+pub const X_MAX: f64 = 1.0;
+/// Share of I_IN that R1 may take, sized with margin below the 5 % limit
+pub const R1_SHARE_DESIGN: f64 = 0.04;
+/// Share of I_IN that R1 may take at most
+pub const R1_SHARE_MAX: f64 = 0.05;
+/// Highest inversion coefficient counted as weak inversion
+pub const IC_MAX: f64 = 0.1;
+/// Temperatures at which x and the R1 share are checked, in C
+pub const CHECK_TEMPS_C: [f64; 5] = [120.0, 150.0, 175.0, 185.0, 205.0];
+/// Lowest V_SD of M2 and M3 in thermal voltages
+pub const VSD_MIN_VT: f64 = 4.0;
+/// Least V_SD across the cascode MC2, in V
+pub const CASCODE_MARGIN_V: f64 = 0.1;
+
+/// Fixed unit choices of the peaking source
+#[derive(Clone, Debug, PartialEq)]
+pub struct PeakUnits {
+    pub p_w_nm: i64,
+    pub p_l_nm: i64,
+    pub pb_w_nm: i64,
+    pub pb_l_nm: i64,
+    pub n_w_nm: i64,
+    pub n_l_nm: i64,
+    pub sw_w_nm: i64,
+    pub sw_l_nm: i64,
+    /// NMOS units of each IB diode, of the I_IN mirror and of the cascode bias mirror
+    pub nb_units: usize,
+    pub nin_units: usize,
+    pub ncb_units: usize,
+    pub r1_l_nm: i64,
+    pub r3_units: usize,
+}
+
+impl Default for PeakUnits {
+    fn default() -> PeakUnits {
+        PeakUnits {
+            p_w_nm: 5000,
+            p_l_nm: 1000,
+            pb_w_nm: 1000,
+            pb_l_nm: 4000,
+            n_w_nm: 2000,
+            n_l_nm: 4000,
+            sw_w_nm: 2000,
+            sw_l_nm: 1000,
+            nb_units: 2,
+            nin_units: 4,
+            ncb_units: 1,
+            r1_l_nm: 40000,
+            r3_units: 2,
+        }
+    }
+}
+
+/// Measured device data at one process corner
+#[derive(Clone, Debug, PartialEq)]
+pub struct ProcessData {
+    pub process: String,
+    /// PMOS unit at the design V_SD, one curve per temperature of CHECK_TEMPS_C
+    pub pmos: Vec<MosCurve>,
+    /// Cascode unit with its source below the well
+    pub cascode: Vec<MosCurve>,
+    /// Cascode bias unit, diode connected
+    pub bias: Vec<MosCurve>,
+}
+
+/// Everything the sizer measures before it sizes
+#[derive(Clone, Debug, PartialEq)]
+pub struct PeakData {
+    /// Typical process first, then the others
+    pub processes: Vec<ProcessData>,
+    /// Resistance of the R1 unit at the design temperature, in ohm
+    pub r1_unit_ohm: f64,
+    /// Resistor per um of body length and per head pair, at the design temperature
+    pub res_ohm_per_um: f64,
+    pub res_head_ohm: f64,
+    /// Resistance change from 27 to 175 C, as a fraction
+    pub res_tc_fraction: f64,
+}
+
+/// One checked operating point
+#[derive(Clone, Debug, PartialEq)]
+pub struct PeakPoint {
+    pub process: String,
+    pub temp_c: f64,
+    pub i_in: f64,
+    pub i_r3: f64,
+    pub n: f64,
+    pub x: f64,
+    pub r1_share: f64,
+    pub vsd2: f64,
+    pub cascode_margin: f64,
+    pub ihyst: f64,
+}
+
+/// The sized peaking source and the figures that justify it
+#[derive(Clone, Debug, PartialEq)]
+pub struct PeakDesign {
+    pub sizing: PeakSizing,
+    pub r1_ohm: f64,
+    pub r3_ohm: f64,
+    pub n_design: f64,
+    pub ic_m2: f64,
+    pub ic_m3: f64,
+    pub ihyst_design: f64,
+    pub points: Vec<PeakPoint>,
+}
+
+/// Inversion coefficient from the measured slope, by the EKV interpolation
+pub fn inversion_coefficient(curve: &MosCurve, current: f64, n_weak: f64) -> Result<f64, String> {
+    let local = curve.slope_factor(current).or_else(|_| {
+        // Past weak inversion the slope test refuses; take the raw slope instead
+        let low = curve.drive_at(current / 1.2)?;
+        let high = curve.drive_at(current * 1.2)?;
+        Ok::<f64, String>((high - low) / (1.44f64.ln() * thermal_voltage(curve.temp_c)))
+    })?;
+    let g = n_weak / local;
+    let root = 1.0 / g - 0.5;
+    Ok((root * root - 0.25).max(0.0))
+}
+
+/// Curve at a temperature of CHECK_TEMPS_C
+fn at(curves: &[MosCurve], temp_c: f64) -> Result<&MosCurve, String> {
+    curves
+        .iter()
+        .find(|c| (c.temp_c - temp_c).abs() < 1e-9)
+        .ok_or_else(|| format!("no measured curve at {temp_c} C"))
+}
+
+/// Size the peaking source from measured data
+pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesign, String> {
+    let design_c = spec.ib_at_c;
+    let typical = data.processes.first().ok_or("no measured process corner")?;
+    let k_in = units.nin_units as f64 / units.nb_units as f64;
+    let k_cb = units.ncb_units as f64 / units.nb_units as f64;
+    let i_in = |temp_c: f64| k_in * spec.ib_at(temp_c);
+
+    // Count M2 units for weak inversion at the design point
+    let pmos_design = at(&typical.pmos, design_c)?;
+    let n_weak = pmos_design.slope_factor(i_in(design_c) / 400.0)?;
+    let mut m2_units = 0;
+    for count in (2..=64).step_by(2) {
+        let ic = inversion_coefficient(pmos_design, i_in(design_c) / count as f64, n_weak)?;
+        if ic <= IC_MAX {
+            m2_units = count;
+            break;
+        }
+    }
+    if m2_units == 0 {
+        return Err(format!("M2 stays out of weak inversion (IC above {IC_MAX}) up to 64 units"));
+    }
+
+    // Size R1 for the worst V_SG2 share over corners and temperatures
+    let mut r1_needed: f64 = 0.0;
+    for process in &data.processes {
+        for temp in CHECK_TEMPS_C {
+            let vsg2 = at(&process.pmos, temp)?.drive_at(i_in(temp) / m2_units as f64)?;
+            r1_needed = r1_needed.max(vsg2 / (R1_SHARE_DESIGN * i_in(temp)));
+        }
+    }
+    let r1_units = (r1_needed / data.r1_unit_ohm).ceil() as usize;
+    let r1_ohm = r1_units as f64 * data.r1_unit_ohm;
+
+    // Find I_R3 and n at a corner and temperature
+    let operating = |process: &ProcessData, temp: f64| -> Result<(f64, f64, f64), String> {
+        let curve = at(&process.pmos, temp)?;
+        let mut i_r3 = i_in(temp);
+        let mut vsg2 = 0.0;
+        for _ in 0..4 {
+            vsg2 = curve.drive_at(i_r3 / m2_units as f64)?;
+            i_r3 = i_in(temp) - vsg2 / r1_ohm;
+        }
+        Ok((i_r3, curve.slope_factor(i_r3 / m2_units as f64)?, vsg2))
+    };
+
+    // Set R3 by the ported eq. 11 at x = X_TARGET
+    let (i_r3_design, n_design, _) = operating(typical, design_c)?;
+    let r3_wanted = X_TARGET * n_design * thermal_voltage(design_c) / i_r3_design;
+    let r3_body_um = (r3_wanted / units.r3_units as f64 - data.res_head_ohm) / data.res_ohm_per_um;
+    if r3_body_um < 2.0 {
+        return Err(format!("R3 of {r3_wanted:.0} ohm needs units shorter than 2 um"));
+    }
+    let r3_l_nm = ((r3_body_um * 100.0).round() as i64) * 10;
+    let r3_ohm = units.r3_units as f64 * (data.res_head_ohm + data.res_ohm_per_um * r3_l_nm as f64 / 1000.0);
+
+    // Count M3 units for the I_HYST target
+    let x_design = i_r3_design * r3_ohm / (n_design * thermal_voltage(design_c));
+    let vsg2_design = pmos_design.drive_at(i_r3_design / m2_units as f64)?;
+    let unit_out = pmos_design.current_at(vsg2_design - i_r3_design * r3_ohm)?;
+    let m3_units = (spec.ihyst_a / unit_out).round().max(1.0) as usize;
+    let ihyst_design = m3_units as f64 * unit_out;
+
+    // Match the cascodes' current density so both drains sit at one V_SD
+    let mc2_units = m2_units;
+    let mc3_units = ((m3_units as f64) * (-x_design).exp()).round().max(1.0) as usize;
+
+    // Pick the cascode bias diode count for the widest margins
+    let mut best: Option<(usize, f64)> = None;
+    for mcb_units in 1..=8 {
+        let mut worst = f64::INFINITY;
+        for process in &data.processes {
+            for temp in CHECK_TEMPS_C {
+                let (i_r3, n, vsg2) = operating(process, temp)?;
+                let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / mcb_units as f64)?;
+                let vsg_c2 = at(&process.cascode, temp)?.drive_at(i_r3 / mc2_units as f64)?;
+                let vsd2 = vsg_cb - vsg_c2;
+                let low = vsd2 - VSD_MIN_VT * thermal_voltage(temp);
+                let x = i_r3 * r3_ohm / (n * thermal_voltage(temp));
+                let high = (vsg2 - x * n * thermal_voltage(temp)) - vsd2 - CASCODE_MARGIN_V;
+                worst = worst.min(low.min(high));
+            }
+        }
+        if best.map_or(true, |(_, margin)| worst > margin) {
+            best = Some((mcb_units, worst));
+        }
+    }
+    let (mcb_units, margin) = best.expect("at least one count tried");
+    if margin < 0.0 {
+        return Err(format!("no cascode bias keeps M2 and MC2 saturated (worst margin {margin:.3} V)"));
+    }
+
+    // Check every corner and temperature
+    let mut points = Vec::new();
+    for process in &data.processes {
+        for temp in CHECK_TEMPS_C {
+            let (i_r3, n, vsg2) = operating(process, temp)?;
+            let vt = thermal_voltage(temp);
+            let x = i_r3 * r3_ohm / (n * vt);
+            let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / mcb_units as f64)?;
+            let vsg_c2 = at(&process.cascode, temp)?.drive_at(i_r3 / mc2_units as f64)?;
+            let vsd2 = vsg_cb - vsg_c2;
+            let unit = at(&process.pmos, temp)?.current_at(vsg2 - i_r3 * r3_ohm)?;
+            points.push(PeakPoint {
+                process: process.process.clone(),
+                temp_c: temp,
+                i_in: i_in(temp),
+                i_r3,
+                n,
+                x,
+                r1_share: vsg2 / r1_ohm / i_in(temp),
+                vsd2,
+                cascode_margin: (vsg2 - x * n * vt) - vsd2,
+                ihyst: m3_units as f64 * unit,
+            });
+        }
+    }
+    check_points(&points, design_c)?;
+
+    // Report the inversion level of both devices
+    let ic_m2 = inversion_coefficient(pmos_design, i_r3_design / m2_units as f64, n_weak)?;
+    let ic_m3 = inversion_coefficient(pmos_design, unit_out, n_weak)?;
+
+    let sizing = PeakSizing {
+        p_w_nm: units.p_w_nm,
+        p_l_nm: units.p_l_nm,
+        m2_units,
+        m3_units,
+        mc2_units,
+        mc3_units,
+        pb_w_nm: units.pb_w_nm,
+        pb_l_nm: units.pb_l_nm,
+        mcb_units,
+        n_w_nm: units.n_w_nm,
+        n_l_nm: units.n_l_nm,
+        nb_units: units.nb_units,
+        nin_units: units.nin_units,
+        ncb_units: units.ncb_units,
+        sw_w_nm: units.sw_w_nm,
+        sw_l_nm: units.sw_l_nm,
+        r1_l_nm: units.r1_l_nm,
+        r1_units,
+        r3_l_nm,
+        r3_units: units.r3_units,
+    };
+    Ok(PeakDesign { sizing, r1_ohm, r3_ohm, n_design, ic_m2, ic_m3, ihyst_design, points })
+}
+
+/// Refuse a sizing past the peak or with too much current in R1
+pub fn check_points(points: &[PeakPoint], design_c: f64) -> Result<(), String> {
+    if points.is_empty() {
+        return Err("no operating point to check".to_string());
+    }
+
+    // Find the worst point of each figure
+    let worst_x = points.iter().max_by(|a, b| a.x.total_cmp(&b.x)).expect("not empty");
+    if worst_x.x > X_MAX {
+        return Err(format!(
+            "x = {:.3} at {} and {} C is past the peak (at most {X_MAX}); a falling I_IN would raise I_HYST there",
+            worst_x.x, worst_x.process, worst_x.temp_c
+        ));
+    }
+    let worst_share = points.iter().max_by(|a, b| a.r1_share.total_cmp(&b.r1_share)).expect("not empty");
+    if worst_share.r1_share >= R1_SHARE_MAX {
+        return Err(format!(
+            "V_SG2/R1 is {:.1} % of I_IN at {} and {} C (below {:.0} % required)",
+            100.0 * worst_share.r1_share,
+            worst_share.process,
+            worst_share.temp_c,
+            100.0 * R1_SHARE_MAX
+        ));
+    }
+
+    // Check x at the design point itself
+    let design = points
+        .iter()
+        .find(|p| (p.temp_c - design_c).abs() < 1e-9)
+        .ok_or_else(|| format!("no operating point at the design temperature {design_c} C"))?;
+    if design.x < X_MIN {
+        return Err(format!("x = {:.3} at {design_c} C is below {X_MIN}", design.x));
+    }
+    Ok(())
+}
+
+/// Sizer's I_HYST at one temperature and corner, from its checked points
+pub fn ihyst_at(design: &PeakDesign, process: &str, temp_c: f64) -> Option<f64> {
+    design.points.iter().find(|p| p.process == process && (p.temp_c - temp_c).abs() < 1e-9).map(|p| p.ihyst)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(process: &str, temp_c: f64, x: f64, share: f64) -> PeakPoint {
+        PeakPoint {
+            process: process.to_string(),
+            temp_c,
+            i_in: 2e-6,
+            i_r3: 1.9e-6,
+            n: 1.8,
+            x,
+            r1_share: share,
+            vsd2: 0.3,
+            cascode_margin: 0.3,
+            ihyst: 1.25e-6,
+        }
+    }
+
+    #[test]
+    fn x_just_past_one_is_refused() {
+        let points = vec![point("tt", 175.0, 0.95, 0.04), point("ss", 120.0, 1.001, 0.04)];
+        let error = check_points(&points, 175.0).unwrap_err();
+        assert!(error.contains("x = 1.001") && error.contains("ss"), "{error}");
+    }
+
+    #[test]
+    fn x_just_inside_one_passes() {
+        let points = vec![point("tt", 175.0, 0.95, 0.04), point("ss", 120.0, 0.999, 0.04)];
+        assert!(check_points(&points, 175.0).is_ok());
+    }
+
+    #[test]
+    fn worst_x_found_in_either_order() {
+        let high = point("ff", 205.0, 1.02, 0.01);
+        let low = point("tt", 175.0, 0.95, 0.01);
+        for points in [vec![high.clone(), low.clone()], vec![low, high]] {
+            assert!(check_points(&points, 175.0).unwrap_err().contains("ff and 205"));
+        }
+    }
+
+    #[test]
+    fn r1_share_limit() {
+        let inside = vec![point("tt", 175.0, 0.95, 0.0499)];
+        assert!(check_points(&inside, 175.0).is_ok());
+        let past = vec![point("tt", 175.0, 0.95, 0.0501)];
+        assert!(check_points(&past, 175.0).unwrap_err().contains("V_SG2/R1"));
+        let both = [point("tt", 175.0, 0.95, 0.02), point("ss", 120.0, 0.95, 0.06)];
+        for points in [both.to_vec(), vec![both[1].clone(), both[0].clone()]] {
+            assert!(check_points(&points, 175.0).unwrap_err().contains("ss and 120"));
+        }
+    }
+
+    #[test]
+    fn x_below_range_at_design_is_refused() {
+        let points = vec![point("tt", 175.0, 0.899, 0.01)];
+        assert!(check_points(&points, 175.0).unwrap_err().contains("below"));
+        assert!(check_points(&[], 175.0).is_err());
+    }
+}
