@@ -254,15 +254,24 @@ pub fn mos_curves(
             deck.push_str("Vb b 0 6\n");
             deck.push_str(&format!("Vs b s {}\n", bias.vsb));
             deck.push_str("Vgs s g 0\n");
-            deck.push_str(&format!("Vds s d {}\n", bias.vds));
-            let drain = if bias.vds == 0.0 { "g" } else { "d" };
+            // Leave no source dangling on a diode, which stops the solver
+            let drain = if bias.vds == 0.0 {
+                "g"
+            } else {
+                deck.push_str(&format!("Vds s d {}\n", bias.vds));
+                "d"
+            };
             deck.push_str(&format!("X1 {drain} g s b {} {size}\n", bias.kind.model()));
         }
         MosKind::Nfet5 => {
             deck.push_str(&format!("Vs s 0 {}\n", bias.vsb));
             deck.push_str("Vgs g s 0\n");
-            deck.push_str(&format!("Vds d s {}\n", bias.vds));
-            let drain = if bias.vds == 0.0 { "g" } else { "d" };
+            let drain = if bias.vds == 0.0 {
+                "g"
+            } else {
+                deck.push_str(&format!("Vds d s {}\n", bias.vds));
+                "d"
+            };
             deck.push_str(&format!("X1 {drain} g s 0 {} {size}\n", bias.kind.model()));
         }
     }
@@ -305,7 +314,7 @@ pub fn resistor(
     deck.push_str(&format!("Vr a 0 1\nX1 a 0 0 {} l={}\n", width.model(), microns(l_nm)));
     deck.push_str(".control\n");
     for (index, temp) in temps_c.iter().enumerate() {
-        deck.push_str(&format!("option temp={temp}\nop\necho \"r{index} = $&{{1/abs(i(vr))}}\"\n"));
+        deck.push_str(&format!("option temp={temp}\nop\nlet r{index} = 1/abs(i(vr))\nprint r{index}\n"));
     }
     deck.push_str(".endc\n.end\n");
     let text = run_deck(run, &deck)?;

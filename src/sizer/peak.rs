@@ -47,8 +47,9 @@ impl Default for PeakUnits {
         PeakUnits {
             p_w_nm: 5000,
             p_l_nm: 1000,
-            pb_w_nm: 1000,
-            pb_l_nm: 4000,
+            // Keep PMOS L below 3 um: the kit's long-channel PMOS bins give NaN above about 197 C
+            pb_w_nm: 500,
+            pb_l_nm: 2500,
             n_w_nm: 2000,
             n_l_nm: 4000,
             sw_w_nm: 2000,
