@@ -12,7 +12,6 @@ use crate::{bench, netlist};
 pub struct Context {
     pub limits: PathBuf,
     pub build: PathBuf,
-    pub root: PathBuf,
 }
 
 /// Views that a command writes
@@ -142,13 +141,13 @@ pub fn views(context: &Context, spec_path: &Path, wanted: &[View]) -> Result<(),
             spec.ib_at_c
         )];
         let cell = peak_cell(&sized.peak);
-        files.push((context.root.join("cells/tsd_peak.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
-        files.push((context.root.join("benches/peak.sp"), bench::peak(&spec, sized.reference_ohm).into_bytes()));
+        files.push((context.build.join("cells/tsd_peak.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
+        files.push((context.build.join("benches/peak.sp"), bench::peak(&spec, sized.reference_ohm).into_bytes()));
     }
 
     // Render layouts
     if wanted.contains(&View::Layout) {
-        for (path, bytes) in crate::tiler::views(&sized.peak, &context.root, &context.build)? {
+        for (path, bytes) in crate::tiler::views(&sized.peak, &context.build)? {
             files.push((path, bytes));
         }
     }

@@ -3,6 +3,7 @@
 pub mod bench;
 pub mod cells;
 pub mod circuit;
+pub mod compare;
 pub mod flow;
 pub mod kit;
 pub mod measure;

@@ -20,10 +20,6 @@ struct Cli {
     /// Folder for sizing runs, GDS and other unversioned output
     #[arg(long, global = true, default_value = "build")]
     build: PathBuf,
-
-    /// Project root that receives the committed views
-    #[arg(long, global = true, default_value = ".")]
-    root: PathBuf,
 }
 
 #[derive(Subcommand)]
@@ -32,16 +28,16 @@ enum Command {
     Derive,
     /// Measure the kit's devices and size every cell
     Size { spec: PathBuf },
-    /// Write cells/*.spice and benches/*.sp from the last sizing
+    /// Write the netlists and benches of the last sizing into the build folder
     Netlist { spec: PathBuf },
-    /// Write the GDS and LEF of every laid-out cell from the last sizing
+    /// Write the GDS and LEF of every laid-out cell into the build folder
     Tile { spec: PathBuf },
     /// Size, then write every view
     Build { spec: PathBuf },
 }
 
 fn run(cli: &Cli) -> Result<(), String> {
-    let context = flow::Context { limits: cli.limits.clone(), build: cli.build.clone(), root: cli.root.clone() };
+    let context = flow::Context { limits: cli.limits.clone(), build: cli.build.clone() };
     match &cli.command {
         Command::Derive => {
             flow::print_equations();
