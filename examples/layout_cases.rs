@@ -1,7 +1,7 @@
 //! Layout test cells for sign-off
 
-// Writes GDS and SPICE of small device groups into a scratch project, so
-// that each primitive of the tiler meets Magic, KLayout and netgen:
+// Writes GDS, LEF and SPICE of small device groups into a scratch project,
+// so that each primitive of the tiler meets Magic, KLayout and netgen:
 //   cargo run --example layout_cases -- /work/scratch/layout
 
 use std::path::{Path, PathBuf};
@@ -11,6 +11,7 @@ use puktrip::netlist::cell_spice;
 use puktrip::tiler::block::{assemble, block, check};
 use puktrip::tiler::geometry::Layout;
 use puktrip::tiler::gds;
+use puktrip::tiler::lef::{self, Direction, PortInfo, Use};
 use puktrip::tiler::mos::{mos_row, Finger, GateSide, RowSpec};
 
 /// Transistors of a cell in the group `prefix`
@@ -45,23 +46,41 @@ fn pair_row(name: &str, kind: MosKind) -> (Cell, Layout) {
     (cell, layout)
 }
 
-/// Write one case's GDS and SPICE
+/// LEF role of a port, from its name
+fn port_info(name: &str) -> PortInfo {
+    match name {
+        "VDD" => PortInfo::new(name, Direction::Inout, Use::Power),
+        "VSS" => PortInfo::new(name, Direction::Inout, Use::Ground),
+        "G" => PortInfo::new(name, Direction::Input, Use::Signal),
+        _ => PortInfo::new(name, Direction::Output, Use::Signal),
+    }
+}
+
+/// Write one case's GDS, LEF and SPICE
 fn write(root: &Path, cell: &Cell, layout: &Layout) -> Result<(), String> {
     check(layout)?;
+
+    // Move the lower-left corner to the origin
+    let drawn = layout.bbox().ok_or_else(|| format!("{} has no shapes", cell.name))?;
+    let layout = &layout.moved(-drawn.x0, -drawn.y0);
+
     let gds_path = root.join("build/gds").join(format!("{}.gds", cell.name));
     gds::write(layout, &gds_path)?;
+    let ports: Vec<PortInfo> = cell.ports.iter().map(|p| port_info(p)).collect();
+    let lef_path = root.join("lef").join(format!("{}.lef", cell.name));
+    lef::write(layout, &ports, &lef_path)?;
     let spice_path = root.join("cells").join(format!("{}.spice", cell.name));
     std::fs::create_dir_all(spice_path.parent().expect("cells folder"))
         .map_err(|e| format!("cannot create cells folder: {e}"))?;
     std::fs::write(&spice_path, cell_spice(cell, &[])).map_err(|e| format!("cannot write {}: {e}", spice_path.display()))?;
-    let bbox = layout.bbox().expect("layout has shapes");
     println!(
-        "{}: {} shapes, {:.2} x {:.2} um, written to {}",
+        "{}: {} shapes, {:.2} x {:.2} um, written to {} and {}",
         cell.name,
         layout.shapes.len(),
-        bbox.width() as f64 / 1000.0,
-        bbox.height() as f64 / 1000.0,
-        gds_path.display()
+        drawn.width() as f64 / 1000.0,
+        drawn.height() as f64 / 1000.0,
+        gds_path.display(),
+        lef_path.display()
     );
     Ok(())
 }

@@ -74,4 +74,16 @@ impl Layer {
     pub fn is_metal(self) -> bool {
         matches!(self, Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3 | Layer::Met4)
     }
+
+    /// Routing layer name in the kit's technology LEF, for metals only
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
+            _ => None,
+        }
+    }
 }

@@ -109,6 +109,19 @@ impl Layout {
         }
     }
 
+    /// A copy moved by (dx, dy), with its labels and pins
+    pub fn moved(&self, dx: i64, dy: i64) -> Layout {
+        let mut layout = Layout::new(&self.name);
+        layout.place(self, dx, dy);
+        layout.labels = self
+            .labels
+            .iter()
+            .map(|l| Label { layer: l.layer, x: l.x + dx, y: l.y + dy, text: l.text.clone() })
+            .collect();
+        layout.pins = self.pins.iter().map(|(name, layer, rect)| (name.clone(), *layer, rect.shift(dx, dy))).collect();
+        layout
+    }
+
     /// Bounding box of every shape
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
@@ -138,5 +151,19 @@ mod tests {
         assert!(a.touches(&b));
         assert!(!a.touches(&Rect::new(11, 0, 20, 5)));
         assert_eq!(a.union(&b), Rect::new(0, 0, 20, 10));
+    }
+
+    #[test]
+    fn moved_takes_labels_and_pins() {
+        let mut layout = Layout::new("cell");
+        layout.add(Layer::Met1, Rect::new(-500, -300, 0, 0));
+        layout.add_pin("A", Layer::Met2, Rect::new(-400, -200, -100, -100));
+        let moved = layout.moved(500, 300);
+        assert_eq!(moved.name, "cell");
+        assert_eq!(moved.bbox(), Some(Rect::new(0, 0, 500, 300)));
+        assert_eq!(moved.shapes.len(), 2);
+        assert_eq!(moved.pins, vec![("A".to_string(), Layer::Met2, Rect::new(100, 100, 400, 200))]);
+        assert_eq!((moved.labels[0].x, moved.labels[0].y), (250, 150));
+        assert_eq!(moved.labels[0].text, "A");
     }
 }

@@ -2,6 +2,7 @@
 
 pub mod gds;
 pub mod geometry;
+pub mod lef;
 pub mod mos;
 pub mod ring;
 pub mod via;
