@@ -149,3 +149,25 @@ pub const IMPLANT_ENCLOSURE: i64 = 125;
 pub const HVNTM_ENCLOSURE: i64 = 185;
 /// HVNTM spacing (hvntm.2)
 pub const HVNTM_SPACING: i64 = 700;
+
+// Precision poly resistors
+/// Shortest resistor body, as in the kit's device defaults
+pub const RES_MIN_LENGTH: i64 = 500;
+/// Resistor contact slot width (licon.1b)
+pub const RES_CONTACT_WIDTH: i64 = 190;
+/// Resistor contact slot length (licon.1c)
+pub const RES_CONTACT_LENGTH: i64 = 2000;
+/// Spacing of resistor contact slots side by side, as Magic writes them
+pub const RES_CONTACT_SPACING: i64 = 520;
+/// Resistor poly to other poly, diffusion or tap (poly.9)
+pub const RES_SPACING: i64 = 480;
+/// PSDM enclosure of resistor poly, as Magic writes it
+pub const RES_IMPLANT_ENCLOSURE: i64 = 110;
+/// NPC enclosure of resistor poly, as Magic writes it
+pub const RES_NPC_ENCLOSURE: i64 = 95;
+/// URPM enclosure of resistor poly, as Magic writes it
+pub const URPM_ENCLOSURE: i64 = 200;
+/// URPM width (urpm.1a)
+pub const URPM_WIDTH: i64 = 1270;
+/// URPM spacing (urpm.2)
+pub const URPM_SPACING: i64 = 840;
