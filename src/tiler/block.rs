@@ -49,6 +49,17 @@ pub fn row_gap() -> i64 {
     IMPLANT_SPACING.max(HVNTM_SPACING - (contact_reach - HVNTM_ENCLOSURE))
 }
 
+/// Vertical gap between the bands of two rows, wider between two resistor
+/// rows, whose URPM is their outermost shape
+fn gap_between(upper: &MosRow, lower: &MosRow) -> i64 {
+    let resistors = [upper, lower].iter().all(|row| row.layout.bbox_of(Layer::Urpm).is_some());
+    if resistors {
+        row_gap().max(URPM_SPACING)
+    } else {
+        row_gap()
+    }
+}
+
 /// Round a length down to the grid
 fn on_grid(length: i64) -> i64 {
     length.div_euclid(GRID) * GRID
@@ -78,7 +89,7 @@ pub fn block(rows: &[MosRow], well: Option<&str>, ground: &str) -> Block {
         let ring_nets = if index == 0 { 1 + well.is_some() as usize } else { 0 };
         let height = bbox.height().max(band_height(band.nets().len() + ring_nets));
         band.y0 = top - height;
-        top = band.y0 - row_gap();
+        top = band.y0 - rows.get(index + 1).map_or(0, |next| gap_between(row, next));
         bands.push(band);
     }
 
