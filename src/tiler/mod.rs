@@ -6,6 +6,7 @@ pub mod mos;
 pub mod ring;
 pub mod via;
 pub mod block;
+pub mod res;
 pub mod route;
 pub mod views;
 pub use views::views;
