@@ -6,12 +6,13 @@
 
 use std::path::{Path, PathBuf};
 
-use puktrip::circuit::{Cell, Device, Mos, MosKind};
+use puktrip::circuit::{Cell, Device, Mos, MosKind, Res, ResWidth};
 use puktrip::netlist::cell_spice;
 use puktrip::tiler::block::{assemble, block, check};
 use puktrip::tiler::geometry::Layout;
 use puktrip::tiler::gds;
 use puktrip::tiler::mos::{mos_row, Finger, GateSide, RowSpec};
+use puktrip::tiler::res::{res_row, ResRowSpec};
 
 /// Transistors of a cell in the group `prefix`
 fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
@@ -22,6 +23,34 @@ fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
             Device::Res(_) => None,
         })
         .collect()
+}
+
+/// Resistor units of a cell in the group `prefix`
+fn resistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Res> {
+    cell.group(prefix)
+        .into_iter()
+        .filter_map(|d| match d {
+            Device::Res(r) => Some(r),
+            Device::Mos(_) => None,
+        })
+        .collect()
+}
+
+/// Two resistor chains of different lengths, one row each
+fn res_rows(name: &str) -> Result<(Cell, Layout), String> {
+    let mut cell = Cell::new(name, &["A", "B", "C", "D", "VSS"]);
+    cell.add_res_chain("R1", 6, ResWidth::W069, 10_000, "A", "B", "VSS");
+    cell.add_res_chain("R2", 2, ResWidth::W069, 5_980, "C", "D", "VSS");
+
+    // Give each body length a row of its own
+    let mut rows = Vec::new();
+    for (prefix, l_nm) in [("R1", 10_000), ("R2", 5_980)] {
+        let chain = ResRowSpec::chain(&resistors(&cell, prefix))?;
+        rows.push(res_row(&ResRowSpec { width: ResWidth::W069, l_nm, chains: vec![chain] })?);
+    }
+    let guarded = block(&rows, None, "VSS");
+    let (layout, _) = assemble(name, &[guarded], "VSS", false, &cell.ports);
+    Ok((cell, layout))
 }
 
 /// Two mirror outputs with their own drains, two fingers each
@@ -68,7 +97,11 @@ fn write(root: &Path, cell: &Cell, layout: &Layout) -> Result<(), String> {
 
 fn main() {
     let root = PathBuf::from(std::env::args().nth(1).unwrap_or_else(|| "/work/scratch/layout".to_string()));
-    let cases = [pair_row("lay_prow", MosKind::Pfet5), pair_row("lay_nrow", MosKind::Nfet5)];
+    let resistor = res_rows("lay_res").unwrap_or_else(|message| {
+        eprintln!("{message}");
+        std::process::exit(1);
+    });
+    let cases = [pair_row("lay_prow", MosKind::Pfet5), pair_row("lay_nrow", MosKind::Nfet5), resistor];
     for (cell, layout) in &cases {
         if let Err(message) = write(&root, cell, layout) {
             eprintln!("{message}");
