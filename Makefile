@@ -9,7 +9,7 @@ export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo
 export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export RUSTUP_HOME ?= /root/.rustup
 
-.PHONY: all tool views update test unit signoff pending clean
+.PHONY: all tool views update test unit peak-check signoff pending clean
 
 all: views
 
@@ -31,6 +31,10 @@ update: views
 # Run the unit and integration tests
 unit: tool
 	cargo test --release --locked
+
+# Compare the peak sizer with ngspice alone
+peak-check: tool
+	cargo test --release --locked --test peak_vs_ngspice
 
 # Judge the built views
 signoff: views

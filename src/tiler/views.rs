@@ -2,9 +2,244 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::cells::PeakSizing;
+use crate::cells::{peak_cell, PeakSizing, PEAK_PORTS, RES_WIDTH};
+use crate::circuit::{Cell, Device, Mos, MosKind};
+
+use super::block::{assemble, block, check, Block};
+use super::geometry::Layout;
+use super::lef::{self, Direction, PortInfo, Use};
+use super::mos::{mos_row, Finger, GateSide, MosRow, RowSpec};
+use super::res::{res_row, ResRowSpec};
+use super::gds;
+
+/// Most R1 units in one resistor row
+pub const R1_UNITS_PER_ROW: usize = 32;
 
 /// GDS and LEF of every laid-out cell, rendered in memory
-pub fn views(_peak: &PeakSizing, _build: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
-    Err("the tiler for tsd_peak is not built yet".to_string())
+pub fn views(peak: &PeakSizing, build: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let layout = peak_layout(peak)?;
+    let bytes = gds_bytes(&layout)?;
+    let lef = lef::lef(&layout, &peak_ports())?;
+    Ok(vec![
+        (build.join("gds/tsd_peak.gds"), bytes),
+        (build.join("lef/tsd_peak.lef"), lef.into_bytes()),
+    ])
+}
+
+/// Port directions of tsd_peak
+pub fn peak_ports() -> Vec<PortInfo> {
+    PEAK_PORTS
+        .iter()
+        .map(|name| match *name {
+            "VDD" => PortInfo::new(name, Direction::Inout, Use::Power),
+            "VSS" => PortInfo::new(name, Direction::Inout, Use::Ground),
+            "IHYST" => PortInfo::new(name, Direction::Output, Use::Signal),
+            _ => PortInfo::new(name, Direction::Input, Use::Signal),
+        })
+        .collect()
+}
+
+/// Serialise a layout as GDS bytes
+fn gds_bytes(layout: &Layout) -> Result<Vec<u8>, String> {
+    let folder = std::env::temp_dir().join(format!("puktrip-gds-{}-{}", std::process::id(), layout.name));
+    let path = folder.join("cell.gds");
+    gds::write(layout, &path)?;
+    let bytes = std::fs::read(&path).map_err(|e| format!("cannot read back {}: {e}", path.display()));
+    std::fs::remove_dir_all(&folder).ok();
+    bytes
+}
+
+/// Transistors of a device group
+fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
+    cell.group(prefix)
+        .into_iter()
+        .filter_map(|d| match d {
+            Device::Mos(m) => Some(m),
+            Device::Res(_) => None,
+        })
+        .collect()
+}
+
+/// Unit order of several devices, mirrored about the row centre
+///
+/// Each half takes half of every device's units, in runs of two so that
+/// neighbours share a drain. Odd units go to the centre.
+pub fn centroid(counts: &[usize]) -> Vec<usize> {
+    // Split each device's half into runs
+    let mut runs: Vec<Vec<usize>> = Vec::new();
+    let mut totals: Vec<(usize, usize)> = Vec::new();
+    for (device, count) in counts.iter().enumerate() {
+        let half = count / 2;
+        let mut left = half;
+        let mut device_runs = Vec::new();
+        while left > 0 {
+            let take = left.min(2);
+            device_runs.push(vec![device; take]);
+            left -= take;
+        }
+        totals.push((device, device_runs.len()));
+        runs.extend(device_runs);
+    }
+
+    // Interleave the runs by share of each device
+    let mut placed = vec![0usize; counts.len()];
+    let mut half: Vec<usize> = Vec::new();
+    let run_total: usize = totals.iter().map(|(_, n)| n).sum();
+    for step in 0..run_total {
+        let target = |n: usize| (step + 1) as f64 * n as f64 / run_total as f64;
+        let (device, _) = totals
+            .iter()
+            .filter(|(d, n)| placed[*d] < *n)
+            .max_by(|(a, na), (b, nb)| {
+                let lag_a = target(*na) - placed[*a] as f64;
+                let lag_b = target(*nb) - placed[*b] as f64;
+                lag_a.total_cmp(&lag_b).then(b.cmp(a))
+            })
+            .copied()
+            .expect("a run is left");
+        let size = counts[device] / 2;
+        let taken: usize = placed[device] * 2;
+        half.extend(vec![device; (size - taken).min(2)]);
+        placed[device] += 1;
+    }
+
+    // Mirror the half about the odd units
+    let mut order = half.clone();
+    for (device, count) in counts.iter().enumerate() {
+        if count % 2 == 1 {
+            order.push(device);
+        }
+    }
+    order.extend(half.iter().rev());
+    order
+}
+
+/// Fingers of devices in a given unit order, flipping within each run
+fn ordered_fingers(groups: &[Vec<&Mos>], order: &[usize]) -> Vec<Finger> {
+    let mut next = vec![0usize; groups.len()];
+    let mut fingers = Vec::new();
+    let mut run_index = 0;
+    for (position, device) in order.iter().enumerate() {
+        if position > 0 && order[position - 1] != *device {
+            run_index = 0;
+        }
+        let mos = groups[*device][next[*device]];
+        next[*device] += 1;
+        fingers.push(Finger::from_mos(mos, run_index % 2 == 1));
+        run_index += 1;
+    }
+    fingers
+}
+
+/// One row of fingers of several device groups in common-centroid order
+fn centroid_row(cell: &Cell, prefixes: &[&str], kind: MosKind, rail: &str) -> Result<MosRow, String> {
+    let groups: Vec<Vec<&Mos>> = prefixes.iter().map(|p| transistors(cell, p)).collect();
+    let first = groups.iter().flatten().next().ok_or_else(|| format!("no devices in {prefixes:?}"))?;
+    let (w_nm, l_nm) = (first.w_nm, first.l_nm);
+    if let Some(odd) = groups.iter().flatten().find(|m| m.w_nm != w_nm || m.l_nm != l_nm || m.kind != kind) {
+        return Err(format!("{} differs from the unit of its row", odd.name));
+    }
+    let counts: Vec<usize> = groups.iter().map(|g| g.len()).collect();
+    let fingers = ordered_fingers(&groups, &centroid(&counts));
+    Ok(mos_row(&RowSpec { kind, w_nm, l_nm, rail: rail.to_string(), gates: GateSide::Top, fingers }))
+}
+
+/// Resistor rows of R1, split into rows of at most R1_UNITS_PER_ROW, and R3
+fn resistor_rows(peak: &PeakSizing) -> Result<Vec<MosRow>, String> {
+    let mut r1_nets = vec!["VDD".to_string()];
+    r1_nets.extend((1..peak.r1_units).map(|k| format!("R1_n{k}")));
+    r1_nets.push("B".to_string());
+    let mut rows = Vec::new();
+    for chunk in r1_nets.windows(2).collect::<Vec<_>>().chunks(R1_UNITS_PER_ROW) {
+        let mut nets: Vec<String> = chunk.iter().map(|pair| pair[0].clone()).collect();
+        nets.push(chunk.last().expect("chunk")[1].clone());
+        rows.push(res_row(&ResRowSpec { width: RES_WIDTH, l_nm: peak.r1_l_nm, chains: vec![nets] })?);
+    }
+    let mut r3_nets = vec!["A".to_string()];
+    r3_nets.extend((1..peak.r3_units).map(|k| format!("R3_n{k}")));
+    r3_nets.push("B".to_string());
+    rows.push(res_row(&ResRowSpec { width: RES_WIDTH, l_nm: peak.r3_l_nm, chains: vec![r3_nets] })?);
+    Ok(rows)
+}
+
+/// The peaking source: PMOS block, NMOS block and resistor block
+pub fn peak_layout(peak: &PeakSizing) -> Result<Layout, String> {
+    let cell = peak_cell(peak);
+
+    // Place M2 and M3, then their cascodes, common-centroid
+    let pmos_rows = vec![
+        centroid_row(&cell, &["M2", "M3"], MosKind::Pfet5, "VDD")?,
+        centroid_row(&cell, &["MC2", "MC3"], MosKind::Pfet5, "VDD")?,
+        centroid_row(&cell, &["MCB"], MosKind::Pfet5, "VDD")?,
+    ];
+    let pmos = block(&pmos_rows, Some("VDD"), "VSS");
+
+    // Place the IB mirror and its cascodes, then the switch
+    let nmos_rows = vec![
+        centroid_row(&cell, &["MNB", "MN", "MNP"], MosKind::Nfet5, "VSS")?,
+        centroid_row(&cell, &["MNC", "MNK", "MNPK"], MosKind::Nfet5, "VSS")?,
+        centroid_row(&cell, &["M1"], MosKind::Nfet5, "VSS")?,
+    ];
+    let nmos = block(&nmos_rows, None, "VSS");
+
+    // Place R1 and R3 in their own guard ring
+    let resistors = block(&resistor_rows(peak)?, None, "VSS");
+
+    let blocks: Vec<Block> = vec![pmos, nmos, resistors];
+    let ports: Vec<String> = PEAK_PORTS.iter().map(|p| p.to_string()).collect();
+    let (layout, _) = assemble("tsd_peak", &blocks, "VSS", false, &ports);
+    check(&layout)?;
+    for port in &ports {
+        if !layout.pins.iter().any(|(name, _, _)| name == port) {
+            return Err(format!("tsd_peak: port {port} has no pin"));
+        }
+    }
+
+    // Move the cell so its lower-left corner is the origin
+    let bbox = layout.bbox().ok_or("tsd_peak has no shapes")?;
+    Ok(layout.moved(-bbox.x0, -bbox.y0))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn is_mirrored(order: &[usize]) -> bool {
+        order.iter().eq(order.iter().rev())
+    }
+
+    #[test]
+    fn centroid_keeps_counts_and_mirrors() {
+        for counts in [vec![8, 14], vec![14, 8], vec![8, 5], vec![2, 4, 1], vec![1], vec![6]] {
+            let order = centroid(&counts);
+            for (device, count) in counts.iter().enumerate() {
+                assert_eq!(order.iter().filter(|d| **d == device).count(), *count, "{counts:?}: {order:?}");
+            }
+            let odd = counts.iter().filter(|c| *c % 2 == 1).count();
+            if odd <= 1 {
+                assert!(is_mirrored(&order), "{counts:?}: {order:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn centroid_centres_each_device() {
+        let order = centroid(&[8, 14]);
+        let centre = (order.len() as f64 - 1.0) / 2.0;
+        for device in 0..2 {
+            let places: Vec<f64> = order.iter().enumerate().filter(|(_, d)| **d == device).map(|(i, _)| i as f64).collect();
+            let mean = places.iter().sum::<f64>() / places.len() as f64;
+            assert!((mean - centre).abs() < 1e-9, "device {device} centred at {mean}, row centre {centre}");
+        }
+    }
+
+    #[test]
+    fn example_peak_lays_out_cleanly() {
+        let layout = peak_layout(&PeakSizing::example()).expect("layout");
+        let bbox = layout.bbox().expect("shapes");
+        assert_eq!((bbox.x0, bbox.y0), (0, 0));
+        for port in PEAK_PORTS {
+            assert!(layout.pins.iter().any(|(name, _, _)| name == port), "no pin for {port}");
+        }
+    }
 }
