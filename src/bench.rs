@@ -101,3 +101,46 @@ echo \"ihyst_temp_pct = $&spread_temp\"
         temp_middle = temps.len() / 2,
     )
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn spec() -> Spec {
+        crate::spec::load(Path::new("specs/tsd.toml"), Path::new("signoff/tsd.limits.toml")).expect("specification")
+    }
+
+    #[test]
+    fn sweep_points_end_on_their_limits() {
+        let supplies = points(3.5, 5.5, 0.1);
+        assert_eq!(supplies.len(), 21);
+        assert!((supplies[10] - 4.5).abs() < 1e-9 && (supplies[20] - 5.5).abs() < 1e-9);
+        let temps = points(100.0, 180.0, 5.0);
+        assert_eq!(temps.len(), 17);
+        assert!((temps[8] - 140.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn peak_bench_solves_every_point() {
+        let text = peak(&spec(), 125_000.0);
+        assert_eq!(text.matches("alterparam vdd = ").count(), 22, "21 supplies and the restore");
+        assert_eq!(text.matches("option temp=").count(), 17);
+        assert!(text.contains("/ihyst_vdd[10]") && text.contains("/ihyst_temp[8]"));
+        for (net, _) in PEAK_NODESETS {
+            assert!(text.contains(&format!("v(xdut.{net})={{vdd-")), "no guess for {net}");
+        }
+        for figure in ["ihyst_ua", "ihyst_vdd_pct", "ihyst_temp_pct"] {
+            assert!(text.contains(&format!("echo \"{figure} = $&")), "{figure} is not printed");
+        }
+    }
+
+    #[test]
+    fn bias_is_the_specification_value_at_its_temperature() {
+        let spec = spec();
+        let text = peak(&spec, 125_000.0);
+        let line = text.lines().find(|l| l.starts_with("Bptat")).expect("PTAT source");
+        let volts: f64 = line.split("V = ").nth(1).unwrap().split('*').next().unwrap().parse().unwrap();
+        assert!((volts / 125_000.0 - spec.ib_a).abs() < 1e-12);
+    }
+}

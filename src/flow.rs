@@ -92,6 +92,21 @@ fn print_measurements(spec: &Spec, data: &peak::PeakData) {
                 println!("  PMOS unit, {}: n = {n:.3} at 100 nA and {design_c} C", process.process);
             }
         }
+
+        // Print the V_SG slope over the widest pair of temperatures
+        let (first, last) = (process.pmos.first(), process.pmos.last());
+        if let (Some(cold), Some(hot)) = (first, last) {
+            if let (Ok(low), Ok(high)) = (cold.drive_at(1e-7), hot.drive_at(1e-7)) {
+                let slope = (high - low) / (hot.temp_c - cold.temp_c);
+                println!(
+                    "  PMOS unit, {}: dV_SG/dT = {:+.3} mV/K at 100 nA, {} to {} C",
+                    process.process,
+                    slope * 1e3,
+                    cold.temp_c,
+                    hot.temp_c
+                );
+            }
+        }
     }
     println!("  res_xhigh_po_0p69: {:.1} ohm/um, heads {:.0} ohm", data.res_ohm_per_um, data.res_head_ohm);
     println!("  res_xhigh_po change from 27 to {design_c} C: {:+.3} %", 100.0 * data.res_tc_fraction);

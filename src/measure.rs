@@ -97,20 +97,25 @@ fn cap_of(res: &str) -> &'static str {
 
 /// Run one ngspice deck in its own folder and return what it printed
 pub fn run_deck(folder: &Path, deck: &str) -> Result<String, String> {
+    run_deck_with("ngspice", folder, deck)
+}
+
+/// Run a deck with a given simulator command
+fn run_deck_with(program: &str, folder: &Path, deck: &str) -> Result<String, String> {
     std::fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
     std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         .map_err(|e| format!("cannot write in {}: {e}", folder.display()))?;
     std::fs::write(folder.join("deck.sp"), deck).map_err(|e| format!("cannot write deck: {e}"))?;
 
     // Run in batch mode with this folder's start-up file
-    let output = Command::new("ngspice")
+    let output = Command::new(program)
         .arg("-b")
         .arg("deck.sp")
         .current_dir(folder)
         .env("SPICE_USERINIT_DIR", folder)
         .env("OMP_NUM_THREADS", "1")
         .output()
-        .map_err(|e| format!("cannot run ngspice ({e}); install ngspice and put it on PATH"))?;
+        .map_err(|e| format!("cannot run {program} ({e}); install ngspice and put it on PATH"))?;
     let mut text = String::from_utf8_lossy(&output.stdout).to_string();
     text.push_str(&String::from_utf8_lossy(&output.stderr));
     std::fs::write(folder.join("run.out"), &text).ok();
@@ -370,6 +375,22 @@ mod tests {
         assert_eq!(printed("x = 1.5\nr0 = 2e3\n", "r0").unwrap(), 2000.0);
         assert!(printed("r0 = abc\n", "r0").is_err());
         assert!(printed("nothing\n", "r0").is_err());
+    }
+
+    #[test]
+    fn missing_simulator_fails() {
+        let folder = std::env::temp_dir().join(format!("puktrip-nosim-{}", std::process::id()));
+        let error = run_deck_with("ngspice-absent", &folder, "* empty\n.end\n").unwrap_err();
+        assert!(error.contains("install ngspice"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn deck_errors_fail() {
+        let folder = std::env::temp_dir().join(format!("puktrip-baddeck-{}", std::process::id()));
+        let error = run_deck(&folder, "* broken\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n").unwrap_err();
+        assert!(error.contains("ngspice"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
     }
 
     #[test]
