@@ -1,6 +1,6 @@
 //! Cell topologies
 
-use crate::circuit::{Cell, MosKind, ResWidth};
+use crate::circuit::{Cell, MosKind, PnpKind, ResWidth};
 
 /// Unit sizes and counts of the peaking source
 #[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
@@ -97,5 +97,77 @@ pub fn peak_cell(s: &PeakSizing) -> Cell {
     // Add the resistors
     cell.add_res_chain("R1", s.r1_units, RES_WIDTH, s.r1_l_nm, "VDD", "B", "VSS");
     cell.add_res_chain("R3", s.r3_units, RES_WIDTH, s.r3_l_nm, "A", "B", "VSS");
+    cell
+}
+
+/// Sizes of the temperature sensor
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct SensorSizing {
+    pub pnp: PnpKind,
+    pub pnp_count: usize,
+    /// Mirror unit, stacked in series in each mirror device
+    pub unit_w_nm: i64,
+    pub unit_l_nm: i64,
+    pub stack: usize,
+    /// Cascode of each mirror side
+    pub cascode_w_nm: i64,
+    pub cascode_l_nm: i64,
+}
+
+/// Ports of tsd_sensor
+pub const SENSOR_PORTS: [&str; 4] = ["VDD", "VSS", "IB", "VNTC"];
+
+/// The sensor: a substrate PNP fed from a cascoded PMOS mirror of IB
+///
+/// IB is drawn out of the cell through the stacked input diodes.
+pub fn sensor_cell(s: &SensorSizing) -> Cell {
+    let mut cell = Cell::new("tsd_sensor", &SENSOR_PORTS);
+    let p = MosKind::Pfet5;
+
+    // Add the input diodes
+    cell.add_mos_stack("MSA", s.stack, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "G1", "VDD");
+    cell.add_mos("MSC", 1, p, s.cascode_w_nm, s.cascode_l_nm, ["IB", "IB", "G1", "VDD"]);
+
+    // Add the cascoded output
+    cell.add_mos_stack("MSO", s.stack, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "X", "VDD");
+    cell.add_mos("MSOC", 1, p, s.cascode_w_nm, s.cascode_l_nm, ["VNTC", "IB", "X", "VDD"]);
+
+    // Add the PNP, base and collector on the substrate
+    cell.add_pnp("Q1", s.pnp_count, s.pnp, ["VSS", "VSS", "VNTC"]);
+    cell
+}
+
+/// Sizes of the ladder and R4
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct LadderSizing {
+    /// Ladder unit body length and the number of units above R4
+    pub unit_l_nm: i64,
+    pub units: usize,
+    /// Units between R4's top and each tap, for CODE 00, 01 and 10
+    pub taps: Vec<usize>,
+    pub r4_l_nm: i64,
+    pub r4_units: usize,
+}
+
+/// Ports of tsd_ladder
+pub const LADDER_PORTS: [&str; 6] = ["VBG", "VSS", "HYST", "TAP0", "TAP1", "TAP2"];
+
+/// The ladder from VBG to VSS, with R4 at its foot
+///
+/// The caller guarantees that the taps fall strictly from TAP0 to TAP2 and
+/// that TAP2 stands at least one unit above HYST.
+pub fn ladder_cell(s: &LadderSizing) -> Cell {
+    let mut cell = Cell::new("tsd_ladder", &LADDER_PORTS);
+    let nodes = ["VBG", "TAP0", "TAP1", "TAP2", "HYST"];
+    let heights = [s.units, s.taps[0], s.taps[1], s.taps[2], 0];
+
+    // Chain the units between neighbouring nodes
+    for index in 0..4 {
+        let count = heights[index] - heights[index + 1];
+        cell.add_res_chain(&format!("RL{index}"), count, RES_WIDTH, s.unit_l_nm, nodes[index], nodes[index + 1], "VSS");
+    }
+
+    // Add R4 at the foot
+    cell.add_res_chain("R4", s.r4_units, RES_WIDTH, s.r4_l_nm, "HYST", "VSS", "VSS");
     cell
 }

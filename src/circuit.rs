@@ -67,10 +67,38 @@ pub struct Res {
     pub sub: String,
 }
 
+/// Kit substrate PNPs, named by emitter size
+#[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
+pub enum PnpKind {
+    W068,
+    W340,
+}
+
+impl PnpKind {
+    /// Kit model name
+    pub fn model(self) -> &'static str {
+        match self {
+            PnpKind::W068 => "sky130_fd_pr__pnp_05v5_W0p68L0p68",
+            PnpKind::W340 => "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+        }
+    }
+}
+
+/// One substrate PNP
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pnp {
+    pub name: String,
+    pub kind: PnpKind,
+    pub collector: String,
+    pub base: String,
+    pub emitter: String,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub enum Device {
     Mos(Mos),
     Res(Res),
+    Pnp(Pnp),
 }
 
 impl Device {
@@ -78,6 +106,7 @@ impl Device {
         match self {
             Device::Mos(m) => &m.name,
             Device::Res(r) => &r.name,
+            Device::Pnp(q) => &q.name,
         }
     }
 }
@@ -145,6 +174,52 @@ impl Cell {
                 a: top,
                 b: bottom,
                 sub: sub.to_string(),
+            }));
+        }
+    }
+
+    /// Add a series stack of `count` fingers from `top` down to `bottom`
+    ///
+    /// Every finger shares the gate and the body. The inner nets are named
+    /// PREFIX_s1, PREFIX_s2, ... from the top.
+    #[allow(clippy::too_many_arguments)]
+    pub fn add_mos_stack(
+        &mut self,
+        prefix: &str,
+        count: usize,
+        kind: MosKind,
+        w_nm: i64,
+        l_nm: i64,
+        top: &str,
+        gate: &str,
+        bottom: &str,
+        body: &str,
+    ) {
+        for index in 0..count {
+            let source = if index == 0 { top.to_string() } else { format!("{prefix}_s{index}") };
+            let drain = if index + 1 == count { bottom.to_string() } else { format!("{prefix}_s{}", index + 1) };
+            self.devices.push(Device::Mos(Mos {
+                name: format!("{prefix}_{index}"),
+                kind,
+                w_nm,
+                l_nm,
+                drain,
+                gate: gate.to_string(),
+                source,
+                body: body.to_string(),
+            }));
+        }
+    }
+
+    /// Add `count` PNPs in parallel, named PREFIX_0, PREFIX_1, ...
+    pub fn add_pnp(&mut self, prefix: &str, count: usize, kind: PnpKind, nets: [&str; 3]) {
+        for index in 0..count {
+            self.devices.push(Device::Pnp(Pnp {
+                name: format!("{prefix}_{index}"),
+                kind,
+                collector: nets[0].to_string(),
+                base: nets[1].to_string(),
+                emitter: nets[2].to_string(),
             }));
         }
     }

@@ -2,9 +2,9 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::cells::{peak_cell, PeakSizing};
+use crate::cells::{ladder_cell, peak_cell, sensor_cell, LadderSizing, PeakSizing, SensorSizing};
 use crate::measure::thermal_voltage;
-use crate::sizer::{self, peak};
+use crate::sizer::{self, ladder, peak};
 use crate::spec::{self, Spec};
 use crate::{bench, netlist};
 
@@ -31,6 +31,14 @@ pub struct Sized {
     pub r3_ohm: f64,
     /// Predicted I_HYST at the bias temperature on tt, in A
     pub ihyst_a: f64,
+    pub sensor: SensorSizing,
+    pub ladder: LadderSizing,
+    /// Ladder unit, R4 and whole ladder, in ohm
+    pub unit_ohm: f64,
+    pub r4_ohm: f64,
+    pub total_ohm: f64,
+    /// Predicted hysteresis width of each code, in C
+    pub dh_c: Vec<f64>,
 }
 
 /// Print the ported equations of the peaking source
@@ -62,6 +70,12 @@ pub fn size(context: &Context, spec_path: &Path) -> Result<Sized, String> {
     let design = peak::size(&spec, &units, &data)?;
     print_design(&spec, &design);
 
+    // Measure and size the sensor, the ladder and R4
+    let ladder_data = sizer::measure_ladder(&runs, &spec, &data)?;
+    print_pnp(&spec, &ladder_data);
+    let chain = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&design))?;
+    print_ladder(&spec, &chain);
+
     let reference_ohm =
         data.res_head_ohm + data.res_ohm_per_um * bench::REFERENCE_L_NM as f64 / 1000.0;
     let sized = Sized {
@@ -70,6 +84,12 @@ pub fn size(context: &Context, spec_path: &Path) -> Result<Sized, String> {
         r1_ohm: design.r1_ohm,
         r3_ohm: design.r3_ohm,
         ihyst_a: design.ihyst_design,
+        sensor: chain.sensor.clone(),
+        ladder: chain.ladder.clone(),
+        unit_ohm: chain.unit_ohm,
+        r4_ohm: chain.r4_ohm,
+        total_ohm: chain.total_ohm,
+        dh_c: chain.codes.iter().map(|c| c.dh_c).collect(),
     };
 
     // Save only after every check has passed
@@ -132,6 +152,87 @@ fn print_design(spec: &Spec, design: &peak::PeakDesign) {
     }
 }
 
+fn print_pnp(spec: &Spec, data: &ladder::LadderData) {
+    let (low, high) = spec.window_c();
+    println!(
+        "  {}, {} x, PTAT bias {} uA at {} C, {low} to {high} C:",
+        ladder::SENSOR_PNP.model(),
+        ladder::SENSOR_PNP_COUNT,
+        spec.ib_a * 1e6,
+        spec.ib_at_c
+    );
+    for code in &spec.codes_c {
+        if let (Ok(value), Ok(slope)) = (data.pnp.value_at(*code), data.pnp.slope_at(*code)) {
+            println!("    V_NTC {value:.4} V, slope {:+.3} mV/K at {code} C", slope * 1e3);
+        }
+    }
+    println!("  res_xhigh_po corners: {:.1} % from typical at most", 100.0 * data.res_corner);
+    println!(
+        "  kit mismatch: PMOS V_T {:.1} mV um, res_xhigh_po {:.2} % um, PNP I_S {:.2} %",
+        data.mismatch.pmos_vth * 1e3,
+        data.mismatch.res * 100.0,
+        data.mismatch.pnp_is * 100.0
+    );
+}
+
+fn print_ladder(spec: &Spec, design: &ladder::LadderDesign) {
+    let s = &design.sensor;
+    let l = &design.ladder;
+    println!("tsd_sensor sizing");
+    println!(
+        "  mirror {} x {}/{} um in series per side, cascodes {}/{} um, PNP {} x",
+        s.stack,
+        s.unit_w_nm as f64 / 1e3,
+        s.unit_l_nm as f64 / 1e3,
+        s.cascode_w_nm as f64 / 1e3,
+        s.cascode_l_nm as f64 / 1e3,
+        s.pnp_count
+    );
+    println!("  mirror mismatch: trip sigma {:.2} C", design.mirror_sigma_c);
+    println!("tsd_ladder sizing");
+    println!(
+        "  ladder ΔV_k = I_HYST * R4 * (R_T - R_k) / R_T = ΔH * |d(V_NTC - V_REF,k)/dT|"
+    );
+    println!(
+        "  {} units x {} um = {:.2} kohm each, R_T {:.3} Mohm, {:.3} uA from {} V",
+        l.units,
+        l.unit_l_nm as f64 / 1e3,
+        design.unit_ohm / 1e3,
+        design.total_ohm / 1e6,
+        spec.vbg / design.total_ohm * 1e6,
+        spec.vbg
+    );
+    println!("  R4 {} x {} um = {:.2} kohm", l.r4_units, l.r4_l_nm as f64 / 1e3, design.r4_ohm / 1e3);
+    println!("  code C  tap  V_tap V   rounding C  factor  release C  I_HYST uA  ΔV mV   ΔH C");
+    for (code, tap) in design.codes.iter().zip(&l.taps) {
+        println!(
+            "  {:6.0}  {tap:3}  {:.4}   {:+.3}      {:.4}  {:8.2}   {:.3}      {:6.2}  {:.2}",
+            code.code_c,
+            code.tap_v,
+            code.rounding_c,
+            code.factor,
+            code.release_c,
+            code.ihyst_release * 1e6,
+            code.dv * 1e3,
+            code.dh_c
+        );
+    }
+    println!(
+        "  ΔH spread {:.2} C between codes {} and {} C (at most {} C)",
+        design.spread_c,
+        design.spread_codes.0,
+        design.spread_codes.1,
+        ladder::SPREAD_MAX_C
+    );
+    println!("Trip-error budget");
+    println!("  part                              sigma C  bound C  from");
+    for line in &design.budget {
+        println!("  {:32}  {:7.2}  {:7.2}  {}", line.part, line.sigma_c, line.bound_c, line.source);
+    }
+    let (sigma, bound) = design.budget_total();
+    println!("  {:32}  {sigma:7.2}  {bound:7.2}  against ±{} C", "total", ladder::TRIP_LIMIT_C);
+}
+
 /// Read the saved sizing
 pub fn load_sized(context: &Context) -> Result<Sized, String> {
     let path = context.build.join("size/tsd.toml");
@@ -158,6 +259,19 @@ pub fn views(context: &Context, spec_path: &Path, wanted: &[View]) -> Result<(),
         let cell = peak_cell(&sized.peak);
         files.push((context.build.join("cells/tsd_peak.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
         files.push((context.build.join("benches/peak.sp"), bench::peak(&spec, sized.reference_ohm).into_bytes()));
+        let header = vec![format!("PTAT bias {} uA at {} C, mirror stacks of {}", spec.ib_a * 1e6, spec.ib_at_c, sized.sensor.stack)];
+        let cell = sensor_cell(&sized.sensor);
+        files.push((context.build.join("cells/tsd_sensor.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
+        let header = vec![format!(
+            "R_T {:.4} Mohm, R4 {:.2} kohm, taps {:?} units above R4, predicted ΔH {} C",
+            sized.total_ohm / 1e6,
+            sized.r4_ohm / 1e3,
+            sized.ladder.taps,
+            sized.dh_c.iter().map(|d| format!("{d:.2}")).collect::<Vec<_>>().join(", ")
+        )];
+        let cell = ladder_cell(&sized.ladder);
+        files.push((context.build.join("cells/tsd_ladder.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
+        files.push((context.build.join("benches/ladder.sp"), bench::ladder(&spec, spec.ihyst_a).into_bytes()));
     }
 
     // Render layouts

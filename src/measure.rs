@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use crate::circuit::{MosKind, ResWidth};
+use crate::circuit::{MosKind, PnpKind, ResWidth};
 use crate::netlist::microns;
 
 /// Boltzmann constant over electron charge, in V/K
@@ -336,6 +336,199 @@ pub fn resistor(
         .collect()
 }
 
+/// Emitter-base voltage of the sensor PNP against temperature
+#[derive(Clone, Debug, PartialEq)]
+pub struct PnpCurve {
+    /// (temperature in C, V_EB in V), rising in temperature
+    pub points: Vec<(f64, f64)>,
+}
+
+impl PnpCurve {
+    /// Check the points of a sweep
+    pub fn new(points: Vec<(f64, f64)>) -> Result<PnpCurve, String> {
+        if points.len() < 3 {
+            return Err(format!("PNP sweep gave {} points, at least 3 needed", points.len()));
+        }
+        if points.windows(2).any(|p| p[1].0 <= p[0].0) {
+            return Err("PNP sweep temperatures do not rise".to_string());
+        }
+        if points.iter().any(|(_, v)| !v.is_finite() || *v <= 0.0 || *v > 1.5) {
+            return Err("PNP sweep gave a V_EB outside 0 to 1.5 V".to_string());
+        }
+        Ok(PnpCurve { points })
+    }
+
+    /// V_EB at a temperature, interpolated between sweep points
+    pub fn value_at(&self, temp_c: f64) -> Result<f64, String> {
+        for pair in self.points.windows(2) {
+            let (t0, v0) = pair[0];
+            let (t1, v1) = pair[1];
+            if t0 <= temp_c && temp_c <= t1 {
+                return Ok(v0 + (temp_c - t0) / (t1 - t0) * (v1 - v0));
+            }
+        }
+        Err(format!("{temp_c} C lies outside the PNP sweep"))
+    }
+
+    /// dV_EB/dT at a temperature, by the central difference of the neighbouring points
+    pub fn slope_at(&self, temp_c: f64) -> Result<f64, String> {
+        let step = self.points[1].0 - self.points[0].0;
+        let low = self.value_at(temp_c - step)?;
+        let high = self.value_at(temp_c + step)?;
+        Ok((high - low) / (2.0 * step))
+    }
+
+    /// Temperature at which V_EB equals a voltage, by bisection
+    pub fn temp_at(&self, volts: f64) -> Result<f64, String> {
+        let (first, last) = (self.points[0], self.points[self.points.len() - 1]);
+        let inside = (volts - first.1) * (volts - last.1) <= 0.0;
+        if !inside {
+            return Err(format!("{volts:.4} V lies outside the PNP sweep"));
+        }
+        let (mut low, mut high) = (first.0, last.0);
+        for _ in 0..60 {
+            let middle = 0.5 * (low + high);
+            if (self.value_at(middle)? - volts) * (first.1 - volts) > 0.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Ok(0.5 * (low + high))
+    }
+}
+
+/// Sweep V_EB of `count` parallel PNPs over temperature at a PTAT bias
+///
+/// The bias is `bias_a` at `bias_at_c` and follows absolute temperature.
+#[allow(clippy::too_many_arguments)]
+pub fn pnp_curve(
+    run: &Path,
+    corner: &ModelCorner,
+    kind: PnpKind,
+    count: usize,
+    bias_a: f64,
+    bias_at_c: f64,
+    window_c: (f64, f64),
+    step_c: f64,
+) -> Result<PnpCurve, String> {
+    let mut deck = format!("* {} over temperature\n", kind.model());
+    for line in model_lines(corner)? {
+        deck.push_str(&line);
+        deck.push('\n');
+    }
+
+    // Feed the emitters from a PTAT source
+    deck.push_str(&format!("Bbias 0 e I = {bias_a:e}*(temper+273.15)/{:.2}\n", bias_at_c + 273.15));
+    for index in 0..count {
+        deck.push_str(&format!("XQ{index} 0 0 e {}\n", kind.model()));
+    }
+    deck.push_str(&format!(
+        ".control\ndc temp {} {} {step_c}\nwrdata vntc.txt v(e)\n.endc\n.end\n",
+        window_c.0, window_c.1
+    ));
+    run_deck(run, &deck)?;
+
+    // Expect one point per step
+    let points = read_columns(&run.join("vntc.txt"))?;
+    let expected = ((window_c.1 - window_c.0) / step_c).round() as usize + 1;
+    if points.len() != expected {
+        return Err(format!("{}: PNP sweep gave {} points, expected {expected}", run.display(), points.len()));
+    }
+    PnpCurve::new(points)
+}
+
+/// |V_GS| of diode-connected series stacks at a current and its neighbours
+///
+/// Returns, for each stack count, |V_GS| at current/1.2, current and 1.2 current.
+pub fn stack_diodes(
+    run: &Path,
+    corner: &ModelCorner,
+    kind: MosKind,
+    w_nm: i64,
+    l_nm: i64,
+    counts: &[usize],
+    current: f64,
+    temp_c: f64,
+) -> Result<Vec<[f64; 3]>, String> {
+    if kind != MosKind::Pfet5 {
+        return Err("stack sweep supports the 5 V PMOS only".to_string());
+    }
+    let mut deck = format!("* {} stacks\n", kind.model());
+    for line in model_lines(corner)? {
+        deck.push_str(&line);
+        deck.push('\n');
+    }
+
+    // Draw each stack from one supply, all gates on its bottom drain
+    let size = format!("w={} l={}", microns(w_nm), microns(l_nm));
+    deck.push_str("Vs s 0 6\nVscale k 0 1\n");
+    for &count in counts {
+        for index in 0..count {
+            let source = if index == 0 { "s".to_string() } else { format!("n{count}_{index}") };
+            let drain = if index + 1 == count { format!("g{count}") } else { format!("n{count}_{}", index + 1) };
+            deck.push_str(&format!("X{count}_{index} {drain} g{count} {source} s {} {size}\n", kind.model()));
+        }
+        deck.push_str(&format!("B{count} g{count} 0 I = {current:e}*v(k)\n"));
+    }
+
+    // Step the current by 1.2 each way
+    deck.push_str(&format!(".control\noption temp={temp_c}\n"));
+    for (index, scale) in [1.0 / 1.2, 1.0, 1.2].iter().enumerate() {
+        deck.push_str(&format!("alter vscale dc = {scale}\nop\n"));
+        for &count in counts {
+            deck.push_str(&format!("let v{count}_{index} = v(s)-v(g{count})\nprint v{count}_{index}\n"));
+        }
+    }
+    deck.push_str(".endc\n.end\n");
+    let text = run_deck(run, &deck)?;
+
+    // Read every drive and check it rises with current
+    let mut result = Vec::new();
+    for &count in counts {
+        let mut drives = [0.0; 3];
+        for (index, drive) in drives.iter_mut().enumerate() {
+            *drive = printed(&text, &format!("v{count}_{index}"))?;
+        }
+        if !(drives[0] < drives[1] && drives[1] < drives[2]) {
+            return Err(format!("{}: stack of {count} does not rise with current", run.display()));
+        }
+        result.push(drives);
+    }
+    Ok(result)
+}
+
+/// Mismatch coefficients of the kit's Monte Carlo models
+///
+/// Each is read from the `sw_mm_` line of the kit's global model file: a
+/// threshold in V for 1 um2, or a relative spread for 1 um2 (resistors) or
+/// for one device (PNP saturation current).
+pub fn kit_mismatch(name: &str) -> Result<f64, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let path = Path::new(&root).join("sky130A/libs.tech/combined/continuous/models_global.spice");
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    mismatch_in(&text, name).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// Value of `sw_mm_NAME` in a model file's text
+pub fn mismatch_in(text: &str, name: &str) -> Result<f64, String> {
+    let key = format!("sw_mm_{name}");
+    for line in text.lines() {
+        let body = line.trim_start_matches('+').trim();
+        let Some((left, right)) = body.split_once('=') else { continue };
+        if left.trim() != key {
+            continue;
+        }
+        let word = right.split(';').next().unwrap_or("").trim();
+        let value: f64 = word.parse().map_err(|_| format!("{key} is not a plain number: '{word}'"))?;
+        if !(value > 0.0 && value.is_finite()) {
+            return Err(format!("{key} is not positive"));
+        }
+        return Ok(value);
+    }
+    Err(format!("no mismatch coefficient {key}"))
+}
+
 /// Folder for one measurement run
 pub fn run_folder(root: &Path, name: &str) -> PathBuf {
     root.join(name)
@@ -391,6 +584,27 @@ mod tests {
         let error = run_deck(&folder, "* broken\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n").unwrap_err();
         assert!(error.contains("ngspice"), "{error}");
         std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn mismatch_lines() {
+        let text = "+ sw_mm_a = 1.2e-2 ;  comment\n+ sw_mm_b = {3*x}\n+ sw_mm_c = -1\n";
+        assert_eq!(mismatch_in(text, "a").unwrap(), 1.2e-2);
+        assert!(mismatch_in(text, "b").unwrap_err().contains("plain number"));
+        assert!(mismatch_in(text, "c").is_err());
+        assert!(mismatch_in(text, "d").unwrap_err().contains("no mismatch"));
+    }
+
+    #[test]
+    fn pnp_curve_reads_and_refuses() {
+        let curve = PnpCurve::new(vec![(130.0, 0.55), (131.0, 0.548), (132.0, 0.546)]).unwrap();
+        assert!((curve.slope_at(131.0).unwrap() + 2e-3).abs() < 1e-12);
+        assert!((curve.temp_at(0.547).unwrap() - 131.5).abs() < 1e-9);
+        assert!(curve.slope_at(132.0).is_err());
+        assert!(curve.temp_at(0.6).is_err());
+        assert!(PnpCurve::new(vec![(130.0, 0.55), (131.0, 0.548)]).is_err());
+        assert!(PnpCurve::new(vec![(130.0, 0.55), (129.0, 0.548), (132.0, 0.546)]).is_err());
+        assert!(PnpCurve::new(vec![(130.0, 0.55), (131.0, f64::NAN), (132.0, 0.546)]).is_err());
     }
 
     #[test]

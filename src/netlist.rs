@@ -41,6 +41,9 @@ pub fn cell_spice(cell: &Cell, header: &[String]) -> String {
                 r.width.model(),
                 microns(r.l_nm)
             )),
+            Device::Pnp(q) => {
+                out.push_str(&format!("X{} {} {} {} {}\n", q.name, q.collector, q.base, q.emitter, q.kind.model()))
+            }
         }
     }
     out.push_str(&format!(".ends {}\n", cell.name));

@@ -36,6 +36,10 @@ pub struct Spec {
     pub ib_a: f64,
     pub ib_at_c: f64,
     pub ihyst_a: f64,
+    /// Bandgap voltage at the top of the ladder, in V
+    pub vbg: f64,
+    /// Current the ladder draws from VBG, in A
+    pub ladder_a: f64,
     pub corners: Vec<Corner>,
 }
 
@@ -173,7 +177,7 @@ pub fn locked_corners(path: &Path) -> Result<Vec<Corner>, String> {
 pub fn parse(body: &str, locked: &[Corner]) -> Result<Spec, String> {
     let root: Value = body.parse().map_err(|e| format!("not valid TOML: {e}"))?;
     let top = root.as_table().ok_or("expected a table")?;
-    known(top, "", &["kit", "trip", "supply", "bias", "peak", "corner"])?;
+    known(top, "", &["kit", "trip", "supply", "bias", "peak", "ladder", "corner"])?;
 
     // Check the kit
     let kit = text(top, "", "kit")?.to_string();
@@ -229,6 +233,16 @@ pub fn parse(body: &str, locked: &[Corner]) -> Result<Spec, String> {
     if ihyst_a <= 0.0 {
         return Err("peak.ihyst: must be positive".to_string());
     }
+    let ladder = table(&root, "ladder")?;
+    known(ladder, "ladder", &["vbg", "current"])?;
+    let vbg = measure(ladder, "ladder", "vbg", "V")?;
+    if !(0.5..=2.0).contains(&vbg) {
+        return Err(format!("ladder.vbg: {vbg} V is no bandgap voltage (0.5 to 2 V)"));
+    }
+    let ladder_a = measure(ladder, "ladder", "current", "A")?;
+    if ladder_a <= 0.0 {
+        return Err("ladder.current: must be positive".to_string());
+    }
 
     // Compare corners with the lock
     let corners = spec_corners(&root)?;
@@ -247,7 +261,7 @@ pub fn parse(body: &str, locked: &[Corner]) -> Result<Spec, String> {
         }
     }
 
-    let spec = Spec { kit, codes_c, hysteresis_c, vdd_min, vdd_max, ib_a, ib_at_c, ihyst_a, corners };
+    let spec = Spec { kit, codes_c, hysteresis_c, vdd_min, vdd_max, ib_a, ib_at_c, ihyst_a, vbg, ladder_a, corners };
 
     // Keep the sweep window inside the PNP's measured range
     let (low, high) = spec.window_c();

@@ -1,11 +1,14 @@
 //! Closed-form sizing from measured slopes
 
+pub mod ladder;
 pub mod peak;
 
 use std::path::Path;
 
 use crate::cells::RES_WIDTH;
 use crate::circuit::MosKind;
+use crate::spec::Spec;
+use ladder::{LadderData, Mismatch};
 use crate::measure::{self, ModelCorner, MosBias};
 use peak::{PeakData, PeakUnits, ProcessData, CHECK_TEMPS_C};
 
@@ -72,4 +75,68 @@ pub fn measure_peak(root: &Path, units: &PeakUnits, design_c: f64) -> Result<Pea
         res_head_ohm: head,
         res_tc_fraction: long[1].1 / long[0].1 - 1.0,
     })
+}
+
+/// Run the sweeps of the sensor and the ladder, one after another
+pub fn measure_ladder(root: &Path, spec: &Spec, peak: &PeakData) -> Result<LadderData, String> {
+    let typical = ModelCorner::typical();
+
+    // Sweep the sensor PNP over the window at its own PTAT bias
+    let pnp = measure::pnp_curve(
+        &root.join("pnp"),
+        &typical,
+        ladder::SENSOR_PNP,
+        ladder::SENSOR_PNP_COUNT,
+        spec.ib_a,
+        spec.ib_at_c,
+        spec.window_c(),
+        ladder::PNP_STEP_C,
+    )?;
+
+    // Measure the mirror stacks at the sensor current
+    let drives = measure::stack_diodes(
+        &root.join("stacks"),
+        &typical,
+        MosKind::Pfet5,
+        ladder::MIRROR_W_NM,
+        ladder::MIRROR_L_NM,
+        &ladder::STACKS,
+        spec.ib_a,
+        spec.ib_at_c,
+    )?;
+    let stacks = ladder::STACKS.iter().cloned().zip(drives).collect();
+
+    // Compare the resistor corners with typical
+    let temps = [spec.ib_at_c];
+    let mut res_corner: f64 = 0.0;
+    let nominal = measure::resistor(&root.join("res_typical"), &typical, RES_WIDTH, RES_LONG_NM, &temps)?[0].1;
+    for corner in ["high", "low"] {
+        let model = ModelCorner::new("tt", corner);
+        let value = measure::resistor(&root.join(format!("res_{corner}")), &model, RES_WIDTH, RES_LONG_NM, &temps)?[0].1;
+        res_corner = res_corner.max((value / nominal - 1.0).abs());
+    }
+
+    // Read the kit's mismatch coefficients
+    let mismatch = Mismatch {
+        pmos_vth: measure::kit_mismatch("vth0_sky130_fd_pr__pfet_g5v0d10v5")?,
+        res: measure::kit_mismatch("sky130_fd_pr__res_xhigh_po")?,
+        pnp_is: measure::kit_mismatch("sky130_fd_pr__pnp_05v5_W0p68L0p68_is")?,
+    };
+    Ok(LadderData {
+        pnp,
+        stacks,
+        stack_temp_c: spec.ib_at_c,
+        mismatch,
+        res_corner,
+        res_ohm_per_um: peak.res_ohm_per_um,
+        res_head_ohm: peak.res_head_ohm,
+    })
+}
+
+/// I_HYST of the typical corner against temperature
+pub fn ihyst_table(design: &peak::PeakDesign) -> ladder::CurrentTable {
+    let mut points: Vec<(f64, f64)> =
+        design.points.iter().filter(|p| p.process == "tt").map(|p| (p.temp_c, p.ihyst)).collect();
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+    ladder::CurrentTable { points }
 }

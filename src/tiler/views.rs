@@ -55,7 +55,7 @@ fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
         .into_iter()
         .filter_map(|d| match d {
             Device::Mos(m) => Some(m),
-            Device::Res(_) => None,
+            Device::Res(_) | Device::Pnp(_) => None,
         })
         .collect()
 }

@@ -17,6 +17,11 @@ ib_at = "175 C"
 
 [peak]
 
+[ladder]
+# Bandgap voltage at the ladder top, and the current it draws
+vbg = "1.2 V"
+current = "0.6 uA"
+
 # Corners, equal to the locked ones in signoff/tsd.limits.toml
 [[corner]]
 name = "tt"

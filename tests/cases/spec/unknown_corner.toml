@@ -18,6 +18,11 @@ ib_at = "175 C"
 [peak]
 ihyst = "1.25 uA"
 
+[ladder]
+# Bandgap voltage at the ladder top, and the current it draws
+vbg = "1.2 V"
+current = "0.6 uA"
+
 # Corners, equal to the locked ones in signoff/tsd.limits.toml
 [[corner]]
 name = "tt"
