@@ -3,13 +3,18 @@
 SPEC := specs/tsd.toml
 BUILD := build
 TOOL := $(BUILD)/target/release/puktrip
+VENV := $(BUILD)/venv
 
 # Keep every Rust file inside the build folder
 export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo
 export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export RUSTUP_HOME ?= /root/.rustup
 
-.PHONY: all tool views update test unit peak-check signoff pending clean
+# Keep pip from writing outside the build folder
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all tool views update test unit peak-check venv derive derive-check signoff pending clean
 
 all: views
 
@@ -36,6 +41,30 @@ unit: tool
 peak-check: tool
 	cargo test --release --locked --test peak_vs_ngspice
 
+# Install sympy again only when its pins change
+$(VENV)/.installed: derive/requirements.txt
+	python3 -m venv --clear $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -r derive/requirements.txt
+	touch $@
+
+venv: $(VENV)/.installed
+
+# Regenerate the committed derivation
+derive: $(VENV)/.installed
+	PYTHONHASHSEED=0 $(VENV)/bin/python derive/peak.py > $(BUILD)/peak.txt.new
+	mv $(BUILD)/peak.txt.new derive/peak.txt
+
+# Fail if the committed derivation is not what the script prints
+derive-check: $(VENV)/.installed
+	mkdir -p $(BUILD)/derive
+	PYTHONHASHSEED=0 $(VENV)/bin/python derive/peak.py > $(BUILD)/derive/peak.txt
+	@if ! cmp -s derive/peak.txt $(BUILD)/derive/peak.txt; then \
+		diff -u derive/peak.txt $(BUILD)/derive/peak.txt | head -40; \
+		echo "derive-check: derive/peak.txt differs from a fresh run of derive/peak.py; run make derive and commit it" >&2; \
+		exit 1; \
+	fi
+	@echo "derive-check: derive/peak.txt matches derive/peak.py"
+
 # Judge the built views
 signoff: views
 	signoff run signoff/tsd.toml
@@ -45,7 +74,7 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit derive-check signoff pending
 
 clean:
 	rm -rf $(BUILD)/size $(BUILD)/measure $(BUILD)/cells $(BUILD)/benches $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff

@@ -3,6 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::cells::{peak_cell, PeakSizing};
+use crate::equations::{self, TcInputs};
 use crate::measure::thermal_voltage;
 use crate::sizer::{self, peak};
 use crate::spec::{self, Spec};
@@ -33,8 +34,8 @@ pub struct Sized {
     pub ihyst_a: f64,
 }
 
-/// Print the ported equations of the peaking source
-pub fn print_equations() {
+/// Print the ported equations of the peaking source, then the committed eq. 13
+pub fn print_equations() -> Result<(), String> {
     println!("Peaking source ported to MOS in weak inversion");
     println!("(\"Design Options for Thermal Shutdown Circuitry with Hysteresis Width");
     println!(" Independent on the Activation Temperature\", Section II.C, eq. 8 to 11)");
@@ -43,13 +44,17 @@ pub fn print_equations() {
     println!("  V_SG3  = V_SG2 - I_R3*R3                         ported eq. 9");
     println!("  I_HYST = (S3/S2) * I_R3 * exp(-x),  x = I_R3*R3/(n*V_T)   eq. 8 and 9");
     println!("  R3     = x * n * kT/q / I_R3, peak of I_HYST at x = 1     ported eq. 11");
+    let eq13 = equations::section(equations::DERIVATION, equations::EQ13_HEADING)?;
+    println!("From derive/peak.txt (sympy):");
+    println!("{eq13}");
+    Ok(())
 }
 
 /// Measure, size and save; nothing else is written
 pub fn size(context: &Context, spec_path: &Path) -> Result<Sized, String> {
     let spec = spec::load(spec_path, &context.limits)?;
     println!("puktrip: read {} (codes {:?} C, I_HYST {} uA)", spec_path.display(), spec.codes_c, spec.ihyst_a * 1e6);
-    print_equations();
+    print_equations()?;
 
     // Measure the kit's devices
     let units = peak::PeakUnits::default();
@@ -60,7 +65,7 @@ pub fn size(context: &Context, spec_path: &Path) -> Result<Sized, String> {
 
     // Size the peaking source
     let design = peak::size(&spec, &units, &data)?;
-    print_design(&spec, &design);
+    print_design(&spec, &design, &data);
 
     let reference_ohm =
         data.res_head_ohm + data.res_ohm_per_um * bench::REFERENCE_L_NM as f64 / 1000.0;
@@ -112,7 +117,7 @@ fn print_measurements(spec: &Spec, data: &peak::PeakData) {
     println!("  res_xhigh_po change from 27 to {design_c} C: {:+.3} %", 100.0 * data.res_tc_fraction);
 }
 
-fn print_design(spec: &Spec, design: &peak::PeakDesign) {
+fn print_design(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData) {
     let s = &design.sizing;
     let design_c = spec.ib_at_c;
     println!("tsd_peak sizing");
@@ -123,6 +128,7 @@ fn print_design(spec: &Spec, design: &peak::PeakDesign) {
     println!("  n = {:.3} at {design_c} C, V_T = {:.2} mV", design.n_design, thermal_voltage(design_c) * 1e3);
     println!("  inversion coefficient M2 {:.3}, M3 {:.3}", design.ic_m2, design.ic_m3);
     println!("  I_HYST at {design_c} C, tt: {:.3} uA", design.ihyst_design * 1e6);
+    print_optimum(spec, design, data);
     println!("  corner  temp   I_IN uA  I_R3 uA  n      x      R1 share  V_SD2 V  MC2 V  I_HYST uA");
     for p in &design.points {
         println!(
@@ -130,6 +136,49 @@ fn print_design(spec: &Spec, design: &peak::PeakDesign) {
             p.process, p.temp_c, p.i_in * 1e6, p.i_r3 * 1e6, p.n, p.x, 100.0 * p.r1_share, p.vsd2, p.cascode_margin, p.ihyst * 1e6
         );
     }
+}
+
+/// Print the re-derived eq. 13 optimum beside the chosen R1, with the residual TC
+fn print_optimum(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData) {
+    let design_c = spec.ib_at_c;
+    let inputs = TcInputs {
+        n: design.n_design,
+        temp_k: design_c + 273.15,
+        i_in: design.i_in_design,
+        vsg2: design.vsg2_design,
+        dvsg2_dt: design.dvsg2_dt,
+        res_tc: data.res_tc_fraction / (design_c - 27.0),
+        x: design.x_design,
+    };
+    let optimum = equations::zero_tc_optimum(&inputs);
+    let residual = equations::residual_tc(&inputs, design.r1_ohm);
+    let verdict = if optimum.physical { "physical" } else { "not physical" };
+    println!(
+        "  eq. 13 inputs, tt at {design_c} C: n = {:.3}, dV_SG2/dT = {:+.3} mV/K, resistor TC = {:+.1} ppm/K, I_IN = {:.3} uA, V_SG2 = {:.4} V, x = {:.3}",
+        inputs.n,
+        inputs.dvsg2_dt * 1e3,
+        inputs.res_tc * 1e6,
+        inputs.i_in * 1e6,
+        inputs.vsg2,
+        inputs.x
+    );
+    println!(
+        "  zero-TC optimum: R1 = {:.3} Mohm, R3/R1 = {:+.4}, V_SG2/R1 = {:.1} % of I_IN, {verdict}",
+        optimum.r1_ohm / 1e6,
+        optimum.r3_over_r1,
+        100.0 * optimum.r1_share
+    );
+    println!(
+        "  chosen:          R1 = {:.3} Mohm, R3/R1 = {:+.4}, V_SG2/R1 = {:.1} % of I_IN",
+        design.r1_ohm / 1e6,
+        design.r3_ohm / design.r1_ohm,
+        100.0 * design.vsg2_design / design.r1_ohm / design.i_in_design
+    );
+    println!(
+        "  residual TC of I_HYST at {design_c} C: {:+.4} %/K (at the peak, x = 1: {:+.4} %/K for any R1)",
+        100.0 * residual,
+        100.0 * equations::peak_tc(inputs.temp_k, inputs.res_tc)
+    );
 }
 
 /// Read the saved sizing

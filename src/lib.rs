@@ -4,6 +4,7 @@ pub mod bench;
 pub mod cells;
 pub mod circuit;
 pub mod compare;
+pub mod equations;
 pub mod flow;
 pub mod kit;
 pub mod measure;

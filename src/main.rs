@@ -39,10 +39,7 @@ enum Command {
 fn run(cli: &Cli) -> Result<(), String> {
     let context = flow::Context { limits: cli.limits.clone(), build: cli.build.clone() };
     match &cli.command {
-        Command::Derive => {
-            flow::print_equations();
-            Ok(())
-        }
+        Command::Derive => flow::print_equations(),
         Command::Size { spec } => flow::size(&context, spec).map(|_| ()),
         Command::Netlist { spec } => flow::views(&context, spec, &[flow::View::Netlist]),
         Command::Tile { spec } => flow::views(&context, spec, &[flow::View::Layout]),

@@ -114,6 +114,12 @@ pub struct PeakDesign {
     pub ic_m2: f64,
     pub ic_m3: f64,
     pub ihyst_design: f64,
+    /// I_IN, V_SG2 and x at the design point on tt
+    pub i_in_design: f64,
+    pub vsg2_design: f64,
+    pub x_design: f64,
+    /// dV_SG2/dT on tt along the operating current, in V/K
+    pub dvsg2_dt: f64,
     pub points: Vec<PeakPoint>,
 }
 
@@ -201,6 +207,14 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
     let m3_units = (spec.ihyst_a / unit_out).round().max(1.0) as usize;
     let ihyst_design = m3_units as f64 * unit_out;
 
+    // Take dV_SG2/dT at the operating current on the check temperatures around the design point
+    let below = CHECK_TEMPS_C.iter().copied().rev().find(|&t| t < design_c);
+    let above = CHECK_TEMPS_C.iter().copied().find(|&t| t > design_c);
+    let (Some(cool), Some(hot)) = (below, above) else {
+        return Err(format!("no check temperatures on both sides of {design_c} C for dV_SG2/dT"));
+    };
+    let dvsg2_dt = (operating(typical, hot)?.2 - operating(typical, cool)?.2) / (hot - cool);
+
     // Match the cascodes' current density so both drains sit at one V_SD
     let mc2_units = m2_units;
     let mc3_units = ((m3_units as f64) * (-x_design).exp()).round().max(1.0) as usize;
@@ -283,7 +297,20 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
         r3_l_nm,
         r3_units: units.r3_units,
     };
-    Ok(PeakDesign { sizing, r1_ohm, r3_ohm, n_design, ic_m2, ic_m3, ihyst_design, points })
+    Ok(PeakDesign {
+        sizing,
+        r1_ohm,
+        r3_ohm,
+        n_design,
+        ic_m2,
+        ic_m3,
+        ihyst_design,
+        i_in_design: i_in(design_c),
+        vsg2_design,
+        x_design,
+        dvsg2_dt,
+        points,
+    })
 }
 
 /// Refuse a sizing past the peak or with too much current in R1
