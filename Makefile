@@ -14,9 +14,9 @@ export RUSTUP_HOME ?= /root/.rustup
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit peak-check venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit peak-check ladder-check venv derive derive-check signoff pending clean
 
-all: views
+all: views venv
 
 # Build the tool
 tool:
@@ -40,6 +40,10 @@ unit: tool
 # Compare the peak sizer with ngspice alone
 peak-check: tool
 	cargo test --release --locked --test peak_vs_ngspice
+
+# Compare the sensor and ladder sizer with ngspice alone
+ladder-check: tool
+	cargo test --release --locked --test ladder_vs_ngspice
 
 # Install sympy again only when its pins change
 $(VENV)/.installed: derive/requirements.txt

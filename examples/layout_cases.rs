@@ -21,7 +21,7 @@ fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
         .into_iter()
         .filter_map(|d| match d {
             Device::Mos(m) => Some(m),
-            Device::Res(_) => None,
+            Device::Res(_) | Device::Pnp(_) => None,
         })
         .collect()
 }
@@ -32,7 +32,7 @@ fn resistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Res> {
         .into_iter()
         .filter_map(|d| match d {
             Device::Res(r) => Some(r),
-            Device::Mos(_) => None,
+            Device::Mos(_) | Device::Pnp(_) => None,
         })
         .collect()
 }

@@ -145,18 +145,15 @@ Ihyst 0 hyst 0
 * Sweep the sensor over the window, slopes in mV/K
 dc temp {low} {high} 1
 {measures}{prints}
-* Read the taps, then again with the bench current
+* Read the taps without and with the bench current
 option temp={design}
-op
-let const.tap_0 = v(tap0)
-let const.tap_1 = v(tap1)
-let const.tap_2 = v(tap2)
-alter ihyst dc = {current:e}
-op
-let const.dv_0 = v(tap0) - const.tap_0
-let const.dv_1 = v(tap1) - const.tap_1
-let const.dv_2 = v(tap2) - const.tap_2
-setplot const
+dc ihyst 0 {current:e} {current:e}
+let tap_0 = v(tap0)[0]
+let tap_1 = v(tap1)[0]
+let tap_2 = v(tap2)[0]
+let dv_0 = v(tap0)[1] - v(tap0)[0]
+let dv_1 = v(tap1)[1] - v(tap1)[0]
+let dv_2 = v(tap2)[1] - v(tap2)[0]
 echo \"tap_0 = $&tap_0\"
 echo \"tap_1 = $&tap_1\"
 echo \"tap_2 = $&tap_2\"

@@ -271,6 +271,9 @@ fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, t
     for (code, tap) in spec.codes_c.iter().zip(taps) {
         let vntc = pnp.value_at(*code)?;
         let slope = pnp.slope_at(*code)?;
+        if slope.is_nan() || slope >= 0.0 {
+            return Err(format!("the PNP slope of {:+.3} mV/K at code {code} C is not negative", slope * 1e3));
+        }
         let tap_v = spec.vbg * values.below(*tap) / values.total();
         let factor = 1.0 - values.below(*tap) / values.total();
         let trip_c = pnp.temp_at(tap_v)?;

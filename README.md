@@ -2,7 +2,7 @@
 
 puktrip sizes and lays out a thermal-shutdown monitor with its bandgap on the SKY130 process. It sizes every cell from closed-form equations and from slopes that it measures on the kit's devices in ngspice. It then writes a SPICE netlist per cell, ngspice testbenches, GDS and LEF. The design ports the peaking current source of "Design Options for Thermal Shutdown Circuitry with Hysteresis Width Independent on the Activation Temperature" (Section II.C) from bipolar transistors to 5 V PMOS in weak inversion.
 
-This release builds the peaking source `tsd_peak`. The other cells of the monitor are listed in `signoff/pending` until they are built.
+This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_sensor` and the ladder `tsd_ladder` at schematic level. The other cells of the monitor, and the layouts still to come, are listed in `signoff/pending` until they are built.
 
 ## The peaking source
 
@@ -15,6 +15,30 @@ This release builds the peaking source `tsd_peak`. The other cells of the monito
 | IB | input | PTAT bias current sunk into the cell, 1 µA at 175 °C |
 | EN | input | high enables I_HYST (the comparator's output) |
 | IHYST | output | hysteresis current into the top of R4, 1.25 µA at 175 °C |
+
+## The sensor and the ladder
+
+`tsd_sensor` biases one substrate PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) from a cascoded PMOS mirror of IB, so V_NTC falls by about 1.76 mV/K near the trip codes. The 5 V PMOS models give NaN above about 197 °C when L is 3 µm or more, so each mirror device is a series stack of 2/2.5 µm units. The sizer picks the shortest stack whose mismatch keeps the trip σ within 0.3 °C.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 3.5 to 5.5 V |
+| VSS | ground | also the PNP's base and collector |
+| IB | input | PTAT bias current drawn out of the cell, 1 µA at 175 °C |
+| VNTC | output | the PNP's emitter-base voltage |
+
+`tsd_ladder` divides VBG with equal `res_xhigh_po` units, with R4 at its foot. The sizer places each tap where V_NTC at its code equals the tap voltage, and reports the rounding in °C. It then sets R4 so that I_HYST injected at R4's top raises the tap of CODE k by
+
+    ΔV_k = I_HYST · R4 · (R_T − R_k) / R_T = ΔH · |d(V_NTC − V_REF,k)/dT|
+
+where R_T is the whole ladder and R_k the part below the tap. It predicts the hysteresis width of every code and refuses a sizing whose widths differ by more than 1.6 °C. `puktrip size` prints these figures and the trip-error budget from the kit's mismatch data.
+
+| Port | Direction | Function |
+|---|---|---|
+| VBG | input | bandgap voltage, 1.2 V |
+| VSS | ground | |
+| HYST | input | top of R4, where I_HYST enters |
+| TAP0, TAP1, TAP2 | output | taps of CODE 00, 01 and 10 |
 
 ## Requirements
 
@@ -54,7 +78,7 @@ Run `make test`. It runs the unit and integration tests, checks that `derive/pea
 
 `signoff` is the sign-off command installed on the machine, and the project depends on it. It runs DRC, LVS, extraction and the LEF check on the layout, simulates every bench on the extracted netlists at every corner, and compares the committed views with the built ones. Its last line is the verdict. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its reason. CI fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
-While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures.
+While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check` and `make ladder-check` compare the sizer with ngspice on the schematic of the peaking source and of the sensor with the ladder. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4.
 
 ## Files
 
