@@ -76,7 +76,7 @@ A second reading of the plan found three more cases. Each was checked with the s
      - Run ``iq`` a second time at ff with the declared tc1 and tc2 applied, hold it to 25 µA too, and size IB and the branch currents so that both runs pass.
      - Not built yet. The rule is in the ``puktrip:bench:iq`` row of ``signoff/pending``.
    * - C2
-     - A ±100 mV set pulse at VBG can miss a hysteresis width that is too wide. The pulse moves a tap by its share of VBG, and where that is less than the true width, the bench reads a narrower band. With the sensor as sized (one W0p68L0p68), the 185 °C tap is 38 % of VBG, so the pulse reaches 21.7 °C against a predicted width of 15.7 °C. The case does not fail for this sizing, but an array of eight PNPs would make it fail.
+     - A ±100 mV set pulse at VBG can miss a hysteresis width that is too wide. The pulse moves a tap by its share of VBG, and where that is less than the true width, the bench reads a narrower band. With the sensor as ``puktrip size specs/tsd.toml`` sizes it (one W0p68L0p68), the 185 °C tap is 38 % of VBG, so the pulse reaches 21.7 °C against a predicted width of 15.7 °C. The case does not fail for this sizing, but an array of eight PNPs would make it fail.
      - high
      - Set the state with pulses of about ±500 mV and fail any step in which TSD has not reached the intended state before the pulse ends.
      - Not built yet. The rule is in the ``puktrip:bench:hyst`` row of ``signoff/pending``.
