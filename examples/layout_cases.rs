@@ -2,11 +2,11 @@
 
 // Writes GDS, LEF and SPICE of small device groups into a scratch project,
 // so that each primitive of the tiler meets Magic, KLayout and netgen:
-//   cargo run --example layout_cases -- /work/scratch/layout
+//   cargo run --example layout_cases -- build/layout_cases
 
 use std::path::{Path, PathBuf};
 
-use puktrip::circuit::{Cell, Device, Mos, MosKind, Res, ResWidth};
+use puktrip::circuit::{Cell, MosKind, ResWidth};
 use puktrip::netlist::cell_spice;
 use puktrip::tiler::block::{assemble, block, check};
 use puktrip::tiler::geometry::Layout;
@@ -14,28 +14,6 @@ use puktrip::tiler::gds;
 use puktrip::tiler::lef::{self, Direction, PortInfo, Use};
 use puktrip::tiler::mos::{mos_row, Finger, GateSide, RowSpec};
 use puktrip::tiler::res::{res_row, ResRowSpec};
-
-/// Transistors of a cell in the group `prefix`
-fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
-    cell.group(prefix)
-        .into_iter()
-        .filter_map(|d| match d {
-            Device::Mos(m) => Some(m),
-            Device::Res(_) | Device::Pnp(_) => None,
-        })
-        .collect()
-}
-
-/// Resistor units of a cell in the group `prefix`
-fn resistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Res> {
-    cell.group(prefix)
-        .into_iter()
-        .filter_map(|d| match d {
-            Device::Res(r) => Some(r),
-            Device::Mos(_) | Device::Pnp(_) => None,
-        })
-        .collect()
-}
 
 /// Two resistor chains of different lengths, one row each
 fn res_rows(name: &str) -> Result<(Cell, Layout), String> {
@@ -46,7 +24,7 @@ fn res_rows(name: &str) -> Result<(Cell, Layout), String> {
     // Give each body length a row of its own
     let mut rows = Vec::new();
     for (prefix, l_nm) in [("R1", 10_000), ("R2", 5_980)] {
-        let chain = ResRowSpec::chain(&resistors(&cell, prefix))?;
+        let chain = ResRowSpec::chain(&cell.resistors(prefix))?;
         rows.push(res_row(&ResRowSpec { width: ResWidth::W069, l_nm, chains: vec![chain] })?);
     }
     let guarded = block(&rows, None, "VSS");
@@ -65,8 +43,8 @@ fn pair_row(name: &str, kind: MosKind) -> (Cell, Layout) {
     cell.add_mos("MB", 2, kind, 5000, 1000, ["D2", "G", rail, rail]);
 
     // Share the middle source between the two devices
-    let mut fingers: Vec<Finger> = RowSpec::alternate(&transistors(&cell, "MA"));
-    fingers.extend(RowSpec::alternate(&transistors(&cell, "MB")));
+    let mut fingers: Vec<Finger> = RowSpec::alternate(&cell.transistors("MA"));
+    fingers.extend(RowSpec::alternate(&cell.transistors("MB")));
     let spec = RowSpec { kind, w_nm: 5000, l_nm: 1000, rail: rail.to_string(), gates: GateSide::Top, fingers };
     let row = mos_row(&spec);
     let well = (kind == MosKind::Pfet5).then_some("VDD");
@@ -115,7 +93,10 @@ fn write(root: &Path, cell: &Cell, layout: &Layout) -> Result<(), String> {
 }
 
 fn main() {
-    let root = PathBuf::from(std::env::args().nth(1).unwrap_or_else(|| "/work/scratch/layout".to_string()));
+    let Some(root) = std::env::args().nth(1).map(PathBuf::from) else {
+        eprintln!("usage: layout_cases FOLDER");
+        std::process::exit(2);
+    };
     let resistor = res_rows("lay_res").unwrap_or_else(|message| {
         eprintln!("{message}");
         std::process::exit(1);

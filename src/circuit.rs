@@ -111,6 +111,18 @@ impl Device {
     }
 }
 
+/// End nets of each device in a series chain of `count` from `first` to `last`
+///
+/// Inner nets are named PREFIX_MARKER1, PREFIX_MARKER2, ... from `first`.
+fn series_nets(prefix: &str, marker: &str, count: usize, first: &str, last: &str) -> Vec<(String, String)> {
+    let net = |index: usize| match index {
+        0 => first.to_string(),
+        _ if index == count => last.to_string(),
+        _ => format!("{prefix}_{marker}{index}"),
+    };
+    (0..count).map(|index| (net(index), net(index + 1))).collect()
+}
+
 /// A sized cell: ports and unit devices
 #[derive(Clone, Debug, PartialEq)]
 pub struct Cell {
@@ -164,9 +176,7 @@ impl Cell {
         b: &str,
         sub: &str,
     ) {
-        for index in 0..count {
-            let top = if index == 0 { a.to_string() } else { format!("{prefix}_n{index}") };
-            let bottom = if index + 1 == count { b.to_string() } else { format!("{prefix}_n{}", index + 1) };
+        for (index, (top, bottom)) in series_nets(prefix, "n", count, a, b).into_iter().enumerate() {
             self.devices.push(Device::Res(Res {
                 name: format!("{prefix}_{index}"),
                 width,
@@ -195,9 +205,7 @@ impl Cell {
         bottom: &str,
         body: &str,
     ) {
-        for index in 0..count {
-            let source = if index == 0 { top.to_string() } else { format!("{prefix}_s{index}") };
-            let drain = if index + 1 == count { bottom.to_string() } else { format!("{prefix}_s{}", index + 1) };
+        for (index, (source, drain)) in series_nets(prefix, "s", count, top, bottom).into_iter().enumerate() {
             self.devices.push(Device::Mos(Mos {
                 name: format!("{prefix}_{index}"),
                 kind,
@@ -222,6 +230,28 @@ impl Cell {
                 emitter: nets[2].to_string(),
             }));
         }
+    }
+
+    /// Transistors of the group PREFIX
+    pub fn transistors(&self, prefix: &str) -> Vec<&Mos> {
+        self.group(prefix)
+            .into_iter()
+            .filter_map(|d| match d {
+                Device::Mos(m) => Some(m),
+                _ => None,
+            })
+            .collect()
+    }
+
+    /// Resistor units of the group PREFIX
+    pub fn resistors(&self, prefix: &str) -> Vec<&Res> {
+        self.group(prefix)
+            .into_iter()
+            .filter_map(|d| match d {
+                Device::Res(r) => Some(r),
+                _ => None,
+            })
+            .collect()
     }
 
     /// Devices whose name starts with PREFIX_

@@ -86,6 +86,11 @@ pub fn model_lines(corner: &ModelCorner) -> Result<Vec<String>, String> {
     Ok(lines)
 }
 
+/// Model lines for a corner as one block of deck text
+pub fn model_text(corner: &ModelCorner) -> Result<String, String> {
+    Ok(model_lines(corner)?.iter().map(|line| format!("{line}\n")).collect())
+}
+
 /// Capacitor corner that moves with a resistor corner
 fn cap_of(res: &str) -> &'static str {
     match res {
@@ -247,10 +252,7 @@ pub fn mos_curves(
     temps_c: &[f64],
 ) -> Result<Vec<MosCurve>, String> {
     let mut deck = format!("* {} sweep\n", bias.kind.model());
-    for line in model_lines(corner)? {
-        deck.push_str(&line);
-        deck.push('\n');
-    }
+    deck.push_str(&model_text(corner)?);
 
     // Bias with magnitudes so one deck serves both kinds
     let size = format!("w={} l={}", microns(bias.w_nm), microns(bias.l_nm));
@@ -312,10 +314,7 @@ pub fn resistor(
     temps_c: &[f64],
 ) -> Result<Vec<(f64, f64)>, String> {
     let mut deck = format!("* {} unit\n", width.model());
-    for line in model_lines(corner)? {
-        deck.push_str(&line);
-        deck.push('\n');
-    }
+    deck.push_str(&model_text(corner)?);
     deck.push_str(&format!("Vr a 0 1\nX1 a 0 0 {} l={}\n", width.model(), microns(l_nm)));
     deck.push_str(".control\n");
     for (index, temp) in temps_c.iter().enumerate() {
@@ -334,6 +333,14 @@ pub fn resistor(
             Ok((*temp, value))
         })
         .collect()
+}
+
+/// Linear interpolation in points of rising x, or None outside them
+pub fn linear(points: &[(f64, f64)], x: f64) -> Option<f64> {
+    points.windows(2).find(|pair| pair[0].0 <= x && x <= pair[1].0).map(|pair| {
+        let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
+        y0 + (x - x0) / (x1 - x0) * (y1 - y0)
+    })
 }
 
 /// Emitter-base voltage of the sensor PNP against temperature
@@ -360,14 +367,7 @@ impl PnpCurve {
 
     /// V_EB at a temperature, interpolated between sweep points
     pub fn value_at(&self, temp_c: f64) -> Result<f64, String> {
-        for pair in self.points.windows(2) {
-            let (t0, v0) = pair[0];
-            let (t1, v1) = pair[1];
-            if t0 <= temp_c && temp_c <= t1 {
-                return Ok(v0 + (temp_c - t0) / (t1 - t0) * (v1 - v0));
-            }
-        }
-        Err(format!("{temp_c} C lies outside the PNP sweep"))
+        linear(&self.points, temp_c).ok_or_else(|| format!("{temp_c} C lies outside the PNP sweep"))
     }
 
     /// dV_EB/dT at a temperature, by the central difference of the neighbouring points
@@ -413,10 +413,7 @@ pub fn pnp_curve(
     step_c: f64,
 ) -> Result<PnpCurve, String> {
     let mut deck = format!("* {} over temperature\n", kind.model());
-    for line in model_lines(corner)? {
-        deck.push_str(&line);
-        deck.push('\n');
-    }
+    deck.push_str(&model_text(corner)?);
 
     // Feed the emitters from a PTAT source
     deck.push_str(&format!("Bbias 0 e I = {bias_a:e}*(temper+273.15)/{:.2}\n", bias_at_c + 273.15));
@@ -455,10 +452,7 @@ pub fn stack_diodes(
         return Err("stack sweep supports the 5 V PMOS only".to_string());
     }
     let mut deck = format!("* {} stacks\n", kind.model());
-    for line in model_lines(corner)? {
-        deck.push_str(&line);
-        deck.push('\n');
-    }
+    deck.push_str(&model_text(corner)?);
 
     // Draw each stack from one supply, all gates on its bottom drain
     let size = format!("w={} l={}", microns(w_nm), microns(l_nm));

@@ -36,10 +36,7 @@ fn run(tag: &str) -> Run {
 
     // Assemble the bench with the typical models and both cells
     let mut deck = String::from("* ladder bench on the schematic\n");
-    for line in measure::model_lines(&ModelCorner::typical()).expect("models") {
-        deck.push_str(&line);
-        deck.push('\n');
-    }
+    deck.push_str(&measure::model_text(&ModelCorner::typical()).expect("models"));
     deck.push_str(&cell_spice(&sensor_cell(&design.sensor), &[]));
     deck.push_str(&cell_spice(&ladder_cell(&design.ladder), &[]));
     deck.push_str(&bench::ladder(&spec, spec.ihyst_a));

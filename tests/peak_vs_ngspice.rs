@@ -32,16 +32,6 @@ fn sized(tag: &str) -> Sized {
     Sized { spec, data, design, folder }
 }
 
-/// Model lines of the typical corner
-fn models() -> String {
-    let mut text = String::new();
-    for line in measure::model_lines(&ModelCorner::typical()).expect("models") {
-        text.push_str(&line);
-        text.push('\n');
-    }
-    text
-}
-
 /// The cell's netlist with a zero-volt source in series with R3
 fn sensed_cell(design: &peak::PeakDesign) -> String {
     let text = cell_spice(&peak_cell(&design.sizing), &[]);
@@ -62,7 +52,8 @@ fn currents_match_the_schematic_at_each_supply() {
         .expect("typical point at the design temperature");
 
     // Drive IB with its design value and hold the output at the top of R4
-    let mut deck = format!("* tsd_peak at {design_c} C\n{}{}", models(), sensed_cell(&run.design));
+    let models = measure::model_text(&ModelCorner::typical()).expect("models");
+    let mut deck = format!("* tsd_peak at {design_c} C\n{models}{}", sensed_cell(&run.design));
     deck.push_str(&format!(
         "Vdd vdd 0 4.5\nIib vdd ib {ib}\nXdut vdd 0 ib vdd ihyst tsd_peak\nVout ihyst 0 {top}\n",
         ib = run.spec.ib_a,
@@ -127,7 +118,8 @@ fn hand_calculation_matches_the_peak_bench() {
     let bench = puktrip::bench::peak(&run.spec, run.data.res_head_ohm + run.data.res_ohm_per_um * puktrip::bench::REFERENCE_L_NM as f64 / 1000.0);
     let cell = cell_spice(&peak_cell(s), &[]);
     let (title, body) = bench.split_once('\n').expect("title line");
-    let deck = format!("{title}\n.param vdd=4.5\n.temp {design_c}\n{}{cell}{body}", models());
+    let models = measure::model_text(&ModelCorner::typical()).expect("models");
+    let deck = format!("{title}\n.param vdd=4.5\n.temp {design_c}\n{models}{cell}{body}");
     let text = measure::run_deck(&run.folder.join("bench"), &deck).expect("peak bench");
     let simulated = printed(&text, "ihyst_ua").expect("ihyst_ua printed") * 1e-6;
     println!("peak bench: I_HYST {:.4} uA", simulated * 1e6);

@@ -2,7 +2,7 @@
 
 use crate::cells::{LadderSizing, SensorSizing, RES_WIDTH};
 use crate::circuit::PnpKind;
-use crate::measure::{thermal_voltage, PnpCurve};
+use crate::measure::{linear, thermal_voltage, PnpCurve};
 use crate::spec::Spec;
 
 /// Largest ladder unit step, in V
@@ -134,19 +134,12 @@ pub struct CurrentTable {
 
 impl CurrentTable {
     pub fn at(&self, temp_c: f64) -> Result<f64, String> {
-        for pair in self.points.windows(2) {
-            let (t0, i0) = pair[0];
-            let (t1, i1) = pair[1];
-            if t0 <= temp_c && temp_c <= t1 {
-                return Ok(i0 + (temp_c - t0) / (t1 - t0) * (i1 - i0));
-            }
-        }
-        Err(format!("I_HYST is not sized at {temp_c:.1} C"))
+        linear(&self.points, temp_c).ok_or_else(|| format!("I_HYST is not sized at {temp_c:.1} C"))
     }
 }
 
-/// Refuse a PNP slope that is not negative anywhere in the sweep
-pub fn check_slope(pnp: &PnpCurve) -> Result<(), String> {
+/// Refuse a PNP slope that is not negative anywhere in the sweep or at a code
+pub fn check_slope(pnp: &PnpCurve, codes_c: &[f64]) -> Result<(), String> {
     for pair in pnp.points.windows(2) {
         let slope = (pair[1].1 - pair[0].1) / (pair[1].0 - pair[0].0);
         if slope.is_nan() || slope >= 0.0 {
@@ -156,6 +149,14 @@ pub fn check_slope(pnp: &PnpCurve) -> Result<(), String> {
                 pair[0].0,
                 pair[1].0
             ));
+        }
+    }
+
+    // Check the slope the sizer uses at each code too
+    for code in codes_c {
+        let slope = pnp.slope_at(*code)?;
+        if slope.is_nan() || slope >= 0.0 {
+            return Err(format!("the PNP slope of {:+.3} mV/K at code {code} C is not negative", slope * 1e3));
         }
     }
     Ok(())
@@ -245,6 +246,16 @@ impl Values {
     fn below(&self, tap: usize) -> f64 {
         self.r4 + tap as f64 * self.unit
     }
+
+    /// Voltage of a tap with no current into R4
+    fn tap_voltage(&self, vbg: f64, tap: usize) -> f64 {
+        vbg * self.below(tap) / self.total()
+    }
+}
+
+/// Trip shift of a code from its tap voltage, in C
+fn rounding_c(pnp: &PnpCurve, code_c: f64, tap_v: f64) -> Result<f64, String> {
+    Ok((pnp.value_at(code_c)? - tap_v) / pnp.slope_at(code_c)?.abs())
 }
 
 /// Nearest tap of each code
@@ -271,10 +282,7 @@ fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, t
     for (code, tap) in spec.codes_c.iter().zip(taps) {
         let vntc = pnp.value_at(*code)?;
         let slope = pnp.slope_at(*code)?;
-        if slope.is_nan() || slope >= 0.0 {
-            return Err(format!("the PNP slope of {:+.3} mV/K at code {code} C is not negative", slope * 1e3));
-        }
-        let tap_v = spec.vbg * values.below(*tap) / values.total();
+        let tap_v = values.tap_voltage(spec.vbg, *tap);
         let factor = 1.0 - values.below(*tap) / values.total();
         let trip_c = pnp.temp_at(tap_v)?;
 
@@ -299,7 +307,7 @@ fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, t
             vntc,
             slope,
             tap_v,
-            rounding_c: (vntc - tap_v) / slope.abs(),
+            rounding_c: rounding_c(pnp, *code, tap_v)?,
             factor,
             trip_c,
             release_c,
@@ -312,10 +320,10 @@ fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, t
 }
 
 /// Pick the unit count with the least worst rounding for a given R4
-fn choose_units(spec: &Spec, data: &LadderData, r4: f64) -> Result<(i64, Values, Vec<usize>), String> {
+fn choose_units(spec: &Spec, data: &LadderData, r4: f64) -> Result<(i64, Values), String> {
     let total = spec.vbg / spec.ladder_a;
     let least = (spec.vbg / STEP_MAX_V).ceil() as usize;
-    let mut best: Option<(f64, i64, Values, Vec<usize>)> = None;
+    let mut best: Option<(f64, i64, Values)> = None;
     for units in least..least + UNIT_COUNTS_TRIED {
         let l_nm = unit_length(data, (total - r4) / units as f64);
         if l_nm < UNIT_MIN_NM {
@@ -328,16 +336,15 @@ fn choose_units(spec: &Spec, data: &LadderData, r4: f64) -> Result<(i64, Values,
         let Ok(taps) = place_taps(spec, &data.pnp, &values) else { continue };
         let mut worst: f64 = 0.0;
         for (code, tap) in spec.codes_c.iter().zip(&taps) {
-            let tap_v = spec.vbg * values.below(*tap) / values.total();
-            worst = worst.max(((data.pnp.value_at(*code)? - tap_v) / data.pnp.slope_at(*code)?).abs());
+            worst = worst.max(rounding_c(&data.pnp, *code, values.tap_voltage(spec.vbg, *tap))?.abs());
         }
         if best.as_ref().map_or(true, |(score, ..)| worst < *score) {
-            best = Some((worst, l_nm, values, taps));
+            best = Some((worst, l_nm, values));
         }
     }
-    let (_, l_nm, values, taps) =
+    let (_, l_nm, values) =
         best.ok_or_else(|| format!("no ladder of {least} to {} units meets the unit step", least + UNIT_COUNTS_TRIED))?;
-    Ok((l_nm, values, taps))
+    Ok((l_nm, values))
 }
 
 /// R4 unit length that centres the widest and narrowest code on the target
@@ -380,28 +387,22 @@ fn choose_r4(spec: &Spec, data: &LadderData, ihyst: &CurrentTable, ladder: &Valu
 
 /// Size the sensor, the ladder and R4 from measured data and the sized I_HYST
 pub fn size(spec: &Spec, data: &LadderData, ihyst: &CurrentTable) -> Result<LadderDesign, String> {
-    check_slope(&data.pnp)?;
+    check_slope(&data.pnp, &spec.codes_c)?;
     let middle = spec.codes_c[spec.codes_c.len() / 2];
     let slope_middle = data.pnp.slope_at(middle)?;
     let (sensor, mirror_sigma) = size_sensor(data, slope_middle)?;
 
-    // Alternate the unit count and R4 until both settle
+    // Alternate the unit count and R4 until R4 settles
     let mut r4_l_nm = 0;
-    let mut r4 = 0.0;
-    let mut chosen = None;
+    let (mut unit_l_nm, mut values) = choose_units(spec, data, 0.0)?;
     for _ in 0..4 {
-        let (l_nm, values, taps) = choose_units(spec, data, r4)?;
         let next = choose_r4(spec, data, ihyst, &values)?;
-        let settled = next == r4_l_nm;
-        r4_l_nm = next;
-        r4 = R4_UNITS as f64 * unit_ohm(data, r4_l_nm);
-        chosen = Some((l_nm, values, taps));
-        if settled {
+        if next == r4_l_nm {
             break;
         }
+        r4_l_nm = next;
+        (unit_l_nm, values) = choose_units(spec, data, R4_UNITS as f64 * unit_ohm(data, r4_l_nm))?;
     }
-    let (unit_l_nm, values, _) = chosen.expect("at least one pass");
-    let values = Values { r4, ..values };
     let taps = place_taps(spec, &data.pnp, &values)?;
 
     // Check the final ladder
@@ -519,11 +520,12 @@ mod tests {
     #[test]
     fn slope_of_zero_is_refused() {
         let flat = PnpCurve::new(vec![(130.0, 0.55), (131.0, 0.548), (132.0, 0.548)]).unwrap();
-        assert!(check_slope(&flat).unwrap_err().contains("not negative"));
+        assert!(check_slope(&flat, &[131.0]).unwrap_err().contains("not negative"));
         let rising = PnpCurve::new(vec![(130.0, 0.55), (131.0, 0.552), (132.0, 0.554)]).unwrap();
-        assert!(check_slope(&rising).is_err());
+        assert!(check_slope(&rising, &[131.0]).is_err());
         let falling = PnpCurve::new(vec![(130.0, 0.55), (131.0, 0.548), (132.0, 0.5479)]).unwrap();
-        assert!(check_slope(&falling).is_ok());
+        assert!(check_slope(&falling, &[131.0]).is_ok());
+        assert!(check_slope(&falling, &[140.0]).is_err());
     }
 
     #[test]

@@ -314,14 +314,7 @@ mod tests {
     fn chain_follows_the_cell() {
         let mut cell = Cell::new("r", &["A", "B", "VSS"]);
         cell.add_res_chain("R1", 3, ResWidth::W069, 10_000, "A", "B", "VSS");
-        let units: Vec<&Res> = cell
-            .devices
-            .iter()
-            .filter_map(|d| match d {
-                crate::circuit::Device::Res(r) => Some(r),
-                _ => None,
-            })
-            .collect();
+        let units = cell.resistors("R1");
         assert_eq!(ResRowSpec::chain(&units).unwrap(), nets(&["A", "R1_n1", "R1_n2", "B"]));
         let broken = [units[0], units[2]];
         assert!(ResRowSpec::chain(&broken).is_err());

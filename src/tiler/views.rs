@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::cells::{peak_cell, PeakSizing, PEAK_PORTS, RES_WIDTH};
-use crate::circuit::{Cell, Device, Mos, MosKind};
+use crate::circuit::{Cell, Mos, MosKind};
 
 use super::block::{assemble, block, check, Block};
 use super::geometry::Layout;
@@ -47,17 +47,6 @@ fn gds_bytes(layout: &Layout) -> Result<Vec<u8>, String> {
     let bytes = std::fs::read(&path).map_err(|e| format!("cannot read back {}: {e}", path.display()));
     std::fs::remove_dir_all(&folder).ok();
     bytes
-}
-
-/// Transistors of a device group
-fn transistors<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Mos> {
-    cell.group(prefix)
-        .into_iter()
-        .filter_map(|d| match d {
-            Device::Mos(m) => Some(m),
-            Device::Res(_) | Device::Pnp(_) => None,
-        })
-        .collect()
 }
 
 /// Unit order of several devices, mirrored about the row centre
@@ -133,7 +122,7 @@ fn ordered_fingers(groups: &[Vec<&Mos>], order: &[usize]) -> Vec<Finger> {
 
 /// One row of fingers of several device groups in common-centroid order
 fn centroid_row(cell: &Cell, prefixes: &[&str], kind: MosKind, rail: &str) -> Result<MosRow, String> {
-    let groups: Vec<Vec<&Mos>> = prefixes.iter().map(|p| transistors(cell, p)).collect();
+    let groups: Vec<Vec<&Mos>> = prefixes.iter().map(|p| cell.transistors(p)).collect();
     let first = groups.iter().flatten().next().ok_or_else(|| format!("no devices in {prefixes:?}"))?;
     let (w_nm, l_nm) = (first.w_nm, first.l_nm);
     if let Some(odd) = groups.iter().flatten().find(|m| m.w_nm != w_nm || m.l_nm != l_nm || m.kind != kind) {
