@@ -49,7 +49,7 @@ Plan review
      - Two numbers were wrong. Doubling R3 at fixed I_R3 leaves 37 % of I_HYST, not 74 %. The ``res_xhigh_po`` body TC is −1.47e-3 − 5e-7·rs, about −2.47e-3/K, not −1.47e-3/K.
      - low
      - Both are corrected in the plan.
-     - Covered by the ``r3_twice`` fault of ``signoff/tsd.toml``, which ``tests/peak_vs_ngspice.rs`` catches through ``make peak-check``. With R3 doubled, the ``peak`` schematic gives 0.493 µA, 38 % of the sized current. Open with ``tsd_monitor``: the ``restc`` study, which uses the corrected TC.
+     - Covered by the ``r3_twice`` fault of ``signoff/tsd.toml``, which ``tests/peak_vs_ngspice.rs`` catches through ``make peak-check``. With the fault's patch applied, ``make peak-check`` reads 0.493 µA on the schematic, 38 % of the sized current. Open with ``tsd_monitor``: the ``restc`` study, which uses the corrected TC.
    * - 8
      - The ``hyst`` bench relied on ``.dc temp`` keeping the state from point to point, which ngspice does not do. On a bistable behavioural loop with a 28 mV hysteresis step, the rising sweep trips and the falling sweep releases at the same 176.5 °C, although the tripped state holds down to about 162 °C.
      - high
@@ -71,7 +71,7 @@ A second reading of the plan found three more cases. Each was checked with the s
      - Fix
      - Covered by
    * - C1
-     - The current budget holds only because ngspice leaves ``res_xhigh_po`` flat over temperature. With the kit's declared tc1 and tc2, a resistor at 205 °C has 0.646 of its 27 °C value (an ngspice run of a plain resistor carrying them). Every current set by a resistor then grows by about 1.55, and the total at the ``iq`` bench's worst point reaches about 27.5 µA against 25 µA.
+     - The current budget holds only because ngspice leaves ``res_xhigh_po`` flat over temperature. With the kit's declared tc1 and tc2, a resistor at 205 °C has 0.646 of its 27 °C value (an ngspice run of a plain resistor carrying them). Every current set by a resistor then grows by about 1.55, and a hand calculation on the plan's current budget puts the total at the ``iq`` bench's worst point near 27.5 µA against 25 µA.
      - medium
      - Run ``iq`` a second time at ff with the declared tc1 and tc2 applied, hold it to 25 µA too, and size IB and the branch currents so that both runs pass.
      - Not built yet. The rule is in the ``puktrip:bench:iq`` row of ``signoff/pending``.

@@ -18,7 +18,7 @@ This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_se
 
 ## The sensor and the ladder
 
-`tsd_sensor` biases one substrate PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) from a cascoded PMOS mirror of IB, so V_NTC falls by about 1.76 mV/K near the trip codes (as `puktrip size specs/tsd.toml` measures it). The 5 V PMOS models give NaN above about 197 °C when L is 3 µm or more, so each mirror device is a series stack of 2/2.5 µm units. The sizer picks the shortest stack whose mismatch keeps the trip σ within 0.3 °C.
+`tsd_sensor` biases one substrate PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) from a cascoded PMOS mirror of IB, so V_NTC falls by about 1.76 mV/K near the trip codes (as `puktrip size specs/tsd.toml` measures it). In ngspice .dc sweeps of the kit's 5 V PMOS, the models give NaN above about 197 °C when L is 3 µm or more, so each mirror device is a series stack of 2/2.5 µm units. The sizer picks the shortest stack whose mismatch keeps the trip σ within 0.3 °C.
 
 | Port | Direction | Function |
 |---|---|---|
