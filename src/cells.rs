@@ -26,6 +26,7 @@ pub struct PeakSizing {
     pub sw_w_nm: i64,
     pub sw_l_nm: i64,
     /// Resistor units of R1 and R3
+    pub r1_width: ResWidth,
     pub r1_l_nm: i64,
     pub r1_units: usize,
     pub r3_l_nm: i64,
@@ -38,22 +39,23 @@ impl PeakSizing {
         PeakSizing {
             p_w_nm: 5000,
             p_l_nm: 1000,
-            m2_units: 8,
-            m3_units: 14,
-            mc2_units: 8,
-            mc3_units: 5,
+            m2_units: 4,
+            m3_units: 17,
+            mc2_units: 4,
+            mc3_units: 7,
             pb_w_nm: 500,
             pb_l_nm: 2500,
-            mcb_units: 1,
+            mcb_units: 2,
             n_w_nm: 2000,
             n_l_nm: 4000,
-            nb_units: 2,
+            nb_units: 5,
             nin_units: 4,
             ncb_units: 1,
             sw_w_nm: 2000,
             sw_l_nm: 1000,
+            r1_width: ResWidth::W035,
             r1_l_nm: 40000,
-            r1_units: 96,
+            r1_units: 128,
             r3_l_nm: 5980,
             r3_units: 2,
         }
@@ -95,7 +97,7 @@ pub fn peak_cell(s: &PeakSizing) -> Cell {
     cell.add_mos("MNPK", s.ncb_units, n, s.n_w_nm, s.n_l_nm, ["CB", "IB", "NP", "VSS"]);
 
     // Add the resistors
-    cell.add_res_chain("R1", s.r1_units, RES_WIDTH, s.r1_l_nm, "VDD", "B", "VSS");
+    cell.add_res_chain("R1", s.r1_units, s.r1_width, s.r1_l_nm, "VDD", "B", "VSS");
     cell.add_res_chain("R3", s.r3_units, RES_WIDTH, s.r3_l_nm, "A", "B", "VSS");
     cell
 }

@@ -18,8 +18,9 @@ impl MosKind {
 }
 
 /// Precision resistor widths that Magic extracts as named devices
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
 pub enum ResWidth {
+    W035,
     W069,
     W141,
 }
@@ -28,6 +29,7 @@ impl ResWidth {
     /// Drawn width in nm
     pub fn nm(self) -> i64 {
         match self {
+            ResWidth::W035 => 350,
             ResWidth::W069 => 690,
             ResWidth::W141 => 1410,
         }
@@ -36,6 +38,7 @@ impl ResWidth {
     /// Kit model name
     pub fn model(self) -> &'static str {
         match self {
+            ResWidth::W035 => "sky130_fd_pr__res_xhigh_po_0p35",
             ResWidth::W069 => "sky130_fd_pr__res_xhigh_po_0p69",
             ResWidth::W141 => "sky130_fd_pr__res_xhigh_po_1p41",
         }

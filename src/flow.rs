@@ -144,11 +144,26 @@ fn print_design(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData) {
     println!("  M2 {} x {}/{} um, M3 {} x, S3/S2 = {:.3}", s.m2_units, s.p_w_nm as f64 / 1e3, s.p_l_nm as f64 / 1e3, s.m3_units, s.m3_units as f64 / s.m2_units as f64);
     println!("  MC2 {} x, MC3 {} x, MCB {} x {}/{} um", s.mc2_units, s.mc3_units, s.mcb_units, s.pb_w_nm as f64 / 1e3, s.pb_l_nm as f64 / 1e3);
     println!("  IB diodes {} x, I_IN mirror {} x, bias mirror {} x, NMOS unit {}/{} um", s.nb_units, s.nin_units, s.ncb_units, s.n_w_nm as f64 / 1e3, s.n_l_nm as f64 / 1e3);
-    println!("  R1 {} x {} um = {:.2} Mohm, R3 {} x {} um = {:.1} kohm", s.r1_units, s.r1_l_nm as f64 / 1e3, design.r1_ohm / 1e6, s.r3_units, s.r3_l_nm as f64 / 1e3, design.r3_ohm / 1e3);
+    println!(
+        "  R1 {} x {}/{} um = {:.2} Mohm ({:.2} Mohm with low resistors), R3 {} x {} um = {:.1} kohm",
+        s.r1_units,
+        s.r1_width.nm() as f64 / 1e3,
+        s.r1_l_nm as f64 / 1e3,
+        design.r1_ohm / 1e6,
+        design.r1_low_ohm / 1e6,
+        s.r3_units,
+        s.r3_l_nm as f64 / 1e3,
+        design.r3_ohm / 1e3
+    );
+    println!(
+        "  I_IN = {}/{} IB, cascode bias {}/{} IB",
+        s.nin_units, s.nb_units, s.ncb_units, s.nb_units
+    );
     println!("  n = {:.3} at {design_c} C, V_T = {:.2} mV", design.n_design, thermal_voltage(design_c) * 1e3);
     println!("  inversion coefficient M2 {:.3}, M3 {:.3}", design.ic_m2, design.ic_m3);
     println!("  I_HYST at {design_c} C, tt: {:.3} uA", design.ihyst_design * 1e6);
     print_optimum(spec, design, data);
+    print_supply(design);
     println!("  corner  temp   I_IN uA  I_R3 uA  n      x      R1 share  V_SD2 V  MC2 V  I_HYST uA");
     for p in &design.points {
         println!(
@@ -156,6 +171,28 @@ fn print_design(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData) {
             p.process, p.temp_c, p.i_in * 1e6, p.i_r3 * 1e6, p.n, p.x, 100.0 * p.r1_share, p.vsd2, p.cascode_margin, p.ihyst * 1e6
         );
     }
+}
+
+/// Print the cell's currents at the worst point of the current budget
+fn print_supply(design: &peak::PeakDesign) {
+    let w = &design.worst;
+    println!(
+        "  worst point of the budget, {}, low resistors, {} C: IB {:.3} uA, bias {:.3} uA, I_IN {:.3} uA, x {:.3}, I_HYST {:.3} uA",
+        peak::WORST_PROCESS,
+        peak::WORST_TEMP_C,
+        w.ib * 1e6,
+        w.i_bias * 1e6,
+        w.i_in * 1e6,
+        w.x,
+        w.ihyst * 1e6
+    );
+    println!(
+        "  supply current there, IB input included: {:.3} uA with EN high, {:.3} uA with EN low; I_IN and I_HYST {:.3} uA (at most {:.2} uA)",
+        w.idd_on() * 1e6,
+        w.idd_off() * 1e6,
+        w.switched() * 1e6,
+        peak::BUDGET_A * 1e6
+    );
 }
 
 fn print_pnp(spec: &Spec, data: &ladder::LadderData) {

@@ -62,15 +62,25 @@ pub fn measure_peak(root: &Path, units: &PeakUnits, design_c: f64) -> Result<Pea
     let temps_r = [27.0, design_c];
     let short = measure::resistor(&root.join("res_short"), &typical, RES_WIDTH, RES_SHORT_NM, &temps_r)?;
     let long = measure::resistor(&root.join("res_long"), &typical, RES_WIDTH, RES_LONG_NM, &temps_r)?;
-    let r1 = measure::resistor(&root.join("res_r1"), &typical, RES_WIDTH, units.r1_l_nm, &temps_r)?;
+    let r1 = measure::resistor(&root.join("res_r1"), &typical, units.r1_width, units.r1_l_nm, &temps_r)?;
+
+    // Measure R1's unit and the reference unit with low resistors
+    let low = ModelCorner::new("tt", "low");
+    let r1_low = measure::resistor(&root.join("res_r1_low"), &low, units.r1_width, units.r1_l_nm, &temps_r)?;
+    let long_low = measure::resistor(&root.join("res_long_low"), &low, RES_WIDTH, RES_LONG_NM, &temps_r)?;
     let per_um = (long[1].1 - short[1].1) / ((RES_LONG_NM - RES_SHORT_NM) as f64 / 1000.0);
     let head = short[1].1 - per_um * RES_SHORT_NM as f64 / 1000.0;
     if per_um <= 0.0 {
         return Err("resistor sweep: a longer unit is not a larger resistance".to_string());
     }
+    if !(long_low[1].1 < long[1].1 && r1_low[1].1 < r1[1].1) {
+        return Err("resistor sweep: the low resistor corner is not below typical".to_string());
+    }
     Ok(PeakData {
         processes,
         r1_unit_ohm: r1[1].1,
+        r1_unit_low_ohm: r1_low[1].1,
+        res_low_ratio: long[1].1 / long_low[1].1,
         res_ohm_per_um: per_um,
         res_head_ohm: head,
         res_tc_fraction: long[1].1 / long[0].1 - 1.0,

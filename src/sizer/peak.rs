@@ -1,6 +1,7 @@
 //! Peaking source sizer
 
 use crate::cells::PeakSizing;
+use crate::circuit::ResWidth;
 use crate::measure::{thermal_voltage, MosCurve};
 use crate::spec::Spec;
 
@@ -18,10 +19,18 @@ pub const R1_SHARE_MAX: f64 = 0.05;
 pub const IC_MAX: f64 = 0.1;
 /// Temperatures at which x and the R1 share are checked, in C
 pub const CHECK_TEMPS_C: [f64; 5] = [120.0, 150.0, 175.0, 185.0, 205.0];
-/// Lowest V_SD of M2 and M3 in thermal voltages
+/// Lowest V_SD of M2, M3 and the cascode MC2, in thermal voltages
 pub const VSD_MIN_VT: f64 = 4.0;
-/// Least V_SD across the cascode MC2, in V
-pub const CASCODE_MARGIN_V: f64 = 0.1;
+
+/// NMOS mirror ratios tried for I_IN, as (I_IN units, IB diode units), largest I_IN first
+pub const MIRROR_RATIOS: [(usize, usize); 4] = [(4, 5), (3, 4), (5, 7), (2, 3)];
+/// Budget of I_IN and I_HYST of the tripped source at the worst point, in A
+pub const BUDGET_A: f64 = 2.5e-6;
+/// Worst point of the current budget: process, resistors low, temperature
+pub const WORST_PROCESS: &str = "ff";
+pub const WORST_TEMP_C: f64 = 205.0;
+/// Most cascode bias diode units tried
+pub const MCB_UNITS_MAX: usize = 16;
 
 /// Fixed unit choices of the peaking source
 #[derive(Clone, Debug, PartialEq)]
@@ -34,10 +43,9 @@ pub struct PeakUnits {
     pub n_l_nm: i64,
     pub sw_w_nm: i64,
     pub sw_l_nm: i64,
-    /// NMOS units of each IB diode, of the I_IN mirror and of the cascode bias mirror
-    pub nb_units: usize,
-    pub nin_units: usize,
+    /// NMOS units of the cascode bias mirror
     pub ncb_units: usize,
+    pub r1_width: ResWidth,
     pub r1_l_nm: i64,
     pub r3_units: usize,
 }
@@ -54,9 +62,9 @@ impl Default for PeakUnits {
             n_l_nm: 4000,
             sw_w_nm: 2000,
             sw_l_nm: 1000,
-            nb_units: 2,
-            nin_units: 4,
             ncb_units: 1,
+            // Draw R1 at the narrowest width, since it grows to tens of Mohm
+            r1_width: ResWidth::W035,
             r1_l_nm: 40000,
             r3_units: 2,
         }
@@ -80,8 +88,11 @@ pub struct ProcessData {
 pub struct PeakData {
     /// Typical process first, then the others
     pub processes: Vec<ProcessData>,
-    /// Resistance of the R1 unit at the design temperature, in ohm
+    /// Resistance of the R1 unit at the design temperature, typical and low resistors, in ohm
     pub r1_unit_ohm: f64,
+    pub r1_unit_low_ohm: f64,
+    /// Typical over low resistance of a resistor unit, above 1
+    pub res_low_ratio: f64,
     /// Resistor per um of body length and per head pair, at the design temperature
     pub res_ohm_per_um: f64,
     pub res_head_ohm: f64,
@@ -121,6 +132,37 @@ pub struct PeakDesign {
     /// dV_SG2/dT on tt along the operating current, in V/K
     pub dvsg2_dt: f64,
     pub points: Vec<PeakPoint>,
+    /// R1 with low resistors, in ohm
+    pub r1_low_ohm: f64,
+    /// Operating point at the current budget's worst point
+    pub worst: SupplyPoint,
+}
+
+/// Currents of the cell at the worst point of the budget
+#[derive(Clone, Debug, PartialEq)]
+pub struct SupplyPoint {
+    pub ib: f64,
+    pub i_in: f64,
+    pub i_bias: f64,
+    pub x: f64,
+    pub ihyst: f64,
+}
+
+impl SupplyPoint {
+    /// Supply current with EN high, the IB input included
+    pub fn idd_on(&self) -> f64 {
+        self.ib + self.i_bias + self.i_in + self.ihyst
+    }
+
+    /// Supply current with EN low, the IB input included
+    pub fn idd_off(&self) -> f64 {
+        self.ib + self.i_bias
+    }
+
+    /// The source's own share of the budget: I_IN and I_HYST
+    pub fn switched(&self) -> f64 {
+        self.i_in + self.ihyst
+    }
 }
 
 /// Inversion coefficient from the measured slope, by the EKV interpolation
@@ -144,12 +186,41 @@ fn at(curves: &[MosCurve], temp_c: f64) -> Result<&MosCurve, String> {
         .ok_or_else(|| format!("no measured curve at {temp_c} C"))
 }
 
-/// Size the peaking source from measured data
+/// Size the peaking source, trying each mirror ratio until one meets the budget
 pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesign, String> {
+    let mut refusals = Vec::new();
+    for (nin_units, nb_units) in MIRROR_RATIOS {
+        let result = size_with(spec, units, data, nin_units, nb_units)
+            .and_then(|design| check_budget(&design.worst).map(|()| design));
+        match result {
+            Ok(design) => return Ok(design),
+            Err(error) => {
+                println!("  tsd_peak with I_IN = {nin_units}/{nb_units} IB refused: {error}");
+                refusals.push(format!("I_IN = {nin_units}/{nb_units} IB: {error}"));
+            }
+        }
+    }
+    Err(format!("no mirror ratio sizes the peaking source: {}", refusals.join("; ")))
+}
+
+/// Refuse a source whose I_IN and I_HYST exceed the budget at the worst point
+pub fn check_budget(worst: &SupplyPoint) -> Result<(), String> {
+    if !(worst.switched() <= BUDGET_A) {
+        return Err(format!(
+            "I_IN and I_HYST draw {:.3} uA at {WORST_PROCESS}, low resistors and {WORST_TEMP_C} C (at most {:.2} uA)",
+            worst.switched() * 1e6,
+            BUDGET_A * 1e6
+        ));
+    }
+    Ok(())
+}
+
+/// Size the peaking source for one NMOS mirror ratio
+fn size_with(spec: &Spec, units: &PeakUnits, data: &PeakData, nin_units: usize, nb_units: usize) -> Result<PeakDesign, String> {
     let design_c = spec.ib_at_c;
     let typical = data.processes.first().ok_or("no measured process corner")?;
-    let k_in = units.nin_units as f64 / units.nb_units as f64;
-    let k_cb = units.ncb_units as f64 / units.nb_units as f64;
+    let k_in = nin_units as f64 / nb_units as f64;
+    let k_cb = units.ncb_units as f64 / nb_units as f64;
     let i_in = |temp_c: f64| k_in * spec.ib_at(temp_c);
 
     // Count M2 units for weak inversion at the design point
@@ -167,7 +238,7 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
         return Err(format!("M2 stays out of weak inversion (IC above {IC_MAX}) up to 64 units"));
     }
 
-    // Size R1 for the worst V_SG2 share over corners and temperatures
+    // Size R1 with low resistors for the worst V_SG2 share
     let mut r1_needed: f64 = 0.0;
     for process in &data.processes {
         for temp in CHECK_TEMPS_C {
@@ -175,23 +246,24 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
             r1_needed = r1_needed.max(vsg2 / (R1_SHARE_DESIGN * i_in(temp)));
         }
     }
-    let r1_units = (r1_needed / data.r1_unit_ohm).ceil() as usize;
+    let r1_units = (r1_needed / data.r1_unit_low_ohm).ceil() as usize;
     let r1_ohm = r1_units as f64 * data.r1_unit_ohm;
+    let r1_low_ohm = r1_units as f64 * data.r1_unit_low_ohm;
 
-    // Find I_R3 and n at a corner and temperature
-    let operating = |process: &ProcessData, temp: f64| -> Result<(f64, f64, f64), String> {
+    // Find I_R3, n and V_SG2 for an input current and R1
+    let operating = |process: &ProcessData, temp: f64, input: f64, r1: f64| -> Result<(f64, f64, f64), String> {
         let curve = at(&process.pmos, temp)?;
-        let mut i_r3 = i_in(temp);
+        let mut i_r3 = input;
         let mut vsg2 = 0.0;
         for _ in 0..4 {
             vsg2 = curve.drive_at(i_r3 / m2_units as f64)?;
-            i_r3 = i_in(temp) - vsg2 / r1_ohm;
+            i_r3 = input - vsg2 / r1;
         }
         Ok((i_r3, curve.slope_factor(i_r3 / m2_units as f64)?, vsg2))
     };
 
     // Set R3 by the ported eq. 11 at x = X_TARGET
-    let (i_r3_design, n_design, _) = operating(typical, design_c)?;
+    let (i_r3_design, n_design, _) = operating(typical, design_c, i_in(design_c), r1_ohm)?;
     let r3_wanted = X_TARGET * n_design * thermal_voltage(design_c) / i_r3_design;
     let r3_body_um = (r3_wanted / units.r3_units as f64 - data.res_head_ohm) / data.res_ohm_per_um;
     if r3_body_um < 2.0 {
@@ -213,25 +285,27 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
     let (Some(cool), Some(hot)) = (below, above) else {
         return Err(format!("no check temperatures on both sides of {design_c} C for dV_SG2/dT"));
     };
-    let dvsg2_dt = (operating(typical, hot)?.2 - operating(typical, cool)?.2) / (hot - cool);
+    let dvsg2_dt = (operating(typical, hot, i_in(hot), r1_ohm)?.2 - operating(typical, cool, i_in(cool), r1_ohm)?.2)
+        / (hot - cool);
 
     // Match the cascodes' current density so both drains sit at one V_SD
     let mc2_units = m2_units;
     let mc3_units = ((m3_units as f64) * (-x_design).exp()).round().max(1.0) as usize;
 
-    // Pick the cascode bias diode count for the widest margins
+    // Pick the cascode bias diode count that keeps M2 and MC2 both above 4 V_T
     let mut best: Option<(usize, f64)> = None;
-    for mcb_units in 1..=8 {
+    for mcb_units in 1..=MCB_UNITS_MAX {
         let mut worst = f64::INFINITY;
         for process in &data.processes {
             for temp in CHECK_TEMPS_C {
-                let (i_r3, n, vsg2) = operating(process, temp)?;
+                let (i_r3, n, vsg2) = operating(process, temp, i_in(temp), r1_ohm)?;
+                let vt = thermal_voltage(temp);
                 let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / mcb_units as f64)?;
                 let vsg_c2 = at(&process.cascode, temp)?.drive_at(i_r3 / mc2_units as f64)?;
                 let vsd2 = vsg_cb - vsg_c2;
-                let low = vsd2 - VSD_MIN_VT * thermal_voltage(temp);
-                let x = i_r3 * r3_ohm / (n * thermal_voltage(temp));
-                let high = (vsg2 - x * n * thermal_voltage(temp)) - vsd2 - CASCODE_MARGIN_V;
+                let low = vsd2 - VSD_MIN_VT * vt;
+                let x = i_r3 * r3_ohm / (n * vt);
+                let high = (vsg2 - x * n * vt) - vsd2 - VSD_MIN_VT * vt;
                 worst = worst.min(low.min(high));
             }
         }
@@ -241,14 +315,14 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
     }
     let (mcb_units, margin) = best.expect("at least one count tried");
     if margin < 0.0 {
-        return Err(format!("no cascode bias keeps M2 and MC2 saturated (worst margin {margin:.3} V)"));
+        return Err(format!("no cascode bias keeps M2 and MC2 above {VSD_MIN_VT} V_T (worst margin {margin:.3} V)"));
     }
 
-    // Check every corner and temperature
+    // Check every corner and temperature, with R1's share at low resistors
     let mut points = Vec::new();
     for process in &data.processes {
         for temp in CHECK_TEMPS_C {
-            let (i_r3, n, vsg2) = operating(process, temp)?;
+            let (i_r3, n, vsg2) = operating(process, temp, i_in(temp), r1_ohm)?;
             let vt = thermal_voltage(temp);
             let x = i_r3 * r3_ohm / (n * vt);
             let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / mcb_units as f64)?;
@@ -262,7 +336,7 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
                 i_r3,
                 n,
                 x,
-                r1_share: vsg2 / r1_ohm / i_in(temp),
+                r1_share: vsg2 / r1_low_ohm / i_in(temp),
                 vsd2,
                 cascode_margin: (vsg2 - x * n * vt) - vsd2,
                 ihyst: m3_units as f64 * unit,
@@ -270,6 +344,24 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
         }
     }
     check_points(&points, design_c)?;
+
+    // Solve the worst point of the budget: fast, low resistors, hot
+    let fast = data
+        .processes
+        .iter()
+        .find(|p| p.process == WORST_PROCESS)
+        .ok_or_else(|| format!("no measured process corner {WORST_PROCESS}"))?;
+    let ib_worst = spec.ib_at(WORST_TEMP_C) * data.res_low_ratio;
+    let (i_r3, n, vsg2) = operating(fast, WORST_TEMP_C, k_in * ib_worst, r1_low_ohm)?;
+    let r3_low_ohm = r3_ohm / data.res_low_ratio;
+    let unit = at(&fast.pmos, WORST_TEMP_C)?.current_at(vsg2 - i_r3 * r3_low_ohm)?;
+    let worst = SupplyPoint {
+        ib: ib_worst,
+        i_in: k_in * ib_worst,
+        i_bias: k_cb * ib_worst,
+        x: i_r3 * r3_low_ohm / (n * thermal_voltage(WORST_TEMP_C)),
+        ihyst: m3_units as f64 * unit,
+    };
 
     // Report the inversion level of both devices
     let ic_m2 = inversion_coefficient(pmos_design, i_r3_design / m2_units as f64, n_weak)?;
@@ -287,11 +379,12 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
         mcb_units,
         n_w_nm: units.n_w_nm,
         n_l_nm: units.n_l_nm,
-        nb_units: units.nb_units,
-        nin_units: units.nin_units,
+        nb_units,
+        nin_units,
         ncb_units: units.ncb_units,
         sw_w_nm: units.sw_w_nm,
         sw_l_nm: units.sw_l_nm,
+        r1_width: units.r1_width,
         r1_l_nm: units.r1_l_nm,
         r1_units,
         r3_l_nm,
@@ -310,6 +403,8 @@ pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesig
         x_design,
         dvsg2_dt,
         points,
+        r1_low_ohm,
+        worst,
     })
 }
 
@@ -347,11 +442,6 @@ pub fn check_points(points: &[PeakPoint], design_c: f64) -> Result<(), String> {
         return Err(format!("x = {:.3} at {design_c} C is below {X_MIN}", design.x));
     }
     Ok(())
-}
-
-/// Sizer's I_HYST at one temperature and corner, from its checked points
-pub fn ihyst_at(design: &PeakDesign, process: &str, temp_c: f64) -> Option<f64> {
-    design.points.iter().find(|p| p.process == process && (p.temp_c - temp_c).abs() < 1e-9).map(|p| p.ihyst)
 }
 
 #[cfg(test)]
@@ -405,6 +495,25 @@ mod tests {
         for points in [both.to_vec(), vec![both[1].clone(), both[0].clone()]] {
             assert!(check_points(&points, 175.0).unwrap_err().contains("ss and 120"));
         }
+    }
+
+    fn supply(i_in: f64, ihyst: f64) -> SupplyPoint {
+        SupplyPoint { ib: 1.26e-6, i_in, i_bias: 0.25e-6, x: 0.95, ihyst }
+    }
+
+    #[test]
+    fn budget_just_past_the_limit_is_refused() {
+        assert!(check_budget(&supply(0.9e-6, BUDGET_A - 0.9e-6 - 1e-9)).is_ok());
+        let error = check_budget(&supply(0.9e-6, BUDGET_A - 0.9e-6 + 1e-9)).unwrap_err();
+        assert!(error.contains("at most 2.50 uA"), "{error}");
+        assert!(check_budget(&supply(f64::NAN, 1e-6)).is_err());
+    }
+
+    #[test]
+    fn supply_current_counts_every_branch() {
+        let point = supply(1.0e-6, 1.5e-6);
+        assert!((point.idd_on() - 4.01e-6).abs() < 1e-15);
+        assert!((point.idd_off() - 1.51e-6).abs() < 1e-15);
     }
 
     #[test]

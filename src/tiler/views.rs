@@ -142,7 +142,7 @@ fn resistor_rows(peak: &PeakSizing) -> Result<Vec<MosRow>, String> {
     for chunk in r1_nets.windows(2).collect::<Vec<_>>().chunks(R1_UNITS_PER_ROW) {
         let mut nets: Vec<String> = chunk.iter().map(|pair| pair[0].clone()).collect();
         nets.push(chunk.last().expect("chunk")[1].clone());
-        rows.push(res_row(&ResRowSpec { width: RES_WIDTH, l_nm: peak.r1_l_nm, chains: vec![nets] })?);
+        rows.push(res_row(&ResRowSpec { width: peak.r1_width, l_nm: peak.r1_l_nm, chains: vec![nets] })?);
     }
     let mut r3_nets = vec!["A".to_string()];
     r3_nets.extend((1..peak.r3_units).map(|k| format!("R3_n{k}")));
