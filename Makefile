@@ -14,7 +14,7 @@ export RUSTUP_HOME ?= /root/.rustup
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit peak-check ladder-check venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit peak-check ladder-check peak-restc venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -44,6 +44,10 @@ peak-check: tool
 # Compare the sensor and ladder sizer with ngspice alone
 ladder-check: tool
 	cargo test --release --locked --test ladder_vs_ngspice
+
+# Run the peak bench's temperature sweep with the kit's declared resistor TC
+peak-restc: views
+	$(TOOL) peak-restc $(SPEC)
 
 # Install sympy again only when its pins change
 $(VENV)/.installed: derive/requirements.txt

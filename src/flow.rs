@@ -344,7 +344,7 @@ pub fn views(context: &Context, spec_path: &Path, wanted: &[View]) -> Result<(),
         )];
         let cell = peak_cell(&sized.peak);
         files.push((context.build.join("cells/tsd_peak.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
-        files.push((context.build.join("benches/peak.sp"), bench::peak(&spec, sized.reference_ohm).into_bytes()));
+        files.push((context.build.join("benches/peak.sp"), bench::peak(&spec, &cell, sized.reference_ohm).into_bytes()));
         let header = vec![format!("PTAT bias {} uA at {} C, mirror stacks of {}", spec.ib_a * 1e6, spec.ib_at_c, sized.sensor.stack)];
         let cell = sensor_cell(&sized.sensor);
         files.push((context.build.join("cells/tsd_sensor.spice"), netlist::cell_spice(&cell, &header).into_bytes()));

@@ -9,6 +9,8 @@ pub mod flow;
 pub mod kit;
 pub mod measure;
 pub mod netlist;
+pub mod restc;
 pub mod sizer;
 pub mod spec;
+pub mod study;
 pub mod tiler;

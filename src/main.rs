@@ -34,6 +34,13 @@ enum Command {
     Tile { spec: PathBuf },
     /// Size, then write every view
     Build { spec: PathBuf },
+    /// Run the peak bench's temperature sweep with the kit's declared resistor TC
+    PeakRestc {
+        spec: PathBuf,
+        /// Page that the study writes
+        #[arg(long, default_value = "doc/peak_restc.md")]
+        report: PathBuf,
+    },
 }
 
 fn run(cli: &Cli) -> Result<(), String> {
@@ -47,6 +54,7 @@ fn run(cli: &Cli) -> Result<(), String> {
             flow::size(&context, spec)?;
             flow::views(&context, spec, &[flow::View::Netlist, flow::View::Layout])
         }
+        Command::PeakRestc { spec, report } => puktrip::study::peak_restc(&context, spec, report).map(|_| ()),
     }
 }
 

@@ -115,7 +115,7 @@ fn hand_calculation_matches_the_peak_bench() {
     println!("hand: I_IN {:.3} uA, V_SG2 {vsg2:.3} V, I_R3 {:.3} uA, n {n:.3}, x {x:.3}, I_HYST {:.4} uA", i_in * 1e6, i_r3 * 1e6, hand * 1e6);
 
     // Run the peak bench itself at the design point
-    let bench = puktrip::bench::peak(&run.spec, run.data.res_head_ohm + run.data.res_ohm_per_um * puktrip::bench::REFERENCE_L_NM as f64 / 1000.0);
+    let bench = puktrip::bench::peak(&run.spec, &peak_cell(s), run.data.res_head_ohm + run.data.res_ohm_per_um * puktrip::bench::REFERENCE_L_NM as f64 / 1000.0);
     let cell = cell_spice(&peak_cell(s), &[]);
     let (title, body) = bench.split_once('\n').expect("title line");
     let models = measure::model_text(&ModelCorner::typical()).expect("models");

@@ -151,6 +151,8 @@ pub const HVNTM_ENCLOSURE: i64 = 185;
 pub const HVNTM_SPACING: i64 = 700;
 
 // Precision poly resistors
+/// Narrowest resistor body and head (P+ poly.1a, licon.1b with li.5 across the head)
+pub const RES_MIN_WIDTH: i64 = 350;
 /// Shortest resistor body, as in the kit's device defaults
 pub const RES_MIN_LENGTH: i64 = 500;
 /// Resistor contact slot width (licon.1b)

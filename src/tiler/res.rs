@@ -137,35 +137,49 @@ fn draw_unit(layout: &mut Layout, x0: i64, spec: &ResRowSpec, top: &str, bottom:
     (upper, lower)
 }
 
+/// Offset of a chain end's metal 2 column from the centre of its head
+///
+/// Top ends take a column left of the centre and bottom ends one right of
+/// it, so that the two ends of a one-unit chain get columns of their own.
+fn column_offset(side: Head) -> i64 {
+    let offset = even_grid(column_pitch()) / 2;
+    match side {
+        Head::Top => -offset,
+        Head::Bottom => offset,
+    }
+}
+
 /// Draw the metal 1 pad of a chain end on the head li `head`
 ///
-/// Top pads sit left of the head's centre and bottom pads right of it, so
-/// that the two ends of a one-unit chain get metal 2 columns of their own.
+/// The mcon column stands under the metal 2 column when the head holds it
+/// there. A head too narrow for that, such as the 0.35 um one, gets its
+/// column at the centre and a metal 1 strap across to the via 1 landing.
 fn end_pad(layout: &mut Layout, head: Rect, side: Head, net: &str) -> Result<Pad, String> {
-    let offset = even_grid(column_pitch()) / 2;
     let centre = head.centre().0;
-    let x = match side {
-        Head::Top => centre - offset,
-        Head::Bottom => centre + offset,
+    let x = centre + column_offset(side);
+    let fits = |x: i64| head.x0 <= x - MCON_SIZE / 2 && x + MCON_SIZE / 2 <= head.x1;
+    let column = match (fits(x), fits(centre)) {
+        (true, _) => x,
+        (false, true) => centre,
+        (false, false) => return Err(format!("head of {} nm holds no mcon column", head.width())),
     };
-    if x - MCON_SIZE / 2 < head.x0 || x + MCON_SIZE / 2 > head.x1 {
-        return Err(format!("head of {} nm holds no offset mcon column", head.width()));
-    }
 
     // Place the mcon column over the slots
-    let area = Rect::new(x - MCON_SIZE / 2, head.y0 + LI_END_ENCLOSURE, x + MCON_SIZE / 2, head.y1 - LI_END_ENCLOSURE);
+    let area = Rect::new(
+        column - MCON_SIZE / 2,
+        head.y0 + LI_END_ENCLOSURE,
+        column + MCON_SIZE / 2,
+        head.y1 - LI_END_ENCLOSURE,
+    );
     let mcons = fill_cuts(layout, Layer::Mcon, area, MCON_SIZE, MCON_SPACING, net).ok_or("head holds no mcon")?;
 
-    // Strap it on metal 1, wide enough for a via 1
+    // Land the via 1 on metal 1 that also covers the mcons
     let width = lower_pad(Cut::Via1, 0, 0, Along::Y).width();
-    let rect = Rect::new(
-        x - width / 2,
-        mcons.y0 - MET1_MCON_END_ENCLOSURE,
-        x + width / 2,
-        mcons.y1 + MET1_MCON_END_ENCLOSURE,
-    );
-    layout.add_net(Layer::Met1, rect, net);
-    Ok(Pad { net: net.to_string(), rect })
+    let (y0, y1) = (mcons.y0 - MET1_MCON_END_ENCLOSURE, mcons.y1 + MET1_MCON_END_ENCLOSURE);
+    let landing = Rect::new(x - width / 2, y0, x + width / 2, y1);
+    let strap = Rect::new(mcons.x0 - MET1_MCON_ENCLOSURE, y0, mcons.x1 + MET1_MCON_ENCLOSURE, y1);
+    layout.add_net(Layer::Met1, landing.union(&strap), net);
+    Ok(Pad { net: net.to_string(), rect: landing })
 }
 
 /// URPM around all resistor poly, at least its minimum width
@@ -183,12 +197,19 @@ fn urpm_around(poly: Rect) -> Rect {
 pub fn res_row(spec: &ResRowSpec) -> Result<MosRow, String> {
     validate(spec)?;
     let mut layout = Layout::new("resistors");
-    let mut pads = Vec::new();
+    let mut pads: Vec<Pad> = Vec::new();
     let pitch = unit_pitch(spec.width);
+    let half = spec.width.nm() / 2;
     let mut x0 = 0;
 
     for nets in &spec.chains {
         let units = nets.len() - 1;
+
+        // Keep the first column a column pitch from the last chain's end
+        if let Some(last) = pads.last() {
+            let column = last.rect.centre().0 + column_pitch();
+            x0 = x0.max(column - half - column_offset(Head::Top));
+        }
 
         // Draw the units of the chain
         let mut heads = Vec::new();
@@ -226,6 +247,8 @@ mod tests {
     use crate::circuit::Cell;
     use crate::tiler::block::{assemble, block, check};
 
+    const WIDTHS: [ResWidth; 3] = [ResWidth::W035, ResWidth::W069, ResWidth::W141];
+
     fn nets(names: &[&str]) -> Vec<String> {
         names.iter().map(|n| n.to_string()).collect()
     }
@@ -236,6 +259,10 @@ mod tests {
 
     fn two_chains() -> ResRowSpec {
         spec(vec![nets(&["A", "R1_n1", "R1_n2", "R1_n3", "B"]), nets(&["C", "R2_n1", "D"])])
+    }
+
+    fn shapes(row: &MosRow, layer: Layer) -> Vec<Rect> {
+        row.layout.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
     }
 
     #[test]
@@ -250,7 +277,7 @@ mod tests {
     #[test]
     fn units_stand_in_one_row() {
         let row = res_row(&two_chains()).unwrap();
-        let bodies: Vec<Rect> = row.layout.shapes.iter().filter(|s| s.layer == Layer::PolyRes).map(|s| s.rect).collect();
+        let bodies = shapes(&row, Layer::PolyRes);
         assert_eq!(bodies.len(), 6);
         for pair in bodies.windows(2) {
             assert_eq!(pair[1].x0 - pair[0].x0, unit_pitch(ResWidth::W069));
@@ -261,34 +288,98 @@ mod tests {
     }
 
     #[test]
+    fn every_width_holds_one_slot_or_more() {
+        for width in WIDTHS {
+            assert!(width.nm() >= RES_MIN_WIDTH, "{width:?}");
+            assert!(width.model().ends_with(&format!("{}p{:02}", width.nm() / 1000, width.nm() % 1000 / 10)), "{width:?}");
+            let edges = slot_edges(0, width.nm());
+            println!("{width:?}: {} slots", edges.len());
+            assert!(!edges.is_empty());
+            assert!(edges[0] >= LICON_POLY_END_ENCLOSURE);
+            assert!(edges.last().unwrap() + RES_CONTACT_WIDTH <= width.nm() - LICON_POLY_END_ENCLOSURE);
+        }
+        assert_eq!(slot_edges(0, ResWidth::W035.nm()), vec![LICON_POLY_END_ENCLOSURE]);
+    }
+
+    #[test]
+    fn narrow_units_keep_their_pitch_within_a_chain() {
+        // End the first chain at the bottom, next to the second chain's top end
+        let chains = vec![nets(&["A", "R1_n1", "R1_n2", "B"]), nets(&["C", "R2_n1", "D"])];
+        let row = res_row(&ResRowSpec { width: ResWidth::W035, ..spec(chains) }).unwrap();
+        let bodies = shapes(&row, Layer::PolyRes);
+        assert_eq!(bodies.len(), 5);
+        let steps: Vec<i64> = bodies.windows(2).map(|pair| pair[1].x0 - pair[0].x0).collect();
+        println!("steps: {steps:?}");
+        assert!(bodies.iter().all(|b| b.width() == 350));
+        for (index, step) in steps.iter().enumerate() {
+            if index == 2 {
+                assert!(*step >= unit_pitch(ResWidth::W035), "chains {step} apart");
+            } else {
+                assert_eq!(*step, unit_pitch(ResWidth::W035));
+            }
+        }
+        check(&row.layout).unwrap();
+    }
+
+    #[test]
     fn shapes_stay_on_grid() {
-        let row = res_row(&ResRowSpec { width: ResWidth::W141, l_nm: 5_980, ..two_chains() }).unwrap();
-        for shape in &row.layout.shapes {
-            let r = shape.rect;
-            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % GRID == 0), "{:?} {r:?}", shape.layer);
+        for width in WIDTHS {
+            let row = res_row(&ResRowSpec { width, l_nm: 5_980, ..two_chains() }).unwrap();
+            for shape in &row.layout.shapes {
+                let r = shape.rect;
+                assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % GRID == 0), "{width:?} {:?} {r:?}", shape.layer);
+            }
         }
     }
 
     #[test]
     fn pads_of_different_nets_keep_apart() {
-        let row = res_row(&spec(vec![nets(&["A", "B"]), nets(&["C", "X", "D"]), nets(&["E", "F"])])).unwrap();
-        for (index, a) in row.pads.iter().enumerate() {
-            for b in &row.pads[index + 1..] {
-                let gap = (a.rect.centre().0 - b.rect.centre().0).abs();
-                assert!(gap >= column_pitch(), "{} and {} columns {gap} apart", a.net, b.net);
+        for width in WIDTHS {
+            let chains = vec![nets(&["A", "B"]), nets(&["C", "X", "D"]), nets(&["E", "F"]), nets(&["G", "Y", "Z", "H"])];
+            let row = res_row(&ResRowSpec { width, ..spec(chains) }).unwrap();
+            assert_eq!(row.pads.len(), 8);
+            for (index, a) in row.pads.iter().enumerate() {
+                for b in &row.pads[index + 1..] {
+                    let gap = (a.rect.centre().0 - b.rect.centre().0).abs();
+                    assert!(gap >= column_pitch(), "{width:?}: {} and {} columns {gap} apart", a.net, b.net);
+                }
+            }
+            check(&row.layout).unwrap();
+        }
+    }
+
+    #[test]
+    fn pads_cover_their_mcons_on_head_li() {
+        for width in WIDTHS {
+            let row = res_row(&ResRowSpec { width, ..spec(vec![nets(&["A", "B"]), nets(&["C", "X", "D"])]) }).unwrap();
+            let (li, met1) = (shapes(&row, Layer::Li), shapes(&row, Layer::Met1));
+            let inside = |outer: &Rect, inner: &Rect, margin: i64| {
+                outer.x0 + margin <= inner.x0 && inner.x1 + margin <= outer.x1 && outer.y0 <= inner.y0 && inner.y1 <= outer.y1
+            };
+            let mcons = shapes(&row, Layer::Mcon);
+            assert!(!mcons.is_empty());
+            for mcon in &mcons {
+                assert!(li.iter().any(|l| inside(l, mcon, 0)), "{width:?}: mcon {mcon:?} off li");
+                assert!(met1.iter().any(|m| inside(m, mcon, MET1_MCON_ENCLOSURE)), "{width:?}: mcon {mcon:?} uncovered");
+            }
+            for pad in &row.pads {
+                assert!(met1.iter().any(|m| inside(m, &pad.rect, 0)), "{width:?}: pad {} off metal 1", pad.net);
+                assert!(pad.rect.width() >= lower_pad(Cut::Via1, 0, 0, Along::Y).width());
             }
         }
     }
 
     #[test]
     fn one_unit_chain_has_two_columns() {
-        let row = res_row(&spec(vec![nets(&["A", "B"])])).unwrap();
-        assert_eq!(row.pads.len(), 2);
-        let (top, bottom) = (&row.pads[0], &row.pads[1]);
-        assert_eq!((top.net.as_str(), bottom.net.as_str()), ("A", "B"));
-        assert!(top.rect.y0 > bottom.rect.y1);
-        assert!(bottom.rect.centre().0 - top.rect.centre().0 >= column_pitch());
-        check(&row.layout).unwrap();
+        for width in WIDTHS {
+            let row = res_row(&ResRowSpec { width, ..spec(vec![nets(&["A", "B"])]) }).unwrap();
+            assert_eq!(row.pads.len(), 2);
+            let (top, bottom) = (&row.pads[0], &row.pads[1]);
+            assert_eq!((top.net.as_str(), bottom.net.as_str()), ("A", "B"));
+            assert!(top.rect.y0 > bottom.rect.y1);
+            assert!(bottom.rect.centre().0 - top.rect.centre().0 >= column_pitch(), "{width:?}");
+            check(&row.layout).unwrap();
+        }
     }
 
     #[test]
@@ -301,13 +392,25 @@ mod tests {
 
     #[test]
     fn bad_rows_are_refused() {
-        assert!(res_row(&spec(vec![])).is_err());
-        assert!(res_row(&spec(vec![nets(&["A", "B"]), vec![]])).is_err());
-        assert!(res_row(&spec(vec![nets(&["A"])])).is_err());
-        assert!(res_row(&spec(vec![nets(&["A", ""])])).is_err());
-        assert!(res_row(&ResRowSpec { l_nm: 10_005, ..two_chains() }).is_err());
-        assert!(res_row(&ResRowSpec { l_nm: RES_MIN_LENGTH - 10, ..two_chains() }).is_err());
-        assert!(res_row(&ResRowSpec { l_nm: RES_MIN_LENGTH, ..two_chains() }).is_ok());
+        for width in WIDTHS {
+            let good = ResRowSpec { width, ..two_chains() };
+            assert!(res_row(&ResRowSpec { chains: vec![], ..good.clone() }).is_err());
+            assert!(res_row(&ResRowSpec { chains: vec![nets(&["A", "B"]), vec![]], ..good.clone() }).is_err());
+            assert!(res_row(&ResRowSpec { chains: vec![nets(&["A"])], ..good.clone() }).is_err());
+            assert!(res_row(&ResRowSpec { chains: vec![nets(&["A", ""])], ..good.clone() }).is_err());
+            assert!(res_row(&ResRowSpec { l_nm: 10_005, ..good.clone() }).is_err());
+            assert!(res_row(&ResRowSpec { l_nm: RES_MIN_LENGTH - 10, ..good.clone() }).is_err());
+            assert!(res_row(&ResRowSpec { l_nm: RES_MIN_LENGTH, ..good }).is_ok());
+        }
+    }
+
+    #[test]
+    fn head_without_room_for_an_mcon_is_refused() {
+        let mut layout = Layout::new("pad");
+        let narrow = Rect::new(0, 0, MCON_SIZE - GRID, 2_160);
+        assert!(end_pad(&mut layout, narrow, Head::Top, "A").is_err());
+        let just = Rect::new(0, 0, MCON_SIZE, 2_160);
+        assert!(end_pad(&mut layout, just, Head::Top, "A").is_ok());
     }
 
     #[test]
@@ -323,25 +426,49 @@ mod tests {
 
     #[test]
     fn guarded_rows_are_clean() {
-        let long = res_row(&two_chains()).unwrap();
-        let short = res_row(&ResRowSpec { l_nm: 5_980, chains: vec![nets(&["E", "R3_n1", "F"])], ..two_chains() }).unwrap();
-        let guarded = block(&[long, short], None, "VSS");
-        check(&guarded.layout).unwrap();
+        for width in WIDTHS {
+            let long = res_row(&ResRowSpec { width, ..two_chains() }).unwrap();
+            let chains = vec![nets(&["E", "R3_n1", "F"])];
+            let short = res_row(&ResRowSpec { width, l_nm: 5_980, chains }).unwrap();
+            let guarded = block(&[long, short], None, "VSS");
+            check(&guarded.layout).unwrap();
 
-        // Keep the resistor implants apart and the poly off the tap
-        let urpm: Vec<Rect> = guarded.layout.shapes.iter().filter(|s| s.layer == Layer::Urpm).map(|s| s.rect).collect();
-        assert_eq!(urpm.len(), 2);
-        assert!(urpm[0].y0 - urpm[1].y1 >= URPM_SPACING);
-        let poly = guarded.layout.bbox_of(Layer::Poly).unwrap();
-        let tap = guarded.layout.shapes.iter().filter(|s| s.layer == Layer::Tap);
-        for side in tap {
-            let gap = (side.rect.x0 - poly.x1).max(poly.x0 - side.rect.x1).max(side.rect.y0 - poly.y1).max(poly.y0 - side.rect.y1);
-            assert!(gap >= RES_SPACING, "poly {gap} from tap");
+            // Keep the resistor implants apart and the poly off the tap
+            let urpm: Vec<Rect> = guarded.layout.shapes.iter().filter(|s| s.layer == Layer::Urpm).map(|s| s.rect).collect();
+            assert_eq!(urpm.len(), 2);
+            assert!(urpm[0].y0 - urpm[1].y1 >= URPM_SPACING);
+            let poly = guarded.layout.bbox_of(Layer::Poly).unwrap();
+            let tap = guarded.layout.shapes.iter().filter(|s| s.layer == Layer::Tap);
+            for side in tap {
+                let gap = (side.rect.x0 - poly.x1).max(poly.x0 - side.rect.x1).max(side.rect.y0 - poly.y1).max(poly.y0 - side.rect.y1);
+                assert!(gap >= RES_SPACING, "{width:?}: poly {gap} from tap");
+            }
+
+            let ports = nets(&["A", "B", "C", "D", "E", "F", "VSS"]);
+            let (layout, _) = assemble("res", &[guarded], "VSS", false, &ports);
+            check(&layout).unwrap();
+            assert_eq!(layout.pins.len(), ports.len());
         }
+    }
 
-        let ports = nets(&["A", "B", "C", "D", "E", "F", "VSS"]);
-        let (layout, _) = assemble("res", &[guarded], "VSS", false, &ports);
-        check(&layout).unwrap();
-        assert_eq!(layout.pins.len(), ports.len());
+    #[test]
+    fn full_narrow_row_size() {
+        let mut chain = vec!["VDD".to_string()];
+        chain.extend((1..32).map(|k| format!("R1_n{k}")));
+        chain.push("R1_n32".to_string());
+        let row = res_row(&ResRowSpec { width: ResWidth::W035, l_nm: 40_000, chains: vec![chain] }).unwrap();
+        let (poly, all) = (row.layout.bbox_of(Layer::Poly).unwrap(), row.layout.bbox().unwrap());
+        println!(
+            "32 units of 0.35 x 40 um: pitch {} nm, poly {} x {} nm, row {} x {} nm",
+            unit_pitch(ResWidth::W035),
+            poly.width(),
+            poly.height(),
+            all.width(),
+            all.height()
+        );
+        assert_eq!(unit_pitch(ResWidth::W035), 830);
+        assert_eq!(poly.width(), 31 * 830 + 350);
+        assert_eq!(poly.height(), unit_length(40_000));
+        check(&row.layout).unwrap();
     }
 }
