@@ -160,10 +160,16 @@ pub fn read_columns(path: &Path) -> Result<Vec<(f64, f64)>, String> {
     Ok(rows)
 }
 
-/// Read "name = value" lines printed by a deck
+/// Read the last "name = value" line printed by a deck
 pub fn printed(text: &str, name: &str) -> Result<f64, String> {
+    let values = printed_all(text, name)?;
+    Ok(values[values.len() - 1])
+}
+
+/// Read every "name = value" line printed by a deck, in order
+pub fn printed_all(text: &str, name: &str) -> Result<Vec<f64>, String> {
     let head = format!("{name} = ");
-    let mut found = None;
+    let mut found = Vec::new();
     for line in text.lines() {
         if let Some(rest) = line.trim().strip_prefix(&head) {
             let value: f64 = rest
@@ -175,10 +181,13 @@ pub fn printed(text: &str, name: &str) -> Result<f64, String> {
             if !value.is_finite() {
                 return Err(format!("value of {name} is not finite"));
             }
-            found = Some(value);
+            found.push(value);
         }
     }
-    found.ok_or_else(|| format!("the run printed no value of {name}"))
+    if found.is_empty() {
+        return Err(format!("the run printed no value of {name}"));
+    }
+    Ok(found)
 }
 
 /// Current against gate drive of one transistor at one temperature
@@ -562,6 +571,11 @@ mod tests {
         assert_eq!(printed("x = 1.5\nr0 = 2e3\n", "r0").unwrap(), 2000.0);
         assert!(printed("r0 = abc\n", "r0").is_err());
         assert!(printed("nothing\n", "r0").is_err());
+        assert_eq!(printed("r0 = 1\nr0 = 3\n", "r0").unwrap(), 3.0);
+        assert_eq!(printed_all("r0 = 3\nx = 2\nr0 = 1\n", "r0").unwrap(), vec![3.0, 1.0]);
+        assert!(printed_all("r0 = 3\nr0 = nan\n", "r0").is_err());
+        assert!(printed_all("r0 = 3\nr0 = x\n", "r0").is_err());
+        assert!(printed_all("", "r0").is_err());
     }
 
     #[test]
