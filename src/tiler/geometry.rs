@@ -102,6 +102,25 @@ impl Layout {
         self.pins.push((name.to_string(), layer, rect));
     }
 
+    /// Add a net name without a pin, so that extraction keeps the name
+    pub fn add_label(&mut self, name: &str, layer: Layer, rect: Rect) {
+        let (x, y) = rect.centre();
+        self.labels.push(Label { layer, x, y, text: name.to_string() });
+    }
+
+    /// The widest shape of a net on the highest metal that carries a label
+    pub fn label_site(&self, net: &str) -> Option<(Layer, Rect)> {
+        let layers = [Layer::Met4, Layer::Met3, Layer::Met2, Layer::Met1, Layer::Li];
+        layers.iter().find_map(|layer| {
+            self.shapes
+                .iter()
+                .filter(|s| s.layer == *layer && s.net.as_deref() == Some(net))
+                .map(|s| s.rect)
+                .max_by_key(|r| r.width().min(r.height()))
+                .map(|r| (*layer, r))
+        })
+    }
+
     /// Copy another layout in, moved by (dx, dy)
     pub fn place(&mut self, other: &Layout, dx: i64, dy: i64) {
         for shape in &other.shapes {

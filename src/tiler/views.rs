@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::cells::{peak_cell, PeakSizing, PEAK_PORTS, RES_WIDTH};
-use crate::circuit::{Cell, Mos, MosKind};
+use crate::circuit::{Cell, Device, Mos, MosKind};
 
 use super::block::{assemble, block, check, Block};
 use super::geometry::Layout;
@@ -176,7 +176,7 @@ pub fn peak_layout(peak: &PeakSizing) -> Result<Layout, String> {
 
     let blocks: Vec<Block> = vec![pmos, nmos, resistors];
     let ports: Vec<String> = PEAK_PORTS.iter().map(|p| p.to_string()).collect();
-    let (layout, _) = assemble("tsd_peak", &blocks, "VSS", false, &ports);
+    let (mut layout, _) = assemble("tsd_peak", &blocks, "VSS", false, &ports);
     check(&layout)?;
     for port in &ports {
         if !layout.pins.iter().any(|(name, _, _)| name == port) {
@@ -184,9 +184,36 @@ pub fn peak_layout(peak: &PeakSizing) -> Result<Layout, String> {
         }
     }
 
+    // Label the inner nets
+    //
+    // A bench probes these nets by name, and under a layout fault the
+    // extracted netlist keeps only the names that labels give.
+    for net in inner_nets(&cell) {
+        let (layer, rect) = layout.label_site(&net).ok_or(format!("tsd_peak: inner net {net} has no metal to label"))?;
+        layout.add_label(&net, layer, rect);
+    }
+
     // Move the cell so its lower-left corner is the origin
     let bbox = layout.bbox().ok_or("tsd_peak has no shapes")?;
     Ok(layout.moved(-bbox.x0, -bbox.y0))
+}
+
+/// Nets of the active devices that are not ports, in order of appearance
+fn inner_nets(cell: &Cell) -> Vec<String> {
+    let mut nets: Vec<String> = Vec::new();
+    for device in &cell.devices {
+        let touched: Vec<&String> = match device {
+            Device::Mos(m) => vec![&m.drain, &m.gate, &m.source, &m.body],
+            Device::Pnp(q) => vec![&q.collector, &q.base, &q.emitter],
+            Device::Res(_) => Vec::new(),
+        };
+        for net in touched {
+            if !cell.ports.contains(net) && !nets.contains(net) {
+                nets.push(net.clone());
+            }
+        }
+    }
+    nets
 }
 
 #[cfg(test)]
@@ -230,5 +257,29 @@ mod tests {
         for port in PEAK_PORTS {
             assert!(layout.pins.iter().any(|(name, _, _)| name == port), "no pin for {port}");
         }
+    }
+
+    #[test]
+    fn example_peak_labels_every_inner_net_on_its_metal() {
+        let layout = peak_layout(&PeakSizing::example()).expect("layout");
+        for net in ["B", "A", "S2", "S3", "CB", "NX", "NY", "NZ"] {
+            let label = layout.labels.iter().find(|l| l.text == net).unwrap_or_else(|| panic!("no label for {net}"));
+            let under = layout.shapes.iter().any(|s| {
+                s.layer == label.layer
+                    && s.net.as_deref() == Some(net)
+                    && (s.rect.x0..=s.rect.x1).contains(&label.x)
+                    && (s.rect.y0..=s.rect.y1).contains(&label.y)
+            });
+            assert!(under, "label {net} is not on its own metal");
+            assert!(!layout.pins.iter().any(|(name, _, _)| name == net), "{net} became a pin");
+        }
+    }
+
+    #[test]
+    fn inner_nets_skip_ports_and_resistor_chains() {
+        let mut cell = Cell::new("demo", &["VDD", "VSS", "OUT"]);
+        cell.add_mos("M1", 2, MosKind::Nfet5, 2000, 1000, ["OUT", "G", "VSS", "VSS"]);
+        cell.add_res_chain("R1", 3, RES_WIDTH, 10_000, "VDD", "G", "VSS");
+        assert_eq!(inner_nets(&cell), vec!["G".to_string()]);
     }
 }
