@@ -86,4 +86,59 @@ A second reading of the plan found three more cases. Each was checked with the s
      - State the power-up state, hold the comparator's feedback in it until VBG and IB have settled, and add a ``startup`` run at 165 °C with CODE 01.
      - Not built yet. The rule is in the ``puktrip:bench:startup`` row of ``signoff/pending``.
 
+Review of the landed cells
+--------------------------
+
+A review re-simulated the landed ``tsd_peak``, ``tsd_sensor`` and ``tsd_ladder`` with its own decks. Its figures reproduced the project's to 0.1 %. The table lists what it found wrong. Figures after extraction come from ``signoff run signoff/tsd.toml``, and schematic figures from ``signoff sim signoff/tsd.toml peak --schematic --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ``peak`` bench tied EN to VDD, so the off state was never simulated. With MNK's drain moved from NZ to B, M1 is bypassed and the source is always on, and sign-off gave the same verdict as for the good cell.
+     - high
+     - The bench prints ``ihyst_off_na`` with EN low at 5.5 V and 205 °C, and the own row ``ihyst_off`` holds it to 20 nA at every corner. The layout labels every inner net, so that the bench probes the same nets in a faulted extraction.
+     - Covered by the row ``ihyst_off``: 12.08 nA at ff after extraction, 1.91 nA at tt and 3.92 nA at ff on the schematic. Covered by the ``m1_bypass`` fault, which ``signoff run`` catches on that row with 1612 nA at ff.
+   * - R2
+     - A source past its peak differs from a good one by under 0.2 % in I_HYST, so the bench could not tell on which side of the peak it works. Only the sizer's model kept x below 1.
+     - high
+     - The bench prints ``dihyst_dib``, the relative change of I_HYST over that of IB for IB stepped by ±5 %, at 120, 175 and 205 °C. The own row ``dihyst_dib`` holds it above zero at every corner.
+     - Covered by the row ``dihyst_dib``: 0.0538 at ss after extraction, the least of nine points. Covered by ``bench_figures_match_the_sizer`` in ``tests/peak_vs_ngspice.rs``, which holds the bench's figure at 175 °C within 30 % of the sizer's model with the same sign (0.0666 against 0.0527 at tt, where 1 − x is 0.0501).
+   * - R3
+     - Without its ``.nodeset``, ngspice could settle the ``peak`` bench in a false operating point with node B below VSS and the supply sinking milliamperes, and a bad point inside a sweep showed only as a missed stretch row.
+     - high
+     - Every point of the bench checks the supply current against 100 µA and every node of the cell against −0.1 V to VDD + 0.1 V. A point outside sets the figures of its sweep to a value outside every limit and prints a ``rail check`` line.
+     - Covered by ``rail_check_judges_the_bench_points`` in ``tests/peak_vs_ngspice.rs``. It solves ss, 190 °C and 5.4 V with and without the guesses, finds both on the rails and equal within 0.1 %, and shows that a 40 kΩ load on VDD makes the check fire. Covered by ``rail_check_fires_just_past_each_bound``, which puts the supply current at 99 and 101 µA and a node at 0.9 and 1.1 times the margin past each rail. An 84-point scan of ss, tt and ff from −40 to 205 °C at 3.5 to 5.5 V found no false point without the guesses for the sized cell.
+   * - R4
+     - At ss, −40 °C and 3.5 V, the sensor's IB pin sat at 0.442 V, below the 0.7 V that the bandgap's wide-swing sink needs.
+     - high
+     - SENSOR_FIX
+     - SENSOR_COVER
+   * - R5
+     - The trip budget's sensor line took V_NTC at a fixed IB, which moves by about ±3.5 °C between resistor corners because the kit sets the PNP's saturation current in its resistor corner files.
+     - medium
+     - BUDGET_FIX
+     - BUDGET_COVER
+   * - R6
+     - The ``ihyst_temp`` pending reason blamed the resistor model alone.
+     - low
+     - RESTC_FIX
+     - RESTC_COVER
+   * - R7
+     - The ``pnp_tc_sign`` fault is caught by the sign guard only, not by the comparison with ngspice.
+     - low
+     - SLOPE_FIX
+     - SLOPE_COVER
+   * - R8
+     - The landed cell drew 6.07 µA with EN high and 1.89 µA with EN low at 5.5 V, 205 °C, ff with low resistors, against a budget line of 2.5 µA for I_IN and I_HYST.
+     - medium
+     - The sizer tries I_IN mirror ratios from the largest I_IN down and keeps the first that meets the budget line with MC2 and M2 more than 4·V_T from the edge of saturation. It chose I_IN = 2/3 of IB with S3/S2 = 5 and R1 at 0.35 µm width, 41.3 MΩ.
+     - Covered by the sizer, which prints 2.409 µA for I_IN and I_HYST at the worst point. Covered by ``bench_figures_match_the_sizer``, which holds the bench's supply current at that point within 5 % of the sizer (4.125 against 4.082 µA with EN high and 1.683 against 1.674 µA with EN low on the schematic). After extraction the bench gives 4.13 and 1.69 µA.
+
 These tables are updated as each part lands.

@@ -16,6 +16,39 @@ This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_se
 | EN | input | high enables I_HYST (the comparator's output) |
 | IHYST | output | hysteresis current into the top of R4, 1.25 µA at 175 °C |
 
+The input mirror takes I_IN = 2/3 of IB, and M3 is five times as wide as M2 so that I_HYST still reaches 1.25 µA. R1 is drawn at the kit's narrowest `res_xhigh_po` width of 0.35 µm. The sizer prints the cell's supply current at the budget's worst point (5.5 V, 205 °C, ff with low resistors), with the IB input counted, and refuses a sizing in which I_IN and I_HYST together exceed 2.5 µA there.
+
+### The peak bench
+
+`benches/peak.sp` drives IB from a PTAT voltage across a `res_xhigh_po` unit, as the bandgap does, and prints these figures.
+
+| Figure | Point | Meaning |
+|---|---|---|
+| `ihyst_ua` | 175 °C, the corner's supply | I_HYST with EN high |
+| `ihyst_vdd_pct` | 3.5 to 5.5 V | spread of I_HYST over supply |
+| `ihyst_temp_pct` | 100 to 180 °C | spread of I_HYST over temperature |
+| `ihyst_off_na` | 5.5 V, 205 °C | I_HYST with EN low, in nA |
+| `dihyst_dib` | 120, 175 and 205 °C | relative change of I_HYST over the relative change of IB, for IB stepped by ±5 % |
+| `idd_on_ua`, `idd_off_ua` | 5.5 V, 205 °C | supply current with EN high and low, IB input included |
+
+A positive `dihyst_dib` shows that the source works below its peak, where x < 1. Past the peak the figure turns negative, although I_HYST itself changes by less than 0.2 %.
+
+Every operating point of the bench is checked against the rails. When the supply current exceeds 100 µA, or a node of the cell leaves −0.1 V to VDD + 0.1 V, the bench prints a line starting with `rail check` and sets the figures of that sweep to a value outside every limit. The bench keeps its `.nodeset` guesses, and the rail check makes a false operating point fail instead of passing unnoticed. The layout labels every inner net of the cell, so that the bench can probe the same nets in an extracted netlist, also under a layout fault.
+
+`signoff run signoff/tsd.toml` gave these figures after extraction. The worst of three corners is shown.
+
+| Figure | Limit | Worst | Corner |
+|---|---|---|---|
+| `ihyst_ua` | 1.125 to 1.375 µA | 1.2572 µA | tt |
+| `ihyst_off_na` | at most 20 nA | 12.08 nA | ff |
+| `dihyst_dib` | above 0 | 0.0538 | ss |
+| `ihyst_vdd_pct` | at most 5 % (stretch) | 2.75 % | ss |
+| `ihyst_temp_pct` | at most 5 % (stretch) | 19.4 %, unmet | ff |
+| `idd_on_ua` | | 4.13 µA | ff |
+| `idd_off_ua` | | 1.69 µA | ff |
+
+The sizer predicts 4.082 µA with EN high and 1.674 µA with EN low at the worst point, within 1.3 % of the extracted bench.
+
 ## The sensor and the ladder
 
 `tsd_sensor` biases one substrate PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) from a cascoded PMOS mirror of IB, so V_NTC falls by about 1.76 mV/K near the trip codes (as `puktrip size specs/tsd.toml` measures it). In ngspice .dc sweeps of the kit's 5 V PMOS, the models give NaN above about 197 °C when L is 3 µm or more, so each mirror device is a series stack of 2/2.5 µm units. The sizer picks the shortest stack whose mismatch keeps the trip σ within 0.3 °C.
