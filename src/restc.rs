@@ -3,6 +3,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use crate::compare::within;
 use crate::measure::{self, printed, ModelCorner};
 
 /// Kit resistor whose body ngspice holds flat
@@ -11,6 +12,10 @@ pub const KIT_RESISTOR: &str = "sky130_fd_pr__res_xhigh_po";
 pub const PLAIN_MODEL: &str = "puktrip_restc";
 /// Temperature at which a plain resistor equals the kit unit, in C
 pub const MATCH_TEMP_C: f64 = 27.0;
+/// Temperature at which ngspice's plain resistor is held to its declared TC, in C
+pub const CHECK_TEMP_C: f64 = 175.0;
+/// Largest relative error of a plain resistor in ngspice
+pub const PLAIN_TOLERANCE: f64 = 1e-3;
 
 /// Temperature coefficients of a plain resistor
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -128,6 +133,12 @@ fn value_text(key: &str, value: &str) -> Result<String, String> {
     value.parse::<f64>().map(|_| value.to_string()).map_err(|_| format!("{key} = '{value}' is neither a number nor an expression"))
 }
 
+/// Whether a line opens the kit resistor's subcircuit, however it is spaced
+fn opens_kit_subcircuit(line: &str) -> bool {
+    let words: Vec<String> = line.split_whitespace().take(2).map(|w| w.to_lowercase()).collect();
+    words.len() == 2 && words[0] == ".subckt" && words[1] == KIT_RESISTOR
+}
+
 /// Find the TC that the kit declares for the body of res_xhigh_po
 ///
 /// The body is the one resistor of the kit subcircuit whose value depends on
@@ -136,14 +147,7 @@ pub fn declared_tc(text: &str) -> Result<DeclaredTc, String> {
     let lines = logical_lines(text);
 
     // Cut out the kit subcircuit
-    let head = format!(".subckt {KIT_RESISTOR}");
-    let start = lines
-        .iter()
-        .position(|l| {
-            let lower = l.to_lowercase();
-            lower.split_whitespace().take(2).collect::<Vec<_>>() == head.split_whitespace().collect::<Vec<_>>()
-        })
-        .ok_or_else(|| format!("no subcircuit {KIT_RESISTOR}"))?;
+    let start = lines.iter().position(|l| opens_kit_subcircuit(l)).ok_or_else(|| format!("no subcircuit {KIT_RESISTOR}"))?;
     let length = lines[start..]
         .iter()
         .position(|l| l.to_lowercase().starts_with(".ends"))
@@ -202,18 +206,22 @@ fn included_files(corner: &ModelCorner) -> Result<Vec<PathBuf>, String> {
 
 /// Find the one model file of a corner that defines the kit resistor
 pub fn kit_model_file(corner: &ModelCorner) -> Result<(PathBuf, String), String> {
-    let mut found = Vec::new();
+    let mut files = Vec::new();
     for file in included_files(corner)? {
         let text = std::fs::read_to_string(&file).map_err(|e| format!("cannot read {}: {e}", file.display()))?;
-        let head = format!(".subckt {KIT_RESISTOR} ");
-        if text.lines().any(|l| l.trim_start().to_lowercase().starts_with(&head)) {
-            found.push((file, text));
-        }
+        files.push((file, text));
     }
+    defining_file(files).map_err(|e| format!("corner {}: {e}", corner.tag()))
+}
+
+/// Pick the one file that defines the kit resistor
+fn defining_file(files: Vec<(PathBuf, String)>) -> Result<(PathBuf, String), String> {
+    let mut found: Vec<(PathBuf, String)> =
+        files.into_iter().filter(|(_, text)| text.lines().any(opens_kit_subcircuit)).collect();
     match found.len() {
         1 => Ok(found.remove(0)),
-        0 => Err(format!("no model file of corner {} defines {KIT_RESISTOR}", corner.tag())),
-        count => Err(format!("{count} model files of corner {} define {KIT_RESISTOR}", corner.tag())),
+        0 => Err(format!("no model file defines {KIT_RESISTOR}")),
+        count => Err(format!("{count} model files define {KIT_RESISTOR}")),
     }
 }
 
@@ -436,6 +444,62 @@ pub fn unit_ohms(run: &Path, corner: &ModelCorner, units: &[KitUnit], temp_c: f6
         .collect()
 }
 
+/// Spread of a set of values over the value at its middle point, in %
+///
+/// The same figure as the peak bench's ihyst_temp_pct.
+pub fn spread_pct(values: &[f64]) -> Result<f64, String> {
+    if values.len() < 3 {
+        return Err(format!("a spread needs at least 3 values, got {}", values.len()));
+    }
+    if values.iter().any(|v| !v.is_finite() || *v <= 0.0) {
+        return Err(format!("a spread needs positive values, got {values:?}"));
+    }
+    let highest = values.iter().copied().fold(f64::MIN, f64::max);
+    let lowest = values.iter().copied().fold(f64::MAX, f64::min);
+    Ok(100.0 * (highest - lowest) / values[values.len() / 2])
+}
+
+/// Spread of a current that follows V_T/R over temperatures, by hand, in %
+///
+/// This is I_HYST at a fixed x when IB comes through a resistor of the same kind.
+pub fn tracking_spread_pct(tc: &ResistorTc, temps_c: &[f64]) -> Result<f64, String> {
+    let values: Vec<f64> = temps_c.iter().map(|t| (t + 273.15) / tc.factor(*t)).collect();
+    spread_pct(&values)
+}
+
+/// One plain resistor as ngspice gives it, against the kit unit and the declared TC
+#[derive(Clone, Debug, PartialEq)]
+pub struct PlainCheck {
+    pub unit: KitUnit,
+    /// Kit unit at MATCH_TEMP_C
+    pub kit_ohm: f64,
+    /// Plain resistor at MATCH_TEMP_C and at CHECK_TEMP_C
+    pub at_match_ohm: f64,
+    pub at_check_ohm: f64,
+    /// Ratio of the two by hand from tc1, tc2 and tnom
+    pub expected_ratio: f64,
+}
+
+impl PlainCheck {
+    /// Resistance at CHECK_TEMP_C over that at MATCH_TEMP_C in ngspice
+    pub fn ratio(&self) -> f64 {
+        self.at_check_ohm / self.at_match_ohm
+    }
+
+    /// Refuse a plain resistor off the kit unit or off its declared TC
+    pub fn check(&self) -> Result<(), String> {
+        let name = self.unit.instance();
+        within(&format!("plain {name} at {MATCH_TEMP_C} C against the kit unit"), self.at_match_ohm, self.kit_ohm, PLAIN_TOLERANCE)?;
+        within(
+            &format!("plain {name}, {CHECK_TEMP_C} C over {MATCH_TEMP_C} C, against the declared TC"),
+            self.ratio(),
+            self.expected_ratio,
+            PLAIN_TOLERANCE,
+        )?;
+        Ok(())
+    }
+}
+
 /// Plain resistors that stand in for the kit resistor
 #[derive(Clone, Debug, PartialEq)]
 pub struct Replacement {
@@ -486,6 +550,58 @@ impl Replacement {
             out.push_str(&format!("{name} {} {} {PLAIN_MODEL} r={nominal:.6e}\n", found.a, found.b));
         }
         Ok(out)
+    }
+
+    /// Run every plain resistor in ngspice at MATCH_TEMP_C and CHECK_TEMP_C
+    ///
+    /// The resistors come from the transform itself, so a wrong value or card shows here.
+    pub fn measure_plain(&self, run: &Path) -> Result<Vec<PlainCheck>, String> {
+        if self.ohms.is_empty() {
+            return Err("no resistor unit to check".to_string());
+        }
+        let units: Vec<&KitUnit> = self.ohms.keys().collect();
+
+        // Transform one kit instance of each unit
+        let mut kit = String::new();
+        for (index, unit) in units.iter().enumerate() {
+            kit.push_str(&format!("Xp{index} p{index} 0 0 {}\n", unit.instance()));
+        }
+        let mut deck = String::from("* plain resistors of the declared TC transform\n");
+        deck.push_str(&self.tc.model_card());
+        deck.push_str(&self.apply(&kit)?);
+        for index in 0..units.len() {
+            deck.push_str(&format!("Vp{index} p{index} 0 1\n"));
+        }
+
+        // Measure at both temperatures
+        deck.push_str(".control\n");
+        for (tag, temp_c) in [("match", MATCH_TEMP_C), ("check", CHECK_TEMP_C)] {
+            deck.push_str(&format!("option temp={temp_c}\nop\n"));
+            for index in 0..units.len() {
+                deck.push_str(&format!("let {tag}{index} = 1/abs(i(vp{index}))\necho \"{tag}{index} = $&{tag}{index}\"\n"));
+            }
+        }
+        deck.push_str(".endc\n.end\n");
+        let output = measure::run_deck(run, &deck)?;
+        self.read_plain(&output)
+    }
+
+    /// Read the plain resistors from the output of measure_plain, or refuse it
+    fn read_plain(&self, output: &str) -> Result<Vec<PlainCheck>, String> {
+        let expected_ratio = self.tc.factor(CHECK_TEMP_C) / self.tc.factor(MATCH_TEMP_C);
+        self.ohms
+            .iter()
+            .enumerate()
+            .map(|(index, (unit, kit_ohm))| {
+                Ok(PlainCheck {
+                    unit: unit.clone(),
+                    kit_ohm: *kit_ohm,
+                    at_match_ohm: printed(output, &format!("match{index}"))?,
+                    at_check_ohm: printed(output, &format!("check{index}"))?,
+                    expected_ratio,
+                })
+            })
+            .collect()
     }
 }
 
@@ -593,6 +709,158 @@ mod tests {
         assert!(replacement.apply(&continued).unwrap_err().contains("continuation"));
         let clash = format!("{netlist}RRA_0 x y 1k\n");
         assert!(replacement.apply(&clash).unwrap_err().contains("clash"));
+    }
+
+    #[test]
+    fn kit_subcircuit_is_found_however_spaced() {
+        assert!(opens_kit_subcircuit(".subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1"));
+        assert!(opens_kit_subcircuit(".SUBCKT\tsky130_fd_pr__res_xhigh_po r0 r1 sub"));
+        assert!(!opens_kit_subcircuit(".subckt sky130_fd_pr__res_xhigh_po_0p35 r0 r1 sub mult=1 l=1"));
+        assert!(!opens_kit_subcircuit("* .subckt sky130_fd_pr__res_xhigh_po r0 r1 sub"));
+        assert!(!opens_kit_subcircuit(".subckt"));
+    }
+
+    #[test]
+    fn one_model_file_must_define_the_resistor() {
+        let kit = (PathBuf::from("models_resistors.spice"), case("kit_model.spice"));
+        let wrapper = (PathBuf::from("res.model.spice"), ".subckt sky130_fd_pr__res_xhigh_po_0p35 r0 r1 sub\n.ends\n".to_string());
+        let found = defining_file(vec![wrapper.clone(), kit.clone()]).expect("one file");
+        assert_eq!(found.0, kit.0);
+        let found = defining_file(vec![kit.clone(), wrapper.clone()]).expect("one file");
+        assert_eq!(found.0, kit.0);
+        assert!(defining_file(vec![wrapper.clone()]).unwrap_err().contains("no model file"));
+        assert!(defining_file(Vec::new()).unwrap_err().contains("no model file"));
+        assert!(defining_file(vec![kit.clone(), kit]).unwrap_err().contains("2 model files"));
+    }
+
+    #[test]
+    fn broken_subcircuits_are_refused() {
+        let good = case("kit_model.spice");
+        let open = good.replace(".ends sky130_fd_pr__res_xhigh_po", "");
+        assert!(declared_tc(&open).unwrap_err().contains("no .ends"));
+        let twice = good.replace("\n.model resbody", "\nrbody2 t1 t2 resbody r = {1+v(t1,t2)}\n.model resbody");
+        assert!(declared_tc(&twice).unwrap_err().contains("2 behavioural resistors"));
+        let no_card = good.replace("rbody t1 t2 resbody r =", "rbody t1 t2 r =");
+        assert!(declared_tc(&no_card).unwrap_err().contains("names no model card"));
+        let empty = good.replace("tc2 = 2.7e-6", "tc2 = { }");
+        assert!(declared_tc(&empty).unwrap_err().contains("empty expression"));
+        let unbalanced = good.replace("tc2 = 2.7e-6", "tc2 = {2.7e-6");
+        assert!(declared_tc(&unbalanced).unwrap_err().contains("unbalanced braces"));
+    }
+
+    #[test]
+    fn parameter_names_skip_numbers_and_functions() {
+        assert_eq!(parameter_names("-1.47e-3-5e-7*rs+max(a, b2)*1.5E+2"), vec!["rs", "a", "b2"]);
+        assert_eq!(parameter_names("2.7e-6"), Vec::<String>::new());
+    }
+
+    #[test]
+    fn declared_tc_by_hand() {
+        // Kit values at tt: tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3
+        let tc = ResistorTc { tc1: -2.47e-3, tc2: 2.7e-6, tnom_c: 25.0 };
+        // 1 - 2.47e-3 * 150 + 2.7e-6 * 150^2 = 0.69025 over 1 - 2.47e-3 * 2 + 2.7e-6 * 4 = 0.9950708
+        assert!((tc.factor(175.0) - 0.69025).abs() < 1e-9);
+        assert!((tc.factor(27.0) - 0.9950708).abs() < 1e-9);
+        assert!((tc.factor(175.0) / tc.factor(27.0) - 0.693669).abs() < 1e-6);
+        assert_eq!(tc.model_card(), ".model puktrip_restc r tc1=-2.47e-3 tc2=2.7e-6 tnom=25\n");
+    }
+
+    #[test]
+    fn spread_picks_highest_and_lowest_in_any_order() {
+        assert!((spread_pct(&[1.0, 1.5, 1.2, 0.9, 1.1]).unwrap() - 50.0).abs() < 1e-9);
+        assert!((spread_pct(&[1.1, 0.9, 1.2, 1.5, 1.0]).unwrap() - 50.0).abs() < 1e-9);
+        assert!((spread_pct(&[1.0, 2.0, 3.0]).unwrap() - 100.0).abs() < 1e-9);
+        assert!((spread_pct(&[3.0, 2.0, 1.0]).unwrap() - 100.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn spread_refuses_broken_values() {
+        assert!(spread_pct(&[1.0, 2.0]).unwrap_err().contains("at least 3"));
+        assert!(spread_pct(&[1.0, f64::NAN, 2.0]).is_err());
+        assert!(spread_pct(&[1.0, 0.0, 2.0]).is_err());
+        assert!(spread_pct(&[1.0, 2.0, -1.0]).is_err());
+    }
+
+    #[test]
+    fn tracking_spread_by_hand() {
+        let temps = [100.0, 140.0, 180.0];
+        // 80 K over 413.15 K
+        let flat = tracking_spread_pct(&ResistorTc::flat(25.0), &temps).unwrap();
+        assert!((flat - 19.363).abs() < 1e-3, "{flat}");
+        // 453.15/0.68202 - 373.15/0.82994 over 413.15/0.75166
+        let tc = ResistorTc { tc1: -2.47e-3, tc2: 2.7e-6, tnom_c: 25.0 };
+        let declared = tracking_spread_pct(&tc, &temps).unwrap();
+        assert!((declared - 39.08).abs() < 0.01, "{declared}");
+    }
+
+    fn plain(at_match_ohm: f64, ratio: f64) -> PlainCheck {
+        let unit = KitUnit { model: "sky130_fd_pr__res_xhigh_po_0p69".into(), parameters: vec![("l".into(), "40".into())] };
+        PlainCheck { unit, kit_ohm: 1e5, at_match_ohm, at_check_ohm: at_match_ohm * ratio, expected_ratio: 0.7 }
+    }
+
+    #[test]
+    fn plain_resistor_just_inside_passes() {
+        assert!(plain(1.00099e5, 0.7).check().is_ok());
+        assert!(plain(0.99901e5, 0.7).check().is_ok());
+        assert!(plain(1e5, 0.7 * 1.00099).check().is_ok());
+        assert!(plain(1e5, 0.7 * 0.99901).check().is_ok());
+    }
+
+    #[test]
+    fn plain_resistor_just_past_either_side_is_refused() {
+        assert!(plain(1.00101e5, 0.7).check().unwrap_err().contains("against the kit unit"));
+        assert!(plain(0.99899e5, 0.7).check().unwrap_err().contains("against the kit unit"));
+        assert!(plain(1e5, 0.7 * 1.00101).check().unwrap_err().contains("against the declared TC"));
+        assert!(plain(1e5, 0.7 * 0.99899).check().unwrap_err().contains("against the declared TC"));
+    }
+
+    #[test]
+    fn plain_resistor_with_a_wrong_sense_or_no_value_is_refused() {
+        assert!(plain(1e5, 1.0 / 0.7).check().is_err());
+        assert!(plain(1e5, 1.0).check().is_err());
+        assert!(plain(f64::NAN, 0.7).check().is_err());
+        assert!(plain(0.0, 0.7).check().is_err());
+    }
+
+    #[test]
+    fn plain_output_is_read_in_unit_order() {
+        let replacement = replacement(&case("small.spice"));
+        let output = "match0 = 1000\nmatch1 = 2000\nmatch2 = 3000\ncheck0 = 700\ncheck1 = 1400\ncheck2 = 2100\n";
+        let checks = replacement.read_plain(output).expect("checks");
+        assert_eq!(checks.len(), 3);
+        for check in &checks {
+            assert_eq!(check.at_match_ohm, check.kit_ohm);
+            assert!((check.ratio() - 0.7).abs() < 1e-12);
+        }
+        let units: Vec<&KitUnit> = replacement.ohms.keys().collect();
+        assert_eq!(&checks[2].unit, units[2]);
+    }
+
+    #[test]
+    fn missing_or_garbled_plain_output_is_refused() {
+        let replacement = replacement(&case("small.spice"));
+        let good = "match0 = 1000\nmatch1 = 2000\nmatch2 = 3000\ncheck0 = 700\ncheck1 = 1400\ncheck2 = 2100\n";
+        for (bad, says) in [
+            (good.replace("check2 = 2100\n", ""), "no value of check2"),
+            (good.replace("match1 = 2000", "match1 = 2k0"), "not a number"),
+            (good.replace("check0 = 700", "check0 = inf"), "not finite"),
+            ("Error: unknown subckt: xp0 p0 0 0 sky130_fd_pr__res_xhigh_po_0p69\n".to_string(), "no value of match0"),
+        ] {
+            let error = replacement.read_plain(&bad).unwrap_err();
+            assert!(error.contains(says), "{says}: {error}");
+        }
+    }
+
+    #[test]
+    fn resistor_lengths_must_be_positive() {
+        let netlist = case("small.spice");
+        let replacement = replacement(&netlist);
+        for bad in ["l=0", "l=-1", "l=inf"] {
+            let text = format!("{netlist}XRZ a b VSS sky130_fd_pr__res_xhigh_po_0p69 {bad}\n");
+            assert!(replacement.apply(&text).unwrap_err().contains("not a positive number"), "{bad}");
+        }
+        let tiny = "XRZ a b VSS sky130_fd_pr__res_xhigh_po_0p69 l=1e-3\n";
+        assert_eq!(kit_units(tiny).expect("units").len(), 1);
     }
 
     #[test]
