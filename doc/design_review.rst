@@ -128,13 +128,13 @@ A review re-simulated the landed ``tsd_peak``, ``tsd_sensor`` and ``tsd_ladder``
    * - R6
      - The ``ihyst_temp`` pending reason blamed the resistor model alone.
      - low
-     - RESTC_FIX
-     - RESTC_COVER
+     - The reason now says that the spread comes from the topology. I_HYST follows V_T/R3 at a fixed x, and ``derive/peak.txt`` shows that no physical R1 flattens it below the peak. ``make peak-restc`` runs the bench's temperature sweep on the schematic with every ``res_xhigh_po`` replaced by a plain resistor carrying the kit's declared tc1 and tc2.
+     - Covered by ``doc/peak_restc.md``, which ``make peak-restc`` generates. At tt and 3.5 V the spread is 19.34 % with the kit's flat resistors, 39.37 % with the declared TC in the cell and the bench's IB resistor (39.08 % by hand) and 33.31 % in the cell only. The ``puktrip:figure:ihyst_temp`` row of ``signoff/pending`` quotes these figures and stays open until the positive-TC share of R3 is tried.
    * - R7
      - The ``pnp_tc_sign`` fault is caught by the sign guard only, not by the comparison with ngspice.
      - low
-     - SLOPE_FIX
-     - SLOPE_COVER
+     - The header of ``pnp_tc_sign`` says that the sign guard catches it. The own fault ``pnp_slope_half`` halves the slope with its sign kept, which the guard lets through.
+     - Covered by the ``pnp_slope_half`` fault of ``signoff/tsd.toml``, which ``signoff run`` catches through ``make ladder-check``: the simulated slope of −1.764 mV/K at 165 °C is 100 % off the predicted −0.882 mV/K against a tolerance of 10 %.
    * - R8
      - The landed cell drew 6.07 µA with EN high and 1.89 µA with EN low at 5.5 V, 205 °C, ff with low resistors, against a budget line of 2.5 µA for I_IN and I_HYST.
      - medium
