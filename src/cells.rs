@@ -107,13 +107,15 @@ pub fn peak_cell(s: &PeakSizing) -> Cell {
 pub struct SensorSizing {
     pub pnp: PnpKind,
     pub pnp_count: usize,
-    /// Mirror unit, stacked in series in each mirror device
+    /// Mirror unit, `stack` in series and `parallel` side by side in each mirror device
     pub unit_w_nm: i64,
     pub unit_l_nm: i64,
     pub stack: usize,
-    /// Cascode of each mirror side
+    pub parallel: usize,
+    /// Cascode unit, `cascodes` side by side on each mirror side
     pub cascode_w_nm: i64,
     pub cascode_l_nm: i64,
+    pub cascodes: usize,
 }
 
 /// Ports of tsd_sensor
@@ -127,12 +129,12 @@ pub fn sensor_cell(s: &SensorSizing) -> Cell {
     let p = MosKind::Pfet5;
 
     // Add the input diodes
-    cell.add_mos_stack("MSA", s.stack, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "G1", "VDD");
-    cell.add_mos("MSC", 1, p, s.cascode_w_nm, s.cascode_l_nm, ["IB", "IB", "G1", "VDD"]);
+    cell.add_mos_stack("MSA", s.stack, s.parallel, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "G1", "VDD");
+    cell.add_mos("MSC", s.cascodes, p, s.cascode_w_nm, s.cascode_l_nm, ["IB", "IB", "G1", "VDD"]);
 
     // Add the cascoded output
-    cell.add_mos_stack("MSO", s.stack, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "X", "VDD");
-    cell.add_mos("MSOC", 1, p, s.cascode_w_nm, s.cascode_l_nm, ["VNTC", "IB", "X", "VDD"]);
+    cell.add_mos_stack("MSO", s.stack, s.parallel, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "X", "VDD");
+    cell.add_mos("MSOC", s.cascodes, p, s.cascode_w_nm, s.cascode_l_nm, ["VNTC", "IB", "X", "VDD"]);
 
     // Add the PNP, base and collector on the substrate
     cell.add_pnp("Q1", s.pnp_count, s.pnp, ["VSS", "VSS", "VNTC"]);

@@ -191,15 +191,19 @@ impl Cell {
         }
     }
 
-    /// Add a series stack of `count` fingers from `top` down to `bottom`
+    /// Add a series stack of `count` levels from `top` down to `bottom`
     ///
-    /// Every finger shares the gate and the body. The inner nets are named
-    /// PREFIX_s1, PREFIX_s2, ... from the top.
+    /// Each level holds `parallel` fingers between the same two nets, so the
+    /// stack acts as one device of `parallel` times the width. Every finger
+    /// shares the gate and the body. The inner nets are named PREFIX_s1,
+    /// PREFIX_s2, ... from the top, and the fingers PREFIX_0, PREFIX_1, ...
+    /// level by level.
     #[allow(clippy::too_many_arguments)]
     pub fn add_mos_stack(
         &mut self,
         prefix: &str,
         count: usize,
+        parallel: usize,
         kind: MosKind,
         w_nm: i64,
         l_nm: i64,
@@ -208,17 +212,19 @@ impl Cell {
         bottom: &str,
         body: &str,
     ) {
-        for (index, (source, drain)) in series_nets(prefix, "s", count, top, bottom).into_iter().enumerate() {
-            self.devices.push(Device::Mos(Mos {
-                name: format!("{prefix}_{index}"),
-                kind,
-                w_nm,
-                l_nm,
-                drain,
-                gate: gate.to_string(),
-                source,
-                body: body.to_string(),
-            }));
+        for (level, (source, drain)) in series_nets(prefix, "s", count, top, bottom).into_iter().enumerate() {
+            for finger in 0..parallel {
+                self.devices.push(Device::Mos(Mos {
+                    name: format!("{prefix}_{}", level * parallel + finger),
+                    kind,
+                    w_nm,
+                    l_nm,
+                    drain: drain.clone(),
+                    gate: gate.to_string(),
+                    source: source.clone(),
+                    body: body.to_string(),
+                }));
+            }
         }
     }
 

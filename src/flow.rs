@@ -79,7 +79,7 @@ pub fn size(context: &Context, spec_path: &Path) -> Result<Sized, String> {
     let ladder_data = sizer::measure_ladder(&runs, &spec, &data)?;
     print_pnp(&spec, &ladder_data);
     let chain = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&design))?;
-    print_ladder(&spec, &chain);
+    print_ladder(&spec, &ladder_data, &chain);
 
     let reference_ohm =
         data.res_head_ohm + data.res_ohm_per_um * bench::REFERENCE_L_NM as f64 / 1000.0;
@@ -209,7 +209,22 @@ fn print_pnp(spec: &Spec, data: &ladder::LadderData) {
             println!("    V_NTC {value:.4} V, slope {:+.3} mV/K at {code} C", slope * 1e3);
         }
     }
-    println!("  res_xhigh_po corners: {:.1} % from typical at most", 100.0 * data.res_corner);
+    println!(
+        "  V_NTC at {} C by resistor corner, fixed IB {:.3} uA against IB = {} uA x (T/T0) x R_typ/R as the bandgap's PTAT current gives:",
+        data.bias_corner_c,
+        sizer::ptat_ib(spec, data.bias_corner_c) * 1e6,
+        spec.ib_a * 1e6
+    );
+    for corner in &data.bias_corners {
+        println!(
+            "    {:8} reference unit {:.2} kohm: {:.6} V at the fixed IB, {:.6} V at the tracking IB of {:.4} uA",
+            corner.res,
+            corner.res_ohm / 1e3,
+            corner.vntc_fixed,
+            corner.vntc_tracking,
+            corner.ib_tracking * 1e6
+        );
+    }
     println!(
         "  kit mismatch: PMOS V_T {:.1} mV um, res_xhigh_po {:.2} % um, PNP I_S {:.2} %",
         data.mismatch.pmos_vth * 1e3,
@@ -218,20 +233,61 @@ fn print_pnp(spec: &Spec, data: &ladder::LadderData) {
     );
 }
 
-fn print_ladder(spec: &Spec, design: &ladder::LadderDesign) {
+fn print_ladder(spec: &Spec, data: &ladder::LadderData, design: &ladder::LadderDesign) {
     let s = &design.sensor;
     let l = &design.ladder;
     println!("tsd_sensor sizing");
+    let choice = &design.sensor_choice;
     println!(
-        "  mirror {} x {}/{} um in series per side, cascodes {}/{} um, PNP {} x",
+        "  mirror {} x {}/{} um in series, {} such stacks side by side on each side, cascodes {} x {}/{} um, PNP {} x",
         s.stack,
         s.unit_w_nm as f64 / 1e3,
         s.unit_l_nm as f64 / 1e3,
+        s.parallel,
+        s.cascodes,
         s.cascode_w_nm as f64 / 1e3,
         s.cascode_l_nm as f64 / 1e3,
         s.pnp_count
     );
-    println!("  mirror mismatch: trip sigma {:.2} C", design.mirror_sigma_c);
+    println!(
+        "  IB pin {:.3} V at {}, {} C, {} V (at least {} V); mirror trip sigma {:.2} C (at most {} C); gate area {:.0} um2",
+        choice.chosen.pin_v,
+        ladder::PIN_PROCESS,
+        ladder::PIN_TEMP_C,
+        data.pin_vdd,
+        ladder::PIN_MIN_V,
+        choice.chosen.sigma_c,
+        ladder::MIRROR_SIGMA_MAX_C,
+        choice.chosen.area_um2
+    );
+    let single = &choice.single;
+    println!(
+        "  the headroom costs {:+.2} C of trip sigma against {} single units in series, which leave the pin at {:.3} V with sigma {:.2} C",
+        choice.chosen.sigma_c - single.sigma_c,
+        single.option.stack,
+        single.pin_v,
+        single.sigma_c
+    );
+    println!("  least-area master of each stack that lifts the pin to {} V, for comparison:", ladder::PIN_MIN_V);
+    println!("    in series  side by side  cascodes  IB pin V  sigma C  gate um2");
+    for candidate in &choice.per_stack {
+        let o = &candidate.option;
+        println!(
+            "    {:9}  {:12}  {:8}  {:8.3}  {:7.2}  {:8.0}",
+            o.stack, o.parallel, o.cascodes, candidate.pin_v, candidate.sigma_c, candidate.area_um2
+        );
+    }
+    println!(
+        "  swept from {} to {} C at tt, ss and ff, no NaN and a current rising with V_GS: {}",
+        ladder::SWEEP_TEMPS_C.0,
+        ladder::SWEEP_TEMPS_C.1,
+        data.swept.join(", ")
+    );
+    let shift = &design.bias_shift;
+    println!(
+        "  trip shift at the high and low resistor corners: {:+.2} and {:+.2} C with a tracking IB, {:+.2} and {:+.2} C at a fixed IB",
+        shift.high_c, shift.low_c, shift.fixed_high_c, shift.fixed_low_c
+    );
     println!("tsd_ladder sizing");
     println!(
         "  ladder ΔV_k = I_HYST * R4 * (R_T - R_k) / R_T = ΔH * |d(V_NTC - V_REF,k)/dT|"
@@ -345,7 +401,14 @@ pub fn views(context: &Context, spec_path: &Path, wanted: &[View]) -> Result<(),
         let cell = peak_cell(&sized.peak);
         files.push((context.build.join("cells/tsd_peak.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
         files.push((context.build.join("benches/peak.sp"), bench::peak(&spec, &cell, sized.reference_ohm).into_bytes()));
-        let header = vec![format!("PTAT bias {} uA at {} C, mirror stacks of {}", spec.ib_a * 1e6, spec.ib_at_c, sized.sensor.stack)];
+        let header = vec![format!(
+            "PTAT bias {} uA at {} C, mirror stacks of {}, {} side by side, {} cascode units",
+            spec.ib_a * 1e6,
+            spec.ib_at_c,
+            sized.sensor.stack,
+            sized.sensor.parallel,
+            sized.sensor.cascodes
+        )];
         let cell = sensor_cell(&sized.sensor);
         files.push((context.build.join("cells/tsd_sensor.spice"), netlist::cell_spice(&cell, &header).into_bytes()));
         let header = vec![format!(

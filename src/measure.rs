@@ -294,6 +294,11 @@ pub fn mos_curves(
     deck.push_str(".endc\n.end\n");
 
     run_deck(run, &deck)?;
+    read_curves(run, temps_c)
+}
+
+/// Read the curves of a sweep, refusing a NaN or a current that does not rise
+pub fn read_curves(run: &Path, temps_c: &[f64]) -> Result<Vec<MosCurve>, String> {
     let mut curves = Vec::new();
     for (index, temp) in temps_c.iter().enumerate() {
         let points = read_columns(&run.join(format!("curve{index}.txt")))?;
@@ -437,19 +442,25 @@ pub fn pnp_curve(
 
 /// |V_GS| of diode-connected series stacks at a current and its neighbours
 ///
-/// Returns, for each stack count, |V_GS| at current/1.2, current and 1.2 current.
+/// Each option is (units in series, stacks side by side). The side-by-side
+/// stacks share the current, so one stack is simulated at current/parallel.
+/// Returns, for each option, |V_GS| at current/1.2, current and 1.2 current.
+#[allow(clippy::too_many_arguments)]
 pub fn stack_diodes(
     run: &Path,
     corner: &ModelCorner,
     kind: MosKind,
     w_nm: i64,
     l_nm: i64,
-    counts: &[usize],
+    options: &[(usize, usize)],
     current: f64,
     temp_c: f64,
 ) -> Result<Vec<[f64; 3]>, String> {
     if kind != MosKind::Pfet5 {
         return Err("stack sweep supports the 5 V PMOS only".to_string());
+    }
+    if options.iter().any(|(count, parallel)| *count == 0 || *parallel == 0) {
+        return Err("stack sweep: an option has no units".to_string());
     }
     let mut deck = format!("* {} stacks\n", kind.model());
     deck.push_str(&model_text(corner)?);
@@ -457,21 +468,21 @@ pub fn stack_diodes(
     // Draw each stack from one supply, all gates on its bottom drain
     let size = format!("w={} l={}", microns(w_nm), microns(l_nm));
     deck.push_str("Vs s 0 6\nVscale k 0 1\n");
-    for &count in counts {
-        for index in 0..count {
-            let source = if index == 0 { "s".to_string() } else { format!("n{count}_{index}") };
-            let drain = if index + 1 == count { format!("g{count}") } else { format!("n{count}_{}", index + 1) };
-            deck.push_str(&format!("X{count}_{index} {drain} g{count} {source} s {} {size}\n", kind.model()));
+    for (option, (count, parallel)) in options.iter().enumerate() {
+        for index in 0..*count {
+            let source = if index == 0 { "s".to_string() } else { format!("n{option}_{index}") };
+            let drain = if index + 1 == *count { format!("g{option}") } else { format!("n{option}_{}", index + 1) };
+            deck.push_str(&format!("X{option}_{index} {drain} g{option} {source} s {} {size}\n", kind.model()));
         }
-        deck.push_str(&format!("B{count} g{count} 0 I = {current:e}*v(k)\n"));
+        deck.push_str(&format!("B{option} g{option} 0 I = {:e}*v(k)\n", current / *parallel as f64));
     }
 
     // Step the current by 1.2 each way
     deck.push_str(&format!(".control\noption temp={temp_c}\n"));
     for (index, scale) in [1.0 / 1.2, 1.0, 1.2].iter().enumerate() {
         deck.push_str(&format!("alter vscale dc = {scale}\nop\n"));
-        for &count in counts {
-            deck.push_str(&format!("let v{count}_{index} = v(s)-v(g{count})\nprint v{count}_{index}\n"));
+        for option in 0..options.len() {
+            deck.push_str(&format!("let v{option}_{index} = v(s)-v(g{option})\nprint v{option}_{index}\n"));
         }
     }
     deck.push_str(".endc\n.end\n");
@@ -479,13 +490,13 @@ pub fn stack_diodes(
 
     // Read every drive and check it rises with current
     let mut result = Vec::new();
-    for &count in counts {
+    for (option, (count, parallel)) in options.iter().enumerate() {
         let mut drives = [0.0; 3];
         for (index, drive) in drives.iter_mut().enumerate() {
-            *drive = printed(&text, &format!("v{count}_{index}"))?;
+            *drive = printed(&text, &format!("v{option}_{index}"))?;
         }
         if !(drives[0] < drives[1] && drives[1] < drives[2]) {
-            return Err(format!("{}: stack of {count} does not rise with current", run.display()));
+            return Err(format!("{}: {parallel} stacks of {count} do not rise with current", run.display()));
         }
         result.push(drives);
     }
@@ -526,6 +537,139 @@ pub fn mismatch_in(text: &str, name: &str) -> Result<f64, String> {
 /// Folder for one measurement run
 pub fn run_folder(root: &Path, name: &str) -> PathBuf {
     root.join(name)
+}
+
+/// One IB master: units in series, stacks side by side, and cascode units
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct MasterOption {
+    pub stack: usize,
+    pub parallel: usize,
+    pub cascodes: usize,
+}
+
+/// Devices of the IB master and the point at which its pin is read
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinBench {
+    pub corner: ModelCorner,
+    pub temp_c: f64,
+    pub vdd: f64,
+    /// IB at that temperature, in A
+    pub current: f64,
+    pub unit_w_nm: i64,
+    pub unit_l_nm: i64,
+    pub cascode_w_nm: i64,
+    pub cascode_l_nm: i64,
+}
+
+/// Voltage of the IB pin for each master option
+///
+/// IB flows from VDD through the master's diode stacks and then through its
+/// cascode diodes into the pin. Each master is one stack at IB/parallel, and
+/// each cascode one unit at IB/cascodes with its source held at the master's
+/// gate by a buffer, so that one small deck covers every option.
+pub fn ib_pins(run: &Path, bench: &PinBench, options: &[MasterOption]) -> Result<Vec<f64>, String> {
+    if options.iter().any(|o| o.stack == 0 || o.parallel == 0 || o.cascodes == 0) {
+        return Err("IB pin sweep: an option has no units".to_string());
+    }
+    let model = MosKind::Pfet5.model();
+    let unit = format!("w={} l={}", microns(bench.unit_w_nm), microns(bench.unit_l_nm));
+    let cascode = format!("w={} l={}", microns(bench.cascode_w_nm), microns(bench.cascode_l_nm));
+    let mut deck = String::from("* IB pin of the master options\n");
+    deck.push_str(&model_text(&bench.corner)?);
+    deck.push_str(&format!("Vdd vdd 0 {}\n", bench.vdd));
+
+    // Add each master stack once
+    let mut masters: Vec<(usize, usize)> = Vec::new();
+    for option in options {
+        let key = (option.stack, option.parallel);
+        if masters.contains(&key) {
+            continue;
+        }
+        let (stack, parallel) = key;
+        let net = |index: usize| match index {
+            0 => "vdd".to_string(),
+            _ if index == stack => format!("m{stack}_{parallel}"),
+            _ => format!("m{stack}_{parallel}_{index}"),
+        };
+        for index in 0..stack {
+            deck.push_str(&format!(
+                "Xm{stack}_{parallel}_{index} {} m{stack}_{parallel} {} vdd {model} {unit}\n",
+                net(index + 1),
+                net(index)
+            ));
+        }
+        deck.push_str(&format!("Im{stack}_{parallel} m{stack}_{parallel} 0 {:e}\n", bench.current / parallel as f64));
+        masters.push(key);
+    }
+
+    // Add each cascode on a buffered copy of its master's gate
+    for (index, option) in options.iter().enumerate() {
+        let master = format!("m{}_{}", option.stack, option.parallel);
+        deck.push_str(&format!("Ec{index} c{index} 0 {master} 0 1\n"));
+        deck.push_str(&format!("Xc{index} p{index} p{index} c{index} vdd {model} {cascode}\n"));
+        deck.push_str(&format!("Ip{index} p{index} 0 {:e}\n", bench.current / option.cascodes as f64));
+    }
+
+    // Solve once and print every pin
+    deck.push_str(&format!(".control\noption temp={}\nop\n", bench.temp_c));
+    for index in 0..options.len() {
+        deck.push_str(&format!("let pin{index} = v(p{index})\nprint pin{index}\n"));
+    }
+    deck.push_str(".endc\n.end\n");
+    let text = run_deck(run, &deck)?;
+    read_pins(&text, options.len(), bench.vdd).map_err(|e| format!("{}: {e}", run.display()))
+}
+
+/// Read the pin of each option, refusing one that is missing, garbled or off the rails
+pub fn read_pins(text: &str, count: usize, vdd: f64) -> Result<Vec<f64>, String> {
+    let mut pins = Vec::new();
+    for index in 0..count {
+        let volts = printed(text, &format!("pin{index}"))?;
+        if !(volts > 0.0 && volts < vdd) {
+            return Err(format!("the IB pin of option {index} sits at {volts:.3} V, outside 0 to {vdd} V"));
+        }
+        pins.push(volts);
+    }
+    Ok(pins)
+}
+
+/// V_NTC of PNPs at one corner, at a fixed IB and at an IB that tracks the resistors
+///
+/// Returns (V_NTC at `fixed_a`, V_NTC at `tracking_a`).
+pub fn pnp_two_biases(
+    run: &Path,
+    corner: &ModelCorner,
+    kind: PnpKind,
+    count: usize,
+    fixed_a: f64,
+    tracking_a: f64,
+    temp_c: f64,
+) -> Result<(f64, f64), String> {
+    let mut deck = format!("* {} at two biases\n", kind.model());
+    deck.push_str(&model_text(corner)?);
+    for (net, current) in [("ef", fixed_a), ("et", tracking_a)] {
+        deck.push_str(&format!("I{net} 0 {net} {current:e}\n"));
+        for index in 0..count {
+            deck.push_str(&format!("XQ{net}{index} 0 0 {net} {}\n", kind.model()));
+        }
+    }
+    deck.push_str(&format!(
+        ".control\noption temp={temp_c}\nop\nlet vfixed = v(ef)\nlet vtracking = v(et)\nprint vfixed\nprint vtracking\n.endc\n.end\n"
+    ));
+    let text = run_deck(run, &deck)?;
+    read_two_biases(&text).map_err(|e| format!("{}: {e}", run.display()))
+}
+
+/// Read V_NTC at both biases, refusing a value that is missing, garbled or outside 0 to 1.5 V
+pub fn read_two_biases(text: &str) -> Result<(f64, f64), String> {
+    let fixed = printed(text, "vfixed")?;
+    let tracking = printed(text, "vtracking")?;
+    for (name, volts) in [("fixed", fixed), ("tracking", tracking)] {
+        if !(volts > 0.0 && volts < 1.5) {
+            return Err(format!("V_NTC at the {name} IB sits at {volts:.4} V, outside 0 to 1.5 V"));
+        }
+    }
+    Ok((fixed, tracking))
 }
 
 #[cfg(test)]
@@ -615,6 +759,63 @@ mod tests {
         std::fs::write(&short, " 1 2\n").unwrap();
         assert!(read_columns(&short).is_err());
         assert!(read_columns(&folder.join("missing.txt")).is_err());
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn pins_refuse_missing_garbled_and_off_rail_lines() {
+        let good = "pin0 = 7.030000e-01\npin1 = 6.990000e-01\n";
+        assert_eq!(read_pins(good, 2, 3.5).unwrap(), vec![0.703, 0.699]);
+        assert!(read_pins("pin0 = 7.03e-01\n", 2, 3.5).unwrap_err().contains("no value of pin1"));
+        assert!(read_pins("pin0 = nan\npin1 = 0.7\n", 2, 3.5).is_err());
+        assert!(read_pins("pin0 = 0.7 V\npin1 = -0.001\n", 2, 3.5).unwrap_err().contains("outside"));
+        assert!(read_pins("pin0 = 3.5\n", 1, 3.5).unwrap_err().contains("outside"));
+        assert!(read_pins("", 1, 3.5).is_err());
+    }
+
+    #[test]
+    fn two_biases_refuse_missing_garbled_and_off_range_lines() {
+        let good = "vfixed = 4.800070e-01\nvtracking = 4.741280e-01\n";
+        assert_eq!(read_two_biases(good).unwrap(), (0.480007, 0.474128));
+        assert!(read_two_biases("vfixed = 0.48\n").unwrap_err().contains("no value of vtracking"));
+        assert!(read_two_biases("vfixed = 0.48\nvtracking = nan\n").is_err());
+        assert!(read_two_biases("vfixed = 0.48\nvtracking = 1.5\n").unwrap_err().contains("tracking IB sits at 1.5000 V"));
+        assert!(read_two_biases("vfixed = -0.001\nvtracking = 0.47\n").unwrap_err().contains("fixed IB"));
+    }
+
+    #[test]
+    fn option_without_units_is_refused_before_a_run() {
+        let folder = std::env::temp_dir().join(format!("puktrip-units-{}", std::process::id()));
+        let corner = ModelCorner::typical();
+        let stacks = stack_diodes(&folder, &corner, MosKind::Pfet5, 2000, 2500, &[(4, 1), (4, 0)], 1e-6, 175.0);
+        assert!(stacks.unwrap_err().contains("an option has no units"));
+        let bench = PinBench {
+            corner,
+            temp_c: -40.0,
+            vdd: 3.5,
+            current: 0.52e-6,
+            unit_w_nm: 2000,
+            unit_l_nm: 2500,
+            cascode_w_nm: 5000,
+            cascode_l_nm: 1000,
+        };
+        let options = [MasterOption { stack: 4, parallel: 3, cascodes: 6 }, MasterOption { stack: 4, parallel: 3, cascodes: 0 }];
+        assert!(ib_pins(&folder, &bench, &options).unwrap_err().contains("an option has no units"));
+        assert!(!folder.exists());
+    }
+
+    #[test]
+    fn curves_refuse_nan_falling_and_missing_sweeps() {
+        let folder = std::env::temp_dir().join(format!("puktrip-curves-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("curve0.txt"), " 0.2 1e-12\n 0.205 2e-12\n 0.21 4e-12\n").unwrap();
+        assert_eq!(read_curves(&folder, &[-40.0]).unwrap()[0].points.len(), 3);
+        std::fs::write(folder.join("curve1.txt"), " 0.2 1e-12\n 0.205 nan\n 0.21 4e-12\n").unwrap();
+        assert!(read_curves(&folder, &[-40.0, 205.0]).is_err());
+        std::fs::write(folder.join("curve1.txt"), " 0.2 1e-12\n 0.205 3e-12\n 0.21 2.9e-12\n").unwrap();
+        assert!(read_curves(&folder, &[-40.0, 205.0]).unwrap_err().contains("does not rise with gate drive at 205 C"));
+        std::fs::remove_file(folder.join("curve1.txt")).unwrap();
+        assert!(read_curves(&folder, &[-40.0, 205.0]).unwrap_err().contains("no data"));
         std::fs::remove_dir_all(&folder).ok();
     }
 }

@@ -73,4 +73,16 @@ mod tests {
         assert!(text.contains("XR1_2 R1_n2 B VSS"));
         assert!(!text.contains(" m="));
     }
+
+    #[test]
+    fn stack_repeats_fingers_side_by_side() {
+        let mut cell = Cell::new("demo", &["VDD", "G"]);
+        cell.add_mos_stack("MS", 2, 3, MosKind::Pfet5, 2000, 2500, "VDD", "G", "G", "VDD");
+        let text = cell_spice(&cell, &[]);
+        assert_eq!(text.matches("XMS_").count(), 6);
+        assert_eq!(text.matches(" MS_s1 G VDD VDD ").count(), 3);
+        assert_eq!(text.matches(" G G MS_s1 VDD ").count(), 3);
+        assert!(text.contains("XMS_5 G G MS_s1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5"));
+        assert!(!text.contains(" m="));
+    }
 }

@@ -15,6 +15,10 @@ const SLOPE_TOLERANCE: f64 = 0.10;
 const RISE_TOLERANCE: f64 = 0.05;
 /// Largest error of V_NTC and of a tap voltage, in V
 const VOLTAGE_TOLERANCE: f64 = 5e-3;
+/// Largest error of the IB pin voltage, in V
+const PIN_TOLERANCE: f64 = 0.05;
+/// Largest relative error of a trip shift at a resistor corner
+const SHIFT_TOLERANCE: f64 = 0.25;
 
 struct Run {
     spec: Spec,
@@ -23,8 +27,8 @@ struct Run {
     text: String,
 }
 
-/// Size every cell afresh, then run the ladder bench on the schematic
-fn run(tag: &str) -> Run {
+/// Size every cell afresh in a run folder of this test's own
+fn sized(tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
     let spec = spec::load(Path::new("specs/tsd.toml"), Path::new("signoff/tsd.limits.toml")).expect("specification");
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
     let units = peak::PeakUnits::default();
@@ -33,6 +37,12 @@ fn run(tag: &str) -> Run {
     let peak_design = peak::size(&spec, &units, &data).expect("peak sizing");
     let ladder_data = sizer::measure_ladder(&folder.join("measure"), &spec, &data).expect("ladder measurements");
     let design = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&peak_design)).expect("ladder sizing");
+    (spec, design, folder)
+}
+
+/// Size every cell afresh, then run the ladder bench on the schematic
+fn run(tag: &str) -> Run {
+    let (spec, design, folder) = sized(tag);
 
     // Assemble the bench with the typical models and both cells
     let mut deck = String::from("* ladder bench on the schematic\n");
@@ -117,4 +127,111 @@ fn tap_rise_by_hand() {
     );
     std::fs::remove_dir_all(&run.folder).ok();
     within("CODE 00 tap rise", simulated, by_hand, 0.01).expect("hand calculation");
+}
+
+/// IB pin of the generated tsd_sensor netlist at the headroom corner, against the sizer
+#[test]
+fn ib_pin_matches_the_netlist() {
+    let (spec, design, folder) = sized("ib-pin");
+    let chosen = &design.sensor_choice.chosen;
+
+    // Draw the PTAT IB out of the whole cell, cold, slow and at the least supply
+    let corner = ModelCorner::new(ladder::PIN_PROCESS, "typical");
+    let mut deck = String::from("* tsd_sensor IB pin\n");
+    deck.push_str(&measure::model_text(&corner).expect("models"));
+    deck.push_str(&cell_spice(&sensor_cell(&design.sensor), &[]));
+    deck.push_str(&format!(
+        "Vdd vdd 0 {vdd}\nVsense ib drawn 0\nBib drawn 0 I = {ib:e}*(temper+273.15)/{kelvin:.2}\nXsensor vdd 0 ib vntc tsd_sensor\n",
+        vdd = spec.vdd_min,
+        ib = spec.ib_a,
+        kelvin = spec.ib_at_c + 273.15
+    ));
+    deck.push_str(&format!(
+        ".control\noption temp={}\nop\nlet pin = v(ib)\nlet ib_ua = i(vsense)*1e6\nprint pin\nprint ib_ua\n.endc\n.end\n",
+        ladder::PIN_TEMP_C
+    ));
+    println!("running the IB pin of tsd_sensor at {}, {} C, {} V", ladder::PIN_PROCESS, ladder::PIN_TEMP_C, spec.vdd_min);
+    let text = measure::run_deck(&folder.join("pin"), &deck).expect("ngspice run");
+    let pin = printed(&text, "pin").expect("pin voltage");
+    let ib = printed(&text, "ib_ua").expect("IB");
+    std::fs::remove_dir_all(&folder).ok();
+
+    // Check the bias, then the pin against the sizer and its limit
+    println!(
+        "IB {ib:.5} uA drawn; IB pin {:.4} V sized, {pin:.4} V on the netlist (at least {} V)",
+        chosen.pin_v,
+        ladder::PIN_MIN_V
+    );
+    within("IB at the headroom corner", ib * 1e-6, sizer::ptat_ib(&spec, ladder::PIN_TEMP_C), 1e-3).expect("bias");
+    assert!(
+        (pin - chosen.pin_v).abs() <= PIN_TOLERANCE,
+        "IB pin: {pin:.4} V on the netlist, {:.4} V sized, more than {PIN_TOLERANCE} V apart",
+        chosen.pin_v
+    );
+    ladder::check_pin(pin).expect("IB pin of the netlist");
+}
+
+/// Sensor line of the trip budget against the tsd_sensor netlist at the high and low resistor corners
+///
+/// IB comes from a PTAT voltage across a kit resistor unit, so it follows
+/// the resistor corner as the bandgap's current does.
+#[test]
+fn sensor_bound_matches_the_resistor_corners() {
+    let (spec, design, folder) = sized("bias-corners");
+    let middle = spec.codes_c[spec.codes_c.len() / 2];
+    let typical = ModelCorner::typical();
+    let reference =
+        measure::resistor(&folder.join("reference"), &typical, RES_WIDTH, bench::REFERENCE_L_NM, &[spec.ib_at_c]).expect("reference")[0].1;
+    let volts = spec.ib_a * reference;
+
+    // Solve the cell at the middle code at each corner, and beside it at typical for the slope
+    let mut vntc = Vec::new();
+    for res in ["typical", "high", "low"] {
+        let mut deck = format!("* tsd_sensor with {res} resistors\n");
+        deck.push_str(&measure::model_text(&ModelCorner::new("tt", res)).expect("models"));
+        deck.push_str(&cell_spice(&sensor_cell(&design.sensor), &[]));
+        deck.push_str(&format!(
+            "Vdd vdd 0 {vdd}\nBptat ptat 0 V = {volts:.6e}*(temper+273.15)/{kelvin:.2}\nVsense ptat refer 0\nXreference refer 0 0 {model} l={length}\nFib ib 0 Vsense 1\nXsensor vdd 0 ib vntc tsd_sensor\n",
+            vdd = bench::LADDER_BENCH_VDD,
+            kelvin = spec.ib_at_c + 273.15,
+            model = RES_WIDTH.model(),
+            length = puktrip::netlist::microns(bench::REFERENCE_L_NM)
+        ));
+        deck.push_str(".control\n");
+        for (name, temp) in [("below", middle - 1.0), ("above", middle + 1.0), ("middle", middle)] {
+            deck.push_str(&format!("option temp={temp}\nop\nlet {name} = v(vntc)\nprint {name}\n"));
+        }
+        deck.push_str("let ib_ua = i(vsense)*1e6\nprint ib_ua\n.endc\n.end\n");
+        println!("running tsd_sensor at {middle} C with {res} resistors");
+        let text = measure::run_deck(&folder.join(format!("bias_{res}")), &deck).expect("ngspice run");
+        let value = printed(&text, "middle").expect("V_NTC");
+        let slope = (printed(&text, "above").expect("V_NTC") - printed(&text, "below").expect("V_NTC")) / 2.0;
+        let ib = printed(&text, "ib_ua").expect("IB");
+        println!("{res} resistors: IB {ib:.4} uA, V_NTC {value:.6} V, slope {:+.3} mV/K", slope * 1e3);
+        vntc.push((value, slope));
+    }
+    std::fs::remove_dir_all(&folder).ok();
+
+    // Turn the corner moves into trip shifts at the typical slope
+    let (base, slope) = vntc[0];
+    assert!(slope < 0.0, "the V_NTC slope of the netlist is not negative");
+    let high = (vntc[1].0 - base) / slope.abs();
+    let low = (vntc[2].0 - base) / slope.abs();
+    let shift = &design.bias_shift;
+    let line = design.budget.iter().find(|l| l.part == "sensor bias and PNP").expect("sensor budget line");
+    println!(
+        "trip shift with high resistors {:+.3} C sized, {high:+.3} C on the netlist; with low resistors {:+.3} C sized, {low:+.3} C on the netlist; budget bound {:.3} C",
+        shift.high_c, shift.low_c, line.bound_c
+    );
+    let mut failures = Vec::new();
+    for (name, simulated, sized) in [
+        ("trip shift with high resistors", high, shift.high_c),
+        ("trip shift with low resistors", low, shift.low_c),
+        ("sensor bound", high.abs().max(low.abs()), line.bound_c),
+    ] {
+        if let Err(error) = within(name, simulated, sized, SHIFT_TOLERANCE) {
+            failures.push(error);
+        }
+    }
+    assert!(failures.is_empty(), "sensor budget line against ngspice: {}", failures.join("; "));
 }

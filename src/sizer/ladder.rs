@@ -2,7 +2,7 @@
 
 use crate::cells::{LadderSizing, SensorSizing, RES_WIDTH};
 use crate::circuit::PnpKind;
-use crate::measure::{linear, thermal_voltage, PnpCurve};
+use crate::measure::{linear, thermal_voltage, MasterOption, PnpCurve};
 use crate::spec::Spec;
 
 /// Largest ladder unit step, in V
@@ -32,8 +32,21 @@ pub const CASCODE_W_NM: i64 = 5000;
 pub const CASCODE_L_NM: i64 = 1000;
 /// Stack counts tried for the sensor mirror
 pub const STACKS: [usize; 6] = [1, 2, 3, 4, 5, 6];
+/// Most mirror stacks side by side tried
+pub const PARALLEL_MAX: usize = 12;
+/// Most cascode units side by side tried
+pub const CASCODES_MAX: usize = 8;
 /// Largest trip sigma from the sensor mirror, in C
 pub const MIRROR_SIGMA_MAX_C: f64 = 0.3;
+/// Lowest IB pin voltage, which the bandgap's wide-swing cascode sink needs
+pub const PIN_MIN_V: f64 = 0.7;
+/// Process and temperature of the headroom check, at the specification's least supply
+pub const PIN_PROCESS: &str = "ss";
+pub const PIN_TEMP_C: f64 = -40.0;
+/// Temperatures over which every sensor device is swept, in C
+pub const SWEEP_TEMPS_C: (f64, f64, f64) = (-40.0, 205.0, 5.0);
+/// Source-to-well voltage of the cascode unit when swept, near the master's V_SG
+pub const CASCODE_SWEEP_VSB: f64 = 1.0;
 /// Gate area of each comparator input device, in um2
 pub const COMPARATOR_GATE_UM2: f64 = 300.0;
 /// Bandgap opamp offset and its gain to the trip, until tsd_bandgap is sized
@@ -55,18 +68,55 @@ pub struct Mismatch {
     pub pnp_is: f64,
 }
 
+/// |V_GS| of one mirror option at I/1.2, I and 1.2 I of the sensor current, tt
+#[derive(Clone, Debug, PartialEq)]
+pub struct MirrorDrives {
+    pub stack: usize,
+    pub parallel: usize,
+    pub drives: [f64; 3],
+}
+
+/// IB pin voltage of one master option at the headroom corner
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinPoint {
+    pub option: MasterOption,
+    pub volts: f64,
+}
+
+/// V_NTC of the sensor PNP at the middle code at one resistor corner
+#[derive(Clone, Debug, PartialEq)]
+pub struct BiasCorner {
+    /// Resistor corner: typical, high or low
+    pub res: String,
+    /// Reference resistor unit at the middle code, in ohm
+    pub res_ohm: f64,
+    /// IB that tracks the resistor as the bandgap's PTAT current does, in A
+    pub ib_tracking: f64,
+    /// V_NTC at the specification's fixed IB and at the tracking IB, in V
+    pub vntc_fixed: f64,
+    pub vntc_tracking: f64,
+}
+
 /// Everything the sensor and ladder sizer measures
 #[derive(Clone, Debug, PartialEq)]
 pub struct LadderData {
     /// V_NTC of the sensor PNP at its PTAT bias over the sweep window, tt
     pub pnp: PnpCurve,
-    /// For each stack count, |V_GS| at I/1.2, I and 1.2 I of the sensor current, tt
-    pub stacks: Vec<(usize, [f64; 3])>,
-    /// Temperature of the stack measurement, in C
+    /// Every mirror option of STACKS and up to PARALLEL_MAX side by side
+    pub mirrors: Vec<MirrorDrives>,
+    /// Temperature of the mirror measurement, in C
     pub stack_temp_c: f64,
+    /// IB pin of every master option at PIN_PROCESS, PIN_TEMP_C and the least supply
+    pub pins: Vec<PinPoint>,
+    /// Supply of the headroom check, in V
+    pub pin_vdd: f64,
     pub mismatch: Mismatch,
-    /// Largest relative change of a resistor from typical to its high or low corner
-    pub res_corner: f64,
+    /// V_NTC at the middle code at the typical, high and low resistor corners
+    pub bias_corners: Vec<BiasCorner>,
+    /// Middle code, at which the bias corners are measured, in C
+    pub bias_corner_c: f64,
+    /// Sensor devices swept over SWEEP_TEMPS_C at tt, ss and ff without a refusal
+    pub swept: Vec<String>,
     /// Resistor per um of body and per head pair, at the bias temperature
     pub res_ohm_per_um: f64,
     pub res_head_ohm: f64,
@@ -100,10 +150,50 @@ pub struct BudgetLine {
     pub source: String,
 }
 
+/// One master option with its trip sigma, IB pin and gate area
+#[derive(Clone, Debug, PartialEq)]
+pub struct MasterCandidate {
+    pub option: MasterOption,
+    pub sigma_c: f64,
+    pub pin_v: f64,
+    /// Gate area of both mirror sides and their cascodes, in um2
+    pub area_um2: f64,
+}
+
+/// The chosen master and what it costs against the alternatives
+#[derive(Clone, Debug, PartialEq)]
+pub struct SensorChoice {
+    pub sizing: SensorSizing,
+    pub chosen: MasterCandidate,
+    /// The least stack of single units within the sigma limit, as sized without the headroom check
+    pub single: MasterCandidate,
+    /// For each stack count, the least-area option that meets the pin limit
+    pub per_stack: Vec<MasterCandidate>,
+}
+
+/// Trip shifts at the high and low resistor corners with a tracking IB, in C
+#[derive(Clone, Debug, PartialEq)]
+pub struct BiasShift {
+    pub high_c: f64,
+    pub low_c: f64,
+    /// The same shifts at a fixed IB, for comparison
+    pub fixed_high_c: f64,
+    pub fixed_low_c: f64,
+}
+
+impl BiasShift {
+    /// Greater of the two tracking shifts in size
+    pub fn bound_c(&self) -> f64 {
+        self.high_c.abs().max(self.low_c.abs())
+    }
+}
+
 /// The sized sensor and ladder with the figures that justify them
 #[derive(Clone, Debug, PartialEq)]
 pub struct LadderDesign {
     pub sensor: SensorSizing,
+    pub sensor_choice: SensorChoice,
+    pub bias_shift: BiasShift,
     pub ladder: LadderSizing,
     pub unit_ohm: f64,
     pub r4_ohm: f64,
@@ -191,32 +281,141 @@ pub fn check_spread(codes: &[CodePoint]) -> Result<(f64, (f64, f64)), String> {
     Ok((spread, (narrow.code_c, wide.code_c)))
 }
 
-/// Trip sigma of the mirror stack, in C, from its measured drives
-pub fn mirror_sigma_c(drives: &[f64; 3], stack: usize, temp_c: f64, vth: f64, slope: f64) -> f64 {
+/// Trip sigma of the mirror, in C, from its measured drives
+///
+/// The drives are those of one stack at its share of the current, so the
+/// gate area counts every stack side by side.
+pub fn mirror_sigma_c(drives: &[f64; 3], stack: usize, parallel: usize, temp_c: f64, vth: f64, slope: f64) -> f64 {
     let gm_over_i = 1.44f64.ln() / (drives[2] - drives[0]);
-    let area = stack as f64 * (MIRROR_W_NM as f64 / 1e3) * (MIRROR_L_NM as f64 / 1e3);
+    let area = (stack * parallel) as f64 * (MIRROR_W_NM as f64 / 1e3) * (MIRROR_L_NM as f64 / 1e3);
     let current = gm_over_i * vth * 2f64.sqrt() / area.sqrt();
     thermal_voltage(temp_c) * current / slope.abs()
 }
 
-/// Pick the shortest mirror stack within the sigma limit
-pub fn size_sensor(data: &LadderData, slope: f64) -> Result<(SensorSizing, f64), String> {
-    for (stack, drives) in &data.stacks {
-        let sigma = mirror_sigma_c(drives, *stack, data.stack_temp_c, data.mismatch.pmos_vth, slope);
-        if sigma <= MIRROR_SIGMA_MAX_C {
-            let sizing = SensorSizing {
-                pnp: SENSOR_PNP,
-                pnp_count: SENSOR_PNP_COUNT,
-                unit_w_nm: MIRROR_W_NM,
-                unit_l_nm: MIRROR_L_NM,
-                stack: *stack,
-                cascode_w_nm: CASCODE_W_NM,
-                cascode_l_nm: CASCODE_L_NM,
-            };
-            return Ok((sizing, sigma));
-        }
+/// Refuse an IB pin below the limit
+pub fn check_pin(volts: f64) -> Result<(), String> {
+    if volts.is_nan() || volts < PIN_MIN_V {
+        return Err(format!("the IB pin sits at {volts:.3} V, below {PIN_MIN_V} V"));
     }
-    Err(format!("no sensor mirror stack up to {} units keeps its trip sigma within {MIRROR_SIGMA_MAX_C} C", STACKS.len()))
+    Ok(())
+}
+
+/// Gate area of both mirror sides and their cascodes, in um2
+fn gate_area_um2(option: &MasterOption) -> f64 {
+    let unit = (MIRROR_W_NM * MIRROR_L_NM) as f64 / 1e6;
+    let cascode = (CASCODE_W_NM * CASCODE_L_NM) as f64 / 1e6;
+    2.0 * ((option.stack * option.parallel) as f64 * unit + option.cascodes as f64 * cascode)
+}
+
+/// Every measured master option with its sigma, pin and area
+fn candidates(data: &LadderData, slope: f64) -> Result<Vec<MasterCandidate>, String> {
+    let mut list = Vec::new();
+    for pin in &data.pins {
+        let option = pin.option;
+        let mirror = data
+            .mirrors
+            .iter()
+            .find(|m| m.stack == option.stack && m.parallel == option.parallel)
+            .ok_or_else(|| format!("no mirror drives for {} in series, {} side by side", option.stack, option.parallel))?;
+        let sigma_c =
+            mirror_sigma_c(&mirror.drives, option.stack, option.parallel, data.stack_temp_c, data.mismatch.pmos_vth, slope);
+        if !sigma_c.is_finite() || !pin.volts.is_finite() {
+            return Err(format!("the master of {option:?} has no finite sigma or pin"));
+        }
+        list.push(MasterCandidate { option, sigma_c, pin_v: pin.volts, area_um2: gate_area_um2(&option) });
+    }
+    if list.is_empty() {
+        return Err("no IB pin was measured".to_string());
+    }
+    Ok(list)
+}
+
+/// Least gate area first, then least sigma, then the highest pin
+fn better(a: &MasterCandidate, b: &MasterCandidate) -> std::cmp::Ordering {
+    a.area_um2
+        .total_cmp(&b.area_um2)
+        .then(a.sigma_c.total_cmp(&b.sigma_c))
+        .then(b.pin_v.total_cmp(&a.pin_v))
+}
+
+/// Pick the sensor master: the stack for matching, then width and cascodes for the IB pin
+///
+/// The mirror runs in strong inversion, where the current mismatch at a
+/// fixed current falls with the length alone, so the stack count sets the
+/// trip sigma and widening costs little of it. The least stack of single
+/// units within the sigma limit is kept, and stacks side by side and cascode
+/// units are added, least gate area first, until the pin reaches its limit.
+/// A longer stack is tried only where no width lifts the pin.
+pub fn size_sensor(data: &LadderData, slope: f64) -> Result<SensorChoice, String> {
+    let list = candidates(data, slope)?;
+
+    // Find the least stack of single units within the sigma limit
+    let single = list
+        .iter()
+        .filter(|c| c.option.parallel == 1 && c.option.cascodes == 1 && c.sigma_c <= MIRROR_SIGMA_MAX_C)
+        .min_by_key(|c| c.option.stack)
+        .cloned()
+        .ok_or_else(|| {
+            format!("no sensor mirror stack up to {} units keeps its trip sigma within {MIRROR_SIGMA_MAX_C} C", STACKS.len())
+        })?;
+
+    // Widen that stack, or a longer one, until the pin meets its limit
+    let fits = |c: &&MasterCandidate| c.sigma_c <= MIRROR_SIGMA_MAX_C && check_pin(c.pin_v).is_ok();
+    let chosen = STACKS
+        .iter()
+        .filter(|stack| **stack >= single.option.stack)
+        .find_map(|stack| list.iter().filter(|c| c.option.stack == *stack).filter(fits).min_by(|a, b| better(a, b)))
+        .cloned()
+        .ok_or_else(|| {
+            let highest = list.iter().filter(|c| c.sigma_c <= MIRROR_SIGMA_MAX_C).map(|c| c.pin_v).fold(f64::NAN, f64::max);
+            format!(
+                "no sensor master of {} to {} in series, up to {PARALLEL_MAX} side by side and {CASCODES_MAX} cascode units, lifts the IB pin to {PIN_MIN_V} V within a trip sigma of {MIRROR_SIGMA_MAX_C} C; the highest pin is {highest:.3} V",
+                single.option.stack,
+                STACKS[STACKS.len() - 1]
+            )
+        })?;
+
+    // Keep the best option of each stack for the report
+    let mut per_stack = Vec::new();
+    for stack in STACKS {
+        let best = list.iter().filter(|c| c.option.stack == stack && check_pin(c.pin_v).is_ok()).min_by(|a, b| better(a, b));
+        per_stack.extend(best.cloned());
+    }
+    let sizing = SensorSizing {
+        pnp: SENSOR_PNP,
+        pnp_count: SENSOR_PNP_COUNT,
+        unit_w_nm: MIRROR_W_NM,
+        unit_l_nm: MIRROR_L_NM,
+        stack: chosen.option.stack,
+        parallel: chosen.option.parallel,
+        cascode_w_nm: CASCODE_W_NM,
+        cascode_l_nm: CASCODE_L_NM,
+        cascodes: chosen.option.cascodes,
+    };
+    Ok(SensorChoice { sizing, chosen, single, per_stack })
+}
+
+/// Trip shifts at the high and low resistor corners from V_NTC at the middle code
+pub fn bias_shift(corners: &[BiasCorner], slope: f64) -> Result<BiasShift, String> {
+    let find = |res: &str| {
+        corners.iter().find(|c| c.res == res).ok_or_else(|| format!("no V_NTC at the {res} resistor corner"))
+    };
+    let (typical, high, low) = (find("typical")?, find("high")?, find("low")?);
+    if slope.is_nan() || slope >= 0.0 {
+        return Err(format!("the PNP slope of {:+.3} mV/K is not negative", slope * 1e3));
+    }
+    let shift = |value: f64, reference: f64| (value - reference) / slope.abs();
+    let result = BiasShift {
+        high_c: shift(high.vntc_tracking, typical.vntc_tracking),
+        low_c: shift(low.vntc_tracking, typical.vntc_tracking),
+        fixed_high_c: shift(high.vntc_fixed, typical.vntc_fixed),
+        fixed_low_c: shift(low.vntc_fixed, typical.vntc_fixed),
+    };
+    let all = [result.high_c, result.low_c, result.fixed_high_c, result.fixed_low_c];
+    if all.iter().any(|v| !v.is_finite()) {
+        return Err("a V_NTC at a resistor corner is not a number".to_string());
+    }
+    Ok(result)
 }
 
 /// Resistance of one unit of a body length
@@ -390,7 +589,10 @@ pub fn size(spec: &Spec, data: &LadderData, ihyst: &CurrentTable) -> Result<Ladd
     check_slope(&data.pnp, &spec.codes_c)?;
     let middle = spec.codes_c[spec.codes_c.len() / 2];
     let slope_middle = data.pnp.slope_at(middle)?;
-    let (sensor, mirror_sigma) = size_sensor(data, slope_middle)?;
+    let choice = size_sensor(data, slope_middle)?;
+    let sensor = choice.sizing.clone();
+    let mirror_sigma = choice.chosen.sigma_c;
+    let shift = bias_shift(&data.bias_corners, slope_middle)?;
 
     // Alternate the unit count and R4 until R4 settles
     let mut r4_l_nm = 0;
@@ -411,9 +613,11 @@ pub fn size(spec: &Spec, data: &LadderData, ihyst: &CurrentTable) -> Result<Ladd
     let (spread_c, spread_codes) = check_spread(&codes)?;
 
     let ladder = LadderSizing { unit_l_nm, units: values.units, taps: taps.clone(), r4_l_nm, r4_units: R4_UNITS };
-    let budget = budget(spec, data, &sensor, &values, &taps, &codes, mirror_sigma, slope_middle);
+    let budget = budget(spec, data, &sensor, &values, &taps, &codes, mirror_sigma, slope_middle, &shift);
     Ok(LadderDesign {
         sensor,
+        sensor_choice: choice,
+        bias_shift: shift,
         ladder,
         unit_ohm: values.unit,
         r4_ohm: values.r4,
@@ -437,6 +641,7 @@ fn budget(
     codes: &[CodePoint],
     mirror_sigma: f64,
     slope: f64,
+    shift: &BiasShift,
 ) -> Vec<BudgetLine> {
     let per_mv = 1e-3 / slope.abs();
     let middle = spec.codes_c[spec.codes_c.len() / 2];
@@ -478,13 +683,21 @@ fn budget(
         source: "kit resistor mismatch, sized taps".into(),
     });
 
-    // Add the sensor bias: mirror and PNP mismatch, resistor corner of IB
+    // Add the sensor bias: mismatch, and the resistor corners at a tracking IB
+    // The PNP's saturation current moves with the resistor corner, and the
+    // bandgap's PTAT current, which follows the resistor, cancels most of it.
     let pnp_sigma = vt * data.mismatch.pnp_is / (sensor.pnp_count as f64).sqrt() / slope.abs();
     lines.push(BudgetLine {
         part: "sensor bias and PNP".into(),
         sigma_c: (mirror_sigma.powi(2) + pnp_sigma.powi(2)).sqrt(),
-        bound_c: vt * (1.0 + data.res_corner).ln() / slope.abs(),
-        source: "kit PMOS and PNP mismatch, resistor corners".into(),
+        bound_c: shift.bound_c(),
+        source: format!(
+            "kit PMOS and PNP mismatch; V_NTC at {} C, high and low resistors, IB = {} uA x R_typ/R as the bandgap's PTAT current ({:+.2}, {:+.2} C)",
+            data.bias_corner_c,
+            spec.ib_a * 1e6,
+            shift.high_c,
+            shift.low_c
+        ),
     });
 
     // Add VBG over corners
@@ -566,10 +779,150 @@ mod tests {
     }
 
     #[test]
-    fn mirror_sigma_falls_with_the_stack() {
+    fn mirror_sigma_falls_with_the_area() {
         let drives = [1.0, 1.05, 1.1];
-        let one = mirror_sigma_c(&drives, 1, 175.0, 12e-3, -1.76e-3);
-        let four = mirror_sigma_c(&drives, 4, 175.0, 12e-3, -1.76e-3);
+        let one = mirror_sigma_c(&drives, 1, 1, 175.0, 12e-3, -1.76e-3);
+        let four = mirror_sigma_c(&drives, 4, 1, 175.0, 12e-3, -1.76e-3);
+        let wide = mirror_sigma_c(&drives, 2, 2, 175.0, 12e-3, -1.76e-3);
         assert!((one / four - 2.0).abs() < 1e-9);
+        assert!((wide / four - 1.0).abs() < 1e-9);
+    }
+
+    const SLOPE: f64 = -1.761e-3;
+
+    /// Drives of one mirror option that give a chosen trip sigma
+    fn mirror(stack: usize, parallel: usize, sigma_c: f64) -> MirrorDrives {
+        let area = (stack * parallel) as f64 * (MIRROR_W_NM * MIRROR_L_NM) as f64 / 1e6;
+        let spread = thermal_voltage(175.0) * 1.44f64.ln() * 12e-3 * 2f64.sqrt() / (area.sqrt() * SLOPE.abs() * sigma_c);
+        MirrorDrives { stack, parallel, drives: [1.0, 1.0 + spread / 2.0, 1.0 + spread] }
+    }
+
+    fn pin(stack: usize, parallel: usize, cascodes: usize, volts: f64) -> PinPoint {
+        PinPoint { option: MasterOption { stack, parallel, cascodes }, volts }
+    }
+
+    fn corner(res: &str, fixed: f64, tracking: f64) -> BiasCorner {
+        BiasCorner { res: res.into(), res_ohm: 126e3, ib_tracking: 1e-6, vntc_fixed: fixed, vntc_tracking: tracking }
+    }
+
+    fn data(mirrors: Vec<MirrorDrives>, pins: Vec<PinPoint>) -> LadderData {
+        LadderData {
+            pnp: PnpCurve::new(vec![(130.0, 0.55), (131.0, 0.548), (132.0, 0.546)]).unwrap(),
+            mirrors,
+            stack_temp_c: 175.0,
+            pins,
+            pin_vdd: 3.5,
+            mismatch: Mismatch { pmos_vth: 12e-3, res: 0.0464, pnp_is: 0.0166 },
+            bias_corners: vec![],
+            bias_corner_c: 175.0,
+            swept: vec![],
+            res_ohm_per_um: 3155.0,
+            res_head_ohm: -98.0,
+        }
+    }
+
+    /// Stack 3 misses the sigma limit as single units; stack 4 meets it
+    fn mirrors() -> Vec<MirrorDrives> {
+        vec![mirror(3, 1, 0.35), mirror(3, 2, 0.29), mirror(4, 1, 0.22), mirror(4, 2, 0.22), mirror(4, 3, 0.22)]
+    }
+
+    #[test]
+    fn pin_just_below_the_limit_is_refused() {
+        assert!(check_pin(PIN_MIN_V).is_ok());
+        assert!(check_pin(PIN_MIN_V - 1e-3).unwrap_err().contains("0.699 V, below 0.7 V"));
+        assert!(check_pin(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn sensor_widens_the_matching_stack_to_lift_the_pin() {
+        let pins = vec![
+            pin(3, 2, 1, 0.75),
+            pin(4, 1, 1, 0.44),
+            pin(4, 2, 1, 0.699),
+            pin(4, 2, 2, 0.71),
+            pin(4, 3, 1, 0.70),
+        ];
+        let choice = size_sensor(&data(mirrors(), pins.clone()), SLOPE).unwrap();
+        assert_eq!(choice.chosen.option, MasterOption { stack: 4, parallel: 2, cascodes: 2 });
+        assert_eq!(choice.single.option, MasterOption { stack: 4, parallel: 1, cascodes: 1 });
+        assert!((choice.chosen.sigma_c - 0.22).abs() < 1e-9);
+        assert_eq!((choice.sizing.stack, choice.sizing.parallel, choice.sizing.cascodes), (4, 2, 2));
+
+        // Pick the same in the other order
+        let reversed: Vec<PinPoint> = pins.into_iter().rev().collect();
+        let again = size_sensor(&data(mirrors(), reversed), SLOPE).unwrap();
+        assert_eq!(again.chosen.option, choice.chosen.option);
+    }
+
+    #[test]
+    fn sensor_pin_just_past_the_limit_moves_to_the_next_option() {
+        let pins = vec![pin(4, 1, 1, 0.44), pin(4, 2, 2, PIN_MIN_V - 1e-4), pin(4, 3, 1, PIN_MIN_V)];
+        let choice = size_sensor(&data(mirrors(), pins), SLOPE).unwrap();
+        assert_eq!(choice.chosen.option, MasterOption { stack: 4, parallel: 3, cascodes: 1 });
+    }
+
+    #[test]
+    fn sensor_sigma_just_past_the_limit_moves_to_the_next_option() {
+        let inside = MIRROR_SIGMA_MAX_C - 1e-6;
+        let past = MIRROR_SIGMA_MAX_C + 1e-4;
+
+        // Lengthen the stack when its single units miss the limit
+        let mirrors = vec![mirror(4, 1, past), mirror(5, 1, 0.25), mirror(5, 2, 0.25)];
+        let pins = vec![pin(4, 1, 1, 0.8), pin(5, 1, 1, 0.6), pin(5, 2, 1, 0.72)];
+        let choice = size_sensor(&data(mirrors, pins.clone()), SLOPE).unwrap();
+        assert_eq!(choice.single.option.stack, 5);
+        assert_eq!(choice.chosen.option, MasterOption { stack: 5, parallel: 2, cascodes: 1 });
+
+        // Keep the shorter stack just inside the limit
+        let mirrors = vec![mirror(4, 1, inside), mirror(5, 1, 0.25), mirror(5, 2, 0.25)];
+        let choice = size_sensor(&data(mirrors, pins), SLOPE).unwrap();
+        assert_eq!(choice.chosen.option, MasterOption { stack: 4, parallel: 1, cascodes: 1 });
+
+        // Pass over a smaller widened option whose sigma is just past the limit
+        let mirrors = vec![mirror(4, 1, 0.29), mirror(4, 2, past), mirror(4, 3, 0.29)];
+        let pins = vec![pin(4, 1, 1, 0.6), pin(4, 2, 1, 0.75), pin(4, 3, 1, 0.72)];
+        let choice = size_sensor(&data(mirrors, pins), SLOPE).unwrap();
+        assert_eq!(choice.chosen.option, MasterOption { stack: 4, parallel: 3, cascodes: 1 });
+    }
+
+    #[test]
+    fn sensor_without_headroom_or_data_is_refused() {
+        let pins = vec![pin(4, 1, 1, 0.44), pin(4, 3, 1, 0.69)];
+        assert!(size_sensor(&data(mirrors(), pins), SLOPE).unwrap_err().contains("the highest pin is 0.690 V"));
+        assert!(size_sensor(&data(mirrors(), vec![]), SLOPE).unwrap_err().contains("no IB pin"));
+        let unmatched = vec![pin(5, 1, 1, 0.8)];
+        assert!(size_sensor(&data(mirrors(), unmatched), SLOPE).unwrap_err().contains("no mirror drives"));
+        let flat = vec![MirrorDrives { stack: 4, parallel: 1, drives: [1.0, 1.0, 1.0] }];
+        assert!(size_sensor(&data(flat, vec![pin(4, 1, 1, 0.8)]), SLOPE).unwrap_err().contains("no finite sigma"));
+    }
+
+    #[test]
+    fn bias_shift_takes_the_greater_corner_in_either_order() {
+        let corners = vec![
+            corner("typical", 0.474253, 0.474253),
+            corner("high", 0.480007, 0.474128),
+            corner("low", 0.467511, 0.474412),
+        ];
+        let shift = bias_shift(&corners, SLOPE).unwrap();
+        assert!((shift.high_c + 0.125e-3 / 1.761e-3).abs() < 1e-9);
+        assert!((shift.low_c - 0.159e-3 / 1.761e-3).abs() < 1e-9);
+        assert!((shift.bound_c() - shift.low_c).abs() < 1e-12);
+        assert!((shift.fixed_high_c - 5.754e-3 / 1.761e-3).abs() < 1e-9);
+
+        // Swap which corner moves more
+        let swapped = vec![corners[0].clone(), corner("high", 0.48, 0.474453), corner("low", 0.4675, 0.474153)];
+        let shift = bias_shift(&swapped, SLOPE).unwrap();
+        assert!((shift.bound_c() - shift.high_c).abs() < 1e-12 && shift.high_c > 0.11);
+    }
+
+    #[test]
+    fn bias_shift_refuses_missing_or_garbled_corners() {
+        let typical = corner("typical", 0.474253, 0.474253);
+        let high = corner("high", 0.480007, 0.474128);
+        assert!(bias_shift(&[typical.clone(), high.clone()], SLOPE).unwrap_err().contains("low resistor corner"));
+        let garbled = corner("low", 0.467511, f64::NAN);
+        assert!(bias_shift(&[typical.clone(), high.clone(), garbled], SLOPE).is_err());
+        let low = corner("low", 0.467511, 0.474412);
+        assert!(bias_shift(&[typical, high, low], -SLOPE).unwrap_err().contains("not negative"));
     }
 }

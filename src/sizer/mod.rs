@@ -5,6 +5,7 @@ pub mod peak;
 
 use std::path::Path;
 
+use crate::bench;
 use crate::cells::RES_WIDTH;
 use crate::circuit::MosKind;
 use crate::spec::Spec;
@@ -103,28 +104,35 @@ pub fn measure_ladder(root: &Path, spec: &Spec, peak: &PeakData) -> Result<Ladde
         ladder::PNP_STEP_C,
     )?;
 
-    // Measure the mirror stacks at the sensor current
+    // Measure every mirror option at the sensor current
+    let options: Vec<(usize, usize)> =
+        ladder::STACKS.iter().flat_map(|stack| (1..=ladder::PARALLEL_MAX).map(move |parallel| (*stack, parallel))).collect();
     let drives = measure::stack_diodes(
         &root.join("stacks"),
         &typical,
         MosKind::Pfet5,
         ladder::MIRROR_W_NM,
         ladder::MIRROR_L_NM,
-        &ladder::STACKS,
+        &options,
         spec.ib_a,
         spec.ib_at_c,
     )?;
-    let stacks = ladder::STACKS.iter().cloned().zip(drives).collect();
+    let mirrors = options
+        .iter()
+        .zip(drives)
+        .map(|((stack, parallel), drives)| ladder::MirrorDrives { stack: *stack, parallel: *parallel, drives })
+        .collect();
 
-    // Compare the resistor corners with typical
-    let temps = [spec.ib_at_c];
-    let mut res_corner: f64 = 0.0;
-    let nominal = measure::resistor(&root.join("res_typical"), &typical, RES_WIDTH, RES_LONG_NM, &temps)?[0].1;
-    for corner in ["high", "low"] {
-        let model = ModelCorner::new("tt", corner);
-        let value = measure::resistor(&root.join(format!("res_{corner}")), &model, RES_WIDTH, RES_LONG_NM, &temps)?[0].1;
-        res_corner = res_corner.max((value / nominal - 1.0).abs());
-    }
+    // Read the IB pin of every master with its cascodes, cold and slow at the least supply
+    let pin_vdd = spec.vdd_min;
+    let pins = measure_pins(&root.join("pins"), spec, pin_vdd)?;
+
+    // Sweep every sensor device over temperature at each process
+    let swept = sweep_sensor_devices(&root.join("sensor_sweeps"))?;
+
+    // Measure V_NTC at the middle code at each resistor corner
+    let middle = spec.codes_c[spec.codes_c.len() / 2];
+    let bias_corners = measure_bias_corners(&root.join("bias_corners"), spec, middle)?;
 
     // Read the kit's mismatch coefficients
     let mismatch = Mismatch {
@@ -134,13 +142,129 @@ pub fn measure_ladder(root: &Path, spec: &Spec, peak: &PeakData) -> Result<Ladde
     };
     Ok(LadderData {
         pnp,
-        stacks,
+        mirrors,
         stack_temp_c: spec.ib_at_c,
+        pins,
+        pin_vdd,
         mismatch,
-        res_corner,
+        bias_corners,
+        bias_corner_c: middle,
+        swept,
         res_ohm_per_um: peak.res_ohm_per_um,
         res_head_ohm: peak.res_head_ohm,
     })
+}
+
+/// PTAT IB of the specification at a temperature
+pub fn ptat_ib(spec: &Spec, temp_c: f64) -> f64 {
+    spec.ib_a * (temp_c + 273.15) / (spec.ib_at_c + 273.15)
+}
+
+/// IB pin of every master option at the headroom corner
+fn measure_pins(run: &Path, spec: &Spec, vdd: f64) -> Result<Vec<ladder::PinPoint>, String> {
+    let bench = measure::PinBench {
+        corner: ModelCorner::new(ladder::PIN_PROCESS, "typical"),
+        temp_c: ladder::PIN_TEMP_C,
+        vdd,
+        current: ptat_ib(spec, ladder::PIN_TEMP_C),
+        unit_w_nm: ladder::MIRROR_W_NM,
+        unit_l_nm: ladder::MIRROR_L_NM,
+        cascode_w_nm: ladder::CASCODE_W_NM,
+        cascode_l_nm: ladder::CASCODE_L_NM,
+    };
+    let mut options = Vec::new();
+    for stack in ladder::STACKS {
+        for parallel in 1..=ladder::PARALLEL_MAX {
+            for cascodes in 1..=ladder::CASCODES_MAX {
+                options.push(measure::MasterOption { stack, parallel, cascodes });
+            }
+        }
+    }
+    let volts = measure::ib_pins(run, &bench, &options)?;
+    Ok(options.into_iter().zip(volts).map(|(option, volts)| ladder::PinPoint { option, volts }).collect())
+}
+
+/// One sensor device size and the bias at which it is swept
+pub struct SensorDevice {
+    pub devices: &'static str,
+    pub bias: MosBias,
+}
+
+/// The device sizes that tsd_sensor uses, each at its own bias
+pub fn sensor_devices() -> Vec<SensorDevice> {
+    let mirror = MosBias { kind: MosKind::Pfet5, w_nm: ladder::MIRROR_W_NM, l_nm: ladder::MIRROR_L_NM, vds: 0.0, vsb: 0.0 };
+    let cascode = MosBias {
+        kind: MosKind::Pfet5,
+        w_nm: ladder::CASCODE_W_NM,
+        l_nm: ladder::CASCODE_L_NM,
+        vds: 0.0,
+        vsb: ladder::CASCODE_SWEEP_VSB,
+    };
+    vec![
+        SensorDevice { devices: "MSA and MSO mirror unit", bias: mirror },
+        SensorDevice { devices: "MSC and MSOC cascode unit", bias: cascode },
+    ]
+}
+
+/// Refusal of a device sweep, naming the cell and the device
+pub fn sweep_refusal(device: &SensorDevice, process: &str, error: &str) -> String {
+    format!(
+        "tsd_sensor {} {}/{} um at {process}: {error}; use another size",
+        device.devices,
+        device.bias.w_nm as f64 / 1e3,
+        device.bias.l_nm as f64 / 1e3
+    )
+}
+
+/// Sweep each sensor device over SWEEP_TEMPS_C, refusing NaN or a falling current
+fn sweep_sensor_devices(root: &Path) -> Result<Vec<String>, String> {
+    let (low, high, step) = ladder::SWEEP_TEMPS_C;
+    let count = ((high - low) / step).round() as usize;
+    let temps: Vec<f64> = (0..=count).map(|index| low + step * index as f64).collect();
+    let mut swept = Vec::new();
+    for device in sensor_devices() {
+        for process in PROCESSES {
+            let folder = root.join(format!("{}_{}_{process}", device.bias.w_nm, device.bias.l_nm));
+            measure::mos_curves(&folder, &ModelCorner::new(process, "typical"), &device.bias, &temps)
+                .map_err(|error| sweep_refusal(&device, process, &error))?;
+        }
+        swept.push(format!(
+            "{} {}/{} um ({})",
+            device.devices,
+            device.bias.w_nm as f64 / 1e3,
+            device.bias.l_nm as f64 / 1e3,
+            if device.bias.vsb == 0.0 { "diode".to_string() } else { format!("diode, source {} V below the well", device.bias.vsb) }
+        ));
+    }
+    Ok(swept)
+}
+
+/// V_NTC at a temperature at each resistor corner, at the fixed IB and at an IB that tracks the resistor
+///
+/// The bandgap's PTAT current is V_T ln N / R, so at each corner it is the
+/// specification's IB scaled by the typical over that corner's resistance.
+fn measure_bias_corners(run: &Path, spec: &Spec, temp_c: f64) -> Result<Vec<ladder::BiasCorner>, String> {
+    let temps = [spec.ib_at_c, temp_c];
+    let fixed = ptat_ib(spec, temp_c);
+    let mut corners = Vec::new();
+    let mut typical_ohm = None;
+    for res in ["typical", "high", "low"] {
+        let corner = ModelCorner::new("tt", res);
+        let values = measure::resistor(&run.join(format!("res_{res}")), &corner, RES_WIDTH, bench::REFERENCE_L_NM, &temps)?;
+        let reference = *typical_ohm.get_or_insert(values[0].1);
+        let tracking = fixed * reference / values[1].1;
+        let (vntc_fixed, vntc_tracking) = measure::pnp_two_biases(
+            &run.join(format!("pnp_{res}")),
+            &corner,
+            ladder::SENSOR_PNP,
+            ladder::SENSOR_PNP_COUNT,
+            fixed,
+            tracking,
+            temp_c,
+        )?;
+        corners.push(ladder::BiasCorner { res: res.to_string(), res_ohm: values[1].1, ib_tracking: tracking, vntc_fixed, vntc_tracking });
+    }
+    Ok(corners)
 }
 
 /// I_HYST of the typical corner against temperature
@@ -149,4 +273,17 @@ pub fn ihyst_table(design: &peak::PeakDesign) -> ladder::CurrentTable {
         design.points.iter().filter(|p| p.process == "tt").map(|p| (p.temp_c, p.ihyst)).collect();
     points.sort_by(|a, b| a.0.total_cmp(&b.0));
     ladder::CurrentTable { points }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sweep_refusal_names_cell_and_device() {
+        let devices = sensor_devices();
+        let error = sweep_refusal(&devices[1], "ss", "current does not rise with gate drive at 200 C");
+        assert!(error.starts_with("tsd_sensor MSC and MSOC cascode unit 5/1 um at ss: current does not rise"), "{error}");
+        assert!(sweep_refusal(&devices[0], "ff", "not a number row").contains("MSA and MSO mirror unit 2/2.5 um at ff"));
+    }
 }

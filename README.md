@@ -18,7 +18,7 @@ This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_se
 
 ## The sensor and the ladder
 
-`tsd_sensor` biases one substrate PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) from a cascoded PMOS mirror of IB, so V_NTC falls by about 1.76 mV/K near the trip codes (as `puktrip size specs/tsd.toml` measures it). In ngspice .dc sweeps of the kit's 5 V PMOS, the models give NaN above about 197 °C when L is 3 µm or more, so each mirror device is a series stack of 2/2.5 µm units. The sizer picks the shortest stack whose mismatch keeps the trip σ within 0.3 °C.
+`tsd_sensor` biases one substrate PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) from a cascoded PMOS mirror of IB, so V_NTC falls by about 1.76 mV/K near the trip codes (as `puktrip size specs/tsd.toml` measures it). In ngspice .dc sweeps of the kit's 5 V PMOS, the models give NaN above about 197 °C when L is 3 µm or more, so each mirror device is a series stack of 2/2.5 µm units. The sizer picks the shortest stack whose mismatch keeps the trip σ within 0.3 °C. It then adds stacks side by side and cascode units, least gate area first, until the IB pin stays at least 0.7 V above VSS at ss, −40 °C and 3.5 V, which the bandgap's wide-swing cascode sink needs. It reads the pin in ngspice and prints it with the trip σ that the widening costs. With the kit on this machine, `puktrip size specs/tsd.toml` chooses three stacks of four units side by side and six 5/1 µm cascode units. They hold the pin at 0.704 V, where single stacks of four units leave 0.442 V, and raise the mirror's trip σ from 0.22 to 0.23 °C. Each device size of the cell is swept from −40 to 205 °C at tt, ss and ff, and a size whose model gives NaN or a current that falls as V_GS rises is refused.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -31,7 +31,9 @@ This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_se
 
     ΔV_k = I_HYST · R4 · (R_T − R_k) / R_T = ΔH · |d(V_NTC − V_REF,k)/dT|
 
-where R_T is the whole ladder and R_k the part below the tap. It predicts the hysteresis width of every code and refuses a sizing whose widths differ by more than 1.6 °C. `puktrip size` prints these figures and the trip-error budget from the kit's mismatch data.
+where R_T is the whole ladder and R_k the part below the tap. It predicts the hysteresis width of every code and refuses a sizing whose widths differ by more than 1.6 °C. `puktrip size` prints these figures and the trip-error budget from the kit's mismatch and corner data.
+
+The kit sets the PNP's saturation current in its resistor corner files. At a fixed IB, V_NTC at 175 °C therefore moves the trip by +3.27 °C with high resistors and −3.83 °C with low ones. The bandgap's PTAT current follows the resistor and leaves −0.07 and +0.09 °C (both from `puktrip size specs/tsd.toml`). The sensor line of the trip budget takes that residue, with IB scaled by R_typ/R at each corner, and its last column says so. `make ladder-check` compares the IB pin and both corner shifts with the `tsd_sensor` netlist in ngspice.
 
 | Port | Direction | Function |
 |---|---|---|
