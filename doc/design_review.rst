@@ -118,13 +118,13 @@ A review re-simulated the landed ``tsd_peak``, ``tsd_sensor`` and ``tsd_ladder``
    * - R4
      - At ss, −40 °C and 3.5 V, the sensor's IB pin sat at 0.442 V, below the 0.7 V that the bandgap's wide-swing sink needs.
      - high
-     - SENSOR_FIX
-     - SENSOR_COVER
+     - The sizer adds mirror stacks side by side and cascode units, least gate area first, until ngspice puts the pin at least 0.7 V above VSS at that point. It chose three stacks of four 2/2.5 µm units per side and six 5/1 µm cascode units, 180 µm² of gate. The widening costs 0.01 °C of trip σ (0.23 against 0.22 °C).
+     - Covered by ``tests/ladder_vs_ngspice.rs``, which holds the sizer's pin voltage within 50 mV of ngspice on the ``tsd_sensor`` netlist (0.7038 V from both). The margin over 0.7 V is 3.8 mV. Covered by the ``pin_body_tied`` fault, which removes the cascode's body effect from the sizer's deck and must fail ``make ladder-check`` (0.8219 V sized against 0.4420 V on the netlist).
    * - R5
      - The trip budget's sensor line took V_NTC at a fixed IB, which moves by about ±3.5 °C between resistor corners because the kit sets the PNP's saturation current in its resistor corner files.
      - medium
-     - BUDGET_FIX
-     - BUDGET_COVER
+     - The sensor line now takes V_NTC at 175 °C with IB scaled by the typical over the corner resistance, as the bandgap's PTAT current is, and the sizer's budget says which IB it assumes. The line's bound falls from 3.07 to 0.09 °C.
+     - Covered by ``tests/ladder_vs_ngspice.rs``, which compares the line with ngspice on the netlist at the high and low resistor corners (−0.07 and +0.09 °C, against +3.27 and −3.83 °C at a fixed IB). Covered by the ``bias_tracking_inverted`` fault, which scales IB the wrong way and must fail that comparison.
    * - R6
      - The ``ihyst_temp`` pending reason blamed the resistor model alone.
      - low
