@@ -113,7 +113,7 @@ fn write(root: &Path, cell: &Cell, layout: &Layout) -> Result<(), String> {
     let layout = &layout.moved(-drawn.x0, -drawn.y0);
 
     let gds_path = root.join("build/gds").join(format!("{}.gds", cell.name));
-    gds::write(layout, &gds_path)?;
+    write_bytes(&gds_path, &gds::bytes(layout)?)?;
     let ports: Vec<PortInfo> = cell.ports.iter().map(|p| port_info(p)).collect();
     let lef_path = root.join("lef").join(format!("{}.lef", cell.name));
     lef::write(layout, &ports, &lef_path)?;
@@ -133,9 +133,14 @@ fn write(root: &Path, cell: &Cell, layout: &Layout) -> Result<(), String> {
 
 /// Write a text file, making its folder
 fn write_text(path: &Path, text: &str) -> Result<(), String> {
+    write_bytes(path, text.as_bytes())
+}
+
+/// Write a file, creating its folder
+fn write_bytes(path: &Path, bytes: &[u8]) -> Result<(), String> {
     std::fs::create_dir_all(path.parent().expect("file has a folder"))
         .map_err(|e| format!("cannot create the folder of {}: {e}", path.display()))?;
-    std::fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+    std::fs::write(path, bytes).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
 
 /// Sign-off configuration of the cases, with no specification rows

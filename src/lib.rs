@@ -12,5 +12,6 @@ pub mod netlist;
 pub mod restc;
 pub mod sizer;
 pub mod spec;
+pub mod stage;
 pub mod study;
 pub mod tiler;

@@ -1,10 +1,13 @@
 //! GDS writer
 
-use std::path::Path;
-
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
 use super::geometry::Layout;
+
+/// Dates of the Unix epoch, which gds21 would otherwise set to now
+fn fixed_dates() -> GdsDateTimes {
+    GdsDateTimes { modified: Default::default(), accessed: Default::default() }
+}
 
 /// Convert a flat layout to a GDS library of one structure
 pub fn library(layout: &Layout) -> GdsLibrary {
@@ -39,16 +42,35 @@ pub fn library(layout: &Layout) -> GdsLibrary {
         }));
     }
 
+    // Stamp fixed dates so that equal layouts give equal files
+    structure.dates = fixed_dates();
     let mut library = GdsLibrary::new(layout.name.clone());
+    library.dates = fixed_dates();
     library.units = GdsUnits::new(1e-3, 1e-9);
     library.structs.push(structure);
     library
 }
 
-/// Write a layout as GDS
-pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+/// Serialise a layout as GDS bytes
+pub fn bytes(layout: &Layout) -> Result<Vec<u8>, String> {
+    let mut bytes = Vec::new();
+    library(layout).write(&mut bytes).map_err(|e| format!("cannot write the GDS of {}: {e:?}", layout.name))?;
+    Ok(bytes)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::layers::Layer;
+    use crate::tiler::geometry::Rect;
+
+    #[test]
+    fn equal_layouts_give_equal_bytes() {
+        let mut layout = Layout::new("demo");
+        layout.add_pin("A", Layer::Met1, Rect::new(0, 0, 500, 500));
+        let first = bytes(&layout).unwrap();
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+        assert_eq!(first, bytes(&layout).unwrap());
+        assert!(first.len() > 100);
     }
-    library(layout).save(path).map_err(|e| format!("cannot write {}: {e:?}", path.display()))
 }

@@ -1,7 +1,5 @@
 //! Layout views of every laid-out cell
 
-use std::path::{Path, PathBuf};
-
 use crate::cells::{peak_cell, PeakSizing, PEAK_PORTS, RES_WIDTH};
 use crate::circuit::{Cell, Device, Mos, MosKind};
 
@@ -15,15 +13,12 @@ use super::gds;
 /// Most R1 units in one resistor row
 pub const R1_UNITS_PER_ROW: usize = 32;
 
-/// GDS and LEF of every laid-out cell, rendered in memory
-pub fn views(peak: &PeakSizing, build: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+/// GDS and LEF of every laid-out cell as (folder, file, bytes)
+pub fn views(peak: &PeakSizing) -> Result<Vec<(&'static str, String, Vec<u8>)>, String> {
     let layout = peak_layout(peak)?;
-    let bytes = gds_bytes(&layout)?;
+    let bytes = gds::bytes(&layout)?;
     let lef = lef::lef(&layout, &peak_ports())?;
-    Ok(vec![
-        (build.join("gds/tsd_peak.gds"), bytes),
-        (build.join("lef/tsd_peak.lef"), lef.into_bytes()),
-    ])
+    Ok(vec![("gds", "tsd_peak.gds".to_string(), bytes), ("lef", "tsd_peak.lef".to_string(), lef.into_bytes())])
 }
 
 /// Port directions of tsd_peak
@@ -37,16 +32,6 @@ pub fn peak_ports() -> Vec<PortInfo> {
             _ => PortInfo::new(name, Direction::Input, Use::Signal),
         })
         .collect()
-}
-
-/// Serialise a layout as GDS bytes
-fn gds_bytes(layout: &Layout) -> Result<Vec<u8>, String> {
-    let folder = std::env::temp_dir().join(format!("puktrip-gds-{}-{}", std::process::id(), layout.name));
-    let path = folder.join("cell.gds");
-    gds::write(layout, &path)?;
-    let bytes = std::fs::read(&path).map_err(|e| format!("cannot read back {}: {e}", path.display()));
-    std::fs::remove_dir_all(&folder).ok();
-    bytes
 }
 
 /// Unit order of several devices, mirrored about the row centre
