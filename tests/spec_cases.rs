@@ -47,6 +47,18 @@ fn each_case_gives_its_outcome() {
 fn project_specification_loads() {
     let spec = puktrip::spec::load(Path::new("specs/tsd.toml"), Path::new(LIMITS)).expect("specs/tsd.toml");
     assert_eq!(spec.codes_c, vec![165.0, 175.0, 185.0]);
+    assert_eq!(spec.limits, Path::new(LIMITS), "specs/tsd.toml must be held to the locked limits");
+}
+
+/// A specification for another supply range brings its own corners
+#[test]
+fn own_limits_file_holds_the_corners() {
+    let spec = puktrip::spec::load(Path::new("tests/cases/spec/supply_45_55.toml"), Path::new(LIMITS))
+        .expect("tests/cases/spec/supply_45_55.toml");
+    assert_eq!(spec.limits, Path::new("tests/cases/spec/limits/supply_45_55.limits.toml"));
+    assert_eq!((spec.vdd_min, spec.vdd_max), (4.5, 5.5));
+    let vdds: Vec<f64> = spec.corners.iter().map(|corner| corner.vdd).collect();
+    assert_eq!(vdds, vec![5.0, 4.5, 5.5]);
 }
 
 #[test]
@@ -66,7 +78,7 @@ fn refused_specification_touches_nothing() {
         std::fs::write(path, "earlier run\n").expect("scratch file");
     }
 
-    for case in ["garbled", "codes_200", "unknown_corner", "nokit"] {
+    for case in ["garbled", "codes_200", "unknown_corner", "nokit", "ib_at_minus_300", "ihyst_1a", "supply_max_100v"] {
         println!("running puktrip build on the {case} case");
         let output = Command::new(env!("CARGO_BIN_EXE_puktrip"))
             .args(["--build", build.to_str().expect("path"), "build"])
