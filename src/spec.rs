@@ -108,6 +108,9 @@ pub struct Spec {
     pub corners: Vec<Corner>,
     /// Limits file that holds the corners
     pub limits: PathBuf,
+    /// Path of the specification as given, and a hash of its text
+    pub path: String,
+    pub hash: String,
 }
 
 impl Spec {
@@ -530,7 +533,22 @@ pub fn parse(body: &str, limits: &Limits) -> Result<Spec, String> {
         ladder_a: ladder_a.value,
         corners,
         limits: limits.path.clone(),
+        path: String::new(),
+        hash: text_hash(body),
     })
+}
+
+/// FNV-1a hash of a text, as 16 hex digits
+///
+/// The standard library's hasher may change between Rust releases, and the
+/// hash is saved with a sizing, so it is spelled out here.
+pub fn text_hash(text: &str) -> String {
+    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    for byte in text.bytes() {
+        hash ^= byte as u64;
+        hash = hash.wrapping_mul(0x0100_0000_01b3);
+    }
+    format!("{hash:016x}")
 }
 
 /// Limits file that a specification names, relative to its own folder, else the default
@@ -551,7 +569,9 @@ pub fn load(path: &Path, default_limits: &Path) -> Result<Spec, String> {
     let within = |e: String| format!("{}: {e}", path.display());
     let limits_file = limits_path(&body, path, default_limits).map_err(within)?;
     let limits = read_limits(&limits_file).map_err(|e| within(format!("limits: {e}")))?;
-    parse(&body, &limits).map_err(within)
+    let mut spec = parse(&body, &limits).map_err(within)?;
+    spec.path = path.display().to_string();
+    Ok(spec)
 }
 #[cfg(test)]
 mod tests {
@@ -842,5 +862,19 @@ mod tests {
         let error = read_limits(Path::new("tests/cases/spec/limits/no_area.limits.toml")).unwrap_err();
         assert!(error.contains("spec row 'area': missing"), "{error}");
         assert!(read_limits(Path::new("tests/cases/spec/limits/absent.limits.toml")).is_err());
+    }
+
+    #[test]
+    fn hash_follows_the_text() {
+        assert_eq!(text_hash(""), "cbf29ce484222325");
+        assert_eq!(text_hash("a"), "af63dc4c8601ec8c");
+        assert_ne!(text_hash(&base()), text_hash(&with(&[("\"15 C\"", "\"16 C\"")])));
+    }
+
+    #[test]
+    fn load_records_path_and_hash() {
+        let spec = load(Path::new("specs/tsd.toml"), Path::new("signoff/tsd.limits.toml")).expect("specification");
+        assert_eq!(spec.path, "specs/tsd.toml");
+        assert_eq!(spec.hash, text_hash(&base()));
     }
 }
