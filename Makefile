@@ -8,7 +8,6 @@ VENV := $(BUILD)/venv
 # Keep every Rust file inside the build folder
 export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo
 export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
-export RUSTUP_HOME ?= /root/.rustup
 
 # Keep pip from writing outside the build folder
 export PIP_NO_CACHE_DIR := 1
@@ -35,7 +34,7 @@ update: views
 
 # Run the unit and integration tests
 unit: tool
-	cargo test --release --locked
+	cargo test --release --locked -- --nocapture
 
 # Compare the peak sizer with ngspice alone
 peak-check: tool

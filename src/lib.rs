@@ -9,6 +9,7 @@ pub mod flow;
 pub mod kit;
 pub mod measure;
 pub mod netlist;
+pub mod report;
 pub mod restc;
 pub mod sizer;
 pub mod spec;

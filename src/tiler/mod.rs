@@ -10,4 +10,4 @@ pub mod block;
 pub mod res;
 pub mod route;
 pub mod views;
-pub use views::views;
+pub use views::peak_views;

@@ -1,6 +1,6 @@
 //! Layout views of every laid-out cell
 
-use crate::cells::{peak_cell, PeakSizing, PEAK_PORTS, RES_WIDTH};
+use crate::cells::{peak_cell, OutputFile, PeakDevice, PeakSizing, PEAK_PORTS, RES_WIDTH};
 use crate::circuit::{Cell, Device, Mos, MosKind};
 
 use super::block::{assemble, block, check, Block};
@@ -13,12 +13,14 @@ use super::gds;
 /// Most R1 units in one resistor row
 pub const R1_UNITS_PER_ROW: usize = 32;
 
-/// GDS and LEF of every laid-out cell as (folder, file, bytes)
-pub fn views(peak: &PeakSizing) -> Result<Vec<(&'static str, String, Vec<u8>)>, String> {
+/// GDS and LEF of tsd_peak
+pub fn peak_views(peak: &PeakSizing) -> Result<Vec<OutputFile>, String> {
     let layout = peak_layout(peak)?;
-    let bytes = gds::bytes(&layout)?;
     let lef = lef::lef(&layout, &peak_ports())?;
-    Ok(vec![("gds", "tsd_peak.gds".to_string(), bytes), ("lef", "tsd_peak.lef".to_string(), lef.into_bytes())])
+    Ok(vec![
+        OutputFile::new("gds", "tsd_peak.gds", gds::bytes(&layout)?),
+        OutputFile::new("lef", "tsd_peak.lef", lef.into_bytes()),
+    ])
 }
 
 /// Port directions of tsd_peak
@@ -106,9 +108,9 @@ fn ordered_fingers(groups: &[Vec<&Mos>], order: &[usize]) -> Vec<Finger> {
 }
 
 /// One row of fingers of several device groups in common-centroid order
-fn centroid_row(cell: &Cell, prefixes: &[&str], kind: MosKind, rail: &str) -> Result<MosRow, String> {
-    let groups: Vec<Vec<&Mos>> = prefixes.iter().map(|p| cell.transistors(p)).collect();
-    let first = groups.iter().flatten().next().ok_or_else(|| format!("no devices in {prefixes:?}"))?;
+fn centroid_row(cell: &Cell, devices: &[PeakDevice], kind: MosKind, rail: &str) -> Result<MosRow, String> {
+    let groups: Vec<Vec<&Mos>> = devices.iter().map(|d| cell.transistors(d.prefix())).collect();
+    let first = groups.iter().flatten().next().ok_or_else(|| format!("no devices in {devices:?}"))?;
     let (w_nm, l_nm) = (first.w_nm, first.l_nm);
     if let Some(odd) = groups.iter().flatten().find(|m| m.w_nm != w_nm || m.l_nm != l_nm || m.kind != kind) {
         return Err(format!("{} differs from the unit of its row", odd.name));
@@ -118,20 +120,30 @@ fn centroid_row(cell: &Cell, prefixes: &[&str], kind: MosKind, rail: &str) -> Re
     Ok(mos_row(&RowSpec { kind, w_nm, l_nm, rail: rail.to_string(), gates: GateSide::Top, fingers }))
 }
 
+/// Nets of a resistor chain from its top, as the netlist joins its units
+fn chain_nets(cell: &Cell, device: PeakDevice) -> Result<Vec<String>, String> {
+    let units = cell.resistors(device.prefix());
+    let first = units.first().ok_or_else(|| format!("no units in {device:?}"))?;
+    let mut nets = vec![first.a.clone()];
+    for (index, unit) in units.iter().enumerate() {
+        if unit.a != nets[index] {
+            return Err(format!("{} does not continue the chain of {device:?}", unit.name));
+        }
+        nets.push(unit.b.clone());
+    }
+    Ok(nets)
+}
+
 /// Resistor rows of R1, split into rows of at most R1_UNITS_PER_ROW, and R3
-fn resistor_rows(peak: &PeakSizing) -> Result<Vec<MosRow>, String> {
-    let mut r1_nets = vec!["VDD".to_string()];
-    r1_nets.extend((1..peak.r1_units).map(|k| format!("R1_n{k}")));
-    r1_nets.push("B".to_string());
+fn resistor_rows(cell: &Cell, peak: &PeakSizing) -> Result<Vec<MosRow>, String> {
+    let r1_nets = chain_nets(cell, PeakDevice::R1)?;
     let mut rows = Vec::new();
     for chunk in r1_nets.windows(2).collect::<Vec<_>>().chunks(R1_UNITS_PER_ROW) {
         let mut nets: Vec<String> = chunk.iter().map(|pair| pair[0].clone()).collect();
         nets.push(chunk.last().expect("chunk")[1].clone());
         rows.push(res_row(&ResRowSpec { width: peak.r1_width, l_nm: peak.r1_l_nm, chains: vec![nets] })?);
     }
-    let mut r3_nets = vec!["A".to_string()];
-    r3_nets.extend((1..peak.r3_units).map(|k| format!("R3_n{k}")));
-    r3_nets.push("B".to_string());
+    let r3_nets = chain_nets(cell, PeakDevice::R3)?;
     rows.push(res_row(&ResRowSpec { width: RES_WIDTH, l_nm: peak.r3_l_nm, chains: vec![r3_nets] })?);
     Ok(rows)
 }
@@ -142,22 +154,22 @@ pub fn peak_layout(peak: &PeakSizing) -> Result<Layout, String> {
 
     // Place M2 and M3, then their cascodes, common-centroid
     let pmos_rows = vec![
-        centroid_row(&cell, &["M2", "M3"], MosKind::Pfet5, "VDD")?,
-        centroid_row(&cell, &["MC2", "MC3"], MosKind::Pfet5, "VDD")?,
-        centroid_row(&cell, &["MCB"], MosKind::Pfet5, "VDD")?,
+        centroid_row(&cell, &[PeakDevice::M2, PeakDevice::M3], MosKind::Pfet5, "VDD")?,
+        centroid_row(&cell, &[PeakDevice::Mc2, PeakDevice::Mc3], MosKind::Pfet5, "VDD")?,
+        centroid_row(&cell, &[PeakDevice::Mcb], MosKind::Pfet5, "VDD")?,
     ];
     let pmos = block(&pmos_rows, Some("VDD"), "VSS");
 
     // Place the IB mirror and its cascodes, then the switch
     let nmos_rows = vec![
-        centroid_row(&cell, &["MNB", "MN", "MNP"], MosKind::Nfet5, "VSS")?,
-        centroid_row(&cell, &["MNC", "MNK", "MNPK"], MosKind::Nfet5, "VSS")?,
-        centroid_row(&cell, &["M1"], MosKind::Nfet5, "VSS")?,
+        centroid_row(&cell, &[PeakDevice::Mnb, PeakDevice::Mn, PeakDevice::Mnp], MosKind::Nfet5, "VSS")?,
+        centroid_row(&cell, &[PeakDevice::Mnc, PeakDevice::Mnk, PeakDevice::Mnpk], MosKind::Nfet5, "VSS")?,
+        centroid_row(&cell, &[PeakDevice::M1], MosKind::Nfet5, "VSS")?,
     ];
     let nmos = block(&nmos_rows, None, "VSS");
 
     // Place R1 and R3 in their own guard ring
-    let resistors = block(&resistor_rows(peak)?, None, "VSS");
+    let resistors = block(&resistor_rows(&cell, peak)?, None, "VSS");
 
     let blocks: Vec<Block> = vec![pmos, nmos, resistors];
     let ports: Vec<String> = PEAK_PORTS.iter().map(|p| p.to_string()).collect();

@@ -1,0 +1,301 @@
+//! Sizing reports
+
+use crate::equations::{self, TcInputs};
+use crate::measure::thermal_voltage;
+use crate::sizer::{self, ladder, peak};
+use crate::spec::Spec;
+
+/// Print the ported equations of the peaking source, then the committed eq. 13
+pub fn equations() -> Result<(), String> {
+    println!("Peaking source ported to MOS in weak inversion");
+    println!("(\"Design Options for Thermal Shutdown Circuitry with Hysteresis Width");
+    println!(" Independent on the Activation Temperature\", Section II.C, eq. 8 to 11)");
+    println!("  I_IN   = k * IB                                  switched NMOS mirror");
+    println!("  I_R3   = I_IN - V_SG2/R1                         ported eq. 10");
+    println!("  V_SG3  = V_SG2 - I_R3*R3                         ported eq. 9");
+    println!("  I_HYST = (S3/S2) * I_R3 * exp(-x),  x = I_R3*R3/(n*V_T)   eq. 8 and 9");
+    println!("  R3     = x * n * kT/q / I_R3, peak of I_HYST at x = 1     ported eq. 11");
+    let eq13 = equations::section(equations::DERIVATION, equations::EQ13_HEADING)?;
+    println!("From derive/peak.txt (sympy):");
+    println!("{eq13}");
+    Ok(())
+}
+
+/// Print what the kit measurements give the peaking source
+pub fn peak_measurements(spec: &Spec, data: &peak::PeakData) {
+    println!("Measured on the kit (ngspice .dc sweeps)");
+    let design_c = spec.ib_at_c;
+    for process in &data.processes {
+        if let Some(curve) = process.pmos.iter().find(|c| (c.temp_c - design_c).abs() < 1e-9) {
+            if let Ok(n) = curve.slope_factor(1e-7) {
+                println!("  PMOS unit, {}: n = {n:.3} at 100 nA and {design_c} C", process.process);
+            }
+        }
+
+        // Print the V_SG slope over the widest pair of temperatures
+        let (first, last) = (process.pmos.first(), process.pmos.last());
+        if let (Some(cold), Some(hot)) = (first, last) {
+            if let (Ok(low), Ok(high)) = (cold.drive_at(1e-7), hot.drive_at(1e-7)) {
+                let slope = (high - low) / (hot.temp_c - cold.temp_c);
+                println!(
+                    "  PMOS unit, {}: dV_SG/dT = {:+.3} mV/K at 100 nA, {} to {} C",
+                    process.process,
+                    slope * 1e3,
+                    cold.temp_c,
+                    hot.temp_c
+                );
+            }
+        }
+    }
+    println!("  res_xhigh_po_0p69: {:.1} ohm/um, heads {:.0} ohm", data.res_ohm_per_um, data.res_head_ohm);
+    println!("  res_xhigh_po change from 27 to {design_c} C: {:+.3} %", 100.0 * data.res_tc_fraction);
+}
+
+/// Print the sizing of the peaking source
+pub fn peak_design(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData) {
+    let s = &design.sizing;
+    let design_c = spec.ib_at_c;
+    println!("tsd_peak sizing");
+    println!("  M2 {} x {}/{} um, M3 {} x, S3/S2 = {:.3}", s.m2_units, s.p_w_nm as f64 / 1e3, s.p_l_nm as f64 / 1e3, s.m3_units, s.m3_units as f64 / s.m2_units as f64);
+    println!("  MC2 {} x, MC3 {} x, MCB {} x {}/{} um", s.mc2_units, s.mc3_units, s.mcb_units, s.pb_w_nm as f64 / 1e3, s.pb_l_nm as f64 / 1e3);
+    println!("  IB diodes {} x, I_IN mirror {} x, bias mirror {} x, NMOS unit {}/{} um", s.nb_units, s.nin_units, s.ncb_units, s.n_w_nm as f64 / 1e3, s.n_l_nm as f64 / 1e3);
+    println!(
+        "  R1 {} x {}/{} um = {:.2} Mohm ({:.2} Mohm with low resistors), R3 {} x {} um = {:.1} kohm",
+        s.r1_units,
+        s.r1_width.nm() as f64 / 1e3,
+        s.r1_l_nm as f64 / 1e3,
+        design.r1_ohm / 1e6,
+        design.r1_low_ohm / 1e6,
+        s.r3_units,
+        s.r3_l_nm as f64 / 1e3,
+        design.r3_ohm / 1e3
+    );
+    println!(
+        "  I_IN = {}/{} IB, cascode bias {}/{} IB",
+        s.nin_units, s.nb_units, s.ncb_units, s.nb_units
+    );
+    println!("  n = {:.3} at {design_c} C, V_T = {:.2} mV", design.n_design, thermal_voltage(design_c) * 1e3);
+    println!("  inversion coefficient M2 {:.3}, M3 {:.3}", design.ic_m2, design.ic_m3);
+    println!("  I_HYST at {design_c} C, tt: {:.3} uA", design.ihyst_design * 1e6);
+    optimum(spec, design, data);
+    supply(design);
+    println!("  corner  temp   I_IN uA  I_R3 uA  n      x      R1 share  V_SD2 V  MC2 V  I_HYST uA");
+    for p in &design.points {
+        println!(
+            "  {:6}  {:5.0}  {:7.3}  {:7.3}  {:.3}  {:.3}  {:6.2} %  {:7.3}  {:5.3}  {:8.3}",
+            p.process, p.temp_c, p.i_in * 1e6, p.i_r3 * 1e6, p.n, p.x, 100.0 * p.r1_share, p.vsd2, p.cascode_margin, p.ihyst * 1e6
+        );
+    }
+}
+
+/// Print the cell's currents at the worst point of the current budget
+fn supply(design: &peak::PeakDesign) {
+    let w = &design.worst;
+    println!(
+        "  worst point of the budget, {}, low resistors, {} C: IB {:.3} uA, bias {:.3} uA, I_IN {:.3} uA, x {:.3}, I_HYST {:.3} uA",
+        peak::WORST_PROCESS,
+        peak::WORST_TEMP_C,
+        w.ib * 1e6,
+        w.i_bias * 1e6,
+        w.i_in * 1e6,
+        w.x,
+        w.ihyst * 1e6
+    );
+    println!(
+        "  supply current there, IB input included: {:.3} uA with EN high, {:.3} uA with EN low; I_IN and I_HYST {:.3} uA (at most {:.2} uA)",
+        w.idd_on() * 1e6,
+        w.idd_off() * 1e6,
+        w.switched() * 1e6,
+        peak::BUDGET_A * 1e6
+    );
+}
+
+/// Print the re-derived eq. 13 optimum beside the chosen R1, with the residual TC
+fn optimum(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData) {
+    let design_c = spec.ib_at_c;
+    let inputs = TcInputs {
+        n: design.n_design,
+        temp_k: design_c + 273.15,
+        i_in: design.i_in_design,
+        vsg2: design.vsg2_design,
+        dvsg2_dt: design.dvsg2_dt,
+        res_tc: data.res_tc_fraction / (design_c - 27.0),
+        x: design.x_design,
+    };
+    let optimum = equations::zero_tc_optimum(&inputs);
+    let residual = equations::residual_tc(&inputs, design.r1_ohm);
+    let verdict = if optimum.physical { "physical" } else { "not physical" };
+    println!(
+        "  eq. 13 inputs, tt at {design_c} C: n = {:.3}, dV_SG2/dT = {:+.3} mV/K, resistor TC = {:+.1} ppm/K, I_IN = {:.3} uA, V_SG2 = {:.4} V, x = {:.3}",
+        inputs.n,
+        inputs.dvsg2_dt * 1e3,
+        inputs.res_tc * 1e6,
+        inputs.i_in * 1e6,
+        inputs.vsg2,
+        inputs.x
+    );
+    println!(
+        "  zero-TC optimum: R1 = {:.3} Mohm, R3/R1 = {:+.4}, V_SG2/R1 = {:.1} % of I_IN, {verdict}",
+        optimum.r1_ohm / 1e6,
+        optimum.r3_over_r1,
+        100.0 * optimum.r1_share
+    );
+    println!(
+        "  chosen:          R1 = {:.3} Mohm, R3/R1 = {:+.4}, V_SG2/R1 = {:.1} % of I_IN",
+        design.r1_ohm / 1e6,
+        design.r3_ohm / design.r1_ohm,
+        100.0 * design.vsg2_design / design.r1_ohm / design.i_in_design
+    );
+    println!(
+        "  residual TC of I_HYST at {design_c} C: {:+.4} %/K (at the peak, x = 1: {:+.4} %/K for any R1)",
+        100.0 * residual,
+        100.0 * equations::peak_tc(inputs.temp_k, inputs.res_tc)
+    );
+}
+
+/// Print the PNP and the resistor corners that the sensor is sized from
+pub fn pnp(spec: &Spec, data: &ladder::LadderData) {
+    let (low, high) = spec.window_c();
+    println!(
+        "  {}, {} x, PTAT bias {} uA at {} C, {low} to {high} C:",
+        ladder::SENSOR_PNP.model(),
+        ladder::SENSOR_PNP_COUNT,
+        spec.ib_a * 1e6,
+        spec.ib_at_c
+    );
+    for code in &spec.codes_c {
+        if let (Ok(value), Ok(slope)) = (data.pnp.value_at(*code), data.pnp.slope_at(*code)) {
+            println!("    V_NTC {value:.4} V, slope {:+.3} mV/K at {code} C", slope * 1e3);
+        }
+    }
+    println!(
+        "  V_NTC at {} C by resistor corner, fixed IB {:.3} uA against IB = {} uA x (T/T0) x R_typ/R as the bandgap's PTAT current gives:",
+        data.bias_corner_c,
+        sizer::ptat_ib(spec, data.bias_corner_c) * 1e6,
+        spec.ib_a * 1e6
+    );
+    for corner in &data.bias_corners {
+        println!(
+            "    {:8} reference unit {:.2} kohm: {:.6} V at the fixed IB, {:.6} V at the tracking IB of {:.4} uA",
+            corner.res,
+            corner.res_ohm / 1e3,
+            corner.vntc_fixed,
+            corner.vntc_tracking,
+            corner.ib_tracking * 1e6
+        );
+    }
+    println!(
+        "  kit mismatch: PMOS V_T {:.1} mV um, res_xhigh_po {:.2} % um, PNP I_S {:.2} %",
+        data.mismatch.pmos_vth * 1e3,
+        data.mismatch.res * 100.0,
+        data.mismatch.pnp_is * 100.0
+    );
+}
+
+/// Print the sizing of the sensor
+pub fn sensor(data: &ladder::LadderData, design: &ladder::LadderDesign) {
+    let s = &design.sensor;
+    println!("tsd_sensor sizing");
+    let choice = &design.sensor_choice;
+    println!(
+        "  mirror {} x {}/{} um in series, {} such stacks side by side on each side, cascodes {} x {}/{} um, PNP {} x",
+        s.stack,
+        s.unit_w_nm as f64 / 1e3,
+        s.unit_l_nm as f64 / 1e3,
+        s.parallel,
+        s.cascodes,
+        s.cascode_w_nm as f64 / 1e3,
+        s.cascode_l_nm as f64 / 1e3,
+        s.pnp_count
+    );
+    println!(
+        "  IB pin {:.3} V at {}, {} C, {} V (at least {} V); mirror trip sigma {:.2} C (at most {} C); gate area {:.0} um2",
+        choice.chosen.pin_v,
+        ladder::PIN_PROCESS,
+        ladder::PIN_TEMP_C,
+        data.pin_vdd,
+        ladder::PIN_MIN_V,
+        choice.chosen.sigma_c,
+        ladder::MIRROR_SIGMA_MAX_C,
+        choice.chosen.area_um2
+    );
+    let single = &choice.single;
+    println!(
+        "  the headroom costs {:+.2} C of trip sigma against {} single units in series, which leave the pin at {:.3} V with sigma {:.2} C",
+        choice.chosen.sigma_c - single.sigma_c,
+        single.option.stack,
+        single.pin_v,
+        single.sigma_c
+    );
+    println!("  least-area master of each stack that lifts the pin to {} V, for comparison:", ladder::PIN_MIN_V);
+    println!("    in series  side by side  cascodes  IB pin V  sigma C  gate um2");
+    for candidate in &choice.per_stack {
+        let o = &candidate.option;
+        println!(
+            "    {:9}  {:12}  {:8}  {:8.3}  {:7.2}  {:8.0}",
+            o.stack, o.parallel, o.cascodes, candidate.pin_v, candidate.sigma_c, candidate.area_um2
+        );
+    }
+    println!(
+        "  swept from {} to {} C at tt, ss and ff, no NaN and a current rising with V_GS: {}",
+        ladder::SWEEP_TEMPS_C.0,
+        ladder::SWEEP_TEMPS_C.1,
+        data.swept.join(", ")
+    );
+    let shift = &design.bias_shift;
+    println!(
+        "  trip shift at the high and low resistor corners: {:+.2} and {:+.2} C with a tracking IB, {:+.2} and {:+.2} C at a fixed IB",
+        shift.high_c, shift.low_c, shift.fixed_high_c, shift.fixed_low_c
+    );
+}
+
+/// Print the sizing of the ladder and R4
+pub fn ladder(spec: &Spec, design: &ladder::LadderDesign) {
+    let l = &design.ladder;
+    println!("tsd_ladder sizing");
+    println!(
+        "  ladder ΔV_k = I_HYST * R4 * (R_T - R_k) / R_T = ΔH * |d(V_NTC - V_REF,k)/dT|"
+    );
+    println!(
+        "  {} units x {} um = {:.2} kohm each, R_T {:.3} Mohm, {:.3} uA from {} V",
+        l.units,
+        l.unit_l_nm as f64 / 1e3,
+        design.unit_ohm / 1e3,
+        design.total_ohm / 1e6,
+        spec.vbg / design.total_ohm * 1e6,
+        spec.vbg
+    );
+    println!("  R4 {} x {} um = {:.2} kohm", l.r4_units, l.r4_l_nm as f64 / 1e3, design.r4_ohm / 1e3);
+    println!("  code C  tap  V_tap V   rounding C  factor  release C  I_HYST uA  ΔV mV   ΔH C");
+    for (code, tap) in design.codes.iter().zip(&l.taps) {
+        println!(
+            "  {:6.0}  {tap:3}  {:.4}   {:+.3}      {:.4}  {:8.2}   {:.3}      {:6.2}  {:.2}",
+            code.code_c,
+            code.tap_v,
+            code.rounding_c,
+            code.factor,
+            code.release_c,
+            code.ihyst_release * 1e6,
+            code.dv * 1e3,
+            code.dh_c
+        );
+    }
+    println!(
+        "  ΔH spread {:.2} C between codes {} and {} C (at most {} C)",
+        design.spread_c,
+        design.spread_codes.0,
+        design.spread_codes.1,
+        ladder::SPREAD_MAX_C
+    );
+}
+
+/// Print the trip-error budget
+pub fn budget(design: &ladder::LadderDesign) {
+    println!("Trip-error budget");
+    println!("  part                              sigma C  bound C  from");
+    for line in &design.budget {
+        println!("  {:32}  {:7.2}  {:7.2}  {}", line.part, line.sigma_c, line.bound_c, line.source);
+    }
+    let (sigma, bound) = design.budget_total();
+    println!("  {:32}  {sigma:7.2}  {bound:7.2}  against ±{} C", "total", ladder::TRIP_LIMIT_C);
+}
