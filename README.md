@@ -116,6 +116,12 @@ The tool refuses a specification with a message that gives the key, the value as
 
 The area bounds follow from the `area` row of the limits file and the kit's 2 kΩ/sq `res_xhigh_po`. The budget bound keeps I_IN, which is at least 2/3 of IB, and I_HYST, with 2 % added for whole units, within the peaking source's 2.5 µA at 205 °C with low resistors. For `specs/tsd.toml` the ladder current must be at least 52.6 nA, IB at least 0.5138 µA and I_HYST at most 1.293 µA (`cargo test --lib spec`).
 
+### Runs and their outputs
+
+Each step writes into a fresh folder inside `build/` and renames it into place only when the step has succeeded. A sizing that fails keeps the previous `build/measure/` and `build/size/`, and a view step that fails keeps the previous netlists, benches, GDS and LEF. The GDS carries fixed dates, so two builds of one specification give byte-identical files.
+
+The sizing in `build/size/tsd.toml` records the path of its specification and a hash of its text, and every generated file names that path in its header. `puktrip netlist` and `puktrip tile` refuse to write views from a sizing made from another specification, and tell you to run `puktrip size` on yours first.
+
 You can also run each step alone.
 
 | Command | Action |
@@ -134,6 +140,10 @@ Run `make test`. It runs the unit and integration tests, checks that `derive/pea
 `signoff` is the sign-off command installed on the machine, and the project depends on it. It runs DRC, LVS, extraction and the LEF check on the layout, simulates every bench on the extracted netlists at every corner, and compares the committed views with the built ones. Its last line is the verdict. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its reason. CI fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
 While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check` and `make ladder-check` compare the sizer with ngspice on the schematic of the peaking source and of the sensor with the ladder. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4.
+
+## Adding a cell
+
+Each cell is one entry of the list in `src/cells/mod.rs`, in its own file under `src/cells/`. The entry sizes the cell from the specification and the cells sized before it, prints its sizing, and returns its netlist, benches and layout views. Device groups are a type of the cell, such as `PeakDevice`, which both the netlist and the tiler use, so a renamed group fails at compile time.
 
 ## Files
 
