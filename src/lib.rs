@@ -6,6 +6,7 @@ pub mod circuit;
 pub mod compare;
 pub mod equations;
 pub mod flow;
+pub mod hyst;
 pub mod kit;
 pub mod measure;
 pub mod netlist;
