@@ -75,6 +75,51 @@ The kit sets the PNP's saturation current in its resistor corner files. At a fix
 | HYST | input | top of R4, where I_HYST enters |
 | TAP0, TAP1, TAP2 | output | taps of CODE 00, 01 and 10 |
 
+## The hysteresis bench
+
+`src/hyst.rs` writes the `hyst` bench of `tsd_monitor` with its bandgap. The bench waits for both cells, so `puktrip build` does not write it yet and sign-off does not run it. You can run its method on a behavioural loop with `cargo test --release --test hyst_loop`.
+
+The bench finds the trip and the release of each code by bisection over the sweep window, which runs from the lowest code minus 35 °C to the highest code plus 20 °C. Each step is a 53 µs transient at one temperature. A source in series with the VBG pin first pulses by −500 mV to release TSD or by +500 mV to trip it, and then returns to zero. TSD at the end of the step tells whether the state holds. The trip is where a released start turns tripped, and the release is where a tripped start falls back. The bench takes the window's two ends and then 11 halvings, which resolve 0.04 °C over the 75 °C window of the default codes. A `.dc temp` sweep cannot do this, because ngspice solves each temperature afresh and keeps no state.
+
+| Figure | Meaning |
+|---|---|
+| `trip_err_165`, `trip_err_175`, `trip_err_185` | trip temperature minus the code, in °C |
+| `dh_165`, `dh_175`, `dh_185` | trip minus release temperature, in °C |
+| `dh_spread` | width of the hottest code minus that of the coldest, in °C |
+| `ok` | 1 when every code trips within ±10 °C with a width of 10 to 20 °C, else 0 |
+| `trip_c_165`, `release_c_165` and so on | trip and release temperatures, in °C |
+
+The names follow the codes of your specification. Each step runs four checks, and a step that fails one prints a line starting with `hyst check` or `rail check` and fails the whole run. Every figure of that run is then printed as 1e9 and `ok` as 0.
+
+| Check | A step fails when |
+|---|---|
+| set state | TSD is not within 10 % of the rail of the set state during the last 2 µs of the pulse |
+| decision | TSD ends between 10 % and 90 % of VDD |
+| bandgap | VBG ends below 80 % of the specification's VBG, or IB below half of the specification's IB at the window's cold end |
+| rails | the supply current exceeds 100 µA, or a probed node leaves ground or VDD by more than 0.1 V |
+
+The set-state check matters most. A pulse that cannot move the comparator past the hysteresis step would otherwise read a narrower band. A code whose trip or release lies outside the window prints 1e9 for its own figures, and for `dh_spread` when it is the hottest or the coldest code.
+
+### The behavioural loop
+
+`tests/cases/hyst/loop.spice` has the monitor's ports. Its V_NTC falls 1.76 mV/K, its reference is a share of VBG, and its comparator is bistable, with a step of the width times 1.76 mV/K fed back while TSD is high. `cargo test --release --test hyst_loop` gave these figures at 3.5, 4.5 and 5.5 V alike.
+
+| Code | Trip error set | Trip error read | Width set | Width read |
+|---|---|---|---|---|
+| 165 °C | +2 °C | +1.970 °C | 14.5 °C | 14.430 °C |
+| 175 °C | −1 °C | −1.036 °C | 15 °C | 14.942 °C |
+| 185 °C | +3 °C | +2.990 °C | 15.8 °C | 15.746 °C |
+
+`dh_spread` reads 1.317 °C against 1.3 °C set. The loop's finite comparator gain narrows each width by about 0.05 °C. The same test runs the wrong circuits below, and each must fail as stated.
+
+| Case | Wrong circuit | Result |
+|---|---|---|
+| `weak_pulse.spice` | the pulse moves the reference by 15 mV against a 26.4 mV step | 38 steps fail the set-state check, every figure 1e9 |
+| `soft.spice` | comparator gain of 20 per volt, so the loop has one state | TSD ends between the rails, every figure 1e9 |
+| `supply_load.spice` | 10 kΩ across the supply | rail check, every figure 1e9 |
+| `bias_no_ib.spice`, `bias_stuck.spice` | no IB, or a bandgap stuck at zero current | bandgap check, every figure 1e9 |
+| `trip_past_window.spice`, `release_past_window.spice` | trip 0.1 °C above or release 0.1 °C below the window | that code's figures 1e9 |
+
 ## Requirements
 
 You need Rust (cargo), ngspice, Magic, Netgen, KLayout, Python 3 with its venv module and the machine's `signoff` command on your PATH, and `PDK_ROOT` pointing at a folder that holds `sky130A`. The crate reads and writes layout with gds21 0.2.0 and lef21 0.2.0 from crates.io. The derivation installs the sympy and mpmath versions of `derive/requirements.txt` from PyPI into `build/venv`.
