@@ -24,7 +24,7 @@ Plan review
      - Cancelling the code spread with R1 by eq. 13 of the paper (Section II.C) forces x past 1. I_HYST then collapses at high supply, giving a ΔH of 9.6 °C at 5.5 V, and a falling M1 drive raises I_HYST, so TSD can sit between the rails.
      - high
      - Take I_IN from a switched NMOS mirror of IB, independent of VDD. Hold x between 0.9 and 1 and never above 1 at any corner. R1 is only the off-state pull-up, with V_SG2/R1 below 5 % of I_IN. Eq. 13 is printed with its residual and not used to cancel. The sizer refuses a code spread above 1.6 °C.
-     - Covered on ``tsd_peak`` by the sizer's unit tests in ``src/sizer/peak.rs``. They refuse x just past 1 and pass x just inside it, refuse x below 0.9 at the design point, check the R1 share limit on both sides, and find the worst point in either order. Covered by ``derive/peak.py``, whose sympy run proves that at x = 1 the TC of I_HYST is 1/T0 − α whatever R1 is. ``make derive-check`` reruns it in ``make test``, and the unit test ``residual_at_peak_ignores_r1`` in ``src/equations.rs`` checks the same in Rust. Covered by the ladder sizer's spread gate in ``src/sizer/ladder.rs`` with the unit tests ``spread_just_past_the_limit_is_refused`` and ``spread_finds_the_codes_in_either_order``. Open with ``tsd_monitor``: the ``hyst`` bench at 5.5 V, failing any point with TSD between 10 % and 90 % of VDD.
+     - Covered on ``tsd_peak`` by the sizer's unit tests in ``src/sizer/peak.rs``. They refuse x just past 1 and pass x just inside it, refuse x below 0.9 at the design point, check the R1 share limit on both sides, and find the worst point in either order. Covered by ``derive/peak.py``, whose sympy run proves that at x = 1 the TC of I_HYST is 1/T0 − α whatever R1 is. ``make derive-check`` reruns it in ``make test``, and the unit test ``residual_at_peak_ignores_r1`` in ``src/equations.rs`` checks the same in Rust. Covered by the ladder sizer's spread gate in ``src/sizer/ladder.rs`` with the unit tests ``spread_just_past_the_limit_is_refused`` and ``spread_finds_the_codes_in_either_order``. The ``hyst`` bench fails any step that ends with TSD between 10 % and 90 % of VDD, which ``tsd_between_the_rails_fails_the_run`` in ``tests/hyst_loop.rs`` shows on a behavioural loop with one state. Open with ``tsd_monitor``: the ``hyst`` bench at 5.5 V.
    * - 3
      - The current budget added nominal values and left out the IB reference branch. At the worst point, with IB set to 1 µA at 27 °C, the lines add to about 28 µA against 25 µA.
      - medium
@@ -44,7 +44,7 @@ Plan review
      - A fixed sweep window of 120 to 205 °C breaks for legal codes away from the defaults. With codes of 140, 150 and 160 °C at ss, a 130 °C trip releases near 115 °C, so the falling sweep ends still tripped and the rising sweep starts inside the band.
      - medium
      - The window runs from the lowest code minus 35 °C to the highest code plus 20 °C. The specification reader refuses codes whose window leaves the PNP's measured range of −40 to 205 °C and names the key.
-     - Covered by the unit test ``window_edges`` in ``src/spec.rs``, which accepts a window ending on each edge of the range and refuses one a degree past it with the key named. Covered by ``tests/spec_cases.rs``, which runs every case in ``tests/cases/spec/``, among them ``codes_130.toml`` (accepted) and ``codes_200.toml`` (refused with the key named). The sizer sweeps the PNP over the same window and refuses a release that falls below it. Open with ``tsd_monitor``: the ``hyst`` bench sweeping the accepted case through both edges.
+     - Covered by the unit test ``window_edges`` in ``src/spec.rs``, which accepts a window ending on each edge of the range and refuses one a degree past it with the key named. Covered by ``tests/spec_cases.rs``, which runs every case in ``tests/cases/spec/``, among them ``codes_130.toml`` (accepted) and ``codes_200.toml`` (refused with the key named). The sizer sweeps the PNP over the same window and refuses a release that falls below it. Covered on a behavioural loop by ``tests/hyst_loop.rs``. It runs the ``hyst`` bench over the 95 to 170 °C window of ``codes_130.toml`` and reads every trip and width within 0.2 °C, and a trip or release 0.1 °C past either end of the default window prints its figures outside every limit. Open with ``tsd_monitor``: the ``hyst`` bench sweeping the accepted case through both edges.
    * - 7
      - Two numbers were wrong. Doubling R3 at fixed I_R3 leaves 37 % of I_HYST, not 74 %. The ``res_xhigh_po`` body TC is −1.47e-3 − 5e-7·rs, about −2.47e-3/K, not −1.47e-3/K.
      - low
@@ -54,7 +54,7 @@ Plan review
      - The ``hyst`` bench relied on ``.dc temp`` keeping the state from point to point, which ngspice does not do. On a bistable behavioural loop with a 28 mV hysteresis step, the rising sweep trips and the falling sweep releases at the same 176.5 °C, although the tripped state holds down to about 162 °C.
      - high
      - Run each temperature as a short transient whose state is first set by a pulse on a bench source in series with the VBG pin, with the amplitude given in C2 below. Find trip and release by bisection.
-     - Open with the ``hyst`` bench: the same behavioural loop in ``tests/cases/`` run through the bench's method, which must report about 15 °C of hysteresis.
+     - Covered by ``tests/hyst_loop.rs``, which runs the generated ``hyst`` bench on the behavioural loop of ``tests/cases/hyst/`` and holds every trip error and width within 0.2 °C of the value set. ``cargo test --release --test hyst_loop`` reads widths of 14.430, 14.942 and 15.746 °C against 14.5, 15 and 15.8 °C set, at 3.5, 4.5 and 5.5 V. Open with ``tsd_monitor``: the ``hyst`` rows.
 
 Second review
 -------------
@@ -79,7 +79,7 @@ A second reading of the plan found three more cases. Each was checked with the s
      - A ±100 mV set pulse at VBG can miss a hysteresis width that is too wide. The pulse moves a tap by its share of VBG, and where that is less than the true width, the bench reads a narrower band. With the sensor as ``puktrip size specs/tsd.toml`` sizes it (one W0p68L0p68), the 185 °C tap is 38 % of VBG, so the pulse reaches 21.7 °C against a predicted width of 15.7 °C. The case does not fail for this sizing, but an array of eight PNPs would make it fail.
      - high
      - Set the state with pulses of about ±500 mV and fail any step in which TSD has not reached the intended state before the pulse ends.
-     - Not built yet. The rule is in the ``puktrip:bench:hyst`` row of ``signoff/pending``.
+     - The method is covered by ``set_pulse_too_small_fails_the_run`` in ``tests/hyst_loop.rs``. On a loop whose ±500 mV pulse moves the reference by only 15 mV against a 26.4 mV step, 38 steps fail the set-state check and every figure is printed outside its limits (``cargo test --release --test hyst_loop``). Open with ``tsd_monitor``: the ``hyst`` bench in sign-off, which the ``puktrip:bench:hyst`` row of ``signoff/pending`` holds.
    * - C3
      - At power-up inside the hysteresis band, the state of TSD depends on whether V_REF or V_NTC settles first. A dip during a real shutdown can then re-enable the load before the die has cooled.
      - medium
