@@ -70,7 +70,7 @@ pub fn size(context: &Context, spec_path: &Path) -> Result<Sized, String> {
     let units = peak::PeakUnits::default();
     let runs = stage.folder("measure")?;
     println!("puktrip: measuring kit devices in {}", runs.display());
-    let data = sizer::measure_peak(&runs, &units, spec.ib_at_c)?;
+    let data = sizer::measure_peak(&runs, &units, &spec)?;
     print_measurements(&spec, &data);
 
     // Size the peaking source

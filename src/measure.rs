@@ -1,6 +1,6 @@
 //! Kit device measurements in ngspice
 
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use crate::circuit::{MosKind, PnpKind, ResWidth};
@@ -213,7 +213,7 @@ impl MosCurve {
                 return Ok(v0 + f * (v1 - v0));
             }
         }
-        Err(format!("{current:.3e} A lies outside the swept range at {} C", self.temp_c))
+        Err(format!("{current:.4e} A lies outside the swept {} at {} C", self.current_range(), self.temp_c))
     }
 
     /// Current at a gate drive, interpolated on log current
@@ -226,7 +226,14 @@ impl MosCurve {
                 return Ok((i0.ln() + f * (i1.ln() - i0.ln())).exp());
             }
         }
-        Err(format!("{drive:.4} V lies outside the swept range at {} C", self.temp_c))
+        let (first, last) = (self.points.first().map_or(f64::NAN, |p| p.0), self.points.last().map_or(f64::NAN, |p| p.0));
+        Err(format!("{drive:.4} V lies outside the swept {first} to {last} V at {} C", self.temp_c))
+    }
+
+    /// Swept current range, for refusals
+    fn current_range(&self) -> String {
+        let (first, last) = (self.points.first().map_or(f64::NAN, |p| p.1), self.points.last().map_or(f64::NAN, |p| p.1));
+        format!("{first:.3e} to {last:.3e} A")
     }
 
     /// Slope factor n from d V_GS / d ln I at a current
@@ -306,11 +313,25 @@ pub fn mos_curves(
     read_curves(run, temps_c)
 }
 
-/// Read the curves of a sweep, refusing a NaN or a current that does not rise
+/// Least current kept from the foot of a MOS sweep, in A
+///
+/// ngspice's gmin of 1 pS across the device adds up to 2 pA over the sweep.
+/// At -40 C that swamps the device's own current at low drive and leaves
+/// the foot of the curve flat, so the points below this floor are dropped.
+pub const CURRENT_FLOOR_A: f64 = 1e-11;
+
+/// Read the curves of a sweep, refusing a NaN or a current that does not rise above the floor
 pub fn read_curves(run: &Path, temps_c: &[f64]) -> Result<Vec<MosCurve>, String> {
     let mut curves = Vec::new();
     for (index, temp) in temps_c.iter().enumerate() {
-        let points = read_columns(&run.join(format!("curve{index}.txt")))?;
+        let mut points = read_columns(&run.join(format!("curve{index}.txt")))?;
+
+        // Drop the foot below the floor
+        let first = points.iter().position(|p| p.1 >= CURRENT_FLOOR_A).unwrap_or(points.len());
+        points.drain(..first);
+        if points.len() < 2 {
+            return Err(format!("{}: current stays below {CURRENT_FLOOR_A:e} A at {temp} C", run.display()));
+        }
         if points.windows(2).any(|p| p[1].1 <= p[0].1) {
             return Err(format!("{}: current does not rise with gate drive at {temp} C", run.display()));
         }
@@ -543,11 +564,6 @@ pub fn mismatch_in(text: &str, name: &str) -> Result<f64, String> {
     Err(format!("no mismatch coefficient {key}"))
 }
 
-/// Folder for one measurement run
-pub fn run_folder(root: &Path, name: &str) -> PathBuf {
-    root.join(name)
-}
-
 /// One IB master: units in series, stacks side by side, and cascode units
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct MasterOption {
@@ -629,13 +645,17 @@ pub fn ib_pins(run: &Path, bench: &PinBench, options: &[MasterOption]) -> Result
     read_pins(&text, options.len(), bench.vdd).map_err(|e| format!("{}: {e}", run.display()))
 }
 
-/// Read the pin of each option, refusing one that is missing, garbled or off the rails
+/// Read the pin of each option, refusing one that is missing, garbled or above the supply
+///
+/// The bench's ideal sink pulls the pin below ground when a master cannot
+/// carry IB, so a pin below ground is kept as a result that fails the
+/// headroom check, not refused as a broken run.
 pub fn read_pins(text: &str, count: usize, vdd: f64) -> Result<Vec<f64>, String> {
     let mut pins = Vec::new();
     for index in 0..count {
         let volts = printed(text, &format!("pin{index}"))?;
-        if !(volts > 0.0 && volts < vdd) {
-            return Err(format!("the IB pin of option {index} sits at {volts:.3} V, outside 0 to {vdd} V"));
+        if !(volts < vdd) {
+            return Err(format!("the IB pin of option {index} sits at {volts:.3} V, at or above the {vdd} V supply"));
         }
         pins.push(volts);
     }
@@ -782,8 +802,9 @@ mod tests {
         assert_eq!(read_pins(good, 2, 3.5).unwrap(), vec![0.703, 0.699]);
         assert!(read_pins("pin0 = 7.03e-01\n", 2, 3.5).unwrap_err().contains("no value of pin1"));
         assert!(read_pins("pin0 = nan\npin1 = 0.7\n", 2, 3.5).is_err());
-        assert!(read_pins("pin0 = 0.7 V\npin1 = -0.001\n", 2, 3.5).unwrap_err().contains("outside"));
-        assert!(read_pins("pin0 = 3.5\n", 1, 3.5).unwrap_err().contains("outside"));
+        assert_eq!(read_pins("pin0 = 0.7 V\npin1 = -0.045\n", 2, 3.5).unwrap(), vec![0.7, -0.045]);
+        assert!(read_pins("pin0 = 3.5\n", 1, 3.5).unwrap_err().contains("at or above the 3.5 V supply"));
+        assert!(read_pins("pin0 = 3.49\n", 1, 3.5).is_ok());
         assert!(read_pins("", 1, 3.5).is_err());
     }
 
@@ -822,12 +843,21 @@ mod tests {
     fn curves_refuse_nan_falling_and_missing_sweeps() {
         let folder = std::env::temp_dir().join(format!("puktrip-curves-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        std::fs::write(folder.join("curve0.txt"), " 0.2 1e-12\n 0.205 2e-12\n 0.21 4e-12\n").unwrap();
+        std::fs::write(folder.join("curve0.txt"), " 0.2 1e-11\n 0.205 2e-11\n 0.21 4e-11\n").unwrap();
         assert_eq!(read_curves(&folder, &[-40.0]).unwrap()[0].points.len(), 3);
-        std::fs::write(folder.join("curve1.txt"), " 0.2 1e-12\n 0.205 nan\n 0.21 4e-12\n").unwrap();
+        std::fs::write(folder.join("curve1.txt"), " 0.2 1e-11\n 0.205 nan\n 0.21 4e-11\n").unwrap();
         assert!(read_curves(&folder, &[-40.0, 205.0]).is_err());
-        std::fs::write(folder.join("curve1.txt"), " 0.2 1e-12\n 0.205 3e-12\n 0.21 2.9e-12\n").unwrap();
+        std::fs::write(folder.join("curve1.txt"), " 0.2 1e-11\n 0.205 3e-11\n 0.21 2.9e-11\n").unwrap();
         assert!(read_curves(&folder, &[-40.0, 205.0]).unwrap_err().contains("does not rise with gate drive at 205 C"));
+
+        // Drop a flat foot below the floor, but not a fall above it
+        std::fs::write(folder.join("curve1.txt"), " 0.2 3.1e-13\n 0.205 3.0e-13\n 0.21 1e-11\n 0.215 3e-11\n").unwrap();
+        let curves = read_curves(&folder, &[-40.0, 205.0]).unwrap();
+        assert_eq!(curves[1].points, vec![(0.21, 1e-11), (0.215, 3e-11)]);
+        std::fs::write(folder.join("curve1.txt"), " 0.2 3.1e-13\n 0.205 2e-11\n 0.21 1.9e-11\n").unwrap();
+        assert!(read_curves(&folder, &[-40.0, 205.0]).unwrap_err().contains("does not rise"));
+        std::fs::write(folder.join("curve1.txt"), " 0.2 3.1e-13\n 0.205 3.0e-13\n 0.21 9e-12\n").unwrap();
+        assert!(read_curves(&folder, &[-40.0, 205.0]).unwrap_err().contains("stays below"));
         std::fs::remove_file(folder.join("curve1.txt")).unwrap();
         assert!(read_curves(&folder, &[-40.0, 205.0]).unwrap_err().contains("no data"));
         std::fs::remove_dir_all(&folder).ok();

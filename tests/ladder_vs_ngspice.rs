@@ -17,6 +17,10 @@ const RISE_TOLERANCE: f64 = 0.05;
 const VOLTAGE_TOLERANCE: f64 = 5e-3;
 /// Largest error of the IB pin voltage, in V
 const PIN_TOLERANCE: f64 = 0.05;
+/// Case far from the project's specification
+const FAR_CASE: &str = "tests/cases/spec/far_from_shipped.toml";
+/// Largest relative error of a tap rise for that case
+const FAR_RISE_TOLERANCE: f64 = 0.01;
 /// Largest relative error of a trip shift at a resistor corner
 const SHIFT_TOLERANCE: f64 = 0.25;
 
@@ -27,13 +31,18 @@ struct Run {
     text: String,
 }
 
-/// Size every cell afresh in a run folder of this test's own
+/// Size every cell of the project's specification afresh in a run folder of this test's own
 fn sized(tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
-    let spec = spec::load(Path::new("specs/tsd.toml"), Path::new("signoff/tsd.limits.toml")).expect("specification");
+    sized_from("specs/tsd.toml", tag)
+}
+
+/// Size every cell of a specification afresh in a run folder of this test's own
+fn sized_from(path: &str, tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
+    let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
     let units = peak::PeakUnits::default();
     println!("measuring kit devices in {}", folder.display());
-    let data = sizer::measure_peak(&folder.join("measure"), &units, spec.ib_at_c).expect("peak measurements");
+    let data = sizer::measure_peak(&folder.join("measure"), &units, &spec).expect("peak measurements");
     let peak_design = peak::size(&spec, &units, &data).expect("peak sizing");
     let ladder_data = sizer::measure_ladder(&folder.join("measure"), &spec, &data).expect("ladder measurements");
     let design = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&peak_design)).expect("ladder sizing");
@@ -42,7 +51,12 @@ fn sized(tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
 
 /// Size every cell afresh, then run the ladder bench on the schematic
 fn run(tag: &str) -> Run {
-    let (spec, design, folder) = sized(tag);
+    run_from("specs/tsd.toml", tag)
+}
+
+/// Size every cell of a specification afresh, then run the ladder bench on the schematic
+fn run_from(path: &str, tag: &str) -> Run {
+    let (spec, design, folder) = sized_from(path, tag);
 
     // Assemble the bench with the typical models and both cells
     let mut deck = String::from("* ladder bench on the schematic\n");
@@ -58,6 +72,23 @@ fn run(tag: &str) -> Run {
 #[test]
 fn sensor_and_taps_match_the_schematic() {
     let run = run("ladder");
+    let failures = compare(&run, RISE_TOLERANCE);
+    std::fs::remove_dir_all(&run.folder).ok();
+    assert!(failures.is_empty(), "sizer against ngspice: {}", failures.join("; "));
+}
+
+/// Far from the project's specification, the ladder bench's tap rises match the sizer within 1 %
+#[test]
+fn far_case_taps_match_the_schematic() {
+    let run = run_from(FAR_CASE, "ladder-far");
+    println!("{FAR_CASE}: ladder bench at {} V, R4 {:.2} kohm", bench::typical_vdd(&run.spec), run.design.r4_ohm / 1e3);
+    let failures = compare(&run, FAR_RISE_TOLERANCE);
+    std::fs::remove_dir_all(&run.folder).ok();
+    assert!(failures.is_empty(), "sizer against ngspice for {FAR_CASE}: {}", failures.join("; "));
+}
+
+/// Compare V_NTC, its slope, the taps and the tap rises with the bench, listing each miss
+fn compare(run: &Run, rise_tolerance: f64) -> Vec<String> {
     let mut failures = Vec::new();
     for (index, code) in run.design.codes.iter().enumerate() {
         // Compare V_NTC, its slope and the tap
@@ -86,12 +117,12 @@ fn sensor_and_taps_match_the_schematic() {
         let rise = printed(&run.text, &format!("dv_{index}")).expect("tap rise");
         let sized = run.spec.ihyst_a * run.design.r4_ohm * code.factor;
         println!("code {} C: tap rise {:.3} mV sized, {:.3} mV simulated", code.code_c, sized * 1e3, rise * 1e3);
-        if let Err(error) = within(&format!("tap rise at {} C", code.code_c), rise, sized, RISE_TOLERANCE) {
-            failures.push(error);
+        match within(&format!("tap rise at {} C", code.code_c), rise, sized, rise_tolerance) {
+            Ok(error) => println!("code {} C: tap rise {:+.2} % off the sizer", code.code_c, 100.0 * error),
+            Err(error) => failures.push(error),
         }
     }
-    std::fs::remove_dir_all(&run.folder).ok();
-    assert!(failures.is_empty(), "sizer against ngspice: {}", failures.join("; "));
+    failures
 }
 
 /// Tap rise of CODE 00 by hand from the netlist's unit counts, against ngspice
@@ -192,7 +223,7 @@ fn sensor_bound_matches_the_resistor_corners() {
         deck.push_str(&cell_spice(&sensor_cell(&design.sensor), &[]));
         deck.push_str(&format!(
             "Vdd vdd 0 {vdd}\nBptat ptat 0 V = {volts:.6e}*(temper+273.15)/{kelvin:.2}\nVsense ptat refer 0\nXreference refer 0 0 {model} l={length}\nFib ib 0 Vsense 1\nXsensor vdd 0 ib vntc tsd_sensor\n",
-            vdd = bench::LADDER_BENCH_VDD,
+            vdd = bench::typical_vdd(&spec),
             kelvin = spec.ib_at_c + 273.15,
             model = RES_WIDTH.model(),
             length = puktrip::netlist::microns(bench::REFERENCE_L_NM)

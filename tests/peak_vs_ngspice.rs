@@ -14,6 +14,10 @@ use puktrip::spec::{self, Spec};
 const SUPPLIES: [f64; 3] = [3.5, 4.5, 5.5];
 /// Largest error of a sized current against the schematic
 const TOLERANCE: f64 = 0.05;
+/// Case far from the project's specification
+const FAR_CASE: &str = "tests/cases/spec/far_from_shipped.toml";
+/// Largest error of the sized I_HYST against the peak bench for that case
+const FAR_TOLERANCE: f64 = 0.02;
 
 struct Sized {
     spec: Spec,
@@ -22,13 +26,18 @@ struct Sized {
     folder: PathBuf,
 }
 
-/// Measure and size once, in a run folder of this test's own
+/// Measure and size the project's specification once, in a run folder of this test's own
 fn sized(tag: &str) -> Sized {
-    let spec = spec::load(Path::new("specs/tsd.toml"), Path::new("signoff/tsd.limits.toml")).expect("specification");
+    sized_from("specs/tsd.toml", tag)
+}
+
+/// Measure and size a specification once, in a run folder of this test's own
+fn sized_from(path: &str, tag: &str) -> Sized {
+    let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
     let units = peak::PeakUnits::default();
     println!("measuring kit devices in {}", folder.display());
-    let data = sizer::measure_peak(&folder.join("measure"), &units, spec.ib_at_c).expect("measurements");
+    let data = sizer::measure_peak(&folder.join("measure"), &units, &spec).expect("measurements");
     let design = peak::size(&spec, &units, &data).expect("sizing");
     Sized { spec, data, design, folder }
 }
@@ -133,6 +142,33 @@ fn hand_calculation_matches_the_peak_bench() {
 
     // Catch a factor of 2 with room for the exponential's approximation
     within("I_HYST by hand", simulated, hand, 0.15).unwrap();
+    std::fs::remove_dir_all(&run.folder).ok();
+}
+
+/// Far from the project's specification, the peak bench gives the sized I_HYST at bias.ib_at
+#[test]
+fn far_case_ihyst_matches_the_peak_bench() {
+    let run = sized_from(FAR_CASE, "peak-far");
+    let target_c = run.spec.ib_at_c;
+    let vdd = puktrip::bench::typical_vdd(&run.spec);
+
+    // Run the peak bench's first point at tt, the typical supply and the target's temperature
+    let deck = bench_deck(&run, &ModelCorner::typical(), vdd, target_c);
+    println!("running the peak bench for {FAR_CASE} at tt, {vdd} V and {target_c} C");
+    let text = measure::run_deck(&run.folder.join("bench"), &deck).expect("peak bench");
+    let simulated = printed(&text, "ihyst_ua").expect("ihyst_ua printed") * 1e-6;
+    let s = &run.design.sizing;
+    println!(
+        "{FAR_CASE}: M2 {} x, M3 {} x, R3 {:.2} kohm; I_HYST {:.4} uA sized, {:.4} uA on the bench, target {:.4} uA",
+        s.m2_units,
+        s.m3_units,
+        run.design.r3_ohm / 1e3,
+        run.design.ihyst_design * 1e6,
+        simulated * 1e6,
+        run.spec.ihyst_a * 1e6
+    );
+    let error = within("I_HYST of the far case", simulated, run.design.ihyst_design, FAR_TOLERANCE).unwrap();
+    println!("bench against sizer: {:+.2} %", 100.0 * error);
     std::fs::remove_dir_all(&run.folder).ok();
 }
 

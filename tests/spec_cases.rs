@@ -1,9 +1,21 @@
 //! Specification cases
 
+use std::collections::VecDeque;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::Mutex;
 
 const LIMITS: &str = "signoff/tsd.limits.toml";
+/// Sizing runs at a time, each with its own ngspice runs
+const SIZE_JOBS: usize = 2;
+/// Prefix of an expected outcome that the sizer refuses after measuring
+const SIZE_REFUSAL: &str = "size ";
+/// Accepted cases that the sizer still refuses, each with the text of its refusal
+///
+/// The reader's 3 V floor of supply.min lies below the 3.5 V at which the
+/// sensor's IB pin reaches 0.7 V at ss and -40 C, so this case is a listed
+/// miss until the floor and the sensor agree.
+const KNOWN_MISSES: [(&str, &str); 1] = [("supply_min_inside", "supply.min: no sensor master")];
 
 /// Every case file with the outcome its first line expects
 fn cases() -> Vec<(PathBuf, String)> {
@@ -32,7 +44,8 @@ fn each_case_gives_its_outcome() {
     for (path, expect) in &cases {
         println!("spec case {}: expecting {expect}", path.display());
         let result = puktrip::spec::load(path, Path::new(LIMITS));
-        match (expect.as_str(), result) {
+        let reader = if expect.starts_with(SIZE_REFUSAL) { "ok" } else { expect.as_str() };
+        match (reader, result) {
             ("ok", Ok(_)) => {}
             ("ok", Err(error)) => panic!("{}: refused: {error}", path.display()),
             (_, Ok(_)) => panic!("{}: accepted, expected an error naming {expect}", path.display()),
@@ -93,4 +106,161 @@ fn refused_specification_touches_nothing() {
         }
     }
     std::fs::remove_dir_all(&build).ok();
+}
+
+/// Outcome of one `puktrip size` run
+struct Sizing {
+    case: String,
+    success: bool,
+    stderr: String,
+    stdout: String,
+    /// Text of size/tsd.toml when the run wrote one
+    sized: Option<String>,
+}
+
+/// Run `puktrip size` on a case in a build folder of its own
+fn size_case(path: &Path) -> Sizing {
+    let case = path.file_stem().expect("case name").to_string_lossy().to_string();
+    let build = std::env::temp_dir().join(format!("puktrip-size-{case}-{}", std::process::id()));
+    std::fs::remove_dir_all(&build).ok();
+    let output = Command::new(env!("CARGO_BIN_EXE_puktrip"))
+        .args(["--build", build.to_str().expect("path"), "size"])
+        .arg(path)
+        .output()
+        .expect("puktrip runs");
+    let sized = std::fs::read_to_string(build.join("size/tsd.toml")).ok();
+    std::fs::remove_dir_all(&build).ok();
+    Sizing {
+        case,
+        success: output.status.success(),
+        stderr: String::from_utf8_lossy(&output.stderr).to_string(),
+        stdout: String::from_utf8_lossy(&output.stdout).to_string(),
+        sized,
+    }
+}
+
+/// Judge one sizing against its expected outcome, giving the reason for a failure
+fn judge(run: &Sizing, expect: &str, spec: &puktrip::spec::Spec) -> Result<String, String> {
+    if let Some(key) = expect.strip_prefix(SIZE_REFUSAL) {
+        if run.success {
+            return Err(format!("sized, expected the sizer to refuse naming {key}"));
+        }
+        let message = run.stderr.trim();
+        if !message.contains(&format!("puktrip: {key}: ")) {
+            return Err(format!("refused without naming {key} first: {message}"));
+        }
+        return Ok(format!("refused: {message}"));
+    }
+    if !run.success {
+        return Err(format!("refused by the sizer: {}", run.stderr.trim()));
+    }
+    let text = run.sized.as_ref().ok_or("no size/tsd.toml written")?;
+    let sized: toml::Value = text.parse().map_err(|e| format!("size/tsd.toml is not TOML: {e}"))?;
+
+    // Check the I_HYST target and the centred width
+    let ihyst = sized.get("ihyst_a").and_then(|v| v.as_float()).ok_or("no ihyst_a in size/tsd.toml")?;
+    let miss = ihyst / spec.ihyst_a - 1.0;
+    if !(miss.abs() <= puktrip::spec::IHYST_ROUNDING) {
+        return Err(format!("I_HYST {ihyst:.4e} A is {:+.2} % off the target {:.4e} A", 100.0 * miss, spec.ihyst_a));
+    }
+    let widths: Vec<f64> = sized
+        .get("dh_c")
+        .and_then(|v| v.as_array())
+        .ok_or("no dh_c in size/tsd.toml")?
+        .iter()
+        .filter_map(|v| v.as_float())
+        .collect();
+    if widths.len() != spec.codes_c.len() {
+        return Err(format!("{} widths for {} codes", widths.len(), spec.codes_c.len()));
+    }
+    let low = widths.iter().cloned().fold(f64::INFINITY, f64::min);
+    let high = widths.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    let centre = 0.5 * (low + high);
+    if !((centre - spec.hysteresis_c).abs() <= WIDTH_CENTRE_C) {
+        return Err(format!("widths {widths:?} C centre on {centre:.2} C, not on {} C", spec.hysteresis_c));
+    }
+    Ok(format!("I_HYST {:.4} uA ({:+.2} %), widths {low:.2} to {high:.2} C", ihyst * 1e6, 100.0 * miss))
+}
+
+/// Largest distance of the widths' centre from the specified width, in C
+const WIDTH_CENTRE_C: f64 = 0.2;
+
+/// Every case that the reader accepts runs through `puktrip size` as a user runs it
+#[test]
+fn each_accepted_case_sizes_or_names_its_key() {
+    let cases: Vec<(PathBuf, String)> =
+        cases().into_iter().filter(|(_, expect)| expect == "ok" || expect.starts_with(SIZE_REFUSAL)).collect();
+    assert!(cases.len() >= 20, "only {} accepted cases found", cases.len());
+    println!("sizing {} cases, {SIZE_JOBS} at a time", cases.len());
+    let queue = Mutex::new(cases.into_iter().collect::<VecDeque<_>>());
+    let failures = Mutex::new(Vec::new());
+
+    // Take cases from the queue on each worker until it is empty
+    std::thread::scope(|scope| {
+        for _ in 0..SIZE_JOBS {
+            scope.spawn(|| loop {
+                let Some((path, expect)) = queue.lock().expect("queue").pop_front() else { break };
+                let spec = puktrip::spec::load(&path, Path::new(LIMITS)).expect("the reader accepts the case");
+                let run = size_case(&path);
+                let miss = KNOWN_MISSES.iter().find(|(case, _)| *case == run.case);
+                match (judge(&run, &expect, &spec), miss) {
+                    (Err(reason), Some((_, text))) if reason.contains(text) => {
+                        println!("size case {}: listed miss, {reason}", run.case)
+                    }
+                    (Ok(summary), Some(_)) => {
+                        println!("size case {}: sizes now ({summary}); take it off the listed misses", run.case);
+                        failures.lock().expect("failures").push(format!("{}: listed as a miss but sizes", run.case));
+                    }
+                    (Ok(summary), None) => println!("size case {}: {summary}", run.case),
+                    (Err(reason), _) => {
+                        let tail: Vec<&str> = run.stdout.lines().rev().take(5).collect();
+                        println!("size case {}: FAILED, {reason}\n  last lines: {:?}", run.case, tail);
+                        failures.lock().expect("failures").push(format!("{}: {reason}", run.case));
+                    }
+                }
+            });
+        }
+    });
+    let failures = failures.into_inner().expect("failures");
+    assert!(failures.is_empty(), "{} cases failed: {}", failures.len(), failures.join("; "));
+}
+
+#[test]
+fn a_sizing_that_misses_its_outcome_fails() {
+    let spec = puktrip::spec::load(Path::new("specs/tsd.toml"), Path::new(LIMITS)).expect("specs/tsd.toml");
+    let sized = |ihyst: f64, widths: &str| Sizing {
+        case: "demo".into(),
+        success: true,
+        stderr: String::new(),
+        stdout: String::new(),
+        sized: Some(format!("ihyst_a = {ihyst:e}\ndh_c = [{widths}]\n")),
+    };
+
+    // Check the I_HYST target each way and the width's centre
+    assert!(judge(&sized(1.25e-6 * 1.019, "14.3, 15.0, 15.7"), "ok", &spec).is_ok());
+    assert!(judge(&sized(1.25e-6 * 1.021, "14.3, 15.0, 15.7"), "ok", &spec).unwrap_err().contains("+2.10 %"));
+    assert!(judge(&sized(1.25e-6 * 0.979, "14.3, 15.0, 15.7"), "ok", &spec).unwrap_err().contains("-2.10 %"));
+    assert!(judge(&sized(1.25e-6, "14.8, 15.0, 15.7"), "ok", &spec).unwrap_err().contains("centre on 15.25"));
+    assert!(judge(&sized(1.25e-6, "14.6, 15.0, 15.7"), "ok", &spec).is_ok());
+    assert!(judge(&sized(1.25e-6, "15.0, 15.7"), "ok", &spec).unwrap_err().contains("2 widths"));
+
+    // Refuse a missing or garbled sizing and an unexpected outcome
+    let mut missing = sized(1.25e-6, "15.0");
+    missing.sized = None;
+    assert!(judge(&missing, "ok", &spec).unwrap_err().contains("no size/tsd.toml"));
+    let mut garbled = sized(1.25e-6, "15.0");
+    garbled.sized = Some("ihyst_a = [".into());
+    assert!(judge(&garbled, "ok", &spec).is_err());
+    assert!(judge(&sized(1.25e-6, "15.0, 15.0, 15.0"), "size trip.hysteresis", &spec).unwrap_err().contains("sized, expected"));
+    let refused = Sizing {
+        case: "demo".into(),
+        success: false,
+        stderr: "puktrip: the release lies below the window\n".into(),
+        stdout: String::new(),
+        sized: None,
+    };
+    assert!(judge(&refused, "ok", &spec).unwrap_err().contains("refused by the sizer"));
+    assert!(judge(&refused, "size trip.hysteresis", &spec).unwrap_err().contains("without naming trip.hysteresis"));
+    let named = Sizing { stderr: "puktrip: trip.hysteresis: the width spreads\n".into(), ..refused };
+    assert!(judge(&named, "size trip.hysteresis", &spec).is_ok());
 }

@@ -173,3 +173,30 @@ pub const URPM_ENCLOSURE: i64 = 200;
 pub const URPM_WIDTH: i64 = 1270;
 /// URPM spacing (urpm.2)
 pub const URPM_SPACING: i64 = 840;
+
+// Resistor units of the sizer
+/// Length grid of resistor bodies, two manufacturing grids, so that half a body lies on the grid
+pub const RES_LENGTH_GRID: i64 = 2 * GRID;
+/// Shortest body of a ladder or R4 unit
+pub const RES_UNIT_MIN_LENGTH: i64 = 1000;
+/// Shortest body of an R3 unit
+pub const R3_MIN_LENGTH: i64 = 2000;
+
+/// Nearest resistor body length on the length grid, for a length in um
+pub fn res_length_on_grid(length_um: f64) -> i64 {
+    (length_um * 1000.0 / RES_LENGTH_GRID as f64).round() as i64 * RES_LENGTH_GRID
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lengths_round_to_the_nearest_grid_point() {
+        assert_eq!(res_length_on_grid(2.0049), 2000);
+        assert_eq!(res_length_on_grid(2.0051), 2010);
+        assert_eq!(res_length_on_grid(6.014), 6010);
+        assert_eq!(res_length_on_grid(6.016), 6020);
+        assert_eq!(res_length_on_grid(0.0), 0);
+    }
+}

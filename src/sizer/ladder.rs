@@ -2,8 +2,9 @@
 
 use crate::cells::{LadderSizing, SensorSizing, RES_WIDTH};
 use crate::circuit::PnpKind;
+use crate::kit::rules::{res_length_on_grid, RES_LENGTH_GRID, RES_UNIT_MIN_LENGTH};
 use crate::measure::{linear, thermal_voltage, MasterOption, PnpCurve};
-use crate::spec::Spec;
+use crate::spec::{shown, Spec};
 
 /// Largest ladder unit step, in V
 pub const STEP_MAX_V: f64 = 3.8e-3;
@@ -13,11 +14,9 @@ pub const ROUNDING_MAX_C: f64 = 1.0;
 pub const SPREAD_MAX_C: f64 = 1.6;
 /// Ladder unit counts tried above the least one
 pub const UNIT_COUNTS_TRIED: usize = 64;
-/// Shortest resistor body the tiler draws, in nm
-pub const UNIT_MIN_NM: i64 = 1000;
 /// Units of R4 and the longest unit tried
 pub const R4_UNITS: usize = 2;
-pub const R4_LONGEST_NM: i64 = 60_000;
+pub const R4_LONGEST_NM: i64 = 80_000;
 /// Temperature step of the PNP sweep, in C
 pub const PNP_STEP_C: f64 = 1.0;
 /// Sensor PNP and its count
@@ -224,7 +223,10 @@ pub struct CurrentTable {
 
 impl CurrentTable {
     pub fn at(&self, temp_c: f64) -> Result<f64, String> {
-        linear(&self.points, temp_c).ok_or_else(|| format!("I_HYST is not sized at {temp_c:.1} C"))
+        linear(&self.points, temp_c).ok_or_else(|| {
+            let (first, last) = (self.points.first().map_or(f64::NAN, |p| p.0), self.points.last().map_or(f64::NAN, |p| p.0));
+            format!("trip.codes: I_HYST is sized from {first} to {last} C, not at {temp_c:.1} C")
+        })
     }
 }
 
@@ -234,7 +236,7 @@ pub fn check_slope(pnp: &PnpCurve, codes_c: &[f64]) -> Result<(), String> {
         let slope = (pair[1].1 - pair[0].1) / (pair[1].0 - pair[0].0);
         if slope.is_nan() || slope >= 0.0 {
             return Err(format!(
-                "the PNP slope of {:+.3} mV/K from {} to {} C is not negative",
+                "trip.codes: the PNP slope of {:+.3} mV/K from {} to {} C in the sweep window is not negative",
                 slope * 1e3,
                 pair[0].0,
                 pair[1].0
@@ -243,10 +245,13 @@ pub fn check_slope(pnp: &PnpCurve, codes_c: &[f64]) -> Result<(), String> {
     }
 
     // Check the slope the sizer uses at each code too
-    for code in codes_c {
-        let slope = pnp.slope_at(*code)?;
+    for (index, code) in codes_c.iter().enumerate() {
+        let slope = pnp.slope_at(*code).map_err(|error| format!("trip.codes[{index}]: {error}"))?;
         if slope.is_nan() || slope >= 0.0 {
-            return Err(format!("the PNP slope of {:+.3} mV/K at code {code} C is not negative", slope * 1e3));
+            return Err(format!(
+                "trip.codes[{index}]: the PNP slope of {:+.3} mV/K at code {code} C is not negative",
+                slope * 1e3
+            ));
         }
     }
     Ok(())
@@ -254,13 +259,14 @@ pub fn check_slope(pnp: &PnpCurve, codes_c: &[f64]) -> Result<(), String> {
 
 /// Refuse a tap rounding past the limit at any code
 pub fn check_rounding(codes: &[CodePoint]) -> Result<(), String> {
-    let worst = codes
+    let (index, worst) = codes
         .iter()
-        .max_by(|a, b| a.rounding_c.abs().total_cmp(&b.rounding_c.abs()))
-        .ok_or("no code to check")?;
-    if worst.rounding_c.abs() > ROUNDING_MAX_C {
+        .enumerate()
+        .max_by(|a, b| a.1.rounding_c.abs().total_cmp(&b.1.rounding_c.abs()))
+        .ok_or("trip.codes: no code to check")?;
+    if !(worst.rounding_c.abs() <= ROUNDING_MAX_C) {
         return Err(format!(
-            "the tap of code {} C rounds by {:+.2} C, past {ROUNDING_MAX_C} C",
+            "trip.codes[{index}]: the tap of code {} C rounds by {:+.2} C, past {ROUNDING_MAX_C} C",
             worst.code_c, worst.rounding_c
         ));
     }
@@ -269,13 +275,13 @@ pub fn check_rounding(codes: &[CodePoint]) -> Result<(), String> {
 
 /// Greatest width difference between two codes, refused past the limit
 pub fn check_spread(codes: &[CodePoint]) -> Result<(f64, (f64, f64)), String> {
-    let narrow = codes.iter().min_by(|a, b| a.dh_c.total_cmp(&b.dh_c)).ok_or("no code to check")?;
-    let wide = codes.iter().max_by(|a, b| a.dh_c.total_cmp(&b.dh_c)).ok_or("no code to check")?;
+    let narrow = codes.iter().min_by(|a, b| a.dh_c.total_cmp(&b.dh_c)).ok_or("trip.hysteresis: no code to check")?;
+    let wide = codes.iter().max_by(|a, b| a.dh_c.total_cmp(&b.dh_c)).ok_or("trip.hysteresis: no code to check")?;
     let spread = wide.dh_c - narrow.dh_c;
-    if spread > SPREAD_MAX_C {
+    if !(spread <= SPREAD_MAX_C) {
         return Err(format!(
-            "the hysteresis width spans {spread:.2} C between codes {} and {} C, past {SPREAD_MAX_C} C",
-            narrow.code_c, wide.code_c
+            "trip.hysteresis: the width runs from {:.2} C at code {} C to {:.2} C at code {} C, a spread of {spread:.2} C past {SPREAD_MAX_C} C; narrow the width or the span of trip.codes",
+            narrow.dh_c, narrow.code_c, wide.dh_c, wide.code_c
         ));
     }
     Ok((spread, (narrow.code_c, wide.code_c)))
@@ -295,7 +301,7 @@ pub fn mirror_sigma_c(drives: &[f64; 3], stack: usize, parallel: usize, temp_c: 
 /// Refuse an IB pin below the limit
 pub fn check_pin(volts: f64) -> Result<(), String> {
     if volts.is_nan() || volts < PIN_MIN_V {
-        return Err(format!("the IB pin sits at {volts:.3} V, below {PIN_MIN_V} V"));
+        return Err(format!("supply.min: the IB pin sits at {volts:.3} V, below {PIN_MIN_V} V"));
     }
     Ok(())
 }
@@ -316,16 +322,16 @@ fn candidates(data: &LadderData, slope: f64) -> Result<Vec<MasterCandidate>, Str
             .mirrors
             .iter()
             .find(|m| m.stack == option.stack && m.parallel == option.parallel)
-            .ok_or_else(|| format!("no mirror drives for {} in series, {} side by side", option.stack, option.parallel))?;
+            .ok_or_else(|| format!("bias.ib: no mirror drives for {} in series, {} side by side", option.stack, option.parallel))?;
         let sigma_c =
             mirror_sigma_c(&mirror.drives, option.stack, option.parallel, data.stack_temp_c, data.mismatch.pmos_vth, slope);
         if !sigma_c.is_finite() || !pin.volts.is_finite() {
-            return Err(format!("the master of {option:?} has no finite sigma or pin"));
+            return Err(format!("bias.ib: the master of {option:?} has no finite sigma or pin"));
         }
         list.push(MasterCandidate { option, sigma_c, pin_v: pin.volts, area_um2: gate_area_um2(&option) });
     }
     if list.is_empty() {
-        return Err("no IB pin was measured".to_string());
+        return Err("supply.min: no IB pin was measured".to_string());
     }
     Ok(list)
 }
@@ -356,7 +362,10 @@ pub fn size_sensor(data: &LadderData, slope: f64) -> Result<SensorChoice, String
         .min_by_key(|c| c.option.stack)
         .cloned()
         .ok_or_else(|| {
-            format!("no sensor mirror stack up to {} units keeps its trip sigma within {MIRROR_SIGMA_MAX_C} C", STACKS.len())
+            format!(
+                "bias.ib: no sensor mirror stack up to {} units keeps its trip sigma within {MIRROR_SIGMA_MAX_C} C",
+                STACKS[STACKS.len() - 1]
+            )
         })?;
 
     // Widen that stack, or a longer one, until the pin meets its limit
@@ -369,9 +378,10 @@ pub fn size_sensor(data: &LadderData, slope: f64) -> Result<SensorChoice, String
         .ok_or_else(|| {
             let highest = list.iter().filter(|c| c.sigma_c <= MIRROR_SIGMA_MAX_C).map(|c| c.pin_v).fold(f64::NAN, f64::max);
             format!(
-                "no sensor master of {} to {} in series, up to {PARALLEL_MAX} side by side and {CASCODES_MAX} cascode units, lifts the IB pin to {PIN_MIN_V} V within a trip sigma of {MIRROR_SIGMA_MAX_C} C; the highest pin is {highest:.3} V",
+                "supply.min: no sensor master of {} to {} in series, up to {PARALLEL_MAX} side by side and {CASCODES_MAX} cascode units, lifts the IB pin to {PIN_MIN_V} V at {PIN_PROCESS}, {PIN_TEMP_C} C and {} within a trip sigma of {MIRROR_SIGMA_MAX_C} C; the highest pin is {highest:.3} V",
                 single.option.stack,
-                STACKS[STACKS.len() - 1]
+                STACKS[STACKS.len() - 1],
+                shown(data.pin_vdd, "V")
             )
         })?;
 
@@ -398,11 +408,11 @@ pub fn size_sensor(data: &LadderData, slope: f64) -> Result<SensorChoice, String
 /// Trip shifts at the high and low resistor corners from V_NTC at the middle code
 pub fn bias_shift(corners: &[BiasCorner], slope: f64) -> Result<BiasShift, String> {
     let find = |res: &str| {
-        corners.iter().find(|c| c.res == res).ok_or_else(|| format!("no V_NTC at the {res} resistor corner"))
+        corners.iter().find(|c| c.res == res).ok_or_else(|| format!("bias.ib: no V_NTC at the {res} resistor corner"))
     };
     let (typical, high, low) = (find("typical")?, find("high")?, find("low")?);
     if slope.is_nan() || slope >= 0.0 {
-        return Err(format!("the PNP slope of {:+.3} mV/K is not negative", slope * 1e3));
+        return Err(format!("trip.codes: the PNP slope of {:+.3} mV/K at the middle code is not negative", slope * 1e3));
     }
     let shift = |value: f64, reference: f64| (value - reference) / slope.abs();
     let result = BiasShift {
@@ -413,7 +423,7 @@ pub fn bias_shift(corners: &[BiasCorner], slope: f64) -> Result<BiasShift, Strin
     };
     let all = [result.high_c, result.low_c, result.fixed_high_c, result.fixed_low_c];
     if all.iter().any(|v| !v.is_finite()) {
-        return Err("a V_NTC at a resistor corner is not a number".to_string());
+        return Err("bias.ib: a V_NTC at a resistor corner is not a number".to_string());
     }
     Ok(result)
 }
@@ -423,9 +433,9 @@ fn unit_ohm(data: &LadderData, l_nm: i64) -> f64 {
     data.res_head_ohm + data.res_ohm_per_um * l_nm as f64 / 1000.0
 }
 
-/// Body length on the 10 nm grid for a unit resistance
+/// Body length on the length grid for a unit resistance
 fn unit_length(data: &LadderData, ohm: f64) -> i64 {
-    (((ohm - data.res_head_ohm) / data.res_ohm_per_um) * 100.0).round() as i64 * 10
+    res_length_on_grid((ohm - data.res_head_ohm) / data.res_ohm_per_um)
 }
 
 /// Ladder resistances: unit, R4 and the whole
@@ -457,40 +467,60 @@ fn rounding_c(pnp: &PnpCurve, code_c: f64, tap_v: f64) -> Result<f64, String> {
     Ok((pnp.value_at(code_c)? - tap_v) / pnp.slope_at(code_c)?.abs())
 }
 
-/// Nearest tap of each code
+/// Nearest tap of each code, refusing codes that share a tap
 fn place_taps(spec: &Spec, pnp: &PnpCurve, values: &Values) -> Result<Vec<usize>, String> {
-    let mut taps = Vec::new();
-    for code in &spec.codes_c {
-        let wanted = pnp.value_at(*code)? / spec.vbg * values.total();
-        let tap = ((wanted - values.r4) / values.unit).round();
-        if tap < 1.0 || tap >= values.units as f64 {
-            return Err(format!("the tap of code {code} C falls outside the ladder"));
+    let taps = nearest_taps(spec, pnp, values)?;
+    for index in 1..taps.len() {
+        if taps[index] >= taps[index - 1] {
+            return Err(format!(
+                "trip.codes[{index}]: codes {} and {} C share a tap; the ladder unit is too coarse",
+                spec.codes_c[index - 1],
+                spec.codes_c[index]
+            ));
         }
-        taps.push(tap as usize);
-    }
-    if taps.windows(2).any(|t| t[1] >= t[0]) {
-        return Err("two codes share a tap; the ladder unit is too coarse".to_string());
     }
     Ok(taps)
 }
 
+/// Nearest tap of each code on the ladder
+fn nearest_taps(spec: &Spec, pnp: &PnpCurve, values: &Values) -> Result<Vec<usize>, String> {
+    let mut taps = Vec::new();
+    for (index, code) in spec.codes_c.iter().enumerate() {
+        let vntc = pnp.value_at(*code).map_err(|error| format!("trip.codes[{index}]: {error}"))?;
+        let wanted = vntc / spec.vbg * values.total();
+        let tap = ((wanted - values.r4) / values.unit).round();
+        if tap < 1.0 || tap >= values.units as f64 {
+            return Err(format!("trip.codes[{index}]: the tap of code {code} C falls outside the ladder"));
+        }
+        taps.push(tap as usize);
+    }
+    Ok(taps)
+}
+
+/// Every code's predicted point, or the first code whose release lies below the sweep window
+enum Prediction {
+    Codes(Vec<CodePoint>),
+    BelowWindow { index: usize, code_c: f64 },
+}
+
 /// Predict trip, release and width of every code
-fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, taps: &[usize]) -> Result<Vec<CodePoint>, String> {
+fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, taps: &[usize]) -> Result<Prediction, String> {
     let (window_low, _) = spec.window_c();
     let mut codes = Vec::new();
-    for (code, tap) in spec.codes_c.iter().zip(taps) {
-        let vntc = pnp.value_at(*code)?;
-        let slope = pnp.slope_at(*code)?;
+    for (index, (code, tap)) in spec.codes_c.iter().zip(taps).enumerate() {
+        let keyed = |error: String| format!("trip.codes[{index}]: {error}");
+        let vntc = pnp.value_at(*code).map_err(keyed)?;
+        let slope = pnp.slope_at(*code).map_err(keyed)?;
         let tap_v = values.tap_voltage(spec.vbg, *tap);
         let factor = 1.0 - values.below(*tap) / values.total();
-        let trip_c = pnp.temp_at(tap_v)?;
+        let trip_c = pnp.temp_at(tap_v).map_err(keyed)?;
 
         // Find the release by bisection between the window's foot and the trip
         let rise = |temp: f64| -> Result<f64, String> { Ok(ihyst.at(temp)? * values.r4 * factor) };
-        let excess = |temp: f64| -> Result<f64, String> { Ok(pnp.value_at(temp)? - tap_v - rise(temp)?) };
+        let excess = |temp: f64| -> Result<f64, String> { Ok(pnp.value_at(temp).map_err(keyed)? - tap_v - rise(temp)?) };
         let (mut low, mut high) = (window_low, trip_c);
         if excess(low)? <= 0.0 {
-            return Err(format!("the release of code {code} C lies below the sweep window at {window_low} C"));
+            return Ok(Prediction::BelowWindow { index, code_c: *code });
         }
         for _ in 0..60 {
             let middle = 0.5 * (low + high);
@@ -506,7 +536,7 @@ fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, t
             vntc,
             slope,
             tap_v,
-            rounding_c: rounding_c(pnp, *code, tap_v)?,
+            rounding_c: rounding_c(pnp, *code, tap_v).map_err(keyed)?,
             factor,
             trip_c,
             release_c,
@@ -515,7 +545,18 @@ fn predict(spec: &Spec, pnp: &PnpCurve, ihyst: &CurrentTable, values: &Values, t
             dh_c: trip_c - release_c,
         });
     }
-    Ok(codes)
+    Ok(Prediction::Codes(codes))
+}
+
+/// Predicted codes, refusing a release below the sweep window
+fn predicted_codes(spec: &Spec, prediction: Prediction) -> Result<Vec<CodePoint>, String> {
+    match prediction {
+        Prediction::Codes(codes) => Ok(codes),
+        Prediction::BelowWindow { index, code_c } => Err(format!(
+            "trip.hysteresis: the release of code {code_c} C (trip.codes[{index}]) lies below the sweep window at {} C",
+            spec.window_c().0
+        )),
+    }
 }
 
 /// Pick the unit count with the least worst rounding for a given R4
@@ -525,7 +566,7 @@ fn choose_units(spec: &Spec, data: &LadderData, r4: f64) -> Result<(i64, Values)
     let mut best: Option<(f64, i64, Values)> = None;
     for units in least..least + UNIT_COUNTS_TRIED {
         let l_nm = unit_length(data, (total - r4) / units as f64);
-        if l_nm < UNIT_MIN_NM {
+        if l_nm < RES_UNIT_MIN_LENGTH {
             continue;
         }
         let values = Values { unit: unit_ohm(data, l_nm), r4, units };
@@ -534,61 +575,144 @@ fn choose_units(spec: &Spec, data: &LadderData, r4: f64) -> Result<(i64, Values)
         }
         let Ok(taps) = place_taps(spec, &data.pnp, &values) else { continue };
         let mut worst: f64 = 0.0;
-        for (code, tap) in spec.codes_c.iter().zip(&taps) {
-            worst = worst.max(rounding_c(&data.pnp, *code, values.tap_voltage(spec.vbg, *tap))?.abs());
+        for (index, (code, tap)) in spec.codes_c.iter().zip(&taps).enumerate() {
+            let shift = rounding_c(&data.pnp, *code, values.tap_voltage(spec.vbg, *tap))
+                .map_err(|error| format!("trip.codes[{index}]: {error}"))?;
+            worst = worst.max(shift.abs());
         }
         if best.as_ref().map_or(true, |(score, ..)| worst < *score) {
             best = Some((worst, l_nm, values));
         }
     }
-    let (_, l_nm, values) =
-        best.ok_or_else(|| format!("no ladder of {least} to {} units meets the unit step", least + UNIT_COUNTS_TRIED))?;
+    let (_, l_nm, values) = best.ok_or_else(|| {
+        format!(
+            "ladder.current: no ladder of {least} to {} units of at least {} um carries {} from {} within the {} mV unit step",
+            least + UNIT_COUNTS_TRIED - 1,
+            RES_UNIT_MIN_LENGTH as f64 / 1e3,
+            shown(spec.ladder_a, "A"),
+            shown(spec.vbg, "V"),
+            STEP_MAX_V * 1e3
+        )
+    })?;
     Ok((l_nm, values))
+}
+
+/// Mean of the widest and narrowest code less the target for an R4 unit, in C,
+/// or None when a release lies below the sweep window
+///
+/// The taps are placed afresh for every R4 tried. Close codes may share a
+/// tap on a trial ladder; the unit count chosen after R4 parts them.
+fn r4_trial(spec: &Spec, data: &LadderData, ihyst: &CurrentTable, ladder: &Values, r4_l_nm: i64) -> Result<Option<f64>, String> {
+    let values = Values { r4: R4_UNITS as f64 * unit_ohm(data, r4_l_nm), ..*ladder };
+    let taps = nearest_taps(spec, &data.pnp, &values)?;
+    match predict(spec, &data.pnp, ihyst, &values, &taps)? {
+        Prediction::BelowWindow { .. } => Ok(None),
+        Prediction::Codes(codes) => {
+            let low = codes.iter().map(|c| c.dh_c).fold(f64::INFINITY, f64::min);
+            let high = codes.iter().map(|c| c.dh_c).fold(f64::NEG_INFINITY, f64::max);
+            Ok(Some(0.5 * (low + high) - spec.hysteresis_c))
+        }
+    }
 }
 
 /// R4 unit length that centres the widest and narrowest code on the target
 ///
-/// The taps are placed afresh for every R4 tried.
+/// The search starts from the R4 that the width, I_HYST at the middle
+/// code's release and the PNP slope give, and doubles or halves the unit
+/// until the target lies between two trials. A trial whose release leaves
+/// the sweep window counts as too wide, so that it steers the search to
+/// shorter units.
 fn choose_r4(spec: &Spec, data: &LadderData, ihyst: &CurrentTable, ladder: &Values) -> Result<i64, String> {
-    let centre = |r4_l_nm: i64| -> Result<f64, String> {
-        let values = Values { r4: R4_UNITS as f64 * unit_ohm(data, r4_l_nm), ..*ladder };
-        let taps = place_taps(spec, &data.pnp, &values)?;
-        let codes = predict(spec, &data.pnp, ihyst, &values, &taps)?;
-        let low = codes.iter().map(|c| c.dh_c).fold(f64::INFINITY, f64::min);
-        let high = codes.iter().map(|c| c.dh_c).fold(f64::NEG_INFINITY, f64::max);
-        Ok(0.5 * (low + high) - spec.hysteresis_c)
+    let trial = |steps: i64| r4_trial(spec, data, ihyst, ladder, steps * RES_LENGTH_GRID);
+    let too_wide = |steps: i64| -> Result<bool, String> { Ok(trial(steps)?.map_or(true, |centre| centre > 0.0)) };
+
+    // Keep the lowest code's tap at least one unit above R4
+    let lowest_v = spec.codes_c.iter().map(|c| data.pnp.value_at(*c)).collect::<Result<Vec<f64>, String>>()?;
+    let ratio = lowest_v.iter().cloned().fold(f64::INFINITY, f64::min) / spec.vbg;
+    let above = ladder.units as f64 * ladder.unit;
+    let r4_cap = (ratio * above - ladder.unit) / (1.0 - ratio);
+    let shortest = RES_UNIT_MIN_LENGTH / RES_LENGTH_GRID;
+    let cap_nm = ((r4_cap / R4_UNITS as f64 - data.res_head_ohm) / data.res_ohm_per_um * 1000.0) as i64;
+    let longest = R4_LONGEST_NM.min(cap_nm) / RES_LENGTH_GRID;
+    if longest < shortest {
+        return Err(format!(
+            "ladder.current: R4 of {R4_UNITS} units of {} um leaves no tap for the hottest code on a ladder for {}",
+            RES_UNIT_MIN_LENGTH as f64 / 1e3,
+            shown(spec.ladder_a, "A")
+        ));
+    }
+
+    // Guess from the middle code: ΔH |dV_NTC/dT| = I_HYST R4 (1 - V_NTC/VBG)
+    let middle = spec.codes_c[spec.codes_c.len() / 2];
+    let slope = data.pnp.slope_at(middle)?.abs();
+    let factor = 1.0 - data.pnp.value_at(middle)? / spec.vbg;
+    let release = (middle - spec.hysteresis_c).max(spec.window_c().0);
+    let r4_guess = spec.hysteresis_c * slope / (ihyst.at(release)? * factor);
+    let guess = (unit_length(data, r4_guess / R4_UNITS as f64) / RES_LENGTH_GRID).clamp(shortest, longest);
+
+    // Halve or double from the guess until the target lies between two trials
+    let width_at = |steps: i64| -> String {
+        match trial(steps) {
+            Ok(Some(centre)) => format!("{:.1} C", centre + spec.hysteresis_c),
+            _ => "a release below the sweep window".to_string(),
+        }
     };
-
-    // Scale a first guess, since the width grows nearly in proportion to R4
-    let first = 10_000;
-    let width = centre(first)? + spec.hysteresis_c;
-    if width <= 0.0 {
-        return Err("R4 gives no hysteresis width".to_string());
+    let (mut short, mut long) = (guess, guess);
+    if too_wide(guess)? {
+        loop {
+            if short == shortest {
+                return Err(format!(
+                    "trip.hysteresis: {} lies below the width of {} that R4 of {R4_UNITS} units of {} um gives with peak.ihyst {}",
+                    shown(spec.hysteresis_c, "C"),
+                    width_at(shortest),
+                    RES_UNIT_MIN_LENGTH as f64 / 1e3,
+                    shown(spec.ihyst_a, "A")
+                ));
+            }
+            long = short;
+            short = (short / 2).max(shortest);
+            if !too_wide(short)? {
+                break;
+            }
+        }
+    } else {
+        loop {
+            if long == longest {
+                return Err(format!(
+                    "trip.hysteresis: {} lies above the width of {} that R4 of {R4_UNITS} units of {} um gives with peak.ihyst {}; raise peak.ihyst",
+                    shown(spec.hysteresis_c, "C"),
+                    width_at(longest),
+                    (longest * RES_LENGTH_GRID) as f64 / 1e3,
+                    shown(spec.ihyst_a, "A")
+                ));
+            }
+            short = long;
+            long = (long * 2).min(longest);
+            if too_wide(long)? {
+                break;
+            }
+        }
     }
-    let guess = unit_length(data, unit_ohm(data, first) * spec.hysteresis_c / width);
 
-    // Bisect on the 10 nm grid around the guess
-    let (mut short, mut long) = ((guess / 2).max(UNIT_MIN_NM) / 10, (guess * 2).min(R4_LONGEST_NM) / 10);
-    if centre(short * 10)? > 0.0 || centre(long * 10)? < 0.0 {
-        return Err(format!("no R4 unit from {} to {} nm gives the hysteresis width", short * 10, long * 10));
-    }
+    // Bisect on the length grid, then keep the closer end
     while long - short > 1 {
         let middle = (short + long) / 2;
-        if centre(middle * 10)? > 0.0 {
+        if too_wide(middle)? {
             long = middle;
         } else {
             short = middle;
         }
     }
-    let closer = if centre(short * 10)?.abs() <= centre(long * 10)?.abs() { short } else { long };
-    Ok(closer * 10)
+    let miss = |steps: i64| -> Result<f64, String> { Ok(trial(steps)?.map_or(f64::INFINITY, f64::abs)) };
+    let closer = if miss(short)? <= miss(long)? { short } else { long };
+    Ok(closer * RES_LENGTH_GRID)
 }
 
 /// Size the sensor, the ladder and R4 from measured data and the sized I_HYST
 pub fn size(spec: &Spec, data: &LadderData, ihyst: &CurrentTable) -> Result<LadderDesign, String> {
     check_slope(&data.pnp, &spec.codes_c)?;
     let middle = spec.codes_c[spec.codes_c.len() / 2];
-    let slope_middle = data.pnp.slope_at(middle)?;
+    let slope_middle = data.pnp.slope_at(middle).map_err(|error| format!("trip.codes: {error}"))?;
     let choice = size_sensor(data, slope_middle)?;
     let sensor = choice.sizing.clone();
     let mirror_sigma = choice.chosen.sigma_c;
@@ -608,7 +732,7 @@ pub fn size(spec: &Spec, data: &LadderData, ihyst: &CurrentTable) -> Result<Ladd
     let taps = place_taps(spec, &data.pnp, &values)?;
 
     // Check the final ladder
-    let codes = predict(spec, &data.pnp, ihyst, &values, &taps)?;
+    let codes = predicted_codes(spec, predict(spec, &data.pnp, ihyst, &values, &taps)?)?;
     check_rounding(&codes)?;
     let (spread_c, spread_codes) = check_spread(&codes)?;
 
@@ -747,7 +871,8 @@ mod tests {
         let inside = [code(165.0, 0.0, 14.2), code(185.0, 0.0, 14.2 + SPREAD_MAX_C)];
         assert!(check_spread(&inside).is_ok());
         let past = [code(165.0, 0.0, 14.2), code(185.0, 0.0, 14.2 + SPREAD_MAX_C + step)];
-        assert!(check_spread(&past).unwrap_err().contains("between codes 165 and 185"));
+        let error = check_spread(&past).unwrap_err();
+        assert!(error.starts_with("trip.hysteresis: ") && error.contains("at code 165 C to 15.81 C at code 185 C"), "{error}");
     }
 
     #[test]

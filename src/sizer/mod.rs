@@ -11,7 +11,7 @@ use crate::circuit::MosKind;
 use crate::spec::Spec;
 use ladder::{LadderData, Mismatch};
 use crate::measure::{self, ModelCorner, MosBias};
-use peak::{PeakData, PeakUnits, ProcessData, CHECK_TEMPS_C};
+use peak::{PeakData, PeakUnits, ProcessData};
 
 /// Process corners whose slopes the sizer checks
 pub const PROCESSES: [&str; 3] = ["tt", "ss", "ff"];
@@ -24,8 +24,9 @@ pub const RES_SHORT_NM: i64 = 10_000;
 pub const RES_LONG_NM: i64 = 40_000;
 
 /// Run every sweep the peaking source needs, in parallel, one thread each
-pub fn measure_peak(root: &Path, units: &PeakUnits, design_c: f64) -> Result<PeakData, String> {
-    let temps: Vec<f64> = CHECK_TEMPS_C.to_vec();
+pub fn measure_peak(root: &Path, units: &PeakUnits, spec: &Spec) -> Result<PeakData, String> {
+    let design_c = spec.ib_at_c;
+    let temps = peak::operating_temps(spec.window_c(), design_c);
     let mut jobs = Vec::new();
     for process in PROCESSES {
         let corner = ModelCorner::new(process, "typical");
@@ -78,6 +79,7 @@ pub fn measure_peak(root: &Path, units: &PeakUnits, design_c: f64) -> Result<Pea
         return Err("resistor sweep: the low resistor corner is not below typical".to_string());
     }
     Ok(PeakData {
+        temps_c: temps,
         processes,
         r1_unit_ohm: r1[1].1,
         r1_unit_low_ohm: r1_low[1].1,
@@ -269,8 +271,7 @@ fn measure_bias_corners(run: &Path, spec: &Spec, temp_c: f64) -> Result<Vec<ladd
 
 /// I_HYST of the typical corner against temperature
 pub fn ihyst_table(design: &peak::PeakDesign) -> ladder::CurrentTable {
-    let mut points: Vec<(f64, f64)> =
-        design.points.iter().filter(|p| p.process == "tt").map(|p| (p.temp_c, p.ihyst)).collect();
+    let mut points = design.table.clone();
     points.sort_by(|a, b| a.0.total_cmp(&b.0));
     ladder::CurrentTable { points }
 }

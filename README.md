@@ -6,7 +6,9 @@ This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_se
 
 ## The peaking source
 
-`tsd_peak` turns the bias current IB into the hysteresis current I_HYST while its enable input is high. The sizer places M2 and M3 in weak inversion and sets R3 so that x = I_R3·R3/(n·V_T) lies between 0.9 and 1.0, just below the peak of I_HYST. It refuses any sizing in which x exceeds 1 at any corner from 120 to 205 °C.
+`tsd_peak` turns the bias current IB into the hysteresis current I_HYST while its enable input is high. The sizer places M2 and M3 in weak inversion and sets R3 so that x = I_R3·R3/(n·V_T) lies between 0.9 and 1.0, just below the peak of I_HYST. It refuses any sizing in which x exceeds 1 at any corner and checked temperature.
+
+The specification gives IB and the I_HYST target at one temperature, `bias.ib_at`, and the target holds there on tt. The sizer counts M2 and M3 units together so that the predicted I_HYST lies within 2 % of the target, and otherwise refuses `peak.ihyst` with the miss. It checks x, the share of R1 and the cascode margin from 25 °C below the sweep window's foot up to its top, at the foot, every 25 °C up to 120 °C, and at 120, 150, 175, 185 and 205 °C. It sets x and n at `bias.ib_at` when that lies among these temperatures, and otherwise at the nearest of them, and tabulates I_HYST over the whole window for the ladder.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -133,7 +135,7 @@ Run `make test`. It runs the unit and integration tests, checks that `derive/pea
 
 `signoff` is the sign-off command installed on the machine, and the project depends on it. It runs DRC, LVS, extraction and the LEF check on the layout, simulates every bench on the extracted netlists at every corner, and compares the committed views with the built ones. Its last line is the verdict. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its reason. CI fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
-While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check` and `make ladder-check` compare the sizer with ngspice on the schematic of the peaking source and of the sensor with the ladder. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4.
+While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check` and `make ladder-check` compare the sizer with ngspice on the schematic of the peaking source and of the sensor with the ladder. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4, at the supply of the typical corner.
 
 ## Files
 
