@@ -33,6 +33,17 @@ pub const FAILED_HIGH: f64 = 1e9;
 /// Figure printed for a point off the rails, below every min of a row
 pub const FAILED_LOW: f64 = -1e9;
 
+/// A value in exponent form with at most nine significant digits
+///
+/// Values scaled from a unit prefix carry float noise in their last digits,
+/// such as 1.2499999999999999e-6 for 1.25 uA; nine digits drop it.
+pub fn number(value: f64) -> String {
+    let text = format!("{value:.8e}");
+    let (mantissa, exponent) = text.split_once('e').expect("exponent form");
+    let mantissa = if mantissa.contains('.') { mantissa.trim_end_matches('0').trim_end_matches('.') } else { mantissa };
+    format!("{mantissa}e{exponent}")
+}
+
 /// Points of a sweep from `low` to `high` in steps of `step`
 fn points(low: f64, high: f64, step: f64) -> Vec<f64> {
     let count = ((high - low) / step).round() as usize;
@@ -275,8 +286,16 @@ let idd_off = 0
     )
 }
 
-/// Supply of the schematic-level ladder bench, in V
-pub const LADDER_BENCH_VDD: f64 = 4.5;
+/// Supply of the typical corner, in V
+///
+/// The ladder bench runs the typical models, so it takes this supply, or
+/// the middle of the supply range when no corner is typical.
+pub fn typical_vdd(spec: &Spec) -> f64 {
+    spec.corners
+        .iter()
+        .find(|corner| corner.process == "tt" && corner.res == "typical")
+        .map_or(0.5 * (spec.vdd_min + spec.vdd_max), |corner| corner.vdd)
+}
 
 /// The ladder bench: tsd_sensor and tsd_ladder at schematic level
 ///
@@ -303,11 +322,11 @@ pub fn ladder(spec: &Spec, current: f64) -> String {
         "* ladder: tsd_sensor and tsd_ladder at schematic level
 * {generated}
 
-Vdd vdd 0 {LADDER_BENCH_VDD}
+Vdd vdd 0 {vdd}
 Vvbg vbg 0 {vbg}
 
 * PTAT bias drawn out of the sensor
-Bib ib 0 I = {ib:e}*(temper+273.15)/{kelvin:.2}
+Bib ib 0 I = {ib}*(temper+273.15)/{kelvin:.2}
 Xsensor vdd 0 ib vntc tsd_sensor
 
 * Ladder with a bench current into the top of R4
@@ -320,7 +339,7 @@ dc temp {low} {high} 1
 {measures}{prints}
 * Read the taps without and with the bench current
 option temp={design}
-dc ihyst 0 {current:e} {current:e}
+dc ihyst 0 {current} {current}
 let tap_0 = v(tap0)[0]
 let tap_1 = v(tap1)[0]
 let tap_2 = v(tap2)[0]
@@ -337,8 +356,10 @@ echo \"dv_2 = $&dv_2\"
 .end
 ",
         generated = generated(&spec.path),
+        vdd = typical_vdd(spec),
         vbg = spec.vbg,
-        ib = spec.ib_a,
+        ib = number(spec.ib_a),
+        current = number(current),
         design = spec.ib_at_c,
     )
 }
@@ -441,6 +462,32 @@ mod tests {
     #[should_panic(expected = "wired to 2 nets")]
     fn probes_refuse_a_short_wiring() {
         probes(&example_cell(), "xdut", &["vdd", "0"], "vdd");
+    }
+
+    #[test]
+    fn numbers_drop_float_noise() {
+        assert_eq!(number(1.25 * 1e-6), "1.25e-6");
+        assert_eq!(number(1e-6), "1e-6");
+        assert_eq!(number(0.6e-6), "6e-7");
+        assert_eq!(number(-2.5e3), "-2.5e3");
+        assert_eq!(number(1.23456789e-9), "1.23456789e-9");
+        assert_eq!(number(0.0), "0e0");
+    }
+
+    #[test]
+    fn ladder_bench_runs_at_the_typical_supply() {
+        let mut spec = spec();
+        let text = ladder(&spec, spec.ihyst_a);
+        assert!(text.contains("\nVdd vdd 0 4.5\n") && text.contains("dc ihyst 0 1.25e-6 1.25e-6\n"), "{text}");
+        assert!(text.contains("Bib ib 0 I = 1e-6*(temper+273.15)/448.15\n"));
+
+        // Follow the typical corner, else the middle of the supply range
+        spec.corners.iter_mut().filter(|c| c.process == "tt").for_each(|c| c.vdd = 5.0);
+        assert!(ladder(&spec, spec.ihyst_a).contains("\nVdd vdd 0 5\n"));
+        spec.corners.retain(|c| c.process != "tt");
+        assert_eq!(typical_vdd(&spec), 4.5);
+        spec.vdd_min = 4.5;
+        assert_eq!(typical_vdd(&spec), 5.0);
     }
 
     #[test]

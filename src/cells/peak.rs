@@ -158,7 +158,7 @@ impl Entry for Peak {
 
     fn size(&self, run: &mut SizeRun) -> Result<(), String> {
         let units = PeakUnits::default();
-        let data = sizer::measure_peak(&run.runs, &units, run.spec.ib_at_c)?;
+        let data = sizer::measure_peak(&run.runs, &units, run.spec)?;
         report::peak_measurements(run.spec, &data);
         let design = peak::size(run.spec, &units, &data)?;
         report::peak_design(run.spec, &design, &data);
