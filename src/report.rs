@@ -56,9 +56,9 @@ pub fn peak_design(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData
     let s = &design.sizing;
     let design_c = spec.ib_at_c;
     println!("tsd_peak sizing");
-    println!("  M2 {} x {}/{} um, M3 {} x, S3/S2 = {:.3}", s.m2_units, s.p_w_nm as f64 / 1e3, s.p_l_nm as f64 / 1e3, s.m3_units, s.m3_units as f64 / s.m2_units as f64);
-    println!("  MC2 {} x, MC3 {} x, MCB {} x {}/{} um", s.mc2_units, s.mc3_units, s.mcb_units, s.pb_w_nm as f64 / 1e3, s.pb_l_nm as f64 / 1e3);
-    println!("  IB diodes {} x, I_IN mirror {} x, bias mirror {} x, NMOS unit {}/{} um", s.nb_units, s.nin_units, s.ncb_units, s.n_w_nm as f64 / 1e3, s.n_l_nm as f64 / 1e3);
+    println!("  M2 {} x {}/{} um, M3 {} x, S3/S2 = {:.3}", s.m2_units, s.pmos_w_nm as f64 / 1e3, s.pmos_l_nm as f64 / 1e3, s.m3_units, s.m3_units as f64 / s.m2_units as f64);
+    println!("  MC2 {} x, MC3 {} x, MCB {} x {}/{} um", s.mc2_units, s.mc3_units, s.bias_diode_units, s.bias_diode_w_nm as f64 / 1e3, s.bias_diode_l_nm as f64 / 1e3);
+    println!("  IB diodes {} x, I_IN mirror {} x, bias mirror {} x, NMOS unit {}/{} um", s.ib_mirror_units, s.input_units, s.bias_mirror_units, s.nmos_w_nm as f64 / 1e3, s.nmos_l_nm as f64 / 1e3);
     println!(
         "  R1 {} x {}/{} um = {:.2} Mohm ({:.2} Mohm with low resistors), R3 {} x {} um = {:.1} kohm",
         s.r1_units,
@@ -72,7 +72,7 @@ pub fn peak_design(spec: &Spec, design: &peak::PeakDesign, data: &peak::PeakData
     );
     println!(
         "  I_IN = {}/{} IB, cascode bias {}/{} IB",
-        s.nin_units, s.nb_units, s.ncb_units, s.nb_units
+        s.input_units, s.ib_mirror_units, s.bias_mirror_units, s.ib_mirror_units
     );
     println!("  n = {:.3} at {design_c} C, V_T = {:.2} mV", design.n_design, thermal_voltage(design_c) * 1e3);
     println!("  inversion coefficient M2 {:.3}, M3 {:.3}", design.ic_m2, design.ic_m3);

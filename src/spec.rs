@@ -26,9 +26,10 @@ pub const KITS: [&str; 1] = ["sky130"];
 pub const SUPPLY_MAX_V: f64 = 5.5;
 /// Lowest supply, in V
 ///
-/// The sensor's IB node sits two PMOS gate-source drops below VDD, about
-/// 2.4 V at ss and -40 C, and the sink that draws IB needs about 0.3 V more.
-pub const SUPPLY_MIN_V: f64 = 3.0;
+/// The sensor's IB pin must stay 0.7 V above VSS at ss and -40 C for the
+/// bandgap's sink. Its widest master reaches 0.683 V at 3.3 V and 0.703 V at
+/// 3.35 V (`puktrip size` on tests/cases/spec/supply_min_inside.toml).
+pub const SUPPLY_MIN_V: f64 = 3.35;
 /// Lowest and highest VBG, in V, around the 1.2 V of a Kuijk reference on the kit's PNP
 pub const VBG_MIN_V: f64 = 1.1;
 pub const VBG_MAX_V: f64 = 1.3;
@@ -683,9 +684,9 @@ mod tests {
 
     #[test]
     fn supply_min_has_a_floor_and_lies_below_the_max() {
-        accepts(&[("min = \"3.5 V\"", "min = \"3 V\"")]);
-        let error = refuses(&[("min = \"3.5 V\"", "min = \"2.99 V\"")], "supply.min");
-        assert!(error.contains("2.99 V") && error.contains("3 V"), "{error}");
+        accepts(&[("min = \"3.5 V\"", "min = \"3.35 V\"")]);
+        let error = refuses(&[("min = \"3.5 V\"", "min = \"3.34 V\"")], "supply.min");
+        assert!(error.contains("3.34 V") && error.contains("3.35 V"), "{error}");
         refuses(&[("min = \"3.5 V\"", "min = \"0 V\"")], "supply.min");
         refuses(&[("min = \"3.5 V\"", "min = \"5.5 V\""), ("max = \"5.5 V\"", "max = \"3.5 V\"")], "supply.min");
         refuses(&[("min = \"3.5 V\"", "min = \"5.5 V\"")], "supply.min");

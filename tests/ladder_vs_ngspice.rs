@@ -1,6 +1,8 @@
 //! Sensor and ladder sizer against ngspice
 
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex, OnceLock};
 
 use puktrip::bench;
 use puktrip::cells::{ladder_cell, sensor_cell, RES_WIDTH};
@@ -31,21 +33,38 @@ struct Run {
     text: String,
 }
 
-/// Size every cell of the project's specification afresh in a run folder of this test's own
+/// Size every cell of the project's specification once, with a run folder of this test's own
 fn sized(tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
     sized_from("specs/tsd.toml", tag)
 }
 
-/// Size every cell of a specification afresh in a run folder of this test's own
+/// Size every cell of a specification once per test binary, with a run folder of this test's own
 fn sized_from(path: &str, tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
-    let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
+    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<(Spec, ladder::LadderDesign)>>>> = OnceLock::new();
+    let cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new()));
+
+    // Hold the lock while measuring so that each specification is measured once
+    let measured = {
+        let mut cache = cache.lock().expect("measurement cache");
+        cache
+            .entry(path.to_string())
+            .or_insert_with(|| {
+                let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
+                let stem = Path::new(path).file_stem().expect("file name").to_string_lossy().to_string();
+                let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
+                let units = peak::PeakUnits::default();
+                println!("measuring kit devices for {path} in {}", folder.display());
+                let data = sizer::measure_peak(&folder, &units, &spec).expect("peak measurements");
+                let peak_design = peak::size(&spec, &units, &data).expect("peak sizing");
+                let ladder_data = sizer::measure_ladder(&folder, &spec, &data).expect("ladder measurements");
+                let design = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&peak_design)).expect("ladder sizing");
+                std::fs::remove_dir_all(&folder).ok();
+                Arc::new((spec, design))
+            })
+            .clone()
+    };
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
-    let units = peak::PeakUnits::default();
-    println!("measuring kit devices in {}", folder.display());
-    let data = sizer::measure_peak(&folder.join("measure"), &units, &spec).expect("peak measurements");
-    let peak_design = peak::size(&spec, &units, &data).expect("peak sizing");
-    let ladder_data = sizer::measure_ladder(&folder.join("measure"), &spec, &data).expect("ladder measurements");
-    let design = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&peak_design)).expect("ladder sizing");
+    let (spec, design) = (*measured).clone();
     (spec, design, folder)
 }
 

@@ -1,6 +1,8 @@
 //! Peak sizer against ngspice
 
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex, OnceLock};
 
 use puktrip::cells::peak_cell;
 use puktrip::compare::{within, worst};
@@ -26,19 +28,36 @@ struct Sized {
     folder: PathBuf,
 }
 
-/// Measure and size the project's specification once, in a run folder of this test's own
+/// Measure and size the project's specification once, with a run folder of this test's own
 fn sized(tag: &str) -> Sized {
     sized_from("specs/tsd.toml", tag)
 }
 
-/// Measure and size a specification once, in a run folder of this test's own
+/// Measure and size a specification once per test binary, with a run folder of this test's own
 fn sized_from(path: &str, tag: &str) -> Sized {
-    let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
+    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<(Spec, peak::PeakData, peak::PeakDesign)>>>> = OnceLock::new();
+    let cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new()));
+
+    // Hold the lock while measuring so that each specification is measured once
+    let measured = {
+        let mut cache = cache.lock().expect("measurement cache");
+        cache
+            .entry(path.to_string())
+            .or_insert_with(|| {
+                let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
+                let stem = Path::new(path).file_stem().expect("file name").to_string_lossy().to_string();
+                let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
+                let units = peak::PeakUnits::default();
+                println!("measuring kit devices for {path} in {}", folder.display());
+                let data = sizer::measure_peak(&folder, &units, &spec).expect("measurements");
+                let design = peak::size(&spec, &units, &data).expect("sizing");
+                std::fs::remove_dir_all(&folder).ok();
+                Arc::new((spec, data, design))
+            })
+            .clone()
+    };
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
-    let units = peak::PeakUnits::default();
-    println!("measuring kit devices in {}", folder.display());
-    let data = sizer::measure_peak(&folder.join("measure"), &units, &spec).expect("measurements");
-    let design = peak::size(&spec, &units, &data).expect("sizing");
+    let (spec, data, design) = (*measured).clone();
     Sized { spec, data, design, folder }
 }
 
@@ -126,7 +145,7 @@ fn hand_calculation_matches_the_peak_bench() {
     // Evaluate the ported eq. 8 and 9 by hand from the measured n and R3
     let typical = &run.data.processes[0];
     let curve = typical.pmos.iter().find(|c| (c.temp_c - design_c).abs() < 1e-9).expect("curve at 175 C");
-    let i_in = s.nin_units as f64 / s.nb_units as f64 * run.spec.ib_a;
+    let i_in = s.input_units as f64 / s.ib_mirror_units as f64 * run.spec.ib_a;
     let vsg2 = curve.drive_at(i_in / s.m2_units as f64).expect("V_SG2");
     let i_r3 = i_in - vsg2 / run.design.r1_ohm;
     let n = curve.slope_factor(i_r3 / s.m2_units as f64).expect("n");
@@ -177,7 +196,7 @@ fn model_ihyst(run: &Sized, temp_c: f64, scale: f64) -> f64 {
     let s = &run.design.sizing;
     let typical = &run.data.processes[0];
     let curve = typical.pmos.iter().find(|c| (c.temp_c - temp_c).abs() < 1e-9).expect("measured curve");
-    let i_in = s.nin_units as f64 / s.nb_units as f64 * run.spec.ib_at(temp_c) * scale;
+    let i_in = s.input_units as f64 / s.ib_mirror_units as f64 * run.spec.ib_at(temp_c) * scale;
     let mut i_r3 = i_in;
     let mut vsg2 = 0.0;
     for _ in 0..8 {

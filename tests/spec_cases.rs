@@ -11,11 +11,7 @@ const SIZE_JOBS: usize = 2;
 /// Prefix of an expected outcome that the sizer refuses after measuring
 const SIZE_REFUSAL: &str = "size ";
 /// Accepted cases that the sizer still refuses, each with the text of its refusal
-///
-/// The reader's 3 V floor of supply.min lies below the 3.5 V at which the
-/// sensor's IB pin reaches 0.7 V at ss and -40 C, so this case is a listed
-/// miss until the floor and the sensor agree.
-const KNOWN_MISSES: [(&str, &str); 1] = [("supply_min_inside", "supply.min: no sensor master")];
+const KNOWN_MISSES: [(&str, &str); 0] = [];
 
 /// Every case file with the outcome its first line expects
 fn cases() -> Vec<(PathBuf, String)> {
@@ -108,6 +104,32 @@ fn refused_specification_touches_nothing() {
     std::fs::remove_dir_all(&build).ok();
 }
 
+/// A specification that the sizer refuses after measuring leaves the earlier run in place
+#[test]
+fn refused_sizing_leaves_the_earlier_run() {
+    let build = std::env::temp_dir().join(format!("puktrip-late-{}", std::process::id()));
+    let earlier = [build.join("size/tsd.toml"), build.join("measure/earlier.txt"), build.join("cells/tsd_peak.spice")];
+    for path in &earlier {
+        std::fs::create_dir_all(path.parent().expect("folder")).expect("scratch folder");
+        std::fs::write(path, "earlier run\n").expect("scratch file");
+    }
+
+    // Run a case that measures the kit, then fails the spread gate
+    println!("running puktrip build on the hysteresis_spread_past case");
+    let output = Command::new(env!("CARGO_BIN_EXE_puktrip"))
+        .args(["--build", build.to_str().expect("path"), "build", "tests/cases/spec/hysteresis_spread_past.toml"])
+        .output()
+        .expect("puktrip runs");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "the sizer accepted it");
+    assert!(stderr.contains("trip.hysteresis"), "refused without naming trip.hysteresis: {stderr}");
+    assert!(String::from_utf8_lossy(&output.stdout).contains("measuring kit devices"), "refused before measuring");
+    for path in &earlier {
+        assert_eq!(std::fs::read_to_string(path).expect("still there"), "earlier run\n", "{} changed", path.display());
+    }
+    std::fs::remove_dir_all(&build).ok();
+}
+
 /// Outcome of one `puktrip size` run
 struct Sizing {
     case: String,
@@ -146,7 +168,7 @@ fn judge(run: &Sizing, expect: &str, spec: &puktrip::spec::Spec) -> Result<Strin
             return Err(format!("sized, expected the sizer to refuse naming {key}"));
         }
         let message = run.stderr.trim();
-        if !message.contains(&format!("puktrip: {key}: ")) {
+        if !names_key_first(message, key) {
             return Err(format!("refused without naming {key} first: {message}"));
         }
         return Ok(format!("refused: {message}"));
@@ -180,6 +202,16 @@ fn judge(run: &Sizing, expect: &str, spec: &puktrip::spec::Spec) -> Result<Strin
         return Err(format!("widths {widths:?} C centre on {centre:.2} C, not on {} C", spec.hysteresis_c));
     }
     Ok(format!("I_HYST {:.4} uA ({:+.2} %), widths {low:.2} to {high:.2} C", ihyst * 1e6, 100.0 * miss))
+}
+
+/// Whether a refusal starts with the key, after the name of the cell being sized if any
+fn names_key_first(message: &str, key: &str) -> bool {
+    let Some(rest) = message.strip_prefix("puktrip: ") else { return false };
+    let rest = match rest.split_once(": ") {
+        Some((cell, tail)) if cell.starts_with("tsd_") && !cell.contains(' ') => tail,
+        _ => rest,
+    };
+    rest.starts_with(&format!("{key}: "))
 }
 
 /// Largest distance of the widths' centre from the specified width, in C
@@ -263,4 +295,8 @@ fn a_sizing_that_misses_its_outcome_fails() {
     assert!(judge(&refused, "size trip.hysteresis", &spec).unwrap_err().contains("without naming trip.hysteresis"));
     let named = Sizing { stderr: "puktrip: trip.hysteresis: the width spreads\n".into(), ..refused };
     assert!(judge(&named, "size trip.hysteresis", &spec).is_ok());
+    let in_cell = Sizing { stderr: "puktrip: tsd_sensor: trip.hysteresis: the width spreads\n".into(), ..named };
+    assert!(judge(&in_cell, "size trip.hysteresis", &spec).is_ok());
+    let late = Sizing { stderr: "puktrip: tsd_sensor: the width spreads, see trip.hysteresis: 1.64 C\n".into(), ..in_cell };
+    assert!(judge(&late, "size trip.hysteresis", &spec).unwrap_err().contains("without naming"));
 }

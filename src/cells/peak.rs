@@ -14,25 +14,25 @@ use super::{Entry, OutputFile, SizeRun, Sized, RES_WIDTH};
 #[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct PeakSizing {
     /// PMOS unit of M2, M3 and their cascodes
-    pub p_w_nm: i64,
-    pub p_l_nm: i64,
+    pub pmos_w_nm: i64,
+    pub pmos_l_nm: i64,
     pub m2_units: usize,
     pub m3_units: usize,
     pub mc2_units: usize,
     pub mc3_units: usize,
     /// Cascode bias diode
-    pub pb_w_nm: i64,
-    pub pb_l_nm: i64,
-    pub mcb_units: usize,
+    pub bias_diode_w_nm: i64,
+    pub bias_diode_l_nm: i64,
+    pub bias_diode_units: usize,
     /// NMOS unit of the IB mirror and its cascodes
-    pub n_w_nm: i64,
-    pub n_l_nm: i64,
-    pub nb_units: usize,
-    pub nin_units: usize,
-    pub ncb_units: usize,
+    pub nmos_w_nm: i64,
+    pub nmos_l_nm: i64,
+    pub ib_mirror_units: usize,
+    pub input_units: usize,
+    pub bias_mirror_units: usize,
     /// Switch M1
-    pub sw_w_nm: i64,
-    pub sw_l_nm: i64,
+    pub switch_w_nm: i64,
+    pub switch_l_nm: i64,
     /// Resistor units of R1 and R3
     pub r1_width: ResWidth,
     pub r1_l_nm: i64,
@@ -45,22 +45,22 @@ impl PeakSizing {
     /// A plausible sizing for layout work before the sizer runs
     pub fn example() -> PeakSizing {
         PeakSizing {
-            p_w_nm: 5000,
-            p_l_nm: 1000,
+            pmos_w_nm: 5000,
+            pmos_l_nm: 1000,
             m2_units: 4,
             m3_units: 17,
             mc2_units: 4,
             mc3_units: 7,
-            pb_w_nm: 500,
-            pb_l_nm: 2500,
-            mcb_units: 2,
-            n_w_nm: 2000,
-            n_l_nm: 4000,
-            nb_units: 5,
-            nin_units: 4,
-            ncb_units: 1,
-            sw_w_nm: 2000,
-            sw_l_nm: 1000,
+            bias_diode_w_nm: 500,
+            bias_diode_l_nm: 2500,
+            bias_diode_units: 2,
+            nmos_w_nm: 2000,
+            nmos_l_nm: 4000,
+            ib_mirror_units: 5,
+            input_units: 4,
+            bias_mirror_units: 1,
+            switch_w_nm: 2000,
+            switch_l_nm: 1000,
             r1_width: ResWidth::W035,
             r1_l_nm: 40000,
             r1_units: 128,
@@ -121,26 +121,26 @@ pub fn peak_cell(s: &PeakSizing) -> Cell {
     let n = MosKind::Nfet5;
 
     // Add the peaking pair with cascodes
-    cell.add_mos(PeakDevice::M2.prefix(), s.m2_units, p, s.p_w_nm, s.p_l_nm, ["S2", "B", "VDD", "VDD"]);
-    cell.add_mos(PeakDevice::Mc2.prefix(), s.mc2_units, p, s.p_w_nm, s.p_l_nm, ["A", "CB", "S2", "VDD"]);
-    cell.add_mos(PeakDevice::M3.prefix(), s.m3_units, p, s.p_w_nm, s.p_l_nm, ["S3", "A", "VDD", "VDD"]);
-    cell.add_mos(PeakDevice::Mc3.prefix(), s.mc3_units, p, s.p_w_nm, s.p_l_nm, ["IHYST", "CB", "S3", "VDD"]);
+    cell.add_mos(PeakDevice::M2.prefix(), s.m2_units, p, s.pmos_w_nm, s.pmos_l_nm, ["S2", "B", "VDD", "VDD"]);
+    cell.add_mos(PeakDevice::Mc2.prefix(), s.mc2_units, p, s.pmos_w_nm, s.pmos_l_nm, ["A", "CB", "S2", "VDD"]);
+    cell.add_mos(PeakDevice::M3.prefix(), s.m3_units, p, s.pmos_w_nm, s.pmos_l_nm, ["S3", "A", "VDD", "VDD"]);
+    cell.add_mos(PeakDevice::Mc3.prefix(), s.mc3_units, p, s.pmos_w_nm, s.pmos_l_nm, ["IHYST", "CB", "S3", "VDD"]);
 
     // Add the cascode bias diode
-    cell.add_mos(PeakDevice::Mcb.prefix(), s.mcb_units, p, s.pb_w_nm, s.pb_l_nm, ["CB", "CB", "VDD", "VDD"]);
+    cell.add_mos(PeakDevice::Mcb.prefix(), s.bias_diode_units, p, s.bias_diode_w_nm, s.bias_diode_l_nm, ["CB", "CB", "VDD", "VDD"]);
 
     // Add the stacked IB diodes
-    cell.add_mos(PeakDevice::Mnc.prefix(), s.nb_units, n, s.n_w_nm, s.n_l_nm, ["IB", "IB", "NX", "VSS"]);
-    cell.add_mos(PeakDevice::Mnb.prefix(), s.nb_units, n, s.n_w_nm, s.n_l_nm, ["NX", "NX", "VSS", "VSS"]);
+    cell.add_mos(PeakDevice::Mnc.prefix(), s.ib_mirror_units, n, s.nmos_w_nm, s.nmos_l_nm, ["IB", "IB", "NX", "VSS"]);
+    cell.add_mos(PeakDevice::Mnb.prefix(), s.ib_mirror_units, n, s.nmos_w_nm, s.nmos_l_nm, ["NX", "NX", "VSS", "VSS"]);
 
     // Add the switched I_IN mirror
-    cell.add_mos(PeakDevice::Mn.prefix(), s.nin_units, n, s.n_w_nm, s.n_l_nm, ["NY", "NX", "VSS", "VSS"]);
-    cell.add_mos(PeakDevice::Mnk.prefix(), s.nin_units, n, s.n_w_nm, s.n_l_nm, ["NZ", "IB", "NY", "VSS"]);
-    cell.add_mos(PeakDevice::M1.prefix(), 1, n, s.sw_w_nm, s.sw_l_nm, ["B", "EN", "NZ", "VSS"]);
+    cell.add_mos(PeakDevice::Mn.prefix(), s.input_units, n, s.nmos_w_nm, s.nmos_l_nm, ["NY", "NX", "VSS", "VSS"]);
+    cell.add_mos(PeakDevice::Mnk.prefix(), s.input_units, n, s.nmos_w_nm, s.nmos_l_nm, ["NZ", "IB", "NY", "VSS"]);
+    cell.add_mos(PeakDevice::M1.prefix(), 1, n, s.switch_w_nm, s.switch_l_nm, ["B", "EN", "NZ", "VSS"]);
 
     // Add the cascode bias mirror
-    cell.add_mos(PeakDevice::Mnp.prefix(), s.ncb_units, n, s.n_w_nm, s.n_l_nm, ["NP", "NX", "VSS", "VSS"]);
-    cell.add_mos(PeakDevice::Mnpk.prefix(), s.ncb_units, n, s.n_w_nm, s.n_l_nm, ["CB", "IB", "NP", "VSS"]);
+    cell.add_mos(PeakDevice::Mnp.prefix(), s.bias_mirror_units, n, s.nmos_w_nm, s.nmos_l_nm, ["NP", "NX", "VSS", "VSS"]);
+    cell.add_mos(PeakDevice::Mnpk.prefix(), s.bias_mirror_units, n, s.nmos_w_nm, s.nmos_l_nm, ["CB", "IB", "NP", "VSS"]);
 
     // Add the resistors
     cell.add_res_chain(PeakDevice::R1.prefix(), s.r1_units, s.r1_width, s.r1_l_nm, "VDD", "B", "VSS");

@@ -30,9 +30,9 @@ pub fn measure_peak(root: &Path, units: &PeakUnits, spec: &Spec) -> Result<PeakD
     let mut jobs = Vec::new();
     for process in PROCESSES {
         let corner = ModelCorner::new(process, "typical");
-        let pmos = MosBias { kind: MosKind::Pfet5, w_nm: units.p_w_nm, l_nm: units.p_l_nm, vds: PEAK_VSD, vsb: 0.0 };
+        let pmos = MosBias { kind: MosKind::Pfet5, w_nm: units.pmos_w_nm, l_nm: units.pmos_l_nm, vds: PEAK_VSD, vsb: 0.0 };
         let cascode = MosBias { vds: 0.5, vsb: CASCODE_VSB, ..pmos.clone() };
-        let bias = MosBias { kind: MosKind::Pfet5, w_nm: units.pb_w_nm, l_nm: units.pb_l_nm, vds: 0.0, vsb: 0.0 };
+        let bias = MosBias { kind: MosKind::Pfet5, w_nm: units.bias_diode_w_nm, l_nm: units.bias_diode_l_nm, vds: 0.0, vsb: 0.0 };
         for (name, bias) in [("pmos", pmos), ("cascode", cascode), ("bias", bias)] {
             jobs.push((process.to_string(), name, corner.clone(), bias));
         }

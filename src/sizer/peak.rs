@@ -41,21 +41,21 @@ pub const WORST_TEMP_C: f64 = 205.0;
 /// Most cascode bias diode units tried
 pub const MCB_UNITS_MAX: usize = 16;
 /// Most NMOS units of the cascode bias mirror tried
-pub const NCB_UNITS_MAX: usize = 4;
+pub const BIAS_MIRROR_UNITS_MAX: usize = 4;
 
 /// Fixed unit choices of the peaking source
 #[derive(Clone, Debug, PartialEq)]
 pub struct PeakUnits {
-    pub p_w_nm: i64,
-    pub p_l_nm: i64,
-    pub pb_w_nm: i64,
-    pub pb_l_nm: i64,
-    pub n_w_nm: i64,
-    pub n_l_nm: i64,
-    pub sw_w_nm: i64,
-    pub sw_l_nm: i64,
+    pub pmos_w_nm: i64,
+    pub pmos_l_nm: i64,
+    pub bias_diode_w_nm: i64,
+    pub bias_diode_l_nm: i64,
+    pub nmos_w_nm: i64,
+    pub nmos_l_nm: i64,
+    pub switch_w_nm: i64,
+    pub switch_l_nm: i64,
     /// NMOS units of the cascode bias mirror tried first
-    pub ncb_units: usize,
+    pub bias_mirror_units: usize,
     pub r1_width: ResWidth,
     pub r1_l_nm: i64,
     pub r3_units: usize,
@@ -64,16 +64,16 @@ pub struct PeakUnits {
 impl Default for PeakUnits {
     fn default() -> PeakUnits {
         PeakUnits {
-            p_w_nm: 5000,
-            p_l_nm: 1000,
+            pmos_w_nm: 5000,
+            pmos_l_nm: 1000,
             // Keep PMOS L below 3 um: the kit's long-channel PMOS bins give NaN above about 197 C
-            pb_w_nm: 500,
-            pb_l_nm: 2500,
-            n_w_nm: 2000,
-            n_l_nm: 4000,
-            sw_w_nm: 2000,
-            sw_l_nm: 1000,
-            ncb_units: 1,
+            bias_diode_w_nm: 500,
+            bias_diode_l_nm: 2500,
+            nmos_w_nm: 2000,
+            nmos_l_nm: 4000,
+            switch_w_nm: 2000,
+            switch_l_nm: 1000,
+            bias_mirror_units: 1,
             // Draw R1 at the narrowest width, since it grows to tens of Mohm
             r1_width: ResWidth::W035,
             r1_l_nm: 40000,
@@ -253,26 +253,26 @@ pub fn checked_temps(measured: &[f64], window_c: (f64, f64)) -> Vec<f64> {
 pub fn size(spec: &Spec, units: &PeakUnits, data: &PeakData) -> Result<PeakDesign, String> {
     let mut refusals = Vec::new();
     let mut key = "bias.ib";
-    for ncb_units in units.ncb_units..=NCB_UNITS_MAX.max(units.ncb_units) {
-        for (nin_units, nb_units) in MIRROR_RATIOS {
-            let result = size_with(spec, units, data, nin_units, nb_units, ncb_units)
+    for bias_mirror_units in units.bias_mirror_units..=BIAS_MIRROR_UNITS_MAX.max(units.bias_mirror_units) {
+        for (input_units, ib_mirror_units) in MIRROR_RATIOS {
+            let result = size_with(spec, units, data, input_units, ib_mirror_units, bias_mirror_units)
                 .and_then(|design| check_budget(&design.worst).map(|()| design));
             match result {
                 Ok(design) => return Ok(design),
                 Err(error) => {
-                    println!("  tsd_peak with I_IN = {nin_units}/{nb_units} IB and {ncb_units} bias units refused: {error}");
+                    println!("  tsd_peak with I_IN = {input_units}/{ib_mirror_units} IB and {bias_mirror_units} bias units refused: {error}");
                     key = key_of(&error).unwrap_or(key);
-                    if ncb_units == units.ncb_units {
-                        refusals.push(format!("I_IN = {nin_units}/{nb_units} IB: {error}"));
+                    if bias_mirror_units == units.bias_mirror_units {
+                        refusals.push(format!("I_IN = {input_units}/{ib_mirror_units} IB: {error}"));
                     }
                 }
             }
         }
     }
     Err(format!(
-        "{key}: no mirror ratio sizes the peaking source with {} to {NCB_UNITS_MAX} bias units; with {}: {}",
-        units.ncb_units,
-        units.ncb_units,
+        "{key}: no mirror ratio sizes the peaking source with {} to {BIAS_MIRROR_UNITS_MAX} bias units; with {}: {}",
+        units.bias_mirror_units,
+        units.bias_mirror_units,
         refusals.join("; ")
     ))
 }
@@ -353,15 +353,15 @@ fn size_with(
     spec: &Spec,
     units: &PeakUnits,
     data: &PeakData,
-    nin_units: usize,
-    nb_units: usize,
-    ncb_units: usize,
+    input_units: usize,
+    ib_mirror_units: usize,
+    bias_mirror_units: usize,
 ) -> Result<PeakDesign, String> {
     let target_c = spec.ib_at_c;
     let temps = &checked_temps(&data.temps_c, spec.window_c());
     let design_c = design_temp(temps, target_c).ok_or("trip.codes: no measured temperature in the sweep window")?;
     let typical = data.processes.first().ok_or("bias.ib: no measured process corner")?;
-    let k_in = nin_units as f64 / nb_units as f64;
+    let k_in = input_units as f64 / ib_mirror_units as f64;
     let i_in = |temp_c: f64| k_in * spec.ib_at(temp_c);
 
     // Name the bias in a refusal from the measured curves
@@ -481,14 +481,14 @@ fn size_with(
     let mc3_units = ((m3_units as f64) * (-core.x_design).exp()).round().max(1.0) as usize;
 
     // Pick the cascode bias diode count that keeps M2 and MC2 both above 4 V_T
-    let k_cb = ncb_units as f64 / nb_units as f64;
-    let margin_at = |mcb_units: usize| -> Result<f64, String> {
+    let k_cb = bias_mirror_units as f64 / ib_mirror_units as f64;
+    let margin_at = |bias_diode_units: usize| -> Result<f64, String> {
         let mut worst = f64::INFINITY;
         for process in &data.processes {
             for &temp in temps {
                 let (i_r3, n, vsg2) = operating(process, temp, i_in(temp), r1_ohm)?;
                 let vt = thermal_voltage(temp);
-                let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / mcb_units as f64)?;
+                let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / bias_diode_units as f64)?;
                 let vsg_c2 = at(&process.cascode, temp)?.drive_at(i_r3 / mc2_units as f64)?;
                 let vsd2 = vsg_cb - vsg_c2;
                 let low = vsd2 - VSD_MIN_VT * vt;
@@ -500,13 +500,13 @@ fn size_with(
         Ok(worst)
     };
     let mut best: Option<(usize, f64)> = None;
-    for mcb_units in 1..=MCB_UNITS_MAX {
-        let worst = margin_at(mcb_units).map_err(bias)?;
+    for bias_diode_units in 1..=MCB_UNITS_MAX {
+        let worst = margin_at(bias_diode_units).map_err(bias)?;
         if best.map_or(true, |(_, margin)| worst > margin) {
-            best = Some((mcb_units, worst));
+            best = Some((bias_diode_units, worst));
         }
     }
-    let (mcb_units, margin) = best.expect("at least one count tried");
+    let (bias_diode_units, margin) = best.expect("at least one count tried");
     if !(margin >= 0.0) {
         let (low, high) = (temps.first().copied().unwrap_or(f64::NAN), temps.last().copied().unwrap_or(f64::NAN));
         return Err(format!(
@@ -523,7 +523,7 @@ fn size_with(
                 let (i_r3, n, vsg2) = operating(process, temp, i_in(temp), r1_ohm)?;
                 let vt = thermal_voltage(temp);
                 let x = i_r3 * r3_ohm / (n * vt);
-                let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / mcb_units as f64)?;
+                let vsg_cb = at(&process.bias, temp)?.drive_at(k_cb * spec.ib_at(temp) / bias_diode_units as f64)?;
                 let vsg_c2 = at(&process.cascode, temp)?.drive_at(i_r3 / mc2_units as f64)?;
                 let vsd2 = vsg_cb - vsg_c2;
                 let unit = at(&process.pmos, temp)?.current_at(vsg2 - i_r3 * r3_ohm)?;
@@ -583,22 +583,22 @@ fn size_with(
     let ic_m3 = inversion_coefficient(pmos_target, core.unit_out, n_target).map_err(bias)?;
 
     let sizing = PeakSizing {
-        p_w_nm: units.p_w_nm,
-        p_l_nm: units.p_l_nm,
+        pmos_w_nm: units.pmos_w_nm,
+        pmos_l_nm: units.pmos_l_nm,
         m2_units,
         m3_units,
         mc2_units,
         mc3_units,
-        pb_w_nm: units.pb_w_nm,
-        pb_l_nm: units.pb_l_nm,
-        mcb_units,
-        n_w_nm: units.n_w_nm,
-        n_l_nm: units.n_l_nm,
-        nb_units,
-        nin_units,
-        ncb_units,
-        sw_w_nm: units.sw_w_nm,
-        sw_l_nm: units.sw_l_nm,
+        bias_diode_w_nm: units.bias_diode_w_nm,
+        bias_diode_l_nm: units.bias_diode_l_nm,
+        bias_diode_units,
+        nmos_w_nm: units.nmos_w_nm,
+        nmos_l_nm: units.nmos_l_nm,
+        ib_mirror_units,
+        input_units,
+        bias_mirror_units,
+        switch_w_nm: units.switch_w_nm,
+        switch_l_nm: units.switch_l_nm,
         r1_width: units.r1_width,
         r1_l_nm: units.r1_l_nm,
         r1_units: core.r1_units,

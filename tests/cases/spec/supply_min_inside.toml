@@ -1,5 +1,5 @@
 # expect: ok
-# Supply minimum at the 3 V floor of the cells' stacks
+# Supply minimum at the 3.35 V floor set by the IB pin headroom
 kit = "sky130"
 
 [trip]
@@ -8,7 +8,7 @@ codes = ["165 C", "175 C", "185 C"]
 hysteresis = "15 C"
 
 [supply]
-min = "3 V"
+min = "3.35 V"
 max = "5.5 V"
 
 [bias]

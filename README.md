@@ -151,7 +151,7 @@ The tool refuses a specification with a message that gives the key, the value as
 | Key | Bound | Reason |
 |---|---|---|
 | `supply.max` | at most 5.5 V | rating of the kit's 5 V devices |
-| `supply.min` | 3 V up to `supply.max` | the sensor's IB node sits two PMOS gate-source drops, about 2.4 V at ss and −40 °C, below VDD |
+| `supply.min` | 3.35 V up to `supply.max` | below it no sensor master keeps the IB pin 0.7 V above VSS at ss and −40 °C |
 | `corner[i].vdd` | `supply.min` to `supply.max` | |
 | `corner[i].temp`, `bias.ib_at` | −40 to 205 °C | range in which the PNP was measured |
 | `trip.codes` | at least 2 °C apart, sweep window inside −40 to 205 °C | closer codes share a ladder tap |
