@@ -327,7 +327,12 @@ Vvbg vbg 0 {vbg}
 
 * PTAT bias drawn out of the sensor
 Bib ib 0 I = {ib}*(temper+273.15)/{kelvin:.2}
-Xsensor vdd 0 ib vntc tsd_sensor
+Xsensor vdd 0 ib vntc ibp ibc tsd_sensor
+
+* Copies of IB into ground and out of a node held at the IB pin's voltage
+Vibp ibp 0 0
+Eibc ibhold 0 ib 0 1
+Vibc ibhold ibc 0
 
 * Ladder with a bench current into the top of R4
 Xladder vbg 0 hyst tap0 tap1 tap2 tsd_ladder
@@ -340,12 +345,16 @@ dc temp {low} {high} 1
 * Read the taps without and with the bench current
 option temp={design}
 dc ihyst 0 {current} {current}
+let ibp_ratio = i(vibp)[0]/{ib}
+let ibc_ratio = i(vibc)[0]/{ib}
 let tap_0 = v(tap0)[0]
 let tap_1 = v(tap1)[0]
 let tap_2 = v(tap2)[0]
 let dv_0 = v(tap0)[1] - v(tap0)[0]
 let dv_1 = v(tap1)[1] - v(tap1)[0]
 let dv_2 = v(tap2)[1] - v(tap2)[0]
+echo \"ibp_ratio = $&ibp_ratio\"
+echo \"ibc_ratio = $&ibc_ratio\"
 echo \"tap_0 = $&tap_0\"
 echo \"tap_1 = $&tap_1\"
 echo \"tap_2 = $&tap_2\"

@@ -23,6 +23,13 @@ const PIN_TOLERANCE: f64 = 0.05;
 const FAR_CASE: &str = "tests/cases/spec/far_from_shipped.toml";
 /// Largest relative error of a tap rise for that case
 const FAR_RISE_TOLERANCE: f64 = 0.01;
+/// Largest relative error of the cascoded copy of IB for the peaking source
+const PEAK_COPY_TOLERANCE: f64 = 0.01;
+/// Largest relative error of the copy for the comparator
+///
+/// Its NMOS sink has no cascode, for headroom, and runs about 2.5 % high at
+/// the IB pin's voltage; the comparator's tail sets only its speed.
+const COMPARATOR_COPY_TOLERANCE: f64 = 0.05;
 /// Largest relative error of a trip shift at a resistor corner
 const SHIFT_TOLERANCE: f64 = 0.25;
 
@@ -109,6 +116,16 @@ fn far_case_taps_match_the_schematic() {
 /// Compare V_NTC, its slope, the taps and the tap rises with the bench, listing each miss
 fn compare(run: &Run, rise_tolerance: f64) -> Vec<String> {
     let mut failures = Vec::new();
+
+    // Compare the copies of IB for the peaking source and the comparator
+    for (name, tolerance) in [("ibp_ratio", PEAK_COPY_TOLERANCE), ("ibc_ratio", COMPARATOR_COPY_TOLERANCE)] {
+        let ratio = printed(&run.text, name).expect("IB copy");
+        println!("{name}: {ratio:.4} of IB at {} C", run.spec.ib_at_c);
+        if let Err(error) = within(name, ratio, 1.0, tolerance) {
+            failures.push(error);
+        }
+    }
+
     for (index, code) in run.design.codes.iter().enumerate() {
         // Compare V_NTC, its slope and the tap
         let vntc = printed(&run.text, &format!("vntc_{index}")).expect("V_NTC");
@@ -191,7 +208,7 @@ fn ib_pin_matches_the_netlist() {
     deck.push_str(&measure::model_text(&corner).expect("models"));
     deck.push_str(&cell_spice(&sensor_cell(&design.sensor), &[]));
     deck.push_str(&format!(
-        "Vdd vdd 0 {vdd}\nVsense ib drawn 0\nBib drawn 0 I = {ib:e}*(temper+273.15)/{kelvin:.2}\nXsensor vdd 0 ib vntc tsd_sensor\n",
+        "Vdd vdd 0 {vdd}\nVsense ib drawn 0\nBib drawn 0 I = {ib:e}*(temper+273.15)/{kelvin:.2}\nXsensor vdd 0 ib vntc ibp ibc tsd_sensor\nVibp ibp 0 0\nEibc ibhold 0 ib 0 1\nVibc ibhold ibc 0\n",
         vdd = spec.vdd_min,
         ib = spec.ib_a,
         kelvin = spec.ib_at_c + 273.15
@@ -241,7 +258,7 @@ fn sensor_bound_matches_the_resistor_corners() {
         deck.push_str(&measure::model_text(&ModelCorner::new("tt", res)).expect("models"));
         deck.push_str(&cell_spice(&sensor_cell(&design.sensor), &[]));
         deck.push_str(&format!(
-            "Vdd vdd 0 {vdd}\nBptat ptat 0 V = {volts:.6e}*(temper+273.15)/{kelvin:.2}\nVsense ptat refer 0\nXreference refer 0 0 {model} l={length}\nFib ib 0 Vsense 1\nXsensor vdd 0 ib vntc tsd_sensor\n",
+            "Vdd vdd 0 {vdd}\nBptat ptat 0 V = {volts:.6e}*(temper+273.15)/{kelvin:.2}\nVsense ptat refer 0\nXreference refer 0 0 {model} l={length}\nFib ib 0 Vsense 1\nXsensor vdd 0 ib vntc ibp ibc tsd_sensor\nVibp ibp 0 0\nEibc ibhold 0 ib 0 1\nVibc ibhold ibc 0\n",
             vdd = bench::typical_vdd(&spec),
             kelvin = spec.ib_at_c + 273.15,
             model = RES_WIDTH.model(),

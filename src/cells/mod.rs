@@ -12,7 +12,7 @@ mod sensor;
 
 pub use ladder::{ladder_cell, Ladder, LadderSizing, LADDER_PORTS};
 pub use peak::{peak_cell, Peak, PeakDevice, PeakSizing, PEAK_PORTS};
-pub use sensor::{sensor_cell, Sensor, SensorSizing, SENSOR_PORTS};
+pub use sensor::{sensor_cell, Sensor, SensorSizing, SENSOR_PORTS, SINK_L_NM, SINK_UNITS, SINK_W_NM};
 
 /// Resistor unit width used throughout
 pub const RES_WIDTH: ResWidth = ResWidth::W069;

@@ -25,11 +25,22 @@ pub struct SensorSizing {
 }
 
 /// Ports of tsd_sensor
-pub const SENSOR_PORTS: [&str; 4] = ["VDD", "VSS", "IB", "VNTC"];
+///
+/// IBP sources a copy of IB into the peaking source's IB input, and IBC
+/// sinks a copy of IB out of the comparator's IB input.
+pub const SENSOR_PORTS: [&str; 6] = ["VDD", "VSS", "IB", "VNTC", "IBP", "IBC"];
+
+/// NMOS unit of the comparator's sink, the peaking source's IB mirror unit
+pub const SINK_W_NM: i64 = 2000;
+pub const SINK_L_NM: i64 = 4000;
+/// NMOS units side by side in the sink's diode and in its output
+pub const SINK_UNITS: usize = 2;
 
 /// The sensor: a substrate PNP fed from a cascoded PMOS mirror of IB
 ///
-/// IB is drawn out of the cell through the stacked input diodes.
+/// IB is drawn out of the cell through the stacked input diodes, which are
+/// the monitor's one IB master. Two more cascoded outputs carry IB to the
+/// peaking source and, through an NMOS mirror, to the comparator.
 pub fn sensor_cell(s: &SensorSizing) -> Cell {
     let mut cell = Cell::new("tsd_sensor", &SENSOR_PORTS);
     let p = MosKind::Pfet5;
@@ -41,6 +52,17 @@ pub fn sensor_cell(s: &SensorSizing) -> Cell {
     // Add the cascoded output
     cell.add_mos_stack("MSO", s.stack, s.parallel, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "X", "VDD");
     cell.add_mos("MSOC", s.cascodes, p, s.cascode_w_nm, s.cascode_l_nm, ["VNTC", "IB", "X", "VDD"]);
+
+    // Add the output to the peaking source
+    cell.add_mos_stack("MSP", s.stack, s.parallel, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "XP", "VDD");
+    cell.add_mos("MSPC", s.cascodes, p, s.cascode_w_nm, s.cascode_l_nm, ["IBP", "IB", "XP", "VDD"]);
+
+    // Add the output to the comparator through an NMOS mirror
+    let n = MosKind::Nfet5;
+    cell.add_mos_stack("MSQ", s.stack, s.parallel, p, s.unit_w_nm, s.unit_l_nm, "VDD", "G1", "XQ", "VDD");
+    cell.add_mos("MSQC", s.cascodes, p, s.cascode_w_nm, s.cascode_l_nm, ["NQ", "IB", "XQ", "VDD"]);
+    cell.add_mos("MSN", SINK_UNITS, n, SINK_W_NM, SINK_L_NM, ["NQ", "NQ", "VSS", "VSS"]);
+    cell.add_mos("MSNO", SINK_UNITS, n, SINK_W_NM, SINK_L_NM, ["IBC", "NQ", "VSS", "VSS"]);
 
     // Add the PNP, base and collector on the substrate
     cell.add_pnp("Q1", s.pnp_count, s.pnp, ["VSS", "VSS", "VNTC"]);

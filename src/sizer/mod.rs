@@ -9,6 +9,7 @@ use crate::bench;
 use crate::cells::RES_WIDTH;
 use crate::circuit::MosKind;
 use crate::spec::Spec;
+use crate::cells::{SINK_L_NM, SINK_W_NM};
 use ladder::{LadderData, Mismatch};
 use crate::measure::{self, ModelCorner, MosBias};
 use peak::{PeakData, PeakUnits, ProcessData};
@@ -202,9 +203,11 @@ pub fn sensor_devices() -> Vec<SensorDevice> {
         vds: 0.0,
         vsb: ladder::CASCODE_SWEEP_VSB,
     };
+    let sink = MosBias { kind: MosKind::Nfet5, w_nm: SINK_W_NM, l_nm: SINK_L_NM, vds: 0.0, vsb: 0.0 };
     vec![
-        SensorDevice { devices: "MSA and MSO mirror unit", bias: mirror },
-        SensorDevice { devices: "MSC and MSOC cascode unit", bias: cascode },
+        SensorDevice { devices: "MSA, MSO, MSP and MSQ mirror unit", bias: mirror },
+        SensorDevice { devices: "MSC, MSOC, MSPC and MSQC cascode unit", bias: cascode },
+        SensorDevice { devices: "MSN and MSNO sink unit", bias: sink },
     ]
 }
 
@@ -284,7 +287,7 @@ mod tests {
     fn sweep_refusal_names_cell_and_device() {
         let devices = sensor_devices();
         let error = sweep_refusal(&devices[1], "ss", "current does not rise with gate drive at 200 C");
-        assert!(error.starts_with("tsd_sensor MSC and MSOC cascode unit 5/1 um at ss: current does not rise"), "{error}");
-        assert!(sweep_refusal(&devices[0], "ff", "not a number row").contains("MSA and MSO mirror unit 2/2.5 um at ff"));
+        assert!(error.starts_with("tsd_sensor MSC, MSOC, MSPC and MSQC cascode unit 5/1 um at ss: current does not rise"), "{error}");
+        assert!(sweep_refusal(&devices[0], "ff", "not a number row").contains("MSA, MSO, MSP and MSQ mirror unit 2/2.5 um at ff"));
     }
 }
