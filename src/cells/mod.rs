@@ -7,10 +7,12 @@ use crate::sizer;
 use crate::spec::Spec;
 
 mod ladder;
+mod monitor;
 mod peak;
 mod sensor;
 
 pub use ladder::{ladder_cell, Ladder, LadderSizing, LADDER_PORTS};
+pub use monitor::{monitor_spice, Monitor, MONITOR_PORTS};
 pub use peak::{peak_cell, Peak, PeakDevice, PeakSizing, PEAK_PORTS};
 pub use sensor::{sensor_cell, Sensor, SensorSizing, SENSOR_PORTS, SINK_L_NM, SINK_UNITS, SINK_W_NM};
 
@@ -65,8 +67,8 @@ pub trait Entry {
 }
 
 /// Every cell, in the order in which it is sized
-pub fn entries() -> [&'static dyn Entry; 3] {
-    [&Peak, &Sensor, &Ladder]
+pub fn entries() -> [&'static dyn Entry; 4] {
+    [&Peak, &Sensor, &Ladder, &Monitor]
 }
 
 /// What the sizer saves for the view writers
