@@ -4,13 +4,9 @@ use crate::bench::{Rails, FAILED_HIGH};
 use crate::measure::printed_all;
 use crate::netlist::generated;
 use crate::spec::Spec;
+use crate::wiring;
 
-/// Bench nets on the ports of tsd_monitor: VDD, VSS, VBG, IB, CODE0, CODE1, TSD
-pub const MONITOR_WIRING: [&str; 7] = ["vdd", "0", "vbg", "ib", "code0", "code1", "tsd"];
-/// Net that the bandgap drives with VBG, ahead of the set source
-pub const BANDGAP_VBG_NET: &str = "vbgcore";
-/// Net through which the bandgap sinks IB, behind the IB sense source
-pub const BANDGAP_IB_NET: &str = "ibsink";
+pub use crate::wiring::{BANDGAP_IB_NET, BANDGAP_VBG_NET, MONITOR_WIRING};
 
 /// Set pulse at the VBG pin, in V: positive sets tripped, negative released
 pub const SET_PULSE_V: f64 = 0.5;
@@ -57,7 +53,7 @@ pub fn code_bits(index: usize) -> (bool, bool) {
 }
 
 /// A number in six significant digits, as the deck prints it
-fn number(value: f64) -> String {
+pub fn number(value: f64) -> String {
     let text = format!("{value:.5e}");
     let (mantissa, exponent) = text.split_once('e').expect("exponent");
     let mantissa = if mantissa.contains('.') { mantissa.trim_end_matches('0').trim_end_matches('.') } else { mantissa };
@@ -65,12 +61,12 @@ fn number(value: f64) -> String {
 }
 
 /// Time at which the set pulse starts to fall, in s
-fn set_end_s() -> f64 {
+pub fn set_end_s() -> f64 {
     SET_DELAY_S + SET_EDGE_S + SET_WIDTH_S
 }
 
 /// Length of each transient, in s
-fn step_stop_s() -> f64 {
+pub fn step_stop_s() -> f64 {
     set_end_s() + SET_EDGE_S + SETTLE_S
 }
 
@@ -88,14 +84,6 @@ impl Search {
         match self {
             Search::Trip => "trip",
             Search::Release => "release",
-        }
-    }
-
-    /// State that the set pulse must reach
-    fn intent(self) -> &'static str {
-        match self {
-            Search::Trip => "released",
-            Search::Release => "tripped",
         }
     }
 
@@ -129,61 +117,85 @@ struct BiasUp {
     ib_a: f64,
 }
 
+/// Control lines that check that TSD reached the set state before the pulse ended
+///
+/// TSD must lie within LOGIC_LOW of the set state's rail throughout the last
+/// SET_CHECK_S of the pulse's flat top. The lines read `supply`, the supply
+/// at the end of the transient, and add one to const.failed when TSD misses.
+pub fn set_check(tripped: bool, bench: &str, at: &str) -> String {
+    let window_start = number(set_end_s() - SET_CHECK_S);
+    let set_end = number(set_end_s());
+    let (intent, reach, level) = if tripped {
+        ("tripped", "vecmin(v(tsd) + 1e3*(1 - setwindow))", format!("setlevel ge {LOGIC_HIGH}*supply"))
+    } else {
+        ("released", "vecmax(v(tsd) - 1e3*(1 - setwindow))", format!("setlevel le {LOGIC_LOW}*supply"))
+    };
+    format!(
+        "
+* Check that TSD reached the {intent} state before the pulse ended
+let setwindow = (time ge {window_start}) * (time le {set_end})
+let setlevel = {reach}
+let reached = {level}
+if reached eq 0
+echo \"{bench} check: {at}, TSD did not reach the {intent} state before the set pulse ended, $&setlevel V\"
+let const.failed = const.failed + 1
+end
+"
+    )
+}
+
 /// Control lines of one step: the transient at const.celsius and its checks
 ///
 /// The step leaves const.ended at 1 when TSD ends high, and adds one to
 /// const.failed for each check that fails.
 fn step(search: Search, label: &str, bias: &BiasUp, rails: &Rails) -> String {
     let at = format!("{label} at $&const.celsius C");
-    let window_start = number(set_end_s() - SET_CHECK_S);
-    let set_end = number(set_end_s());
-    let (reach, level) = match search {
-        Search::Trip => ("vecmax(v(tsd) - 1e3*(1 - setwindow))", format!("setlevel le {LOGIC_LOW}*supply")),
-        Search::Release => ("vecmin(v(tsd) + 1e3*(1 - setwindow))", format!("setlevel ge {LOGIC_HIGH}*supply")),
-    };
     format!(
         "option temp=$&const.celsius
 tran {PRINT_STEP_S:e} {stop} 0 {STEP_MAX_S:e}
 let supply = v(vdd)[length(time)-1]
 let tsdend = v(tsd)[length(time)-1]
-
-* Check that TSD reached the {intent} state before the pulse ended
-let setwindow = (time ge {window_start}) * (time le {set_end})
-let setlevel = {reach}
-let reached = {level}
-if reached eq 0
-echo \"hyst check: {at}, TSD did not reach the {intent} state before the set pulse ended, $&setlevel V\"
-let const.failed = const.failed + 1
-end
-
-* Check that TSD ended on a rail
-let settled = (tsdend le {LOGIC_LOW}*supply) or (tsdend ge {LOGIC_HIGH}*supply)
-if settled eq 0
-echo \"hyst check: {at}, TSD ended at $&tsdend V, between {low_pct} and {high_pct} % of VDD\"
-let const.failed = const.failed + 1
-end
-
-* Check that the bandgap is up
-let vbgend = v({BANDGAP_VBG_NET})[length(time)-1]
-let ibend = i(vibsense)[length(time)-1]
-let biasup = (vbgend ge {vbg_up}) and (ibend ge {ib_up})
-if biasup eq 0
-echo \"hyst check: {at}, the bandgap is not up, VBG $&vbgend V and IB $&ibend A\"
-let const.failed = const.failed + 1
-end
-{rails}
+{reach}{end}{rails}
 let const.ended = tsdend ge 0.5*supply
 echo \"hyst step: {at}, {search} search, TSD ends at $&tsdend V\"
 destroy all
 ",
         stop = number(step_stop_s()),
-        intent = search.intent(),
-        low_pct = 100.0 * LOGIC_LOW,
-        high_pct = 100.0 * LOGIC_HIGH,
-        vbg_up = number(bias.vbg_v),
-        ib_up = number(bias.ib_a),
+        reach = set_check(search == Search::Release, "hyst", &at),
+        end = end_checks("hyst", &at, bias.vbg_v, bias.ib_a),
         rails = rails.check_end(RAIL_GROUP, &at),
         search = search.name(),
+    )
+}
+
+/// Control lines that check the end of a step: TSD on a rail and the bandgap up
+///
+/// The lines read `supply` and `tsdend`, and add one to const.failed for
+/// each check that fails.
+pub fn end_checks(bench: &str, at: &str, vbg_up_v: f64, ib_up_a: f64) -> String {
+    format!(
+        "
+* Check that TSD ended on a rail
+let settled = (tsdend le {LOGIC_LOW}*supply) or (tsdend ge {LOGIC_HIGH}*supply)
+if settled eq 0
+echo \"{bench} check: {at}, TSD ended at $&tsdend V, between {low_pct} and {high_pct} % of VDD\"
+let const.failed = const.failed + 1
+end
+
+* Check that the bandgap is up
+let vbgend = v({BANDGAP_VBG_NET})[length(time)-1]
+let ibend = i({ib_sense})[length(time)-1]
+let biasup = (vbgend ge {vbg_up}) and (ibend ge {ib_up})
+if biasup eq 0
+echo \"{bench} check: {at}, the bandgap is not up, VBG $&vbgend V and IB $&ibend A\"
+let const.failed = const.failed + 1
+end
+",
+        low_pct = 100.0 * LOGIC_LOW,
+        high_pct = 100.0 * LOGIC_HIGH,
+        ib_sense = wiring::IB_SENSE,
+        vbg_up = number(vbg_up_v),
+        ib_up = number(ib_up_a),
     )
 }
 
@@ -379,22 +391,7 @@ pub fn hyst(spec: &Spec, monitor: &str, bias: &str, probes: &[String]) -> String
         "* hyst: trip and release of {monitor} by set-state transients
 * {generated}
 
-Vdd vdd 0 {{vdd}}
-Xdut {wiring} {monitor}
-
-* Bandgap
-{bias}
-
-* Set source in series with the VBG pin, and IB sense
-Vset vbg {BANDGAP_VBG_NET} PULSE(0 0 {SET_DELAY_S:e} {SET_EDGE_S:e} {SET_EDGE_S:e} {SET_WIDTH_S:e} 1)
-Vibsense ib {BANDGAP_IB_NET} 0
-
-* CODE inputs at VDD logic
-Vbit0 bit0 0 0
-Vbit1 bit1 0 0
-Bcode0 code0 0 V = v(vdd)*v(bit0)
-Bcode1 code1 0 V = v(vdd)*v(bit1)
-
+{circuit}
 .control
 * Each step is a transient at one temperature. A pulse of {pulse} V at the VBG
 * pin first sets TSD, tripped when positive and released when negative, then
@@ -413,8 +410,7 @@ option noinit
 .end
 ",
         generated = generated(&spec.path),
-        wiring = MONITOR_WIRING.join(" "),
-        bias = bias.trim_end(),
+        circuit = wiring::circuit("Vdd vdd 0 {vdd}", monitor, bias),
         pulse = SET_PULSE_V,
         low_pct = 100.0 * LOGIC_LOW,
         high_pct = 100.0 * LOGIC_HIGH,
@@ -528,10 +524,10 @@ mod tests {
     fn monitor_and_sources_are_wired_to_the_ports() {
         let text = deck();
         assert!(text.starts_with("* hyst: "));
-        assert!(text.contains("\nXdut vdd 0 vbg ib code0 code1 tsd tsd_monitor\n"));
+        assert!(text.contains("\nXdut vddmonitor 0 vbg ib code0 code1 tsd tsd_monitor\n"));
         assert!(text.contains("\nVdd vdd 0 {vdd}\n"));
-        assert!(text.contains("\nVset vbg vbgcore PULSE(0 0 "));
-        assert!(text.contains("\nVibsense ib ibsink 0\n"));
+        assert!(text.contains("\nvset vbg vbgcore PULSE(0 0 "));
+        assert!(text.contains("\nvibsense ib ibsink 0\n"));
         assert!(text.contains("\nVbandgap vbgcore 0 1.2\nIib ibsink 0 1u\n"));
     }
 

@@ -17,3 +17,4 @@ pub mod spec;
 pub mod stage;
 pub mod study;
 pub mod tiler;
+pub mod wiring;
