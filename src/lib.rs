@@ -7,6 +7,7 @@ pub mod compare;
 pub mod equations;
 pub mod flow;
 pub mod hyst;
+pub mod iq;
 pub mod kit;
 pub mod measure;
 pub mod netlist;

@@ -378,6 +378,51 @@ pub fn read_limits(path: &Path) -> Result<Limits, String> {
     Ok(Limits { path: path.to_path_buf(), corners, area_um2 })
 }
 
+/// Bounds of one specification row of a limits file
+#[derive(Clone, Debug, PartialEq)]
+pub struct RowLimits {
+    pub name: String,
+    pub figure: String,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+}
+
+impl RowLimits {
+    /// Whether a figure lies inside the bounds; a value that is not a number does not
+    pub fn holds(&self, value: f64) -> bool {
+        value.is_finite() && self.min.is_none_or(|min| value >= min) && self.max.is_none_or(|max| value <= max)
+    }
+}
+
+/// Read the bounds of a named specification row of a limits file
+pub fn read_row(path: &Path, name: &str) -> Result<RowLimits, String> {
+    let body = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    let root: Value = body.parse().map_err(|e| format!("{}: not valid TOML: {e}", path.display()))?;
+    let rows = root.get("spec").and_then(|v| v.as_array()).map(|v| v.as_slice()).unwrap_or(&[]);
+    let row = rows
+        .iter()
+        .filter_map(|row| row.as_table())
+        .find(|row| row.get("name").and_then(|v| v.as_str()) == Some(name))
+        .ok_or_else(|| format!("{}: spec row '{name}': missing", path.display()))?;
+    let bound = |key: &str| -> Result<Option<f64>, String> {
+        match row.get(key) {
+            None => Ok(None),
+            Some(Value::Integer(i)) => Ok(Some(*i as f64)),
+            Some(Value::Float(f)) if f.is_finite() => Ok(Some(*f)),
+            Some(_) => Err(format!("{}: spec row '{name}': {key}: expected a number", path.display())),
+        }
+    };
+    let figure = row
+        .get("figure")
+        .and_then(|v| v.as_str())
+        .ok_or_else(|| format!("{}: spec row '{name}': figure: missing", path.display()))?;
+    let limits = RowLimits { name: name.to_string(), figure: figure.to_string(), min: bound("min")?, max: bound("max")? };
+    if limits.min.is_none() && limits.max.is_none() {
+        return Err(format!("{}: spec row '{name}': neither min nor max", path.display()));
+    }
+    Ok(limits)
+}
+
 /// Parse and check a specification against the corners and area of its limits
 pub fn parse(body: &str, limits: &Limits) -> Result<Spec, String> {
     let root: Value = body.parse().map_err(|e| format!("not valid TOML: {e}"))?;
@@ -727,6 +772,36 @@ mod tests {
         refuses(&[("vbg = \"1.2 V\"", "vbg = \"1.09 V\"")], "ladder.vbg");
         accepts(&[("vbg = \"1.2 V\"", "vbg = \"1.3 V\"")]);
         refuses(&[("vbg = \"1.2 V\"", "vbg = \"1.31 V\"")], "ladder.vbg");
+    }
+
+    #[test]
+    fn rows_are_read_from_the_limits_file() {
+        let iq = read_row(Path::new("signoff/tsd.limits.toml"), "iq").expect("iq row");
+        assert_eq!((iq.figure.as_str(), iq.min, iq.max), ("iq.iq_max", None, Some(25.0)));
+        assert!(iq.holds(24.99) && iq.holds(25.0) && !iq.holds(25.01) && !iq.holds(f64::NAN));
+        let dh = read_row(Path::new("signoff/tsd.limits.toml"), "dh_175").expect("dh_175 row");
+        assert_eq!((dh.min, dh.max), (Some(13.5), Some(16.5)));
+        assert!(!dh.holds(13.49) && dh.holds(13.51) && dh.holds(16.49) && !dh.holds(16.51));
+    }
+
+    #[test]
+    fn missing_or_garbled_rows_are_refused() {
+        let limits = Path::new("signoff/tsd.limits.toml");
+        assert!(read_row(limits, "nothing").unwrap_err().contains("'nothing': missing"));
+        assert!(read_row(Path::new("tests/cases/spec/limits_absent.toml"), "iq").is_err());
+        assert!(read_row(Path::new("tests/cases/spec/limits_garbled.toml"), "iq").is_err());
+        let folder = std::env::temp_dir().join(format!("puktrip-rows-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        for (body, says) in [
+            ("[[spec]]\nname = \"iq\"\nfigure = \"iq.iq_max\"\nmax = \"25\"\n", "max: expected a number"),
+            ("[[spec]]\nname = \"iq\"\nfigure = \"iq.iq_max\"\n", "neither min nor max"),
+            ("[[spec]]\nname = \"iq\"\nmax = 25\n", "figure: missing"),
+        ] {
+            let path = folder.join("limits.toml");
+            std::fs::write(&path, body).unwrap();
+            assert!(read_row(&path, "iq").unwrap_err().contains(says), "{says}");
+        }
+        std::fs::remove_dir_all(&folder).ok();
     }
 
     #[test]
