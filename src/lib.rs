@@ -15,6 +15,7 @@ pub mod report;
 pub mod restc;
 pub mod sizer;
 pub mod spec;
+pub mod startup;
 pub mod stage;
 pub mod study;
 pub mod tiler;
