@@ -13,7 +13,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit peak-check ladder-check peak-restc venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit peak-check ladder-check peak-restc restc venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -47,6 +47,10 @@ ladder-check: tool
 # Run the peak bench's temperature sweep with the kit's declared resistor TC
 peak-restc: views
 	$(TOOL) peak-restc $(SPEC)
+
+# Run the monitor's hyst and iq benches with the kit's declared resistor TC
+restc: views
+	$(TOOL) restc $(SPEC)
 
 # Install sympy again only when its pins change
 $(VENV)/.installed: derive/requirements.txt

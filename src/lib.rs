@@ -13,6 +13,7 @@ pub mod measure;
 pub mod netlist;
 pub mod report;
 pub mod restc;
+pub mod restc_study;
 pub mod sizer;
 pub mod spec;
 pub mod startup;

@@ -41,6 +41,13 @@ enum Command {
         #[arg(long, default_value = "doc/peak_restc.md")]
         report: PathBuf,
     },
+    /// Run the hyst and iq benches of the monitor with the kit's declared resistor TC
+    Restc {
+        spec: PathBuf,
+        /// Page that the study writes
+        #[arg(long, default_value = "doc/restc.md")]
+        report: PathBuf,
+    },
 }
 
 fn run(cli: &Cli) -> Result<(), String> {
@@ -55,6 +62,7 @@ fn run(cli: &Cli) -> Result<(), String> {
             flow::views(&context, spec, &[flow::View::Netlist, flow::View::Layout])
         }
         Command::PeakRestc { spec, report } => puktrip::study::peak_restc(&context, spec, report).map(|_| ()),
+        Command::Restc { spec, report } => puktrip::restc_study::restc(&context, spec, report).map(|_| ()),
     }
 }
 

@@ -605,6 +605,59 @@ impl Replacement {
     }
 }
 
+/// Kit resistor instances of a text, comments left out
+pub fn kit_instance_count(text: &str) -> usize {
+    text.lines().filter(|line| names_kit_resistor(line)).count()
+}
+
+/// Plain resistors of the transform in a text
+pub fn plain_instance_count(text: &str) -> usize {
+    text.lines()
+        .filter(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() >= 4 && words[0].to_lowercase().starts_with('r') && words[3] == PLAIN_MODEL
+        })
+        .count()
+}
+
+impl Replacement {
+    /// Rewrite a whole deck, cells and bench, with the plain resistors' card under its title
+    ///
+    /// The deck must hold at least one kit resistor, and afterwards none, with
+    /// one plain resistor for each. Model lines are added after the rewrite, so
+    /// that no kit file is read as a netlist.
+    pub fn rewrite_deck(&self, deck: &str) -> Result<String, String> {
+        let before = kit_instance_count(deck);
+        if before == 0 {
+            return Err(format!("the deck holds no {KIT_RESISTOR} instance to rewrite"));
+        }
+        if plain_instance_count(deck) != 0 {
+            return Err(format!("the deck already holds resistors of the model {PLAIN_MODEL}"));
+        }
+        let (title, body) = deck.split_once('\n').ok_or_else(|| "the deck has no title line".to_string())?;
+        let text = format!("{title}\n{}{}", self.tc.model_card(), self.apply(body)?);
+        let (left, plain) = (kit_instance_count(&text), plain_instance_count(&text));
+        if left != 0 || plain != before {
+            return Err(format!("the rewrite left {left} of {before} kit resistors and made {plain} plain ones"));
+        }
+        Ok(text)
+    }
+}
+
+/// The kit's declared TC at a corner, with every unit of the texts measured and each plain resistor checked
+///
+/// Each plain resistor is run alone in ngspice and must equal its kit unit at
+/// MATCH_TEMP_C and follow the declared TC at CHECK_TEMP_C.
+pub fn declared_replacement(run: &Path, corner: &ModelCorner, texts: &[&str]) -> Result<(KitTc, Replacement, Vec<PlainCheck>), String> {
+    let kit = kit_tc(&run.join("kit_tc"), corner)?;
+    let replacement = Replacement::measured(&run.join("units"), corner, kit.tc, texts)?;
+    let checks = replacement.measure_plain(&run.join("plain"))?;
+    for check in &checks {
+        check.check().map_err(|e| format!("corner {}: {e}", corner.tag()))?;
+    }
+    Ok((kit, replacement, checks))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -709,6 +762,39 @@ mod tests {
         assert!(replacement.apply(&continued).unwrap_err().contains("continuation"));
         let clash = format!("{netlist}RRA_0 x y 1k\n");
         assert!(replacement.apply(&clash).unwrap_err().contains("clash"));
+    }
+
+    #[test]
+    fn whole_deck_is_rewritten_once_with_its_card() {
+        let deck = case("deck.spice");
+        let replacement = replacement(&deck);
+        let before = kit_instance_count(&deck);
+        assert_eq!(before, 7, "the monitor's four, the bandgap's two and the bench's one");
+        let out = replacement.rewrite_deck(&deck).expect("rewrite");
+        assert_eq!((kit_instance_count(&out), plain_instance_count(&out)), (0, before));
+        assert!(out.starts_with("* deck for the restc rewrite\n.model puktrip_restc r tc1=-2.47e-3 tc2=2.7e-6 tnom=25\n"));
+        assert_eq!(out.matches(".model puktrip_restc").count(), 1);
+
+        // Check that no other line changed
+        let kept: Vec<&str> = deck.lines().filter(|l| !names_kit_resistor(l)).collect();
+        let left: Vec<&str> = out.lines().skip(2).filter(|l| !l.contains(PLAIN_MODEL)).collect();
+        assert_eq!(kept[1..], left[..]);
+    }
+
+    #[test]
+    fn deck_without_kit_resistors_or_already_rewritten_is_refused() {
+        let deck = case("deck.spice");
+        let replacement = replacement(&deck);
+        assert!(replacement.rewrite_deck("* empty\nR1 a 0 1k\n").unwrap_err().contains("no sky130_fd_pr__res_xhigh_po"));
+        let twice = replacement.rewrite_deck(&deck).unwrap();
+        assert!(replacement.rewrite_deck(&format!("{twice}XR9 a b 0 sky130_fd_pr__res_xhigh_po_0p69 l=40\n")).unwrap_err().contains("already holds"));
+        assert!(replacement.rewrite_deck("XR9 a b 0 sky130_fd_pr__res_xhigh_po_0p69 l=40").unwrap_err().contains("no title"));
+    }
+
+    #[test]
+    fn comments_are_not_counted() {
+        assert_eq!(kit_instance_count("* XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p69 l=40\nXR2 a b 0 sky130_fd_pr__res_xhigh_po_0p69 l=40\n"), 1);
+        assert_eq!(plain_instance_count(".model puktrip_restc r tc1=0\nRR1 a b puktrip_restc r=1e3\n* RR2 a b puktrip_restc r=1\n"), 1);
     }
 
     #[test]
