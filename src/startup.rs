@@ -86,6 +86,9 @@ pub fn runs(band_c: f64) -> Vec<Run> {
 }
 
 /// Bounds of one figure, as a specification row holds them
+///
+/// A released TSD reads a few nV below zero, so its rows carry a lower bound
+/// too: sign-off fails a figure that meets a lone max only by being negative.
 #[derive(Clone, Debug, PartialEq)]
 pub struct FigureRow {
     pub figure: String,
@@ -126,11 +129,11 @@ pub fn run_rows(spec: &Spec, run: &Run) -> Vec<FigureRow> {
         format!("least TSD over VDD in the {} us after the ramp at {at}", HOLD_MIN_S * 1e6),
     )];
     match run.outcome {
-        Outcome::Released => rows.push(FigureRow::new(format!("tsd_end_{tag}"), None, Some(LOGIC_LOW), format!("TSD over VDD at the end, released at {at}"))),
+        Outcome::Released => rows.push(FigureRow::new(format!("tsd_end_{tag}"), Some(-LOGIC_LOW), Some(LOGIC_LOW), format!("TSD over VDD at the end, released at {at}"))),
         Outcome::Tripped => rows.push(FigureRow::new(format!("tsd_end_{tag}"), Some(LOGIC_HIGH), None, format!("TSD over VDD at the end, tripped at {at}"))),
         Outcome::ReleasedWithVbgLow => rows.push(FigureRow::new(
             format!("tsd_decided_{tag}"),
-            None,
+            Some(-LOGIC_LOW),
             Some(LOGIC_LOW),
             format!("TSD over VDD just before VBG comes up, released by the comparator at {at}"),
         )),
@@ -413,10 +416,10 @@ mod tests {
     fn rows_state_the_power_up_states() {
         let rows = rows(&spec(), 167.5);
         let row = |name: &str| rows.iter().find(|r| r.figure == name).unwrap_or_else(|| panic!("{name}")).clone();
-        assert_eq!((row("tsd_end_m40").min, row("tsd_end_m40").max), (None, Some(0.1)));
+        assert_eq!((row("tsd_end_m40").min, row("tsd_end_m40").max), (Some(-0.1), Some(0.1)));
         assert_eq!((row("tsd_end_200").min, row("tsd_end_200").max), (Some(0.9), None));
         assert_eq!((row("tsd_end_band").min, row("tsd_end_band").max), (Some(0.9), None));
-        assert_eq!(row("tsd_decided_vbglow").max, Some(0.1));
+        assert_eq!((row("tsd_decided_vbglow").min, row("tsd_decided_vbglow").max), (Some(-0.1), Some(0.1)));
         assert_eq!((row("tsd_edges_27").min, row("tsd_edges_27").max), (Some(1.0), Some(1.0)));
         assert_eq!((row("tsd_edges_band").min, row("tsd_edges_band").max), (Some(0.0), Some(0.0)));
         assert_eq!((row("hold_us_vbglow").min, row("hold_us_vbglow").max), (Some(2.0), Some(50.0)));

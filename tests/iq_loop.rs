@@ -92,10 +92,11 @@ fn has_check(figures: &IqFigures, words: &str) {
 ///
 /// Monitor: bias, peak while tripped and IB, all PTAT from 175 C. Bandgap:
 /// core, PTAT, and the ladder's current at the VBG pin, 2 Mohm from the pin.
-fn by_hand(temp_c: f64, bias_ua: f64, tripped: bool, pin_v: f64) -> f64 {
+/// `power` raises the bias current's ratio to its 175 C value to that power.
+fn by_hand(temp_c: f64, bias_ua: f64, power: f64, tripped: bool, pin_v: f64) -> f64 {
     let ptat = (temp_c + 273.15) / 448.15;
     let peak = if tripped { 2.5 } else { 0.0 };
-    (bias_ua + peak + 1.0) * ptat + 4.0 * ptat + pin_v / 2.0
+    bias_ua * ptat.powf(power) + (peak + 1.0) * ptat + 4.0 * ptat + pin_v / 2.0
 }
 
 #[test]
@@ -107,7 +108,7 @@ fn good_cells_read_the_hand_figure() {
     // Check the worst point and a few others against the hand figure
     let worst = figures.worst().unwrap();
     assert_eq!((worst.temp_c, worst.pulse_tripped, worst.reading), (205.0, true, Reading::Held));
-    let hand = by_hand(205.0, 6.0, true, 1.2 + iq::TRIP_PULSE_V);
+    let hand = by_hand(205.0, 6.0, 1.0, true, 1.2 + iq::TRIP_PULSE_V);
     assert!((figures.iq_max_ua / hand - 1.0).abs() < 2e-3, "iq_max {} uA against {hand:.4} uA by hand", figures.iq_max_ua);
     for point in &figures.points {
         let pin = match (point.reading, point.pulse_tripped) {
@@ -116,7 +117,7 @@ fn good_cells_read_the_hand_figure() {
             (Reading::Held, false) => 1.2 - puktrip::hyst::SET_PULSE_V,
         };
         let tripped = point.tsd_v > 0.5 * VDD;
-        let hand = by_hand(point.temp_c, 6.0, tripped, pin);
+        let hand = by_hand(point.temp_c, 6.0, 1.0, tripped, pin);
         assert!((point.supply_ua / hand - 1.0).abs() < 2e-3, "{point:?}: {hand:.4} uA by hand");
         assert!((point.ladder_ua - pin / 2.0).abs() < 2e-3, "{point:?}");
         assert!((point.ib_ua - (point.temp_c + 273.15) / 448.15).abs() < 2e-3, "{point:?}");
@@ -129,6 +130,18 @@ fn good_cells_read_the_hand_figure() {
     assert!(end(-40.0, true) < 0.1 * VDD, "the tripped state holds at -40 C");
     assert!(end(205.0, false) > 0.9 * VDD, "the released state holds at 205 C");
     assert!(end(160.0, true) > 0.9 * VDD && end(160.0, false) < 0.1 * VDD, "both states hold inside the band");
+}
+
+#[test]
+fn worst_at_the_coldest_point_is_picked() {
+    let figures = figures("iq/cold_worst.spice", "bandgap/good.spice");
+    assert!(figures.checks.is_empty(), "{:?}", figures.checks);
+    let worst = figures.worst().unwrap();
+    assert_eq!((worst.temp_c, worst.pulse_tripped, worst.reading), (-40.0, true, Reading::Held));
+    let hand = by_hand(-40.0, 2.0, -3.0, true, 1.2 + iq::TRIP_PULSE_V);
+    assert!((figures.iq_max_ua / hand - 1.0).abs() < 2e-3, "iq_max {} uA against {hand:.4} uA by hand", figures.iq_max_ua);
+    let hot = by_hand(205.0, 2.0, -3.0, true, 1.2 + iq::TRIP_PULSE_V);
+    assert!(hot < hand - 5.0, "the hot end is not the lesser: {hot} uA");
 }
 
 #[test]
