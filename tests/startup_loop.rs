@@ -124,11 +124,21 @@ fn good_cells_come_up_in_the_stated_states() {
     assert!(failures.is_empty(), "{failures:?}");
     assert!(figures.checks.is_empty(), "{:?}", figures.checks);
     assert_eq!(figures.values.len(), rows.len());
+    for (name, value) in &figures.values {
+        println!("startup loop: {name} = {value}");
+    }
 
     // Check the hold time by hand: IB passes 0.3 uA and VDD 2.8 V at 8 us, then 20 us x ln 2
     for tag in ["m40", "27", "vbglow"] {
         let hold = figures.value(&format!("hold_us_{tag}")).unwrap();
         assert!((hold - (8.0 + 20.0 * 2f64.ln() - 10.0)).abs() < 1.0, "hold_us_{tag} = {hold}");
+
+        // Check VBG's move after the fall by hand: the core starts at 1.5 V of the ramp, 4.29 us, and settles with 2 us
+        let fall_us = startup::RAMP_S * 1e6 + hold;
+        let hand = 1200.0 * (-(fall_us - 1.5 / 3.5 * 10.0) / 2.0).exp();
+        let settle = figures.value(&format!("vbg_settle_mv_{tag}")).unwrap();
+        println!("startup loop: vbg_settle_mv_{tag} {settle:.4} mV, {hand:.4} mV by hand");
+        assert!((settle / hand - 1.0).abs() < 0.1, "vbg_settle_mv_{tag} = {settle} against {hand} by hand");
     }
 }
 
