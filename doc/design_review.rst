@@ -29,7 +29,7 @@ Plan review
      - The current budget added nominal values and left out the IB reference branch. At the worst point, with IB set to 1 µA at 27 °C, the lines add to about 28 µA against 25 µA.
      - medium
      - Define IB as 1 µA at 175 °C and write every budget line at the worst point of the ``iq`` bench (5.5 V, 205 °C, ff with low resistors, tripped). The total is about 18 µA.
-     - The specification reader's unit test holds IB at 1 µA at 175 °C. Open with ``tsd_monitor``: the ``iq`` bench at ff up to 205 °C in both states with each branch current printed, and the sizer test that sums the budget at that point.
+     - The specification reader's unit test holds IB at 1 µA at 175 °C. The ``iq`` bench of ``src/iq.rs`` reads both states from −40 to 205 °C with each branch printed. On behavioural cells, ``cargo test --release --test iq_loop`` reads 15.7537 µA at the worst point against 15.753 µA by hand, and fails 25.0574 µA while passing 24.9508 µA. Open with ``tsd_monitor``: the ``iq`` row at ff and the sizer test that sums the budget at that point.
    * - 4
      - The trip-error budget left out the bandgap opamp offset, which reaches the tap at about 1.7 °C per mV. With inputs of W/L 100 at L 0.5 µm, σ_trip is about 6.2 °C and the 40-sample yield about 89 % against 90 %.
      - medium
@@ -74,7 +74,7 @@ A second reading of the plan found three more cases. Each was checked with the s
      - The current budget holds only because ngspice leaves ``res_xhigh_po`` flat over temperature. With the kit's declared tc1 and tc2, a resistor at 205 °C has 0.646 of its 27 °C value (an ngspice run of a plain resistor carrying them). Every current set by a resistor then grows by about 1.55, and a hand calculation on the plan's current budget puts the total at the ``iq`` bench's worst point near 27.5 µA against 25 µA.
      - medium
      - Run ``iq`` a second time at ff with the declared tc1 and tc2 applied, hold it to 25 µA too, and size IB and the branch currents so that both runs pass.
-     - Not built yet. The rule is in the ``puktrip:bench:iq`` row of ``signoff/pending``.
+     - ``make restc`` runs ``iq`` at tt, ss and ff with every ``res_xhigh_po`` rewritten to carry the declared TC and holds it to 25 µA. On behavioural cells, ``cargo test --release --test restc_monitor`` reads a plain unit at 205 °C within 0.1 % of its hand value, and fails a monitor that reads 23.9993 µA with flat resistors and 25.3165 µA with the declared TC. Open with ``tsd_monitor`` and ``tsd_bandgap``, as the ``puktrip:study:restc`` row of ``signoff/pending`` says.
    * - C2
      - A ±100 mV set pulse at VBG can miss a hysteresis width that is too wide. The pulse moves a tap by its share of VBG, and where that is less than the true width, the bench reads a narrower band. With the sensor as ``puktrip size specs/tsd.toml`` sizes it (one W0p68L0p68), the 185 °C tap is 38 % of VBG, so the pulse reaches 21.7 °C against a predicted width of 15.7 °C. The case does not fail for this sizing, but an array of eight PNPs would make it fail.
      - high
@@ -84,7 +84,7 @@ A second reading of the plan found three more cases. Each was checked with the s
      - At power-up inside the hysteresis band, the state of TSD depends on whether V_REF or V_NTC settles first. A dip during a real shutdown can then re-enable the load before the die has cooled.
      - medium
      - State the power-up state, hold the comparator's feedback in it until VBG and IB have settled, and add a ``startup`` run at 165 °C with CODE 01.
-     - Not built yet. The rule is in the ``puktrip:bench:startup`` row of ``signoff/pending``.
+     - The ``startup`` bench of ``src/startup.rs`` ramps VDD at −40, 27 and 200 °C, at the middle of CODE 01's band as ``hyst`` measures it, and there with VBG held 500 mV low past the longest hold. On behavioural cells, ``cargo test --release --test startup_loop`` passes a good hold and fails a hold that does nothing (``tsd_hold_vbglow`` 0 against at least 0.9), a hold that watches VBG (``tsd_decided_vbglow`` 1 against at most 0.1) and a hold without its delay. Open with ``tsd_monitor``, as the ``puktrip:bench:startup`` row of ``signoff/pending`` says.
 
 Review of the landed cells
 --------------------------

@@ -81,6 +81,17 @@ The kit sets the PNP's saturation current in its resistor corner files. At a fix
 
 `src/hyst.rs` writes the `hyst` bench of `tsd_monitor` with its bandgap. The bench waits for both cells, so `puktrip build` does not write it yet and sign-off does not run it. You can run its method on a behavioural loop with `cargo test --release --test hyst_loop`.
 
+The `hyst`, `iq` and `startup` benches wire the two cells alike, and `src/wiring.rs` holds that wiring in one place. The bandgap's ports are taken as `tsd_bandgap VDD VSS VBG IB`, with IB the drain of its sink.
+
+| Bench net | Connects |
+|---|---|
+| `vdd` | the supply source |
+| `vddmonitor`, `vddbandgap` | each cell's VDD, through a zero-volt source that reads its supply current |
+| `vbg` | the monitor's VBG pin, behind the set source `vset` |
+| `vbgcore` | the bandgap's VBG, ahead of the set source |
+| `ib`, `ibsink` | the monitor's and the bandgap's IB, joined by the sense source `vibsense` |
+| `code0`, `code1`, `tsd` | the monitor's CODE inputs at VDD logic and its output |
+
 The bench finds the trip and the release of each code by bisection over the sweep window, which runs from the lowest code minus 35 °C to the highest code plus 20 °C. Each step is a 53 µs transient at one temperature. A source in series with the VBG pin first pulses by −500 mV to release TSD or by +500 mV to trip it, and then returns to zero. TSD at the end of the step tells whether the state holds. The trip is where a released start turns tripped, and the release is where a tripped start falls back. The bench takes the window's two ends and then 11 halvings, which resolve 0.04 °C over the 75 °C window of the default codes. A `.dc temp` sweep cannot do this, because ngspice solves each temperature afresh and keeps no state.
 
 | Figure | Meaning |
@@ -121,6 +132,84 @@ The set-state check matters most. A pulse that cannot move the comparator past t
 | `supply_load.spice` | 10 kΩ across the supply | rail check, every figure 1e9 |
 | `bias_no_ib.spice`, `bias_stuck.spice` | no IB, or a bandgap stuck at zero current | bandgap check, every figure 1e9 |
 | `trip_past_window.spice`, `release_past_window.spice` | trip 0.1 °C above or release 0.1 °C below the window | that code's figures 1e9 |
+
+## The quiescent current bench
+
+`src/iq.rs` writes the `iq` bench, which reads the supply current of `tsd_monitor` and `tsd_bandgap` in both states from −40 to 205 °C in 5 °C steps, with CODE 00 selected. Like `hyst`, it waits for both cells. You can run it on behavioural cells with `cargo test --release --test iq_loop`.
+
+At each temperature two transients run, each after a set pulse at the VBG pin. A pulse of −500 mV sets TSD released, as in `hyst`. A pulse of +1.5 V sets it tripped, because +500 mV moves the tap of CODE 00 by only about 0.2 V, while V_NTC at −40 °C lies about 0.36 V above its value at 165 °C. Each transient is read twice, in the last 2 µs of the pulse, while the pulse holds the state, and in the last 2 µs of the transient, when the pin is back at VBG and TSD is in the state that holds there. Each reading prints one `iq point` line with TSD and five branches.
+
+| Branch | Current |
+|---|---|
+| `supply` | the whole supply current |
+| `monitor`, `bandgap` | each cell's share of it |
+| `ladder` | the current into the VBG pin |
+| `ib` | the current drawn out of the IB pin |
+
+During the tripped pulse the VBG pin stands 1.5 V high, so the ladder draws about 1.25 times more than at rest, and a bandgap that sources it from VDD raises that reading by as much. The figure `iq_max` is the largest supply current of all readings, in µA. A transient fails the run, and `iq_max` reads 1e9, when TSD has not reached the set state before the pulse ends, when TSD ends between 10 % and 90 % of VDD, when the bandgap is not up, or when a node leaves the rails. So does a sweep in which TSD ends tripped at no temperature or released at none. The reader checks that every temperature has its four readings, that the supply equals the sum of the two cells, and that `iq_max` is the largest supply printed.
+
+### Behavioural cells
+
+`tests/cases/iq/monitor_model.spice` puts a PTAT bias current, the peaking source's 2.5 µA while TSD is high and a 2 MΩ ladder on the loop of `hyst`. `tests/cases/bandgap/model.spice` is a bandgap whose VBG buffer draws its output current from VDD, with a PTAT IB and a PTAT core current of 4 µA at 175 °C. At 5.5 V `iq_max` reads 15.7537 µA, held tripped at 205 °C, against 15.753 µA by hand, and every one of the 200 readings lies within 0.2 % of its hand value.
+
+| Case | Circuit | Result |
+|---|---|---|
+| `inside.spice`, `past.spice` | bias set for 24.95 and 25.06 µA at the worst point | `iq_max` 24.9508 µA passes, 25.0574 µA fails |
+| `cold_worst.spice` | bias current that falls as T⁻³ | worst held tripped at −40 °C, 19.45 µA |
+| `weak_pulse.spice` | the pulse moves the reference by 45 mV | tripped state not reached, `iq_max` 1e9 |
+| `stuck_tripped.spice` | CODE 00 reference at the V_NTC of −100 °C | released state not reached, `iq_max` 1e9 |
+| `supply_load.spice` | 10 kΩ across the supply | rail check, `iq_max` 1e9 |
+| `bandgap/dead.spice` | a bandgap that never starts | bandgap check, `iq_max` 1e9 |
+
+## The start-up bench
+
+`src/startup.rs` writes the `startup` bench. Each run ramps VDD from 0 to the bench's supply in 10 µs with CODE 01 selected and lasts 100 µs. Like `hyst`, the bench waits for both cells. You can run it on behavioural cells with `cargo test --release --test startup_loop`.
+
+| Run | Temperature | TSD after the hold |
+|---|---|---|
+| `m40`, `27` | −40 and 27 °C | falls once, below release |
+| `200` | 200 °C | stays high, above trip |
+| `band` | the middle of CODE 01's band | stays high |
+| `vbglow` | the middle of CODE 01's band, VBG held 500 mV low by the set source until 70 µs | falls once while VBG is still low |
+
+You pass the middle of the band in. `startup::band_middle` takes it from a `hyst` run at the same corner and supply, and refuses a run that failed or found no trip or release of CODE 01. A fixed 165 °C would fail a legal part whose trip error exceeds ΔH − 10 °C.
+
+Each run prints its figures as `name = value` under the run's name, and `startup::rows` gives the bounds of each, so that each can stand as a row. TSD is read as a share of VDD.
+
+| Figure | Runs | Bounds | Meaning |
+|---|---|---|---|
+| `tsd_hold_RUN` | all | at least 0.9 | least TSD in the 2 µs after the ramp |
+| `tsd_end_RUN` | `m40`, `27` | −0.1 to 0.1 | TSD over the last 2 µs |
+| `tsd_end_RUN` | `200`, `band` | at least 0.9 | TSD over the last 2 µs |
+| `tsd_decided_vbglow` | `vbglow` | −0.1 to 0.1 | TSD in the 2 µs before VBG comes up |
+| `tsd_edges_RUN` | all | 1 where TSD falls, else 0 | crossings of VDD/2 after the ramp |
+| `hold_us_RUN` | `m40`, `27`, `vbglow` | 2 to 50 µs | time from the ramp's end until TSD falls |
+| `vbg_RUN` | all | at least 0.8 of the specification's VBG | VBG at the bandgap's output over the last 2 µs |
+| `vbg_settle_mv_RUN` | all | at most 5 mV | largest move of VBG from the comparator's decision to the end |
+
+The decision is TSD's fall where it falls, and otherwise 60 µs, the end of the longest hold allowed. `hold_us` resolves the bench's largest time step of 0.5 µs. A run whose last point leaves the rails prints every figure outside its bounds. The released rows carry a lower bound as well, because a released TSD reads a few nV below zero, and sign-off fails a figure that meets a lone maximum only by being negative.
+
+### Behavioural cells
+
+`tests/cases/startup/loop.spice` adds a power-on hold to the loop of `hyst`. The hold drives the comparator's output high until VDD is above 2.8 V, IB is above 0.3 µA and a delay of 20 µs·ln 2 has run out. The `hyst` bench on this loop at 3.5 V puts the middle of CODE 01's band at 167.500 °C, and with it every figure of the good loop holds. TSD falls 12.25 µs after the ramp against 11.86 µs by hand, and VBG moves by 0.148 mV after the fall against 0.151 mV by hand.
+
+| Case | Wrong circuit | Figures that fail |
+|---|---|---|
+| `no_hold.spice` | the hold does nothing | `tsd_hold`, `tsd_edges` and `hold_us` of every falling run, `tsd_hold_band` and `tsd_end_band` |
+| `watch_vbg.spice` | the hold also waits for 1 V at the VBG pin | `tsd_decided_vbglow`, `tsd_edges_vbglow` and `hold_us_vbglow`; the `hyst` bench on it fails its released sets |
+| `no_delay.spice` | the hold has no delay and ends before the ramp does | `tsd_hold` of every run but `200`, `tsd_edges` and `hold_us` of the falling runs, and `tsd_end_band` |
+| `hold_past.spice`, `hold_inside.spice` | delays that end the hold 50.75 and 49.75 µs after the ramp | `hold_us` of the falling runs, and nothing |
+| `bandgap/dead.spice` | a bandgap that never starts | `vbg` of every run, and every figure of the falling runs but `tsd_hold` and `vbg_settle_mv` |
+| `bandgap/slow.spice` | a bandgap that settles with 20 µs | `vbg_settle_mv` of every run, `tsd_edges_200`, `tsd_end_band` and `tsd_edges_band` |
+| `supply_load.spice` | 10 kΩ across the supply | every figure |
+
+## The resistor TC study of the monitor
+
+`make restc` runs `puktrip restc specs/tsd.toml`, which repeats `hyst` and `iq` with every `sky130_fd_pr__res_xhigh_po` instance of the monitor and the bandgap replaced by a plain resistor carrying the kit's declared tc1 and tc2. `Replacement::rewrite_deck` in `src/restc.rs` rewrites a whole deck, cells and bench, as `make peak-restc` does for the peaking source. It measures each unit at the corner at 27 °C, checks each plain resistor in ngspice against its unit and its TC, and refuses a deck that holds no kit resistor or keeps one after the rewrite.
+
+At each corner of the specification, the study runs `hyst` at 3.5, 4.5 and 5.5 V and `iq` at 5.5 V, and holds `trip_err`, `dh`, `dh_spread` and `iq_max` to the limits of their locked rows. It writes `doc/restc.md`, then stops with an error when a row fails. It reads every netlist in `build/cells/`, and until `tsd_monitor` and `tsd_bandgap` are built it stops with a message that names the missing netlist.
+
+`cargo test --release --test restc_monitor` runs the study on behavioural cells with 17 kit units. At 205 °C a plain unit reads 81515.3 Ω in ngspice against 126172.0 Ω·0.646065 = 81515.3 Ω by hand. `iq_max` reads 18.1253, 17.7808 and 18.6067 µA at tt, ss and ff, each as the hand figure gives it, and a monitor whose `iq_max` is 23.9993 µA with flat resistors reads 25.3165 µA with the declared TC and fails the row.
 
 ## Requirements
 
@@ -179,6 +268,7 @@ You can also run each step alone.
 | `puktrip tile specs/tsd.toml` | write GDS and LEF from the last sizing |
 | `puktrip build specs/tsd.toml` | size, then write every view |
 | `puktrip peak-restc specs/tsd.toml` | run the peak bench's temperature sweep with the kit's declared resistor TC and write `doc/peak_restc.md` (`make peak-restc`) |
+| `puktrip restc specs/tsd.toml` | run the monitor's `hyst` and `iq` benches with the kit's declared resistor TC and write `doc/restc.md` (`make restc`) |
 
 ## Testing and sign-off
 
