@@ -11,16 +11,24 @@ pub use crate::wiring::{BANDGAP_IB_NET, BANDGAP_VBG_NET, MONITOR_WIRING};
 /// Set pulse at the VBG pin, in V: positive sets tripped, negative released
 pub const SET_PULSE_V: f64 = 0.5;
 /// Delay, edges and flat top of the set pulse, in s
-pub const SET_DELAY_S: f64 = 1e-6;
-pub const SET_EDGE_S: f64 = 1e-6;
-pub const SET_WIDTH_S: f64 = 20e-6;
+///
+/// The sized cells with a fast comparator settle within 2 us of either edge
+/// at tt, 4.5 V and 148.75 C. Node B then still climbs towards VDD through
+/// R1 for tens of microseconds, but M2 and M3 are off by then.
+pub const SET_DELAY_S: f64 = 0.5e-6;
+pub const SET_EDGE_S: f64 = 0.5e-6;
+pub const SET_WIDTH_S: f64 = 5e-6;
 /// Last part of the flat top, in s, in which TSD must already hold the set state
-pub const SET_CHECK_S: f64 = 2e-6;
+pub const SET_CHECK_S: f64 = 1e-6;
 /// Time after the pulse in which the state either holds or falls back, in s
-pub const SETTLE_S: f64 = 30e-6;
+pub const SETTLE_S: f64 = 10e-6;
 /// Print step and largest time step of each transient, in s
+///
+/// At 0.5 us the sized cells with a fast comparator jumped at the set edge
+/// into a state with HYST at 6 V and the supply sinking 21 mA, at tt, 4.5 V
+/// and 148.75 C; at 0.2 us they settle as they should.
 pub const PRINT_STEP_S: f64 = 0.1e-6;
-pub const STEP_MAX_S: f64 = 0.5e-6;
+pub const STEP_MAX_S: f64 = 0.2e-6;
 
 /// Halvings of the window after its two ends, 0.04 C over a 75 C window
 ///

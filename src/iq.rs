@@ -452,8 +452,8 @@ mod tests {
     #[test]
     fn readings_lie_in_the_pulse_and_at_the_end() {
         let text = deck();
-        assert!(text.contains("let heldwindow = (time ge 2e-5) * (time le 2.2e-5)\n"), "{text}");
-        assert!(text.contains("let endwindow = time ge 5.1e-5\n"));
+        assert!(text.contains("let heldwindow = (time ge 5e-6) * (time le 6e-6)\n"), "{text}");
+        assert!(text.contains("let endwindow = time ge 1.55e-5\n"));
         assert!(text.contains("let heldsupply = mean((-i(vdd))*heldwindow)/mean(heldwindow)*1e6\n"));
         assert!(text.contains("let endladder = mean((-i(vset))*endwindow)/mean(endwindow)*1e6\n"));
         assert!(text.contains(

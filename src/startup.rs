@@ -180,7 +180,7 @@ fn run_lines(spec: &Spec, run: &Run, rails: &Rails) -> String {
     let pulse = if run.vbg_low() {
         format!("[ -{SET_PULSE_V} 0 {} {SET_EDGE_S:e} {SET_EDGE_S:e} 1 2 ]", number(vbg_release_s()))
     } else {
-        "[ 0 0 0 1e-6 1e-6 1 2 ]".to_string()
+        "[ 0 0 0 5e-7 5e-7 1 2 ]".to_string()
     };
     let ramp_end = number(ramp_end_s());
     let hold_end = number(ramp_end_s() + HOLD_MIN_S);
@@ -393,9 +393,9 @@ mod tests {
     #[test]
     fn only_the_last_run_holds_vbg_low_past_the_longest_hold() {
         let text = deck();
-        assert_eq!(text.matches("alter @vset[pulse] = [ 0 0 0 1e-6 1e-6 1 2 ]").count(), 4);
-        let low = text.find("alter @vset[pulse] = [ -0.5 0 7e-5 1e-6 1e-6 1 2 ]").expect("VBG-low run");
-        assert!(low > text.rfind("[ 0 0 0 1e-6").unwrap());
+        assert_eq!(text.matches("alter @vset[pulse] = [ 0 0 0 5e-7 5e-7 1 2 ]").count(), 4);
+        let low = text.find("alter @vset[pulse] = [ -0.5 0 7e-5 5e-7 5e-7 1 2 ]").expect("VBG-low run");
+        assert!(low > text.rfind("[ 0 0 0 5e-7").unwrap());
         assert!(vbg_release_s() > RAMP_S + HOLD_MAX_S);
         assert!(STOP_S > vbg_release_s() + READING_S);
     }

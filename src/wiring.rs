@@ -34,6 +34,28 @@ pub fn bandgap_instance() -> String {
     format!("Xbandgap {} {BANDGAP}", BANDGAP_WIRING.join(" "))
 }
 
+/// Instance of the peaking source inside tsd_monitor
+pub const PEAK_INSTANCE: &str = "xpeak";
+
+/// Node guesses of the peaking source inside the monitor
+///
+/// The 5 V models have a false operating point of that cell, so every bench
+/// of the real monitor guides it as the peak bench does. A behavioural
+/// monitor must go without them, because ngspice refuses a guess that
+/// holds an expression when its node does not exist.
+pub fn monitor_guesses() -> String {
+    let guesses: Vec<String> = crate::bench::PEAK_NODESETS
+        .iter()
+        .map(|(net, below)| format!("v(xdut.{PEAK_INSTANCE}.{net})={{vdd-{below}}}"))
+        .collect();
+    format!("* Node guesses of the peaking source\n.nodeset {}", guesses.join(" "))
+}
+
+/// Bandgap lines of a bench of the real monitor: the bandgap and the guesses
+pub fn real_bandgap_lines() -> String {
+    format!("{}\n\n{}", bandgap_instance(), monitor_guesses())
+}
+
 /// Monitor ports that a rail check probes, the rails left out
 pub fn port_probes() -> Vec<String> {
     MONITOR_WIRING.iter().filter(|net| **net != "0" && **net != MONITOR_WIRING[0]).map(|net| net.to_string()).collect()
@@ -97,6 +119,8 @@ mod tests {
         assert!(text.starts_with("Vdd vdd 0 {vdd}\n"));
         assert!(text.contains("\nvsensemonitor vdd vddmonitor 0\nvsensebandgap vdd vddbandgap 0\n"));
         assert!(text.contains("\nXdut vddmonitor 0 vbg ib code0 code1 tsd tsd_monitor\n"));
+        let real = circuit("Vdd vdd 0 {vdd}", MONITOR, &real_bandgap_lines());
+        assert!(real.contains("\n.nodeset v(xdut.xpeak.b)={vdd-0.7} "), "{real}");
         assert!(text.contains("\nXbandgap vddbandgap 0 vbgcore ibsink tsd_bandgap\n"));
         assert!(text.contains("\nvset vbg vbgcore PULSE(0 0 "));
         assert!(text.contains("\nvibsense ib ibsink 0\n"));

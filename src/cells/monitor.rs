@@ -171,6 +171,12 @@ mod tests {
     }
 
     #[test]
+    fn benches_guess_the_peaking_source_by_its_instance_name() {
+        let peak = monitor_instances().into_iter().find(|instance| instance.cell == "tsd_peak").expect("peak");
+        assert_eq!(format!("x{}", peak.name), crate::wiring::PEAK_INSTANCE);
+    }
+
+    #[test]
     fn a_missing_or_unknown_port_is_refused() {
         let mut instance = monitor_instances().remove(4);
         instance.nets.retain(|(port, _)| *port != "EN");
