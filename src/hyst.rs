@@ -10,14 +10,19 @@ pub use crate::wiring::{BANDGAP_IB_NET, BANDGAP_VBG_NET, MONITOR_WIRING};
 
 /// Set pulse at the VBG pin, in V: positive sets tripped, negative released
 pub const SET_PULSE_V: f64 = 0.5;
-/// Delay, edges and flat top of the set pulse, in s
+/// Flat top and falling edge of the set pulse, in s
 ///
-/// The sized cells with a fast comparator settle within 2 us of either edge
-/// at tt, 4.5 V and 148.75 C. Node B then still climbs towards VDD through
-/// R1 for tens of microseconds, but M2 and M3 are off by then.
-pub const SET_DELAY_S: f64 = 0.5e-6;
-pub const SET_EDGE_S: f64 = 0.5e-6;
+/// The pulse starts at its set level, so that each step's operating point
+/// already lies in the set state, far from the comparator's threshold. A
+/// pulse that rose from zero left ngspice to solve the ambiguous state first,
+/// and near the trip it found a false point with HYST at -402 V and the
+/// supply carrying 3 mA, which the voltage coefficient of the kit's
+/// resistor model allows. The sized cells with a fast comparator settle
+/// within 2 us of the edge at tt, 4.5 V and 148.75 C. Node B then still
+/// climbs towards VDD through R1 for tens of microseconds, but M2 and M3 are
+/// off by then.
 pub const SET_WIDTH_S: f64 = 5e-6;
+pub const SET_EDGE_S: f64 = 0.5e-6;
 /// Last part of the flat top, in s, in which TSD must already hold the set state
 pub const SET_CHECK_S: f64 = 1e-6;
 /// Time after the pulse in which the state either holds or falls back, in s
@@ -70,7 +75,12 @@ pub fn number(value: f64) -> String {
 
 /// Time at which the set pulse starts to fall, in s
 pub fn set_end_s() -> f64 {
-    SET_DELAY_S + SET_EDGE_S + SET_WIDTH_S
+    SET_WIDTH_S
+}
+
+/// Vector of the set source's pulse for a set level, in ngspice's order
+pub fn set_pulse(level_v: f64) -> String {
+    format!("[ {level_v} 0 {SET_WIDTH_S:e} {SET_EDGE_S:e} {SET_EDGE_S:e} 1 2 ]")
 }
 
 /// Length of each transient, in s
@@ -215,9 +225,9 @@ end
 /// halving finds the trip of released starts and the release of tripped ones.
 fn search_lines(spec: &Spec, search: Search, index: usize, label: &str, bias: &BiasUp, rails: &Rails) -> String {
     let (low, high) = spec.window_c();
-    let pulse = search.pulse_v();
+    let pulse = set_pulse(search.pulse_v());
     format!(
-        "alter @vset[pulse] = [ 0 {pulse} {SET_DELAY_S:e} {SET_EDGE_S:e} {SET_EDGE_S:e} {SET_WIDTH_S:e} 1 ]
+        "alter @vset[pulse] = {pulse}
 let const.low = {low}
 let const.high = {high}
 let const.point = 0
@@ -553,8 +563,8 @@ mod tests {
         let mut from = 0;
         for (index, select) in selects.iter().enumerate() {
             from += text[from..].find(select).unwrap_or_else(|| panic!("code {index} is not selected in order"));
-            let trip = from + text[from..].find("alter @vset[pulse] = [ 0 -0.5 ").expect("released set pulse");
-            let release = from + text[from..].find("alter @vset[pulse] = [ 0 0.5 ").expect("tripped set pulse");
+            let trip = from + text[from..].find("alter @vset[pulse] = [ -0.5 0 ").expect("released set pulse");
+            let release = from + text[from..].find("alter @vset[pulse] = [ 0.5 0 ").expect("tripped set pulse");
             assert!(trip < release, "code {index}: the release search runs before the trip search");
             assert!(text[from..].contains(&format!("let const.trip[{index}] = ")));
             assert!(text[from..].contains(&format!("let const.release[{index}] = ")));
@@ -590,10 +600,10 @@ mod tests {
     #[test]
     fn set_check_ends_when_the_pulse_starts_to_fall() {
         let text = deck();
-        let end = number(SET_DELAY_S + SET_EDGE_S + SET_WIDTH_S);
+        let end = number(SET_WIDTH_S);
         assert!(text.contains(&format!("(time le {end})")));
-        assert!(text.contains(&format!("1 ]\nlet const.low")));
-        let stop = number(SET_DELAY_S + 2.0 * SET_EDGE_S + SET_WIDTH_S + SETTLE_S);
+        assert!(text.contains(&format!("1 2 ]\nlet const.low")));
+        let stop = number(SET_EDGE_S + SET_WIDTH_S + SETTLE_S);
         assert!(text.contains(&format!("\ntran {PRINT_STEP_S:e} {stop} 0 {STEP_MAX_S:e}\n")));
     }
 

@@ -1,7 +1,7 @@
 //! Quiescent current bench
 
 use crate::bench::{Rails, FAILED_HIGH};
-use crate::hyst::{self, number, PRINT_STEP_S, SET_CHECK_S, SET_DELAY_S, SET_EDGE_S, SET_PULSE_V, SET_WIDTH_S, STEP_MAX_S};
+use crate::hyst::{self, number, PRINT_STEP_S, SET_CHECK_S, SET_PULSE_V, STEP_MAX_S};
 use crate::measure::printed_all;
 use crate::netlist::generated;
 use crate::spec::Spec;
@@ -79,10 +79,11 @@ fn step(tripped: bool, pulse_v: f64, bias: (f64, f64), rails: &Rails) -> String 
     let point = "$&const.celsius C";
     let set_end = hyst::set_end_s();
     let stop = hyst::step_stop_s();
+    let pulse = hyst::set_pulse(pulse_v);
     format!(
         "
 * Set TSD {intent} and read every branch
-alter @{source}[pulse] = [ 0 {pulse_v} {SET_DELAY_S:e} {SET_EDGE_S:e} {SET_EDGE_S:e} {SET_WIDTH_S:e} 1 ]
+alter @{source}[pulse] = {pulse}
 option temp=$&const.celsius
 tran {PRINT_STEP_S:e} {stop_text} 0 {STEP_MAX_S:e}
 let supply = v(vdd)[length(time)-1]
@@ -417,8 +418,8 @@ mod tests {
     fn each_temperature_runs_both_pulses() {
         let text = deck();
         assert_eq!(text.matches("\ntran ").count(), 2);
-        let released = text.find("alter @vset[pulse] = [ 0 -0.5 ").expect("released pulse");
-        let tripped = text.find("alter @vset[pulse] = [ 0 1.5 ").expect("tripped pulse");
+        let released = text.find("alter @vset[pulse] = [ -0.5 0 ").expect("released pulse");
+        let tripped = text.find("alter @vset[pulse] = [ 1.5 0 ").expect("tripped pulse");
         assert!(released < tripped);
         assert!(text[released..tripped].contains("did not reach the released state"));
         assert!(text[tripped..].contains("did not reach the tripped state"));
@@ -452,8 +453,8 @@ mod tests {
     #[test]
     fn readings_lie_in_the_pulse_and_at_the_end() {
         let text = deck();
-        assert!(text.contains("let heldwindow = (time ge 5e-6) * (time le 6e-6)\n"), "{text}");
-        assert!(text.contains("let endwindow = time ge 1.55e-5\n"));
+        assert!(text.contains("let heldwindow = (time ge 4e-6) * (time le 5e-6)\n"), "{text}");
+        assert!(text.contains("let endwindow = time ge 1.45e-5\n"));
         assert!(text.contains("let heldsupply = mean((-i(vdd))*heldwindow)/mean(heldwindow)*1e6\n"));
         assert!(text.contains("let endladder = mean((-i(vset))*endwindow)/mean(endwindow)*1e6\n"));
         assert!(text.contains(

@@ -1,6 +1,6 @@
 //! Bench wiring of the monitor and its bandgap
 
-use crate::hyst::{SET_DELAY_S, SET_EDGE_S, SET_WIDTH_S};
+use crate::hyst::{SET_EDGE_S, SET_WIDTH_S};
 
 /// Subcircuit of the monitor
 pub const MONITOR: &str = "tsd_monitor";
@@ -93,7 +93,7 @@ Xdut {wiring} {monitor}
 {bandgap}
 
 * Set source in series with the VBG pin, and IB sense
-{SET_SOURCE} vbg {BANDGAP_VBG_NET} PULSE(0 0 {SET_DELAY_S:e} {SET_EDGE_S:e} {SET_EDGE_S:e} {SET_WIDTH_S:e} 1)
+{SET_SOURCE} vbg {BANDGAP_VBG_NET} PULSE(0 0 {SET_WIDTH_S:e} {SET_EDGE_S:e} {SET_EDGE_S:e} 1 2)
 {IB_SENSE} ib {BANDGAP_IB_NET} 0
 
 * CODE inputs at VDD logic
