@@ -96,7 +96,7 @@ The `hyst`, `iq` and `startup` benches wire the two cells alike, and `src/wiring
 | `ib`, `ibsink` | the monitor's and the bandgap's IB, joined by the sense source `vibsense` |
 | `code0`, `code1`, `tsd` | the monitor's CODE inputs at VDD logic and its output |
 
-The bench finds the trip and the release of each code by bisection over the sweep window, which runs from the lowest code minus 35 °C to the highest code plus 20 °C. Each step is a 53 µs transient at one temperature. A source in series with the VBG pin first pulses by −500 mV to release TSD or by +500 mV to trip it, and then returns to zero. TSD at the end of the step tells whether the state holds. The trip is where a released start turns tripped, and the release is where a tripped start falls back. The bench takes the window's two ends and then 11 halvings, which resolve 0.04 °C over the 75 °C window of the default codes. A `.dc temp` sweep cannot do this, because ngspice solves each temperature afresh and keeps no state.
+The bench finds the trip and the release of each code by bisection over the sweep window, which runs from the lowest code minus 35 °C to the highest code plus 20 °C. Each step is a 15.5 µs transient at one temperature. A source in series with the VBG pin starts at −500 mV to release TSD or at +500 mV to trip it, so that the step's operating point already lies in the set state, and returns to zero after 5 µs. TSD at the end of the step tells whether the state holds. The trip is where a released start turns tripped, and the release is where a tripped start falls back. The bench takes the window's two ends and then 11 halvings, which resolve 0.04 °C over the 75 °C window of the default codes. A `.dc temp` sweep cannot do this, because ngspice solves each temperature afresh and keeps no state.
 
 | Figure | Meaning |
 |---|---|
@@ -110,7 +110,7 @@ The names follow the codes of your specification. Each step runs four checks, an
 
 | Check | A step fails when |
 |---|---|
-| set state | TSD is not within 10 % of the rail of the set state during the last 2 µs of the pulse |
+| set state | TSD is not within 10 % of the rail of the set state during the last microsecond of the pulse |
 | decision | TSD ends between 10 % and 90 % of VDD |
 | bandgap | VBG ends below 80 % of the specification's VBG, or IB below half of the specification's IB at the window's cold end |
 | rails | the supply current exceeds 100 µA, or a probed node leaves ground or VDD by more than 0.1 V |
@@ -141,7 +141,7 @@ The set-state check matters most. A pulse that cannot move the comparator past t
 
 `src/iq.rs` writes the `iq` bench, which reads the supply current of `tsd_monitor` and `tsd_bandgap` in both states from −40 to 205 °C in 5 °C steps, with CODE 00 selected. Like `hyst`, it waits for both cells. You can run it on behavioural cells with `cargo test --release --test iq_loop`.
 
-At each temperature two transients run, each after a set pulse at the VBG pin. A pulse of −500 mV sets TSD released, as in `hyst`. A pulse of +1.5 V sets it tripped, because +500 mV moves the tap of CODE 00 by only about 0.2 V, while V_NTC at −40 °C lies about 0.36 V above its value at 165 °C. Each transient is read twice, in the last 2 µs of the pulse, while the pulse holds the state, and in the last 2 µs of the transient, when the pin is back at VBG and TSD is in the state that holds there. Each reading prints one `iq point` line with TSD and five branches.
+At each temperature two transients run, each after a set pulse at the VBG pin. A pulse of −500 mV sets TSD released, as in `hyst`. A pulse of +1.5 V sets it tripped, because +500 mV moves the tap of CODE 00 by only about 0.2 V, while V_NTC at −40 °C lies about 0.36 V above its value at 165 °C. Each transient is read twice, in the last microsecond of the pulse, while the pulse holds the state, and in the last microsecond of the transient, when the pin is back at VBG and TSD is in the state that holds there. Each reading prints one `iq point` line with TSD and five branches.
 
 | Branch | Current |
 |---|---|
