@@ -421,6 +421,9 @@ pub fn hyst(spec: &Spec, monitor: &str, bias: &str, probes: &[String]) -> String
 * Skip printing each transient's initial solution
 option noinit
 
+* Solve each operating point by source stepping from zero
+{solver}
+
 * Keep the results in the constants plot, which every analysis leaves alone
 {declarations}{control}
 * Print the figures
@@ -433,6 +436,7 @@ option noinit
         low_pct = 100.0 * LOGIC_LOW,
         high_pct = 100.0 * LOGIC_HIGH,
         declarations = declarations(spec, &rails),
+        solver = wiring::SOLVER_OPTIONS,
         figures = figures(spec),
     )
 }

@@ -149,6 +149,9 @@ pub fn iq(spec: &Spec, monitor: &str, bandgap: &str, probes: &[String]) -> Strin
 * Skip printing each transient's initial solution
 option noinit
 
+* Solve each operating point by source stepping from zero
+{solver}
+
 * Keep the results in the constants plot, which every analysis leaves alone
 let iqmax = 0
 let worstc = 0
@@ -190,6 +193,7 @@ echo \"iq_max = $&iqmax\"
         bandgap_name = wiring::BANDGAP,
         generated = generated(&spec.path),
         circuit = wiring::circuit("Vdd vdd 0 {vdd}", monitor, bandgap),
+        solver = wiring::SOLVER_OPTIONS,
         reading_us = READING_S * 1e6,
         setup = rails.setup(&[RAIL_GROUP.to_string()]),
         code1 = bit1 as u8,

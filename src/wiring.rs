@@ -51,6 +51,14 @@ pub fn monitor_guesses() -> String {
     format!("* Node guesses of the peaking source\n.nodeset {}", guesses.join(" "))
 }
 
+/// Control lines that make each operating point start from zero supply
+///
+/// Dynamic gmin stepping landed on a false point of the sized cells, HYST at
+/// -402 V with the supply carrying 3 mA, even with the VBG pin held 0.5 V
+/// high (tt, 4.5 V, 150.508 C). Twenty source steps from zero follow the
+/// cells as they power up and find the real point.
+pub const SOLVER_OPTIONS: &str = "option gminsteps=0 srcsteps=20";
+
 /// Bandgap lines of a bench of the real monitor: the bandgap and the guesses
 pub fn real_bandgap_lines() -> String {
     format!("{}\n\n{}", bandgap_instance(), monitor_guesses())
