@@ -1,6 +1,7 @@
 //! Monitor tsd_monitor
 
 use crate::netlist::generated;
+use crate::{hyst, iq, wiring};
 use crate::spec::Spec;
 
 use super::{Entry, OutputFile, SizeRun, Sized, LADDER_PORTS, PEAK_PORTS, SENSOR_PORTS};
@@ -130,7 +131,13 @@ impl Entry for Monitor {
 
     fn netlists(&self, spec: &Spec, _sized: &Sized) -> Result<Vec<OutputFile>, String> {
         let header = vec![generated(&spec.path), "top level of the monitor; the bandgap stays outside it".to_string()];
-        Ok(vec![OutputFile::new("cells", "tsd_monitor.spice", monitor_spice(&header)?.into_bytes())])
+        let bandgap = wiring::real_bandgap_lines();
+        let probes = wiring::port_probes();
+        Ok(vec![
+            OutputFile::new("cells", "tsd_monitor.spice", monitor_spice(&header)?.into_bytes()),
+            OutputFile::new("benches", "hyst.sp", hyst::hyst(spec, wiring::MONITOR, &bandgap, &probes).into_bytes()),
+            OutputFile::new("benches", "iq.sp", iq::iq(spec, wiring::MONITOR, &bandgap, &probes).into_bytes()),
+        ])
     }
 }
 

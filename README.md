@@ -83,7 +83,7 @@ The kit sets the PNP's saturation current in its resistor corner files. At a fix
 
 ## The hysteresis bench
 
-`src/hyst.rs` writes the `hyst` bench of `tsd_monitor` with its bandgap. The bench waits for both cells, so `puktrip build` does not write it yet and sign-off does not run it. You can run its method on a behavioural loop with `cargo test --release --test hyst_loop`.
+`src/hyst.rs` writes the `hyst` bench of `tsd_monitor` with its bandgap, and `puktrip build` writes it to `benches/hyst.sp`, with `benches/iq.sp` beside it. Sign-off runs them once `tsd_bandgap` exists. You can run its method on a behavioural loop with `cargo test --release --test hyst_loop`.
 
 The `hyst`, `iq` and `startup` benches wire the two cells alike, and `src/wiring.rs` holds that wiring in one place. The bandgap's ports are taken as `tsd_bandgap VDD VSS VBG IB`, with IB the drain of its sink.
 
