@@ -2,7 +2,7 @@
 
 use crate::equations::{self, TcInputs};
 use crate::measure::thermal_voltage;
-use crate::sizer::{self, ladder, peak};
+use crate::sizer::{self, comp, ladder, peak, tapsel};
 use crate::spec::Spec;
 
 /// Print the ported equations of the peaking source, then the committed eq. 13
@@ -298,4 +298,152 @@ pub fn budget(design: &ladder::LadderDesign) {
     }
     let (sigma, bound) = design.budget_total();
     println!("  {:32}  {sigma:7.2}  {bound:7.2}  against ±{} C", "total", ladder::TRIP_LIMIT_C);
+}
+
+/// Print what the kit measurements give the comparator
+pub fn comp_measurements(spec: &Spec, data: &comp::CompData) {
+    let design_c = data.design_c;
+    println!("tsd_comp measured on the kit (tt_mm, {} instances, seed {})", comp::MISMATCH_INSTANCES, comp::MISMATCH_SEED);
+    println!(
+        "  input unit {}/{} um, source {} V below the well, at {} C: sigma(V_SG) {:.3} mV, gm/I {:.2} /V",
+        comp::IN_W_NM as f64 / 1e3,
+        comp::IN_L_NM as f64 / 1e3,
+        comp::INPUT_VSB,
+        design_c,
+        data.input.sigma * 1e3,
+        data.input.gm_over_i()
+    );
+    println!(
+        "  (the kit's 5 V PMOS coefficient of 12 mV um gives {:.3} mV for this unit by area alone)",
+        12.0 / ((comp::IN_W_NM * comp::IN_L_NM) as f64 / 1e6).sqrt()
+    );
+    println!("  load stacks of {}/{} um units: in series, side by side, V_GS, sigma(V_GS) of one stack, gm/I", comp::N_W_NM as f64 / 1e3, comp::N_L_NM as f64 / 1e3);
+    for load in &data.loads {
+        println!(
+            "    {:2} {:2}  {:.3} V  {:.3} mV  {:.2} /V",
+            load.stack,
+            load.parallel,
+            load.spread.mean[1],
+            load.spread.sigma * 1e3,
+            load.spread.gm_over_i()
+        );
+    }
+    println!(
+        "  second-stage unit at the master's V_SG and V_SD = {} V: {:.3} of the master unit's current (tt, {design_c} C)",
+        data.second_vdd, data.second_ratio
+    );
+    println!(
+        "  swept from {} to {} C at tt, ss and ff, no NaN and a current rising with V_GS: {}",
+        ladder::SWEEP_TEMPS_C.0,
+        ladder::SWEEP_TEMPS_C.1,
+        data.swept.join(", ")
+    );
+    let _ = spec;
+}
+
+/// Print the sizing of the comparator
+pub fn comp_design(spec: &Spec, design: &comp::CompDesign) {
+    let s = &design.sizing;
+    println!("tsd_comp sizing");
+    println!("  offset sigma = sqrt(2) * sqrt(sigma_in^2/N + (sigma_load^2/P) * (gm_load/gm_in)^2)");
+    println!(
+        "  input pair {} x {}/{} um a side, load {} x {}/{} um in series, {} side by side, second stage {} in series, {} side by side, gate area {:.0} um2",
+        s.in_units,
+        s.in_w_nm as f64 / 1e3,
+        s.in_l_nm as f64 / 1e3,
+        s.load_stack,
+        s.n_w_nm as f64 / 1e3,
+        s.n_l_nm as f64 / 1e3,
+        s.load_parallel,
+        s.second_stack,
+        s.second_parallel,
+        design.gate_um2
+    );
+    println!(
+        "  offset sigma {:.3} mV (inputs {:.3} mV, load {:.3} mV); aimed at {:.2} mV, at most {:.2} mV",
+        design.sigma_v * 1e3,
+        design.sigma_input_v * 1e3,
+        design.sigma_load_v * 1e3,
+        comp::SIGMA_TARGET_V * 1e3,
+        comp::SIGMA_MAX_V * 1e3
+    );
+    println!(
+        "  master {} x, cascode diode {} x, tail {} x with {} cascode units, second stage {} x, all {}/{} um",
+        s.master_units,
+        s.cascode_units,
+        s.tail_units,
+        s.tail_cascode_units,
+        s.second_units,
+        s.p_w_nm as f64 / 1e3,
+        s.p_l_nm as f64 / 1e3
+    );
+    println!(
+        "  tail {:.3} uA and second stage {:.3} uA at {} C, tt, IB {} uA",
+        design.tail_a * 1e6,
+        design.second_a * 1e6,
+        spec.ib_at_c,
+        spec.ib_a * 1e6
+    );
+    println!(
+        "  supply current at ff, 205 C, {} V, tripped: {:.3} uA predicted, {:.3} uA solved (budget {:.2} uA: IB reference branch 1.3, tail and second stage 2.24, hold and logic 0.5)",
+        spec.vdd_max,
+        design.idd_predicted_a * 1e6,
+        design.idd_checked_a * 1e6,
+        comp::BUDGET_A * 1e6
+    );
+    println!("  operating points solved in ngspice: tail over IB, input V_SD, IB pin, TSD");
+    for point in &design.checks {
+        println!(
+            "    {:55} {:.3}  {:.3} V  {:.3} V  {:.3} V",
+            point.label, point.tail_ratio, point.input_vsd, point.pin_v, point.tsd_v
+        );
+    }
+    println!(
+        "  hold: IB/{} charges {} x {}/{} um of gate; delay = C V_sense / I_charger",
+        2 * s.charger_stack,
+        s.cap_units,
+        s.cap_w_nm as f64 / 1e3,
+        s.cap_l_nm as f64 / 1e3
+    );
+    for hold in &design.holds {
+        println!(
+            "    {} ({} C, {} V): sense at {:.3} V, charger {:.1} nA, delay {:.1} us (from {} to {} us)",
+            hold.corner,
+            hold.temp_c,
+            hold.vdd,
+            hold.threshold_v,
+            hold.charger_a * 1e9,
+            hold.delay_s() * 1e6,
+            comp::HOLD_MIN_S * 1e6,
+            comp::HOLD_MAX_S * 1e6
+        );
+    }
+}
+
+/// Print the sizing of the tap selector
+pub fn tapsel(spec: &Spec, design: &tapsel::TapselDesign) {
+    println!("tsd_tapsel sizing");
+    let s = &design.sizing;
+    println!(
+        "  logic NMOS {}/{} um, PMOS {}/{} um; the pass switches are logic NMOS units",
+        s.logic_n_w_nm as f64 / 1e3,
+        s.logic_n_l_nm as f64 / 1e3,
+        s.logic_p_w_nm as f64 / 1e3,
+        s.logic_p_l_nm as f64 / 1e3
+    );
+    println!(
+        "  switch on-resistance {:.1} kohm at ss, {} C, {} V; off leakage {:.3e} A at ff, {} C, {} V",
+        design.on_ohm / 1e3,
+        tapsel::LEAK_TEMP_C,
+        spec.vdd_min,
+        design.leak_a,
+        tapsel::LEAK_TEMP_C,
+        spec.vdd_max
+    );
+    println!(
+        "  VREF error = 3 x leakage x (R_on + R_tap), R_tap at most {:.1} kohm: {:.5} mV (at most {:.3} mV)",
+        design.tap_ohm / 1e3,
+        design.error_v * 1e3,
+        tapsel::TAP_ERROR_SHARE * tapsel::TAP_ERROR_MAX_V * 1e3
+    );
 }

@@ -6,13 +6,17 @@ use crate::circuit::ResWidth;
 use crate::sizer;
 use crate::spec::Spec;
 
+mod comp;
 mod ladder;
 mod peak;
 mod sensor;
+mod tapsel;
 
+pub use comp::{comp_cell, Comp, CompDevice, CompSizing, COMP_PORTS};
 pub use ladder::{ladder_cell, Ladder, LadderSizing, LADDER_PORTS};
 pub use peak::{peak_cell, Peak, PeakDevice, PeakSizing, PEAK_PORTS};
 pub use sensor::{sensor_cell, Sensor, SensorSizing, SENSOR_PORTS};
+pub use tapsel::{selected_taps, tapsel_cell, Tapsel, TapselDevice, TapselSizing, TAPSEL_PORTS};
 
 /// Resistor unit width used throughout
 pub const RES_WIDTH: ResWidth = ResWidth::W069;
@@ -40,11 +44,13 @@ pub struct SizeRun<'a> {
     pub peak: Option<sizer::peak::PeakDesign>,
     pub ladder_data: Option<sizer::ladder::LadderData>,
     pub chain: Option<sizer::ladder::LadderDesign>,
+    pub comp: Option<sizer::comp::CompDesign>,
+    pub tapsel: Option<sizer::tapsel::TapselDesign>,
 }
 
 impl<'a> SizeRun<'a> {
     pub fn new(spec: &'a Spec, runs: PathBuf) -> SizeRun<'a> {
-        SizeRun { spec, runs, peak_data: None, peak: None, ladder_data: None, chain: None }
+        SizeRun { spec, runs, peak_data: None, peak: None, ladder_data: None, chain: None, comp: None, tapsel: None }
     }
 }
 
@@ -65,8 +71,8 @@ pub trait Entry {
 }
 
 /// Every cell, in the order in which it is sized
-pub fn entries() -> [&'static dyn Entry; 3] {
-    [&Peak, &Sensor, &Ladder]
+pub fn entries() -> [&'static dyn Entry; 5] {
+    [&Peak, &Sensor, &Ladder, &Comp, &Tapsel]
 }
 
 /// What the sizer saves for the view writers
@@ -90,6 +96,13 @@ pub struct Sized {
     pub total_ohm: f64,
     /// Predicted hysteresis width of each code, in C
     pub dh_c: Vec<f64>,
+    pub comp: CompSizing,
+    /// Predicted offset sigma in mV, and tail current at the bias temperature in A
+    pub comp_sigma_mv: f64,
+    pub comp_tail_a: f64,
+    pub tapsel: TapselSizing,
+    /// Predicted error of VREF against its tap at the leakage point, in mV
+    pub tapsel_error_mv: f64,
 }
 
 impl Sized {
@@ -99,6 +112,8 @@ impl Sized {
         let data = run.peak_data.as_ref().ok_or_else(|| missing("tsd_peak"))?;
         let design = run.peak.as_ref().ok_or_else(|| missing("tsd_peak"))?;
         let chain = run.chain.as_ref().ok_or_else(|| missing("tsd_sensor"))?;
+        let comp = run.comp.as_ref().ok_or_else(|| missing("tsd_comp"))?;
+        let tapsel = run.tapsel.as_ref().ok_or_else(|| missing("tsd_tapsel"))?;
         Ok(Sized {
             spec_path: run.spec.path.clone(),
             spec_hash: run.spec.hash.clone(),
@@ -113,6 +128,11 @@ impl Sized {
             r4_ohm: chain.r4_ohm,
             total_ohm: chain.total_ohm,
             dh_c: chain.codes.iter().map(|c| c.dh_c).collect(),
+            comp: comp.sizing.clone(),
+            comp_sigma_mv: comp.sigma_v * 1e3,
+            comp_tail_a: comp.tail_a,
+            tapsel: tapsel.sizing.clone(),
+            tapsel_error_mv: tapsel.error_v * 1e3,
         })
     }
 }

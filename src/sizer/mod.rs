@@ -1,7 +1,9 @@
 //! Closed-form sizing from measured slopes
 
+pub mod comp;
 pub mod ladder;
 pub mod peak;
+pub mod tapsel;
 
 use std::path::Path;
 
@@ -128,7 +130,7 @@ pub fn measure_ladder(root: &Path, spec: &Spec, peak: &PeakData) -> Result<Ladde
     let pins = measure_pins(&root.join("pins"), spec, pin_vdd)?;
 
     // Sweep every sensor device over temperature at each process
-    let swept = sweep_sensor_devices(&root.join("sensor_sweeps"))?;
+    let swept = sweep_devices(&root.join("sensor_sweeps"), "tsd_sensor", &sensor_devices())?;
 
     // Measure V_NTC at the middle code at each resistor corner
     let middle = spec.codes_c[spec.codes_c.len() / 2];
@@ -184,14 +186,14 @@ fn measure_pins(run: &Path, spec: &Spec, vdd: f64) -> Result<Vec<ladder::PinPoin
     Ok(options.into_iter().zip(volts).map(|(option, volts)| ladder::PinPoint { option, volts }).collect())
 }
 
-/// One sensor device size and the bias at which it is swept
-pub struct SensorDevice {
-    pub devices: &'static str,
+/// One device size and the bias at which it is swept
+pub struct SweptDevice {
+    pub devices: String,
     pub bias: MosBias,
 }
 
 /// The device sizes that tsd_sensor uses, each at its own bias
-pub fn sensor_devices() -> Vec<SensorDevice> {
+pub fn sensor_devices() -> Vec<SweptDevice> {
     let mirror = MosBias { kind: MosKind::Pfet5, w_nm: ladder::MIRROR_W_NM, l_nm: ladder::MIRROR_L_NM, vds: 0.0, vsb: 0.0 };
     let cascode = MosBias {
         kind: MosKind::Pfet5,
@@ -201,32 +203,36 @@ pub fn sensor_devices() -> Vec<SensorDevice> {
         vsb: ladder::CASCODE_SWEEP_VSB,
     };
     vec![
-        SensorDevice { devices: "MSA and MSO mirror unit", bias: mirror },
-        SensorDevice { devices: "MSC and MSOC cascode unit", bias: cascode },
+        SweptDevice { devices: "MSA and MSO mirror unit".to_string(), bias: mirror },
+        SweptDevice { devices: "MSC and MSOC cascode unit".to_string(), bias: cascode },
     ]
 }
 
 /// Refusal of a device sweep, naming the cell and the device
-pub fn sweep_refusal(device: &SensorDevice, process: &str, error: &str) -> String {
+pub fn sweep_refusal(cell: &str, device: &SweptDevice, process: &str, error: &str) -> String {
     format!(
-        "tsd_sensor {} {}/{} um at {process}: {error}; use another size",
+        "{cell} {} {}/{} um at {process}: {error}; use another size",
         device.devices,
         device.bias.w_nm as f64 / 1e3,
         device.bias.l_nm as f64 / 1e3
     )
 }
 
-/// Sweep each sensor device over SWEEP_TEMPS_C, refusing NaN or a falling current
-fn sweep_sensor_devices(root: &Path) -> Result<Vec<String>, String> {
+/// Sweep each device of a cell over SWEEP_TEMPS_C, refusing NaN or a falling current
+pub fn sweep_devices(root: &Path, cell: &str, devices: &[SweptDevice]) -> Result<Vec<String>, String> {
     let (low, high, step) = ladder::SWEEP_TEMPS_C;
     let count = ((high - low) / step).round() as usize;
     let temps: Vec<f64> = (0..=count).map(|index| low + step * index as f64).collect();
     let mut swept = Vec::new();
-    for device in sensor_devices() {
+    for device in devices {
         for process in PROCESSES {
-            let folder = root.join(format!("{}_{}_{process}", device.bias.w_nm, device.bias.l_nm));
+            let kind = match device.bias.kind {
+                MosKind::Pfet5 => "p",
+                MosKind::Nfet5 => "n",
+            };
+            let folder = root.join(format!("{kind}{}_{}_{}_{process}", device.bias.w_nm, device.bias.l_nm, (device.bias.vsb * 1000.0).round()));
             measure::mos_curves(&folder, &ModelCorner::new(process, "typical"), &device.bias, &temps)
-                .map_err(|error| sweep_refusal(&device, process, &error))?;
+                .map_err(|error| sweep_refusal(cell, device, process, &error))?;
         }
         swept.push(format!(
             "{} {}/{} um ({})",
@@ -237,6 +243,11 @@ fn sweep_sensor_devices(root: &Path) -> Result<Vec<String>, String> {
         ));
     }
     Ok(swept)
+}
+
+/// Run the comparator's measurements
+pub fn measure_comp(root: &Path, spec: &Spec) -> Result<comp::CompData, String> {
+    comp::measure(root, spec)
 }
 
 /// V_NTC at a temperature at each resistor corner, at the fixed IB and at an IB that tracks the resistor
@@ -282,8 +293,8 @@ mod tests {
     #[test]
     fn sweep_refusal_names_cell_and_device() {
         let devices = sensor_devices();
-        let error = sweep_refusal(&devices[1], "ss", "current does not rise with gate drive at 200 C");
+        let error = sweep_refusal("tsd_sensor", &devices[1], "ss", "current does not rise with gate drive at 200 C");
         assert!(error.starts_with("tsd_sensor MSC and MSOC cascode unit 5/1 um at ss: current does not rise"), "{error}");
-        assert!(sweep_refusal(&devices[0], "ff", "not a number row").contains("MSA and MSO mirror unit 2/2.5 um at ff"));
+        assert!(sweep_refusal("tsd_sensor", &devices[0], "ff", "not a number row").contains("MSA and MSO mirror unit 2/2.5 um at ff"));
     }
 }

@@ -109,8 +109,42 @@ fn ordered_fingers(groups: &[Vec<&Mos>], order: &[usize]) -> Vec<Finger> {
 
 /// One row of fingers of several device groups in common-centroid order
 fn centroid_row(cell: &Cell, devices: &[PeakDevice], kind: MosKind, rail: &str) -> Result<MosRow, String> {
-    let groups: Vec<Vec<&Mos>> = devices.iter().map(|d| cell.transistors(d.prefix())).collect();
-    let first = groups.iter().flatten().next().ok_or_else(|| format!("no devices in {devices:?}"))?;
+    let prefixes: Vec<&str> = devices.iter().map(|d| d.prefix()).collect();
+    centroid_row_of(cell, &prefixes, kind, rail)
+}
+
+/// One row of every unit of the groups PREFIX in common-centroid order
+pub fn centroid_row_of(cell: &Cell, prefixes: &[&str], kind: MosKind, rail: &str) -> Result<MosRow, String> {
+    let groups: Vec<Vec<&Mos>> = prefixes.iter().map(|p| cell.transistors(p)).collect();
+    centroid_units(groups, kind, rail).map_err(|e| format!("{prefixes:?}: {e}"))
+}
+
+/// Rows that share the units of the groups PREFIX, each row common-centroid
+///
+/// Row r takes the r-th of `rows` equal shares of every group's units, so
+/// that each group keeps its centroid in both directions.
+pub fn centroid_rows_of(cell: &Cell, prefixes: &[&str], rows: usize, kind: MosKind, rail: &str) -> Result<Vec<MosRow>, String> {
+    let groups: Vec<Vec<&Mos>> = prefixes.iter().map(|p| cell.transistors(p)).collect();
+    if let Some((prefix, group)) = prefixes.iter().zip(&groups).find(|(_, g)| g.len() % rows != 0) {
+        return Err(format!("{prefix} has {} units, which {rows} rows cannot share equally", group.len()));
+    }
+    (0..rows)
+        .map(|row| {
+            let share: Vec<Vec<&Mos>> = groups
+                .iter()
+                .map(|group| {
+                    let size = group.len() / rows;
+                    group[row * size..(row + 1) * size].to_vec()
+                })
+                .collect();
+            centroid_units(share, kind, rail).map_err(|e| format!("{prefixes:?}: {e}"))
+        })
+        .collect()
+}
+
+/// One row of the given units of several devices in common-centroid order
+fn centroid_units(groups: Vec<Vec<&Mos>>, kind: MosKind, rail: &str) -> Result<MosRow, String> {
+    let first = groups.iter().flatten().next().ok_or("no devices")?;
     let (w_nm, l_nm) = (first.w_nm, first.l_nm);
     if let Some(odd) = groups.iter().flatten().find(|m| m.w_nm != w_nm || m.l_nm != l_nm || m.kind != kind) {
         return Err(format!("{} differs from the unit of its row", odd.name));
@@ -118,6 +152,23 @@ fn centroid_row(cell: &Cell, devices: &[PeakDevice], kind: MosKind, rail: &str) 
     let counts: Vec<usize> = groups.iter().map(|g| g.len()).collect();
     let fingers = ordered_fingers(&groups, &centroid(&counts));
     Ok(mos_row(&RowSpec { kind, w_nm, l_nm, rail: rail.to_string(), gates: GateSide::Top, fingers }))
+}
+
+/// One row of the units of the groups PREFIX in the order given, every second one flipped
+pub fn plain_row_of(cell: &Cell, prefixes: &[&str], kind: MosKind, rail: &str) -> Result<MosRow, String> {
+    let units: Vec<&Mos> = prefixes.iter().flat_map(|p| cell.transistors(p)).collect();
+    let first = units.first().ok_or_else(|| format!("no devices in {prefixes:?}"))?;
+    if let Some(odd) = units.iter().find(|m| m.w_nm != first.w_nm || m.l_nm != first.l_nm || m.kind != kind) {
+        return Err(format!("{} differs from the unit of its row", odd.name));
+    }
+    Ok(mos_row(&RowSpec {
+        kind,
+        w_nm: first.w_nm,
+        l_nm: first.l_nm,
+        rail: rail.to_string(),
+        gates: GateSide::Top,
+        fingers: RowSpec::alternate(&units),
+    }))
 }
 
 /// Nets of a resistor chain from its top, as the netlist joins its units
@@ -171,13 +222,18 @@ pub fn peak_layout(peak: &PeakSizing) -> Result<Layout, String> {
     // Place R1 and R3 in their own guard ring
     let resistors = block(&resistor_rows(&cell, peak)?, None, "VSS");
 
-    let blocks: Vec<Block> = vec![pmos, nmos, resistors];
-    let ports: Vec<String> = PEAK_PORTS.iter().map(|p| p.to_string()).collect();
-    let (mut layout, _) = assemble("tsd_peak", &blocks, "VSS", false, &ports);
+    finish(&cell, vec![pmos, nmos, resistors])
+}
+
+/// Route the blocks of a cell, pin its ports, label its inner nets and move it to the origin
+pub fn finish(cell: &Cell, blocks: Vec<Block>) -> Result<Layout, String> {
+    let name = cell.name.as_str();
+    let ports: Vec<String> = cell.ports.clone();
+    let (mut layout, _) = assemble(name, &blocks, "VSS", false, &ports);
     check(&layout)?;
     for port in &ports {
-        if !layout.pins.iter().any(|(name, _, _)| name == port) {
-            return Err(format!("tsd_peak: port {port} has no pin"));
+        if !layout.pins.iter().any(|(pin, _, _)| pin == port) {
+            return Err(format!("{name}: port {port} has no pin"));
         }
     }
 
@@ -185,18 +241,27 @@ pub fn peak_layout(peak: &PeakSizing) -> Result<Layout, String> {
     //
     // A bench probes these nets by name, and under a layout fault the
     // extracted netlist keeps only the names that labels give.
-    for net in inner_nets(&cell) {
-        let (layer, rect) = layout.label_site(&net).ok_or(format!("tsd_peak: inner net {net} has no metal to label"))?;
+    for net in inner_nets(cell) {
+        let (layer, rect) = layout.label_site(&net).ok_or(format!("{name}: inner net {net} has no metal to label"))?;
         layout.add_label(&net, layer, rect);
     }
 
     // Move the cell so its lower-left corner is the origin
-    let bbox = layout.bbox().ok_or("tsd_peak has no shapes")?;
+    let bbox = layout.bbox().ok_or(format!("{name} has no shapes"))?;
     Ok(layout.moved(-bbox.x0, -bbox.y0))
 }
 
+/// GDS and LEF of a laid-out cell
+pub fn views_of(layout: &Layout, ports: &[PortInfo]) -> Result<Vec<OutputFile>, String> {
+    let lef = lef::lef(layout, ports)?;
+    Ok(vec![
+        OutputFile::new("gds", &format!("{}.gds", layout.name), gds::bytes(layout)?),
+        OutputFile::new("lef", &format!("{}.lef", layout.name), lef.into_bytes()),
+    ])
+}
+
 /// Nets of the active devices that are not ports, in order of appearance
-fn inner_nets(cell: &Cell) -> Vec<String> {
+pub fn inner_nets(cell: &Cell) -> Vec<String> {
     let mut nets: Vec<String> = Vec::new();
     for device in &cell.devices {
         let touched: Vec<&String> = match device {
