@@ -13,7 +13,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit peak-check ladder-check peak-restc venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit peak-check ladder-check comp-check peak-restc venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -43,6 +43,10 @@ peak-check: tool
 # Compare the sensor and ladder sizer with ngspice alone
 ladder-check: tool
 	cargo test --release --locked --test ladder_vs_ngspice
+
+# Compare the comparator sizer with ngspice, and run its bench figures on behavioural cells
+comp-check: tool
+	cargo test --release --locked --test comp_vs_ngspice --test comp_figures
 
 # Run the peak bench's temperature sweep with the kit's declared resistor TC
 peak-restc: views

@@ -81,8 +81,8 @@ MACRO tsd_tapsel
             RECT 1.440 15.875 1.610 19.365 ; 
             RECT 1.440 15.875 17.840 16.045 ; 
             RECT 1.440 19.195 17.840 19.365 ; 
-            RECT 1.920 2.615 2.090 11.015 ; 
-            RECT 1.920 2.615 17.360 2.785 ; 
+            RECT 1.920 3.195 2.090 11.015 ; 
+            RECT 1.920 3.195 17.360 3.365 ; 
             RECT 1.920 10.845 17.360 11.015 ; 
             RECT 2.055 16.420 2.225 18.450 ; 
             RECT 2.610 18.670 2.950 18.840 ; 
@@ -99,7 +99,7 @@ MACRO tsd_tapsel
             RECT 4.615 16.420 4.785 18.450 ; 
             RECT 5.195 9.080 5.365 10.090 ; 
             RECT 5.195 16.420 5.365 18.450 ; 
-            RECT 5.485 3.270 5.655 4.280 ; 
+            RECT 5.485 3.900 5.655 4.230 ; 
             RECT 5.750 18.670 6.090 18.840 ; 
             RECT 5.755 18.670 6.085 18.840 ; 
             RECT 5.775 9.080 5.945 10.090 ; 
@@ -108,11 +108,11 @@ MACRO tsd_tapsel
             RECT 6.330 10.320 6.670 10.490 ; 
             RECT 6.335 10.320 6.665 10.490 ; 
             RECT 6.475 16.420 6.645 18.450 ; 
-            RECT 6.765 3.270 6.935 4.280 ; 
+            RECT 6.765 3.900 6.935 4.230 ; 
             RECT 7.030 18.670 7.370 18.840 ; 
             RECT 7.035 18.670 7.365 18.840 ; 
             RECT 7.055 9.080 7.225 10.090 ; 
-            RECT 7.345 3.270 7.515 4.280 ; 
+            RECT 7.345 3.900 7.515 4.230 ; 
             RECT 7.610 10.320 7.950 10.490 ; 
             RECT 7.615 10.320 7.945 10.490 ; 
             RECT 7.755 16.420 7.925 18.450 ; 
@@ -120,7 +120,7 @@ MACRO tsd_tapsel
             RECT 7.905 4.510 8.235 4.680 ; 
             RECT 8.335 9.080 8.505 10.090 ; 
             RECT 8.335 16.420 8.505 18.450 ; 
-            RECT 8.625 3.270 8.795 4.280 ; 
+            RECT 8.625 3.900 8.795 4.230 ; 
             RECT 8.890 18.670 9.230 18.840 ; 
             RECT 8.895 18.670 9.225 18.840 ; 
             RECT 8.915 9.080 9.085 10.090 ; 
@@ -129,10 +129,10 @@ MACRO tsd_tapsel
             RECT 9.470 10.320 9.810 10.490 ; 
             RECT 9.475 10.320 9.805 10.490 ; 
             RECT 9.615 16.420 9.785 18.450 ; 
-            RECT 9.905 3.270 10.075 4.280 ; 
+            RECT 9.905 3.900 10.075 4.230 ; 
             RECT 10.195 9.080 10.365 10.090 ; 
             RECT 10.195 16.420 10.365 18.450 ; 
-            RECT 10.485 3.270 10.655 4.280 ; 
+            RECT 10.485 3.900 10.655 4.230 ; 
             RECT 10.750 10.320 11.090 10.490 ; 
             RECT 10.750 18.670 11.090 18.840 ; 
             RECT 10.755 10.320 11.085 10.490 ; 
@@ -141,10 +141,10 @@ MACRO tsd_tapsel
             RECT 11.045 4.510 11.375 4.680 ; 
             RECT 11.475 9.080 11.645 10.090 ; 
             RECT 11.475 16.420 11.645 18.450 ; 
-            RECT 11.765 3.270 11.935 4.280 ; 
+            RECT 11.765 3.900 11.935 4.230 ; 
             RECT 12.055 9.080 12.225 10.090 ; 
             RECT 12.055 16.420 12.225 18.450 ; 
-            RECT 12.345 3.270 12.515 4.280 ; 
+            RECT 12.345 3.900 12.515 4.230 ; 
             RECT 12.610 10.320 12.950 10.490 ; 
             RECT 12.610 18.670 12.950 18.840 ; 
             RECT 12.615 10.320 12.945 10.490 ; 
@@ -153,7 +153,7 @@ MACRO tsd_tapsel
             RECT 12.905 4.510 13.235 4.680 ; 
             RECT 13.335 9.080 13.505 10.090 ; 
             RECT 13.335 16.420 13.505 18.450 ; 
-            RECT 13.625 3.270 13.795 4.280 ; 
+            RECT 13.625 3.900 13.795 4.230 ; 
             RECT 13.890 10.320 14.230 10.490 ; 
             RECT 13.895 10.320 14.225 10.490 ; 
             RECT 13.915 16.420 14.085 18.450 ; 
@@ -169,7 +169,7 @@ MACRO tsd_tapsel
             RECT 16.335 18.670 16.665 18.840 ; 
             RECT 16.475 9.080 16.645 10.090 ; 
             RECT 17.055 16.420 17.225 18.450 ; 
-            RECT 17.190 2.615 17.360 11.015 ; 
+            RECT 17.190 3.195 17.360 11.015 ; 
             RECT 17.670 15.875 17.840 19.365 ; 
             RECT 18.840 14.705 19.010 20.535 ; 
         LAYER met1 ;
@@ -181,8 +181,8 @@ MACRO tsd_tapsel
             RECT 1.380 15.815 17.900 16.105 ; 
             RECT 1.380 19.135 17.900 19.425 ; 
             RECT 1.395 18.595 1.655 18.915 ; 
-            RECT 1.860 2.555 2.150 11.075 ; 
-            RECT 1.860 2.555 17.420 2.845 ; 
+            RECT 1.860 3.135 2.150 11.075 ; 
+            RECT 1.860 3.135 17.420 3.425 ; 
             RECT 1.860 10.785 17.420 11.075 ; 
             RECT 1.875 10.245 2.135 10.565 ; 
             RECT 2.010 16.390 2.270 18.480 ; 
@@ -207,8 +207,7 @@ MACRO tsd_tapsel
             RECT 5.150 9.080 5.410 10.090 ; 
             RECT 5.150 16.390 5.410 18.480 ; 
             RECT 5.150 16.705 5.410 17.025 ; 
-            RECT 5.440 3.270 5.700 4.280 ; 
-            RECT 5.440 3.960 5.700 4.280 ; 
+            RECT 5.440 3.905 5.700 4.225 ; 
             RECT 5.730 9.080 5.990 9.400 ; 
             RECT 5.730 9.080 5.990 10.090 ; 
             RECT 5.790 18.595 6.050 18.915 ; 
@@ -219,14 +218,12 @@ MACRO tsd_tapsel
             RECT 6.385 10.260 6.615 10.550 ; 
             RECT 6.430 16.390 6.690 18.480 ; 
             RECT 6.430 18.160 6.690 18.480 ; 
-            RECT 6.720 3.270 6.980 4.280 ; 
-            RECT 6.720 3.960 6.980 4.280 ; 
+            RECT 6.720 3.905 6.980 4.225 ; 
             RECT 7.010 9.080 7.270 10.090 ; 
             RECT 7.010 9.770 7.270 10.090 ; 
             RECT 7.070 18.595 7.330 18.915 ; 
             RECT 7.085 18.610 7.315 18.900 ; 
-            RECT 7.300 3.270 7.560 4.280 ; 
-            RECT 7.300 3.805 7.560 4.125 ; 
+            RECT 7.300 3.905 7.560 4.225 ; 
             RECT 7.650 10.245 7.910 10.565 ; 
             RECT 7.665 10.260 7.895 10.550 ; 
             RECT 7.710 16.390 7.970 16.710 ; 
@@ -237,8 +234,7 @@ MACRO tsd_tapsel
             RECT 8.290 9.080 8.550 10.090 ; 
             RECT 8.290 16.390 8.550 16.710 ; 
             RECT 8.290 16.390 8.550 18.480 ; 
-            RECT 8.580 3.270 8.840 3.590 ; 
-            RECT 8.580 3.270 8.840 4.280 ; 
+            RECT 8.580 3.905 8.840 4.225 ; 
             RECT 8.870 9.080 9.130 9.400 ; 
             RECT 8.870 9.080 9.130 10.090 ; 
             RECT 8.930 18.595 9.190 18.915 ; 
@@ -249,14 +245,12 @@ MACRO tsd_tapsel
             RECT 9.525 10.260 9.755 10.550 ; 
             RECT 9.570 16.390 9.830 18.480 ; 
             RECT 9.570 18.160 9.830 18.480 ; 
-            RECT 9.860 3.270 10.120 3.590 ; 
-            RECT 9.860 3.270 10.120 4.280 ; 
+            RECT 9.860 3.905 10.120 4.225 ; 
             RECT 10.150 9.080 10.410 10.090 ; 
             RECT 10.150 9.770 10.410 10.090 ; 
             RECT 10.150 16.390 10.410 16.710 ; 
             RECT 10.150 16.390 10.410 18.480 ; 
-            RECT 10.440 3.270 10.700 3.590 ; 
-            RECT 10.440 3.270 10.700 4.280 ; 
+            RECT 10.440 3.905 10.700 4.225 ; 
             RECT 10.790 10.245 11.050 10.565 ; 
             RECT 10.790 18.595 11.050 18.915 ; 
             RECT 10.805 10.260 11.035 10.550 ; 
@@ -267,14 +261,12 @@ MACRO tsd_tapsel
             RECT 11.430 9.080 11.690 10.090 ; 
             RECT 11.430 16.390 11.690 16.710 ; 
             RECT 11.430 16.390 11.690 18.480 ; 
-            RECT 11.720 3.270 11.980 3.590 ; 
-            RECT 11.720 3.270 11.980 4.280 ; 
+            RECT 11.720 3.905 11.980 4.225 ; 
             RECT 12.010 9.080 12.270 9.400 ; 
             RECT 12.010 9.080 12.270 10.090 ; 
             RECT 12.010 16.390 12.270 16.710 ; 
             RECT 12.010 16.390 12.270 18.480 ; 
-            RECT 12.300 3.270 12.560 4.280 ; 
-            RECT 12.300 3.960 12.560 4.280 ; 
+            RECT 12.300 3.905 12.560 4.225 ; 
             RECT 12.650 10.245 12.910 10.565 ; 
             RECT 12.650 18.595 12.910 18.915 ; 
             RECT 12.665 10.260 12.895 10.550 ; 
@@ -285,8 +277,7 @@ MACRO tsd_tapsel
             RECT 13.290 9.770 13.550 10.090 ; 
             RECT 13.290 16.390 13.550 18.480 ; 
             RECT 13.290 18.160 13.550 18.480 ; 
-            RECT 13.580 3.270 13.840 4.280 ; 
-            RECT 13.580 3.960 13.840 4.280 ; 
+            RECT 13.580 3.905 13.840 4.225 ; 
             RECT 13.870 16.390 14.130 16.710 ; 
             RECT 13.870 16.390 14.130 18.480 ; 
             RECT 13.930 10.245 14.190 10.565 ; 
@@ -309,7 +300,7 @@ MACRO tsd_tapsel
             RECT 16.430 9.770 16.690 10.090 ; 
             RECT 17.010 16.390 17.270 18.480 ; 
             RECT 17.010 18.160 17.270 18.480 ; 
-            RECT 17.130 2.555 17.420 11.075 ; 
+            RECT 17.130 3.135 17.420 11.075 ; 
             RECT 17.610 15.815 17.900 19.425 ; 
             RECT 18.780 14.645 19.070 20.595 ; 
         LAYER met2 ;
@@ -355,9 +346,9 @@ MACRO tsd_tapsel
             RECT 5.140 16.865 5.420 16.865 ; 
             RECT 5.150 9.080 5.410 9.400 ; 
             RECT 5.150 16.705 5.410 17.025 ; 
-            RECT 5.430 4.120 5.710 4.595 ; 
+            RECT 5.430 4.065 5.710 4.595 ; 
             RECT 5.430 4.410 5.710 4.780 ; 
-            RECT 5.440 3.960 5.700 4.280 ; 
+            RECT 5.440 3.905 5.700 4.225 ; 
             RECT 5.720 8.330 6.000 8.700 ; 
             RECT 5.720 8.515 6.000 9.240 ; 
             RECT 5.730 9.080 5.990 9.400 ; 
@@ -373,9 +364,9 @@ MACRO tsd_tapsel
             RECT 6.420 18.320 6.700 18.755 ; 
             RECT 6.420 18.570 6.700 18.940 ; 
             RECT 6.430 18.160 6.690 18.480 ; 
-            RECT 6.710 4.120 6.990 4.595 ; 
+            RECT 6.710 4.065 6.990 4.595 ; 
             RECT 6.710 4.410 6.990 4.780 ; 
-            RECT 6.720 3.960 6.980 4.280 ; 
+            RECT 6.720 3.905 6.980 4.225 ; 
             RECT 7.000 9.930 7.280 10.405 ; 
             RECT 7.000 10.220 7.280 10.590 ; 
             RECT 7.010 9.770 7.270 10.090 ; 
@@ -383,8 +374,8 @@ MACRO tsd_tapsel
             RECT 7.060 16.865 7.340 18.755 ; 
             RECT 7.070 18.595 7.330 18.915 ; 
             RECT 7.290 3.780 7.570 4.150 ; 
-            RECT 7.290 3.965 7.570 3.965 ; 
-            RECT 7.300 3.805 7.560 4.125 ; 
+            RECT 7.290 3.965 7.570 4.065 ; 
+            RECT 7.300 3.905 7.560 4.225 ; 
             RECT 7.640 8.330 7.920 8.700 ; 
             RECT 7.640 8.515 7.920 10.405 ; 
             RECT 7.650 10.245 7.910 10.565 ; 
@@ -401,8 +392,8 @@ MACRO tsd_tapsel
             RECT 8.290 9.080 8.550 9.400 ; 
             RECT 8.290 16.390 8.550 16.710 ; 
             RECT 8.570 2.520 8.850 2.890 ; 
-            RECT 8.570 2.705 8.850 3.430 ; 
-            RECT 8.580 3.270 8.840 3.590 ; 
+            RECT 8.570 2.705 8.850 4.065 ; 
+            RECT 8.580 3.905 8.840 4.225 ; 
             RECT 8.860 6.440 9.140 6.810 ; 
             RECT 8.860 6.625 9.140 9.240 ; 
             RECT 8.870 9.080 9.130 9.400 ; 
@@ -419,8 +410,8 @@ MACRO tsd_tapsel
             RECT 9.560 18.570 9.840 18.940 ; 
             RECT 9.570 18.160 9.830 18.480 ; 
             RECT 9.850 1.260 10.130 1.630 ; 
-            RECT 9.850 1.445 10.130 3.430 ; 
-            RECT 9.860 3.270 10.120 3.590 ; 
+            RECT 9.850 1.445 10.130 4.065 ; 
+            RECT 9.860 3.905 10.120 4.225 ; 
             RECT 10.140 9.930 10.420 10.405 ; 
             RECT 10.140 10.220 10.420 10.590 ; 
             RECT 10.140 14.790 10.420 15.160 ; 
@@ -428,8 +419,8 @@ MACRO tsd_tapsel
             RECT 10.150 9.770 10.410 10.090 ; 
             RECT 10.150 16.390 10.410 16.710 ; 
             RECT 10.430 0.630 10.710 1.000 ; 
-            RECT 10.430 0.815 10.710 3.430 ; 
-            RECT 10.440 3.270 10.700 3.590 ; 
+            RECT 10.430 0.815 10.710 4.065 ; 
+            RECT 10.440 3.905 10.700 4.225 ; 
             RECT 10.780 9.590 11.060 9.960 ; 
             RECT 10.780 9.775 11.060 10.405 ; 
             RECT 10.780 17.940 11.060 18.310 ; 
@@ -446,17 +437,17 @@ MACRO tsd_tapsel
             RECT 11.430 9.080 11.690 9.400 ; 
             RECT 11.430 16.390 11.690 16.710 ; 
             RECT 11.710 2.520 11.990 2.890 ; 
-            RECT 11.710 2.705 11.990 3.430 ; 
-            RECT 11.720 3.270 11.980 3.590 ; 
+            RECT 11.710 2.705 11.990 4.065 ; 
+            RECT 11.720 3.905 11.980 4.225 ; 
             RECT 12.000 5.810 12.280 6.180 ; 
             RECT 12.000 5.995 12.280 9.240 ; 
             RECT 12.000 13.530 12.280 13.900 ; 
             RECT 12.000 13.715 12.280 16.550 ; 
             RECT 12.010 9.080 12.270 9.400 ; 
             RECT 12.010 16.390 12.270 16.710 ; 
-            RECT 12.290 4.120 12.570 4.595 ; 
+            RECT 12.290 4.065 12.570 4.595 ; 
             RECT 12.290 4.410 12.570 4.780 ; 
-            RECT 12.300 3.960 12.560 4.280 ; 
+            RECT 12.300 3.905 12.560 4.225 ; 
             RECT 12.640 7.700 12.920 8.070 ; 
             RECT 12.640 7.885 12.920 10.405 ; 
             RECT 12.640 16.050 12.920 16.420 ; 
@@ -472,9 +463,9 @@ MACRO tsd_tapsel
             RECT 13.280 18.570 13.560 18.940 ; 
             RECT 13.290 9.770 13.550 10.090 ; 
             RECT 13.290 18.160 13.550 18.480 ; 
-            RECT 13.570 4.120 13.850 4.595 ; 
+            RECT 13.570 4.065 13.850 4.595 ; 
             RECT 13.570 4.410 13.850 4.780 ; 
-            RECT 13.580 3.960 13.840 4.280 ; 
+            RECT 13.580 3.905 13.840 4.225 ; 
             RECT 13.860 13.530 14.140 13.900 ; 
             RECT 13.860 13.715 14.140 16.550 ; 
             RECT 13.870 16.390 14.130 16.710 ; 

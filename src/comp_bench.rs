@@ -33,6 +33,24 @@ pub const HOLD_END_S: f64 = 200e-6;
 pub const HIGH_SHARE: f64 = 0.9;
 pub const LOW_SHARE: f64 = 0.1;
 
+/// True for an inner net of a series stack, PREFIX_sN
+pub fn stack_net(probe: &str) -> bool {
+    match probe.rsplit_once("_s") {
+        Some((head, tail)) => !head.is_empty() && !tail.is_empty() && tail.chars().all(|c| c.is_ascii_digit()),
+        None => false,
+    }
+}
+
+/// Nodes of the comparator that the rail checks probe
+///
+/// The inner nets of a series stack are left out. In an off stack they
+/// float, held only by junction leakage, and after a supply ramp the
+/// extracted cell leaves them up to a few tens of mV past a rail, which
+/// no false operating point needs to explain.
+pub fn rail_nodes(cell: &Cell) -> Vec<String> {
+    probes(cell, "xdut", &COMP_WIRING, "vdd").into_iter().filter(|probe| !stack_net(probe)).collect()
+}
+
 /// Lines that put the cell and its bias into a bench
 fn circuit(spec: &Spec, cell: &Cell, reference_ohm: f64) -> String {
     let kelvin = spec.ib_at_c + 273.15;
@@ -99,7 +117,7 @@ let const.trip = const.trip*1000
 /// `reference_ohm` is the typical resistance of the bias reference unit at
 /// the bias temperature, so that IB is the specification's value there.
 pub fn comp(spec: &Spec, cell: &Cell, reference_ohm: f64) -> String {
-    let rails = Rails { source: "vdd".into(), supply: "vdd".into(), nodes: probes(cell, "xdut", &COMP_WIRING, "vdd") };
+    let rails = Rails { source: "vdd".into(), supply: "vdd".into(), nodes: rail_nodes(cell) };
     let groups: Vec<String> = ["levels", "decision", "idd", "hold"].iter().map(|g| g.to_string()).collect();
     let mut control = String::new();
 
@@ -374,6 +392,17 @@ mod tests {
         assert_eq!(solves, 5, "the supply read, two level points and two supply points");
         assert_eq!(transients, 4);
         assert_eq!(text.matches("let railidd = -i(vdd)").count(), solves - 1 + transients);
+    }
+
+    #[test]
+    fn stack_nets_are_left_out_of_the_rail_checks() {
+        assert!(stack_net("xdut.ml1_s3") && stack_net("xdut.mh_s12"));
+        assert!(!stack_net("xdut.o2") && !stack_net("xdut.ms") && !stack_net("xdut.m_s"));
+        let nodes = rail_nodes(&comp_cell(&CompSizing::example()));
+        assert!(nodes.iter().all(|n| !stack_net(n)), "{nodes:?}");
+        for node in ["xdut.g", "xdut.tail", "xdut.o1", "xdut.o2", "xdut.h", "xdut.rdy", "tsd", "en", "ib"] {
+            assert!(nodes.contains(&node.to_string()), "{node} is not probed: {nodes:?}");
+        }
     }
 
     #[test]

@@ -425,25 +425,32 @@ pub fn tapsel(spec: &Spec, design: &tapsel::TapselDesign) {
     println!("tsd_tapsel sizing");
     let s = &design.sizing;
     println!(
-        "  logic NMOS {}/{} um, PMOS {}/{} um; the pass switches are logic NMOS units",
+        "  logic NMOS {}/{} um, PMOS {}/{} um, pass switches {}/{} um",
         s.logic_n_w_nm as f64 / 1e3,
         s.logic_n_l_nm as f64 / 1e3,
         s.logic_p_w_nm as f64 / 1e3,
-        s.logic_p_l_nm as f64 / 1e3
+        s.logic_p_l_nm as f64 / 1e3,
+        s.switch_w_nm as f64 / 1e3,
+        s.switch_l_nm as f64 / 1e3
     );
+    let (area, perimeter) = tapsel::junction(s.switch_w_nm, s.switch_l_nm);
     println!(
-        "  switch on-resistance {:.1} kohm at ss, {} C, {} V; off leakage {:.3e} A at ff, {} C, {} V",
+        "  switch on-resistance {:.1} kohm at ss, {} C, {} V; leakage of one switch side as drawn ({area:.3} um2, {perimeter:.2} um) {:.3} nA at ff, {} C, {} V",
         design.on_ohm / 1e3,
         tapsel::LEAK_TEMP_C,
         spec.vdd_min,
-        design.leak_a,
+        design.leak_a * 1e9,
         tapsel::LEAK_TEMP_C,
         spec.vdd_max
     );
     println!(
-        "  VREF error = 3 x leakage x (R_on + R_tap), R_tap at most {:.1} kohm: {:.5} mV (at most {:.3} mV)",
+        "  VREF error = {} junctions x leakage x (R_on + R_tap), R_tap at most {:.1} kohm: {:.3} mV",
+        tapsel::LOADING_JUNCTIONS,
         design.tap_ohm / 1e3,
-        design.error_v * 1e3,
-        tapsel::TAP_ERROR_SHARE * tapsel::TAP_ERROR_MAX_V * 1e3
+        design.error_v * 1e3
     );
+    if let Err(error) = tapsel::check_error(design.error_v) {
+        println!("  not met: {error}");
+    }
+    println!("  swept from {} to {} C at tt, ss and ff, no NaN and a current rising with V_GS: {}", ladder::SWEEP_TEMPS_C.0, ladder::SWEEP_TEMPS_C.1, design.swept.join(", "));
 }

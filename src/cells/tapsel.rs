@@ -13,17 +13,27 @@ use super::{Entry, OutputFile, SizeRun, Sized};
 /// Unit sizes of the tap selector
 #[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct TapselSizing {
-    /// Logic units; the pass switches are logic NMOS units too
+    /// Logic units
     pub logic_n_w_nm: i64,
     pub logic_n_l_nm: i64,
     pub logic_p_w_nm: i64,
     pub logic_p_l_nm: i64,
+    /// Pass switch, narrow so that its junctions leak little into the taps
+    pub switch_w_nm: i64,
+    pub switch_l_nm: i64,
 }
 
 impl TapselSizing {
     /// The sizing that the sizer gives
     pub fn example() -> TapselSizing {
-        TapselSizing { logic_n_w_nm: 1000, logic_n_l_nm: 1000, logic_p_w_nm: 2000, logic_p_l_nm: 1000 }
+        TapselSizing {
+            logic_n_w_nm: 1000,
+            logic_n_l_nm: 1000,
+            logic_p_w_nm: 2000,
+            logic_p_l_nm: 1000,
+            switch_w_nm: 420,
+            switch_l_nm: 1000,
+        }
     }
 }
 
@@ -118,9 +128,10 @@ pub fn tapsel_cell(s: &TapselSizing) -> Cell {
     }
 
     // Add the pass switches
-    cell.add_mos(Mw0.prefix(), 1, n, nw, nl, ["VREF", "S0", "TAP0", "VSS"]);
-    cell.add_mos(Mw1.prefix(), 1, n, nw, nl, ["VREF", "S1", "TAP1", "VSS"]);
-    cell.add_mos(Mw2.prefix(), 1, n, nw, nl, ["VREF", "S2", "TAP2", "VSS"]);
+    let (sw, sl) = (s.switch_w_nm, s.switch_l_nm);
+    cell.add_mos(Mw0.prefix(), 1, n, sw, sl, ["VREF", "S0", "TAP0", "VSS"]);
+    cell.add_mos(Mw1.prefix(), 1, n, sw, sl, ["VREF", "S1", "TAP1", "VSS"]);
+    cell.add_mos(Mw2.prefix(), 1, n, sw, sl, ["VREF", "S2", "TAP2", "VSS"]);
     cell
 }
 
@@ -143,7 +154,7 @@ impl Entry for Tapsel {
     fn netlists(&self, spec: &Spec, sized: &Sized) -> Result<Vec<OutputFile>, String> {
         let header = vec![
             generated(&spec.path),
-            format!("CODE 00, 01, 10 and 11 select TAP0, TAP1, TAP2 and TAP2; predicted tap error {:.4} mV at ff, 205 C", sized.tapsel_error_mv),
+            format!("CODE 00, 01, 10 and 11 select TAP0, TAP1, TAP2 and TAP2; predicted tap error {:.3} mV at ff, 205 C", sized.tapsel_error_mv),
         ];
         let cell = tapsel_cell(&sized.tapsel);
         Ok(vec![
