@@ -13,7 +13,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit peak-check ladder-check comp-check peak-restc venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit peak-check ladder-check comp-check tapsel-check peak-restc venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -47,6 +47,10 @@ ladder-check: tool
 # Compare the comparator sizer with ngspice, and run its bench figures on behavioural cells
 comp-check: tool
 	cargo test --release --locked --test comp_vs_ngspice --test comp_figures
+
+# Check the tap selector's decoder at every code
+tapsel-check: tool
+	cargo test --release --locked --lib cells::tapsel
 
 # Run the peak bench's temperature sweep with the kit's declared resistor TC
 peak-restc: views
