@@ -19,7 +19,7 @@ Plan review
      - M3 works at a V_SD near VDD while M2 sits near 0.55 V, so the drawn S3/S2 is not the real ratio. I_HYST follows VDD, and ΔH then spans a ratio of 1.26 over supply and codes against the 1.22 that the width limit allows.
      - high
      - Cascode M3 and every bias mirror output in the sensor and the comparator tail. The sizer reads each ratio at the device's real V_SD.
-     - Covered on ``tsd_peak`` by the ``peak`` bench, which prints ``ihyst_vdd_pct``, and by ``tests/peak_vs_ngspice.rs``, which holds the sizer within 5 % of ngspice on the schematic at 3.5, 4.5 and 5.5 V. Open with ``tsd_monitor``: the ``hyst`` width rows at all three supplies. Open with ``tsd_sensor`` and ``tsd_comp``: their cascoded mirrors.
+     - Covered on ``tsd_peak`` by the ``peak`` bench, which prints ``ihyst_vdd_pct``, and by ``tests/peak_vs_ngspice.rs``, which holds the sizer within 5 % of ngspice on the schematic at 3.5, 4.5 and 5.5 V. Open with ``tsd_monitor``: the ``hyst`` width rows at all three supplies. Covered on ``tsd_comp``, whose tail is cascoded: its sizer refuses a tail more than 5 % from IB at any corner and common mode it solves, and ``tests/comp_vs_ngspice.rs`` holds the tail and the second stage within 5 % of ngspice (1.0007 against 1.000 µA, 0.6256 against 0.6285 µA). Open with ``tsd_sensor``: its cascoded mirror in a layout.
    * - 2
      - Cancelling the code spread with R1 by eq. 13 of the paper (Section II.C) forces x past 1. I_HYST then collapses at high supply, giving a ΔH of 9.6 °C at 5.5 V, and a falling M1 drive raises I_HYST, so TSD can sit between the rails.
      - high
@@ -34,7 +34,7 @@ Plan review
      - The trip-error budget left out the bandgap opamp offset, which reaches the tap at about 1.7 °C per mV. With inputs of W/L 100 at L 0.5 µm, σ_trip is about 6.2 °C and the 40-sample yield about 89 % against 90 %.
      - medium
      - Size the bandgap opamp and the comparator for an offset σ of at most 1 mV, about 300 µm² of gate per 5 V PMOS input. The sizer prints σ_trip from the kit's mismatch data.
-     - Open with ``tsd_monitor``: the 40-sample ``hyst`` run at ss and 3.5 V. Open with ``tsd_bandgap``: its own 40-sample run with σ(VBG) of at most 10 mV.
+     - Covered for the comparator. ``puktrip size specs/tsd.toml`` prints the offset σ of ``tsd_comp`` from the spread of its devices in the kit's mismatch models, 0.698 mV for 26 input units of 20/1.5 µm a side. The row ``comp_offset_sigma`` holds the σ of 40 fixed-seed samples of the ``compmc`` bench to 1 mV after extraction, with 0.736 mV at tt as the worst corner (``signoff run signoff/tsd.toml``). ``tests/comp_vs_ngspice.rs`` reads 0.638 mV over 40 samples of its own on the schematic at tt and 175 °C, within 30 % of the sizer and within 40 % of 0.608 mV by hand from 12 mV·µm over the inputs' gate area (``make comp-check``). Open with ``tsd_monitor``: the 40-sample ``hyst`` run at ss and 3.5 V. Open with ``tsd_bandgap``: its own 40-sample run with σ(VBG) of at most 10 mV.
    * - 5
      - The planted fault that flips the sign of the PNP TC could pass. The sizer sized R4 from an absolute slope, and the wrongly extrapolated V_NTC is off by only 37 mV at 165 and 185 °C, inside a 15 % tolerance.
      - medium
@@ -55,6 +55,11 @@ Plan review
      - high
      - Run each temperature as a short transient whose state is first set by a pulse on a bench source in series with the VBG pin, with the amplitude given in C2 below. Find trip and release by bisection.
      - Covered by ``tests/hyst_loop.rs``, which runs the generated ``hyst`` bench on the behavioural loop of ``tests/cases/hyst/`` and holds every trip error and width within 0.2 °C of the value set. ``cargo test --release --test hyst_loop`` reads widths of 14.430, 14.942 and 15.746 °C against 14.5, 15 and 15.8 °C set, at 3.5, 4.5 and 5.5 V. Open with ``tsd_monitor``: the ``hyst`` rows.
+   * - 13
+     - The power-on hold would re-fire during the −500 mV set pulse of the ``hyst`` bench. The pulse puts about 0.7 V on the VBG pin, so a hold that judges VBG re-asserts, TSD stays high through the release pulse, and the bench reads a width of zero or fails every step.
+     - high
+     - The hold of ``tsd_comp`` watches only IB and a delay. A mirror of IB/8 charges the hold capacitor, and TSD and EN stay high until two inverters see it charged. The cell has no VBG pin.
+     - Covered on ``tsd_comp`` by the rows ``comp_hold`` and ``comp_hold_time`` of the ``comp`` bench after extraction. With the supply ramped over 10 µs and IB from 20 µs, TSD stays high until the hold ends 11.6 to 27.3 µs after IB and then falls for a released input. It stays high throughout without IB and for a tripped input. ``tests/comp_vs_ngspice.rs`` holds the bench's hold within 15 % of the sizer's C·V/I (19.55 against 19.13 µs at tt). Open with ``tsd_monitor`` and ``tsd_bandgap``: the ``startup`` run with VBG held low past the hold, and the ``hyst`` bench itself.
 
 Second review
 -------------

@@ -2,7 +2,7 @@
 
 puktrip sizes and lays out a thermal-shutdown monitor with its bandgap on the SKY130 process. It sizes every cell from closed-form equations and from slopes that it measures on the kit's devices in ngspice. It then writes a SPICE netlist per cell, ngspice testbenches, GDS and LEF. The design ports the peaking current source of "Design Options for Thermal Shutdown Circuitry with Hysteresis Width Independent on the Activation Temperature" (Section II.C) from bipolar transistors to 5 V PMOS in weak inversion.
 
-This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_sensor` and the ladder `tsd_ladder` at schematic level. The other cells of the monitor, and the layouts still to come, are listed in `signoff/pending` until they are built.
+This release lays out the peaking source `tsd_peak`, the comparator `tsd_comp` and the tap selector `tsd_tapsel`, and sizes the sensor `tsd_sensor` and the ladder `tsd_ladder` at schematic level. The other cells of the monitor, and the layouts still to come, are listed in `signoff/pending` until they are built.
 
 ## The peaking source
 
@@ -74,6 +74,71 @@ The kit sets the PNP's saturation current in its resistor corner files. At a fix
 | VSS | ground | |
 | HYST | input | top of R4, where I_HYST enters |
 | TAP0, TAP1, TAP2 | output | taps of CODE 00, 01 and 10 |
+
+## The comparator
+
+`tsd_comp` compares V_NTC with V_REF and drives TSD and the peaking source's EN. A PMOS pair of 5 V devices, in the supply's well, works from a cascoded tail that mirrors IB one to one. Its NMOS mirror load drives an NMOS second stage with a PMOS current source of IB/2, and two inverters and a NAND gate for each output follow. TSD and EN are high while V_NTC is below V_REF.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 3.5 to 5.5 V |
+| VSS | ground | |
+| IB | input | PTAT bias current drawn out of the cell, 1 µA at 175 °C |
+| VREF | input | the selected tap, 0.3 to 0.9 V |
+| VNTC | input | the sensor's emitter-base voltage, 0.3 to 0.9 V |
+| TSD | output | high while over temperature, and during the power-on hold |
+| EN | output | the same decision, for the peaking source's switch |
+
+The sizer reads the spread of V_GS over 160 instances of each device option in the kit's mismatch models. It then takes the least gate area whose offset σ stays within 0.7 mV, below the 1 mV limit so that a 40-sample run passes:
+
+    σ_os = √2 · √(σ_in²/N + (σ_load²/P) · (gm_load/gm_in)²)
+
+Here σ_in is the spread of one input unit, N the units on each side, σ_load the spread of one load stack and P the stacks side by side. The load runs in strong inversion as series stacks of 2/4 µm units, so its share stays small. Input units are 20/1.5 µm, because 5 V PMOS of 2 µm or longer misbehave in the models above about 167 °C. With the kit on this machine, `puktrip size specs/tsd.toml` chooses 26 input units a side and loads of 8 units in series, 2 side by side, 1816 µm² of gate, for a predicted σ of 0.698 mV. The sizer then solves the cell in ngspice at each corner at common modes of 0.35 and 0.9 V, cold at 3.5 V with V_NTC at 0.9 V, and at the budget's worst point. It refuses a candidate whose tail leaves IB by more than 5 %, whose input pair has less than 0.2 V of V_SD, whose IB pin falls below 0.7 V, or whose supply current exceeds 4 µA. Every device size is swept from −40 to 205 °C at tt, ss and ff at its own bias.
+
+The power-on hold holds TSD and EN high until IB flows and a delay has run out. A mirror of IB/8 charges six 10/5 µm gates, and two inverters sense the node. Without IB the node stays low, so the hold also covers the supply ramp, since IB flows only once VDD lifts the master. The hold watches neither the VBG pin nor any other input. The sizer predicts the delay as C·V_sense/I_charger at each corner (19.1 µs at tt) and refuses one outside 5 to 100 µs. The comparator adds no hysteresis of its own. A loss of IB while VDD stays up is not seen by the hold.
+
+### The comp benches
+
+`benches/comp.sp` drives IB from a PTAT voltage across a `res_xhigh_po` unit, as the peak bench does, and loads TSD and EN with 1 MΩ each to half the supply.
+
+| Figure | Point | Meaning |
+|---|---|---|
+| `offset_mv` | common modes of 0.35, 0.5 and 0.9 V | V_NTC − V_REF where TSD crosses half the supply, by a coarse and a fine sweep |
+| `decision_us` | 0.5 V | the slower of `decision_fall_us` and `decision_rise_us`, from a 4 mV step across the offset to TSD at half the supply |
+| `level_mv` | ±20 mV of input | the largest distance of TSD or EN from its rail in either state |
+| `idd_ua` | 5.5 V, 205 °C | supply current with the IB input, without the loads, the greater of both states |
+| `hold_us` | VDD ramp of 10 µs, IB from 20 µs | time from IB to the fall of TSD |
+| `hold_ok` | the same ramp | 1 when TSD stays high until the hold ends and then falls, stays high without IB, and stays high for a tripped input |
+
+`benches/compmc.sp` prints `offset_mv` at 0.5 V once, for the 40 mismatch samples of the sigma row. Every operating point and the end of every transient is checked against the rails, as in the peak bench, except the inner nets of series stacks, which float in an off stack.
+
+`signoff run signoff/tsd.toml` gave these figures after extraction. The worst of three corners is shown.
+
+| Figure | Limit | Worst | Corner |
+|---|---|---|---|
+| `offset_mv` | −0.5 to 0.5 mV | −0.125 mV | ss |
+| `offset_mv` of `compmc`, σ of 40 samples | at most 1 mV | 0.736 mV | tt |
+| `decision_us` | at most 10 µs | 5.96 µs | tt |
+| `level_mv` | at most 100 mV | 25.2 mV | ss |
+| `idd_ua` | at most 4 µA | 3.42 µA | ff |
+| `hold_ok` | 1 | 1 | all |
+| `hold_us` | 5 to 100 µs | 11.6 to 27.3 µs | ss, ff |
+
+`make comp-check` compares the sizer with ngspice on the schematic at tt, 175 °C and 4.5 V. The tail carries 1.0007 µA against 1.000 µA sized and the second stage 0.6256 µA against 0.6285 µA. Over 40 seeded samples the offset σ is 0.638 mV, against 0.698 mV from the sizer and 0.608 mV by hand from 12 mV·µm over the inputs' 780 µm². The bench's hold lasts 19.55 µs against 19.13 µs predicted. The same target runs the bench's figures on behavioural cells in `tests/cases/comp/`. An offset of ±0.51 mV reads ±0.51 mV at every common mode, delays of 3 and 10.1 µs read 10.1 µs in either order, and a TSD stuck high prints every figure past its limit.
+
+## The tap selector
+
+`tsd_tapsel` decodes CODE1 and CODE0 with 5 V gates that the tiler draws and closes one of three NMOS switches from a tap to VREF.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 3.5 to 5.5 V |
+| VSS | ground | |
+| CODE0, CODE1 | input | VDD logic; 00 selects TAP0 (165 °C), 01 TAP1 (175 °C), 10 and 11 TAP2 (185 °C) |
+| TAP0, TAP1, TAP2 | input | taps of `tsd_ladder` |
+| VREF | output | the selected tap, to the comparator |
+
+`benches/tapsel.sp` loads one `tsd_ladder` netlist with the selector and compares VREF with the same tap of a second, unloaded ladder at every code, at 205 °C and 5.5 V. The figure `tap_err_mv` is held to ±0.2 mV and is not met. Each n+ junction of a switch leaks about 1 nA into the substrate at 205 °C, and the taps stand up to 483 kΩ high, so VREF sits −2.50 mV from its tap at ss after extraction. The sizer draws the switches at the kit's narrowest 0.42 µm and predicts the error from the junctions as drawn (1.95 mV at ff, against 1.82 mV after extraction). The row stays in `signoff/pending`, and so does its fault, which swaps codes 00 and 01; `make tapsel-check` catches that fault meanwhile.
 
 ## The hysteresis bench
 
@@ -184,7 +249,7 @@ Run `make test`. It runs the unit and integration tests, checks that `derive/pea
 
 `signoff` is the sign-off command installed on the machine, and the project depends on it. It runs DRC, LVS, extraction and the LEF check on the layout, simulates every bench on the extracted netlists at every corner, and compares the committed views with the built ones. Its last line is the verdict. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its reason. CI fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
-While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check` and `make ladder-check` compare the sizer with ngspice on the schematic of the peaking source and of the sensor with the ladder. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4.
+While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check`, `make ladder-check` and `make comp-check` compare the sizer with ngspice on the schematic of the peaking source, of the sensor with the ladder, and of the comparator. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4.
 
 ## Adding a cell
 
