@@ -301,7 +301,7 @@ pub fn budget(design: &ladder::LadderDesign) {
 }
 
 /// Print what the kit measurements give the comparator
-pub fn comp_measurements(spec: &Spec, data: &comp::CompData) {
+pub fn comp_measurements(data: &comp::CompData) {
     let design_c = data.design_c;
     println!("tsd_comp measured on the kit (tt_mm, {} instances, seed {})", comp::MISMATCH_INSTANCES, comp::MISMATCH_SEED);
     println!(
@@ -338,7 +338,6 @@ pub fn comp_measurements(spec: &Spec, data: &comp::CompData) {
         ladder::SWEEP_TEMPS_C.1,
         data.swept.join(", ")
     );
-    let _ = spec;
 }
 
 /// Print the sizing of the comparator

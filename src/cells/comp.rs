@@ -228,7 +228,7 @@ impl Entry for Comp {
 
     fn size(&self, run: &mut SizeRun) -> Result<(), String> {
         let data = sizer::measure_comp(&run.runs.join("comp"), run.spec)?;
-        report::comp_measurements(run.spec, &data);
+        report::comp_measurements(&data);
         let design = comp::size(run.spec, &data, &run.runs.join("comp_check"))?;
         report::comp_design(run.spec, &design);
         run.comp = Some(design);
