@@ -366,6 +366,7 @@ pub fn comp_design(spec: &Spec, design: &comp::CompDesign) {
         comp::SIGMA_TARGET_V * 1e3,
         comp::SIGMA_MAX_V * 1e3
     );
+    println!("  no hysteresis of its own: nothing feeds TSD or EN back into the pair or its load, so the trip budget counts the offset alone");
     println!(
         "  master {} x, cascode diode {} x, tail {} x with {} cascode units, second stage {} x, all {}/{} um",
         s.master_units,

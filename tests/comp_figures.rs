@@ -125,6 +125,24 @@ fn a_comparator_that_never_decides_fails_every_figure() {
     assert!(figure(&text, "level_mv")[0] > 1000.0, "a stuck TSD has the wrong level when released");
 }
 
+#[test]
+fn the_sample_bench_fails_a_comparator_that_never_decides() {
+    let cell = Cell::new("tsd_comp", &COMP_PORTS);
+    let bench = comp_bench::offset_samples(&spec(), &cell, 126_110.0);
+    let (title, rest) = bench.split_once('\n').unwrap();
+    let models = model_text(&ModelCorner::typical()).expect("models");
+    let netlist = case("comp/stuck.spice", &[]);
+    let body: String = rest.lines().filter(|l| !l.starts_with(".nodeset")).map(|l| format!("{l}\n")).collect();
+    let text = run("samples-stuck", &format!("{title}\n.param vdd=4.5\n.temp 27\n{models}{netlist}{body}"));
+    let offsets = figure(&text, "offset_mv");
+    println!("stuck TSD in compmc: offset_mv {offsets:?}");
+    assert!(offsets.len() == 1 && offsets[0].abs() >= 1e9, "{offsets:?}");
+    let good = run("samples-good", &format!("{title}\n.param vdd=4.5\n.temp 27\n{models}{}{body}", case("comp/comp.spice", &[("offset", "0.3e-3")])));
+    let offset = figure(&good, "offset_mv");
+    println!("offset of 0.3 mV in compmc: offset_mv {offset:?}");
+    assert!(offset.len() == 1 && (offset[0] - 0.3).abs() < 0.005, "{offset:?}");
+}
+
 /// The tapsel bench on a cell netlist at ff, 205 C and 5.5 V, with the ladder's netlist
 fn tapsel_deck(netlist: &str) -> String {
     let cell = Cell::new("tsd_tapsel", &TAPSEL_PORTS);
