@@ -59,7 +59,7 @@ Plan review
      - The power-on hold would re-fire during the −500 mV set pulse of the ``hyst`` bench. The pulse puts about 0.7 V on the VBG pin, so a hold that judges VBG re-asserts, TSD stays high through the release pulse, and the bench reads a width of zero or fails every step.
      - high
      - The hold of ``tsd_comp`` watches only IB and a delay. A mirror of IB/8 charges the hold capacitor, and TSD and EN stay high until two inverters see it charged. The cell has no VBG pin.
-     - Covered on ``tsd_comp`` by the rows ``comp_hold`` and ``comp_hold_time`` of the ``comp`` bench after extraction. With the supply ramped over 10 µs and IB from 20 µs, TSD stays high until the hold ends 11.6 to 27.3 µs after IB and then falls for a released input. It stays high throughout without IB and for a tripped input. ``tests/comp_vs_ngspice.rs`` holds the bench's hold within 15 % of the sizer's C·V/I (19.55 against 19.13 µs at tt). Open with ``tsd_monitor`` and ``tsd_bandgap``: the ``startup`` run with VBG held low past the hold, and the ``hyst`` bench itself.
+     - Covered on ``tsd_comp`` by the rows ``comp_hold`` and ``comp_hold_time`` of the ``comp`` bench after extraction. With the supply ramped over 10 µs and IB from 20 µs, TSD stays high until the hold ends 11.6 to 27.3 µs after IB and then falls for a released input. It stays high throughout without IB and for a tripped input. ``tests/comp_vs_ngspice.rs`` holds the bench's hold within 15 % of the sizer's C·V/I (19.55 against 19.13 µs at tt). Covered by the ``hold_removed`` fault, which feeds VDD to the output gates in place of the hold and must fail ``comp_hold``. Open with ``tsd_monitor`` and ``tsd_bandgap``: the ``startup`` run with VBG held low past the hold, and the ``hyst`` bench itself.
 
 Second review
 -------------

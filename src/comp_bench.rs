@@ -4,7 +4,7 @@ use crate::bench::{probes, Rails, FAILED_HIGH, FAILED_LOW};
 use crate::cells::RES_WIDTH;
 use crate::circuit::Cell;
 use crate::netlist::{generated, microns};
-use crate::sizer::comp::{BUDGET_A, COMMON_MODES};
+use crate::sizer::comp::{BUDGET_A, COMMON_MODES, HOLD_MIN_S};
 use crate::spec::Spec;
 
 /// Bench nets on the ports of tsd_comp, in port order
@@ -271,9 +271,14 @@ if last gt {low}*const.supply
 echo \"hold check: TSD ends at $&last V after the hold, released input\"
 let const.holdok = 0
 end
+if holdat lt {shortest:e}
+echo \"hold check: TSD fell at $&holdat s, before the shortest hold\"
+let const.holdok = 0
+end
 ",
                 ramp = RAMP_S,
                 last = HOLD_END_S - 1e-6,
+                shortest = IB_START_S + HOLD_MIN_S,
                 high = HIGH_SHARE,
                 low = LOW_SHARE,
             ));

@@ -108,7 +108,9 @@ The power-on hold holds TSD and EN high until IB flows and a delay has run out. 
 | `level_mv` | ±20 mV of input | the largest distance of TSD or EN from its rail in either state |
 | `idd_ua` | 5.5 V, 205 °C | supply current with the IB input, without the loads, the greater of both states |
 | `hold_us` | VDD ramp of 10 µs, IB from 20 µs | time from IB to the fall of TSD |
-| `hold_ok` | the same ramp | 1 when TSD stays high until the hold ends and then falls, stays high without IB, and stays high for a tripped input |
+| `hold_ok` | the same ramp | 1 when TSD stays high until the hold ends, at least 5 µs after IB, and then falls; stays high without IB; and stays high for a tripped input |
+
+The fault `hold_removed` of `signoff/tsd.toml` feeds VDD to the NAND gates in place of the hold, and `hold_ok` must then fail. On the schematic at tt, TSD falls 3.3 µs after IB without the hold. The run without IB alone would not catch it, because the unbiased comparator rests tripped.
 
 `benches/compmc.sp` prints `offset_mv` at 0.5 V once, for the 40 mismatch samples of the sigma row. Every operating point and the end of every transient is checked against the rails, as in the peak bench, except the inner nets of series stacks, which float in an off stack.
 
