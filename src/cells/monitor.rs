@@ -4,14 +4,10 @@ use crate::netlist::generated;
 use crate::{hyst, iq, wiring};
 use crate::spec::Spec;
 
-use super::{Entry, OutputFile, SizeRun, Sized, LADDER_PORTS, PEAK_PORTS, SENSOR_PORTS};
+use super::{Entry, OutputFile, SizeRun, Sized, COMP_PORTS, LADDER_PORTS, PEAK_PORTS, SENSOR_PORTS, TAPSEL_PORTS};
 
 /// Ports of tsd_monitor
 pub const MONITOR_PORTS: [&str; 7] = ["VDD", "VSS", "VBG", "IB", "CODE0", "CODE1", "TSD"];
-
-/// Ports of the comparator and the tap selector, as their cells declare them
-pub const COMP_CELL_PORTS: [&str; 7] = ["VDD", "VSS", "IB", "VREF", "VNTC", "TSD", "EN"];
-pub const TAPSEL_CELL_PORTS: [&str; 8] = ["VDD", "VSS", "CODE0", "CODE1", "TAP0", "TAP1", "TAP2", "VREF"];
 
 /// One subcircuit instance: its name, its cell, its ports and each port's net
 pub struct Instance {
@@ -67,7 +63,7 @@ pub fn monitor_instances() -> Vec<Instance> {
         Instance {
             name: "tapsel",
             cell: "tsd_tapsel",
-            ports: &TAPSEL_CELL_PORTS,
+            ports: &TAPSEL_PORTS,
             nets: vec![
                 ("VDD", "VDD"),
                 ("VSS", "VSS"),
@@ -82,7 +78,7 @@ pub fn monitor_instances() -> Vec<Instance> {
         Instance {
             name: "comp",
             cell: "tsd_comp",
-            ports: &COMP_CELL_PORTS,
+            ports: &COMP_PORTS,
             nets: vec![
                 ("VDD", "VDD"),
                 ("VSS", "VSS"),
