@@ -13,7 +13,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit peak-check ladder-check comp-check tapsel-check peak-restc restc venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit test-lib peak-check ladder-check comp-check tapsel-check peak-restc restc venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -32,9 +32,20 @@ update: views
 	mkdir -p lef
 	cp $(BUILD)/lef/*.lef lef/
 
-# Run the unit and integration tests
+# Run the unit and integration tests, four test programs at a time
+#
+# Each program prints its lines as they come, so the programs' lines mix.
+TESTS := $(sort $(basename $(notdir $(wildcard tests/*.rs))))
+
 unit: tool
-	cargo test --release --locked -- --nocapture
+	cargo test --release --locked --no-run
+	$(MAKE) --no-print-directory -j4 -Oline test-lib $(addprefix test-,$(TESTS))
+
+test-lib:
+	cargo test --release --locked --lib --bins -- --nocapture
+
+test-%:
+	cargo test --release --locked --test $* -- --nocapture
 
 # Compare the peak sizer with ngspice alone
 peak-check: tool
