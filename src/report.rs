@@ -385,11 +385,11 @@ pub fn comp_design(spec: &Spec, design: &comp::CompDesign) {
         spec.ib_a * 1e6
     );
     println!(
-        "  supply current at ff, 205 C, {} V, tripped: {:.3} uA predicted, {:.3} uA solved (budget {:.2} uA: IB reference branch 1.3, tail and second stage 2.24, hold and logic 0.5)",
+        "  supply current at ff, 205 C, {} V, tripped: {:.3} uA predicted, {:.3} uA solved (budget {:.2} uA, the 4 uA of an IB of 1 uA scaled with IB: IB reference branch 1.3, tail and second stage 2.24, hold and logic 0.5)",
         spec.vdd_max,
         design.idd_predicted_a * 1e6,
         design.idd_checked_a * 1e6,
-        comp::BUDGET_A * 1e6
+        comp::budget_a(spec) * 1e6
     );
     println!("  operating points solved in ngspice: tail over IB, input V_SD, IB pin, TSD");
     for point in &design.checks {

@@ -70,6 +70,13 @@ pub const COLD_POINT: (f64, f64) = (0.45, 0.9);
 /// the sensor's output (3.5 - 1.26 = 2.24 uA, for the tail and the second
 /// stage) and half the line for logic and leakage (0.5 uA).
 pub const BUDGET_A: f64 = 4.0e-6;
+/// IB at which BUDGET_A holds, in A; every current of the cell follows IB
+pub const BUDGET_IB_A: f64 = 1.0e-6;
+
+/// Supply current budget for a specification's IB, in A
+pub fn budget_a(spec: &Spec) -> f64 {
+    BUDGET_A * spec.ib_a / BUDGET_IB_A
+}
 /// IB at the budget's worst point over IB at 175 C: temperature and low resistors
 pub const WORST_IB_SCALE: f64 = 1.07 * 1.18;
 
@@ -602,7 +609,7 @@ fn points(spec: &Spec) -> Vec<(Point, &'static str)> {
 }
 
 /// Judge the check points of a candidate
-pub fn judge(checks: &[(CheckPoint, &str)]) -> Result<f64, String> {
+pub fn judge(checks: &[(CheckPoint, &str)], budget_a: f64) -> Result<f64, String> {
     let drawn = TAIL_UNITS as f64 / MASTER_UNITS as f64;
     let mut idd = f64::NAN;
     for (point, role) in checks {
@@ -631,12 +638,12 @@ pub fn judge(checks: &[(CheckPoint, &str)]) -> Result<f64, String> {
                 if !(point.tsd_v >= 0.9 * point.vdd) {
                     return Err(format!("TSD is at {:.3} V at {}, where the comparator must trip", point.tsd_v, point.label));
                 }
-                if !(point.idd <= BUDGET_A) {
+                if !(point.idd <= budget_a) {
                     return Err(format!(
                         "the supply current is {:.3} uA at {} (at most {:.2} uA)",
                         point.idd * 1e6,
                         point.label,
-                        BUDGET_A * 1e6
+                        budget_a * 1e6
                     ));
                 }
                 idd = point.idd;
@@ -659,8 +666,30 @@ fn check(root: &Path, spec: &Spec, sizing: &CompSizing) -> Result<(Vec<CheckPoin
         let checked = read_check(&text, &point.label, point.vdd).map_err(|e| format!("{}: {e}", point.label))?;
         checks.push((checked, role));
     }
-    let idd = judge(&checks)?;
+    let idd = judge(&checks, budget_a(spec))?;
     Ok((checks.into_iter().map(|(point, _)| point).collect(), idd))
+}
+
+/// Shortest hold, as a multiple of HOLD_MIN_S, that a grown capacitor aims at
+pub const HOLD_MARGIN: f64 = 1.3;
+
+/// Capacitor units and the holds they give
+///
+/// The hold shortens as IB grows, so for a large IB the capacitor grows
+/// until the shortest hold is HOLD_MARGIN times HOLD_MIN_S. The units are
+/// alike, so each delay scales with their count.
+pub fn hold_units(holds: &[HoldPoint]) -> Result<(usize, Vec<HoldPoint>), String> {
+    if holds.is_empty() {
+        return Err("no hold was measured".to_string());
+    }
+    let shortest = holds.iter().map(|hold| hold.delay_s()).fold(f64::INFINITY, f64::min);
+    if !(shortest > 0.0) {
+        return Err(format!("the shortest hold of {shortest:e} s is not positive"));
+    }
+    let units = ((HOLD_MIN_S * HOLD_MARGIN / shortest * CAP_UNITS as f64).ceil() as usize).max(CAP_UNITS);
+    let scale = units as f64 / CAP_UNITS as f64;
+    let scaled = holds.iter().map(|hold| HoldPoint { ramp_s: hold.ramp_s * scale, ..hold.clone() }).collect();
+    Ok((units, scaled))
 }
 
 /// Refuse a hold outside its limits at any corner
@@ -685,7 +714,8 @@ pub fn check_holds(holds: &[HoldPoint]) -> Result<(), String> {
 
 /// Size the comparator: least gate area for the offset target, then the operating-point checks
 pub fn size(spec: &Spec, data: &CompData, check_root: &Path) -> Result<CompDesign, String> {
-    check_holds(&data.holds)?;
+    let (cap_units, holds) = hold_units(&data.holds)?;
+    check_holds(&holds).map_err(|error| format!("bias.ib: {error} with {cap_units} capacitor units"))?;
     let list = candidates(data);
     if list.is_empty() {
         return Err(format!(
@@ -698,7 +728,7 @@ pub fn size(spec: &Spec, data: &CompData, check_root: &Path) -> Result<CompDesig
     // Take the least area that passes its checks
     let mut refused = Vec::new();
     for (index, candidate) in list.iter().enumerate() {
-        let sizing = sizing_of(candidate);
+        let sizing = CompSizing { cap_units, ..sizing_of(candidate) };
         match check(&check_root.join(format!("candidate{index}")), spec, &sizing) {
             Ok((checks, idd)) => {
                 let tail_a = spec.ib_a * TAIL_UNITS as f64 / MASTER_UNITS as f64;
@@ -719,7 +749,7 @@ pub fn size(spec: &Spec, data: &CompData, check_root: &Path) -> Result<CompDesig
                     idd_predicted_a,
                     idd_checked_a: idd,
                     checks,
-                    holds: data.holds.clone(),
+                    holds,
                     refused,
                 });
             }
@@ -812,7 +842,7 @@ mod tests {
 
     #[test]
     fn checks_pass_and_fail_just_past_each_limit() {
-        assert!((judge(&good()).unwrap() - 3.5e-6).abs() < 1e-15);
+        assert!((judge(&good(), BUDGET_A).unwrap() - 3.5e-6).abs() < 1e-15);
         let mut cases: Vec<(usize, CheckPoint, &str)> = vec![
             (0, point("a", 1.0 + 1.01 * TAIL_RATIO_TOLERANCE, 0.5, 1.0, 0.0, 3e-6), "tail carries"),
             (0, point("a", 1.0, 0.99 * INPUT_VSD_MIN, 1.0, 0.0, 3e-6), "V_SD"),
@@ -824,13 +854,14 @@ mod tests {
         for (index, bad, says) in cases.drain(..) {
             let mut checks = good();
             checks[index].0 = bad;
-            let error = judge(&checks).unwrap_err();
+            let error = judge(&checks, BUDGET_A).unwrap_err();
             assert!(error.contains(says), "{says}: {error}");
         }
         let mut nan = good();
         nan[1].0.tail_ratio = f64::NAN;
-        assert!(judge(&nan).is_err());
-        assert!(judge(&good()[..3]).unwrap_err().contains("worst"));
+        assert!(judge(&nan, BUDGET_A).is_err());
+        assert!(judge(&good()[..3], BUDGET_A).unwrap_err().contains("worst"));
+        assert!(judge(&good(), 3.49e-6).unwrap_err().contains("at most 3.49 uA"));
     }
 
     #[test]
@@ -845,6 +876,28 @@ mod tests {
         assert!(check_holds(&[hold(HOLD_MAX_S * 0.99), hold(HOLD_MIN_S * 0.99)]).unwrap_err().contains("lasts"));
         assert!(check_holds(&[hold(HOLD_MAX_S * 1.01), hold(HOLD_MIN_S * 1.01)]).unwrap_err().contains("lasts"));
         assert!(check_holds(&[]).is_err());
+    }
+
+    #[test]
+    fn capacitor_grows_only_for_a_short_hold() {
+        let hold = |ramp_s: f64| HoldPoint { corner: "ss".into(), temp_c: 190.0, vdd: 3.5, ib: 1e-6, threshold_v: 2.0, charger_a: RAMP_A, ramp_s };
+        let (units, holds) = hold_units(&[hold(20e-6), hold(11.6e-6)]).unwrap();
+        assert_eq!(units, CAP_UNITS);
+        assert_eq!(holds[1].delay_s(), 11.6e-6);
+
+        // Grow for the shortest hold, in either order
+        for pair in [[hold(4.3e-6), hold(30e-6)], [hold(30e-6), hold(4.3e-6)]] {
+            let (units, holds) = hold_units(&pair).unwrap();
+            assert_eq!(units, 10, "ceil(6.5 / 4.3 x 6)");
+            let shortest = holds.iter().map(|h| h.delay_s()).fold(f64::INFINITY, f64::min);
+            assert!(shortest >= HOLD_MIN_S * HOLD_MARGIN && shortest < HOLD_MIN_S * HOLD_MARGIN * 1.2, "{shortest}");
+        }
+
+        // Refuse what no count can mend
+        assert!(hold_units(&[]).is_err());
+        assert!(hold_units(&[hold(0.0)]).unwrap_err().contains("not positive"));
+        let (_, long) = hold_units(&[hold(4e-6), hold(90e-6)]).unwrap();
+        assert!(check_holds(&long).unwrap_err().contains("lasts"));
     }
 
     #[test]

@@ -1,0 +1,10 @@
+/work/wt-mon/target/release/deps/derive_builder-bbebe274ca81f5e8.d: /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/lib.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/log_disabled.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/options/mod.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/options/darling_opts.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/doc_tpl/builder_struct.md /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/doc_tpl/builder_method.md
+
+/work/wt-mon/target/release/deps/libderive_builder-bbebe274ca81f5e8.so: /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/lib.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/log_disabled.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/options/mod.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/options/darling_opts.rs /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/doc_tpl/builder_struct.md /root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/doc_tpl/builder_method.md
+
+/root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/lib.rs:
+/root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/log_disabled.rs:
+/root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/options/mod.rs:
+/root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/options/darling_opts.rs:
+/root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/doc_tpl/builder_struct.md:
+/root/.cargo/registry/src/index.crates.io-1949cf8c6b5b557f/derive_builder-0.9.0/src/doc_tpl/builder_method.md:

@@ -99,9 +99,9 @@ The sizer reads the spread of V_GS over 160 instances of each device option in t
 
     σ_os = √2 · √(σ_in²/N + (σ_load²/P) · (gm_load/gm_in)²)
 
-Here σ_in is the spread of one input unit, N the units on each side, σ_load the spread of one load stack and P the stacks side by side. The load runs in strong inversion as series stacks of 2/4 µm units, so its share stays small. Input units are 20/1.5 µm, because 5 V PMOS of 2 µm or longer misbehave in the models above about 167 °C. With the kit on this machine, `puktrip size specs/tsd.toml` chooses 26 input units a side and loads of 8 units in series, 2 side by side, 1816 µm² of gate, for a predicted σ of 0.698 mV. The sizer then solves the cell in ngspice at each corner at common modes of 0.35 and 0.9 V, cold at 3.5 V with V_NTC at 0.9 V, and at the budget's worst point. It refuses a candidate whose tail leaves IB by more than 5 %, whose input pair has less than 0.2 V of V_SD, whose IB pin falls below 0.7 V, or whose supply current exceeds 4 µA. Every device size is swept from −40 to 205 °C at tt, ss and ff at its own bias.
+Here σ_in is the spread of one input unit, N the units on each side, σ_load the spread of one load stack and P the stacks side by side. The load runs in strong inversion as series stacks of 2/4 µm units, so its share stays small. Input units are 20/1.5 µm, because 5 V PMOS of 2 µm or longer misbehave in the models above about 167 °C. With the kit on this machine, `puktrip size specs/tsd.toml` chooses 26 input units a side and loads of 8 units in series, 2 side by side, 1816 µm² of gate, for a predicted σ of 0.698 mV. The sizer then solves the cell in ngspice at each corner at common modes of 0.35 and 0.9 V, cold at 3.5 V with V_NTC at 0.9 V, and at the budget's worst point. It refuses a candidate whose tail leaves IB by more than 5 %, whose input pair has less than 0.2 V of V_SD, whose IB pin falls below 0.7 V, or whose supply current exceeds 4 µA, a budget that scales with the specification's IB because every current of the cell mirrors it. Every device size is swept from −40 to 205 °C at tt, ss and ff at its own bias.
 
-The power-on hold holds TSD and EN high until IB flows and a delay has run out. A mirror of IB/8 charges six 10/5 µm gates, and two inverters sense the node. Without IB the node stays low, so the hold also covers the supply ramp, since IB flows only once VDD lifts the master. The hold watches neither the VBG pin nor any other input. The sizer predicts the delay as C·V_sense/I_charger at each corner (19.1 µs at tt) and refuses one outside 5 to 100 µs. The comparator adds no hysteresis of its own. A loss of IB while VDD stays up is not seen by the hold.
+The power-on hold holds TSD and EN high until IB flows and a delay has run out. A mirror of IB/8 charges six 10/5 µm gates, and two inverters sense the node. Without IB the node stays low, so the hold also covers the supply ramp, since IB flows only once VDD lifts the master. The hold watches neither the VBG pin nor any other input. The sizer predicts the delay as C·V_sense/I_charger at each corner (19.1 µs at tt). For a large IB it adds capacitor units until the shortest delay is 1.3 times 5 µs, and it refuses a delay outside 5 to 100 µs with `bias.ib` named. The comparator adds no hysteresis of its own. A loss of IB while VDD stays up is not seen by the hold.
 
 ### The comp benches
 
