@@ -343,7 +343,7 @@ You can also run each step alone.
 
 ## Testing and sign-off
 
-Run `make test`. It runs the unit and integration tests, checks that `derive/peak.txt` equals a fresh run of `derive/peak.py` (`make derive-check`), rebuilds every view from source, runs `signoff run signoff/tsd.toml` and prints `signoff/pending`. CI runs the same through `.ci/run`.
+Run `make test`. It runs the unit and integration tests, checks that `derive/peak.txt` equals a fresh run of `derive/peak.py` (`make derive-check`), rebuilds every view from source, runs `signoff run signoff/tsd.toml` and prints `signoff/pending`. CI runs the same through `.ci/run`. The unit and integration tests run four test programs at a time, so their progress lines mix. On this machine, with 8 cores, `.ci/run` took 25 min 26 s on a fresh clone, of which `signoff run` took about 13 min.
 
 `signoff` is the sign-off command installed on the machine, and the project depends on it. It runs DRC, LVS, extraction and the LEF check on the layout, simulates every bench on the extracted netlists at every corner, and compares the committed views with the built ones. Its last line is the verdict. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its reason. CI fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
