@@ -47,31 +47,30 @@ fn sized(tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
 
 /// Size every cell of a specification once per test binary, with a run folder of this test's own
 fn sized_from(path: &str, tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
-    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<(Spec, ladder::LadderDesign)>>>> = OnceLock::new();
-    let cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new()));
+    type Measured = Result<(Spec, ladder::LadderDesign), String>;
+    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<OnceLock<Measured>>>>> = OnceLock::new();
 
-    // Hold the lock while measuring so that each specification is measured once
-    let measured = {
-        let mut cache = cache.lock().expect("measurement cache");
-        cache
-            .entry(path.to_string())
-            .or_insert_with(|| {
-                let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
-                let stem = Path::new(path).file_stem().expect("file name").to_string_lossy().to_string();
-                let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
-                let units = peak::PeakUnits::default();
-                println!("measuring kit devices for {path} in {}", folder.display());
-                let data = sizer::measure_peak(&folder, &units, &spec).expect("peak measurements");
-                let peak_design = peak::size(&spec, &units, &data).expect("peak sizing");
-                let ladder_data = sizer::measure_ladder(&folder, &spec, &data).expect("ladder measurements");
-                let design = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&peak_design)).expect("ladder sizing");
-                std::fs::remove_dir_all(&folder).ok();
-                Arc::new((spec, design))
-            })
-            .clone()
+    // Take this specification's slot, then measure outside the lock, so that
+    // a failed sizing fails only the tests that use it
+    let slot = {
+        let mut cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new())).lock().unwrap_or_else(|e| e.into_inner());
+        cache.entry(path.to_string()).or_default().clone()
     };
+    let measured = slot.get_or_init(|| {
+        let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml"))?;
+        let stem = Path::new(path).file_stem().ok_or("no file name")?.to_string_lossy().to_string();
+        let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
+        let units = peak::PeakUnits::default();
+        println!("measuring kit devices for {path} in {}", folder.display());
+        let data = sizer::measure_peak(&folder, &units, &spec).map_err(|e| format!("peak measurements: {e}"))?;
+        let peak_design = peak::size(&spec, &units, &data).map_err(|e| format!("peak sizing: {e}"))?;
+        let ladder_data = sizer::measure_ladder(&folder, &spec, &data).map_err(|e| format!("ladder measurements: {e}"))?;
+        let design = ladder::size(&spec, &ladder_data, &sizer::ihyst_table(&peak_design)).map_err(|e| format!("ladder sizing: {e}"))?;
+        std::fs::remove_dir_all(&folder).ok();
+        Ok((spec, design))
+    });
+    let (spec, design) = measured.clone().unwrap_or_else(|error| panic!("{path}: {error}"));
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
-    let (spec, design) = (*measured).clone();
     (spec, design, folder)
 }
 

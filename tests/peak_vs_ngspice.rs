@@ -35,29 +35,28 @@ fn sized(tag: &str) -> Sized {
 
 /// Measure and size a specification once per test binary, with a run folder of this test's own
 fn sized_from(path: &str, tag: &str) -> Sized {
-    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<(Spec, peak::PeakData, peak::PeakDesign)>>>> = OnceLock::new();
-    let cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new()));
+    type Measured = Result<(Spec, peak::PeakData, peak::PeakDesign), String>;
+    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<OnceLock<Measured>>>>> = OnceLock::new();
 
-    // Hold the lock while measuring so that each specification is measured once
-    let measured = {
-        let mut cache = cache.lock().expect("measurement cache");
-        cache
-            .entry(path.to_string())
-            .or_insert_with(|| {
-                let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml")).expect("specification");
-                let stem = Path::new(path).file_stem().expect("file name").to_string_lossy().to_string();
-                let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
-                let units = peak::PeakUnits::default();
-                println!("measuring kit devices for {path} in {}", folder.display());
-                let data = sizer::measure_peak(&folder, &units, &spec).expect("measurements");
-                let design = peak::size(&spec, &units, &data).expect("sizing");
-                std::fs::remove_dir_all(&folder).ok();
-                Arc::new((spec, data, design))
-            })
-            .clone()
+    // Take this specification's slot, then measure outside the lock, so that
+    // a failed sizing fails only the tests that use it
+    let slot = {
+        let mut cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new())).lock().unwrap_or_else(|e| e.into_inner());
+        cache.entry(path.to_string()).or_default().clone()
     };
+    let measured = slot.get_or_init(|| {
+        let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml"))?;
+        let stem = Path::new(path).file_stem().ok_or("no file name")?.to_string_lossy().to_string();
+        let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
+        let units = peak::PeakUnits::default();
+        println!("measuring kit devices for {path} in {}", folder.display());
+        let data = sizer::measure_peak(&folder, &units, &spec).map_err(|e| format!("measurements: {e}"))?;
+        let design = peak::size(&spec, &units, &data).map_err(|e| format!("sizing: {e}"))?;
+        std::fs::remove_dir_all(&folder).ok();
+        Ok((spec, data, design))
+    });
+    let (spec, data, design) = measured.clone().unwrap_or_else(|error| panic!("{path}: {error}"));
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
-    let (spec, data, design) = (*measured).clone();
     Sized { spec, data, design, folder }
 }
 
