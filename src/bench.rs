@@ -160,6 +160,12 @@ let const.rails_{group} = const.rails_{group} + 1 - railok
     }
 }
 
+/// Node guesses of a tsd_peak instance, by its hierarchical path
+pub fn peak_nodesets(path: &str) -> String {
+    let guesses: Vec<String> = PEAK_NODESETS.iter().map(|(net, below)| format!("v({path}.{net})={{vdd-{below}}}")).collect();
+    guesses.join(" ")
+}
+
 /// The peak bench: I_HYST of `cell` over supply, temperature, IB and enable
 ///
 /// `reference_ohm` is the typical resistance of the reference unit at the
@@ -170,8 +176,7 @@ pub fn peak(spec: &Spec, cell: &Cell, reference_ohm: f64) -> String {
     let (low, high) = PEAK_TEMP_RANGE_C;
     let supplies = points(spec.vdd_min, spec.vdd_max, 0.1);
     let temps = points(low, high, 5.0);
-    let nodesets: Vec<String> =
-        PEAK_NODESETS.iter().map(|(net, below)| format!("v(xdut.{net})={{vdd-{below}}}")).collect();
+    let nodesets = peak_nodesets("xdut");
     let rails = Rails { source: "vdd".into(), supply: "vdd".into(), nodes: probes(cell, "xdut", &PEAK_WIRING, "vdd") };
     let mut groups: Vec<String> = ["design", "vdd", "temp", "on", "off"].iter().map(|g| g.to_string()).collect();
     groups.extend((0..STEP_TEMPS_C.len()).map(|index| format!("step{index}")));
@@ -277,7 +282,7 @@ let idd_off = 0
         generated = generated(&spec.path),
         wiring = PEAK_WIRING.join(" "),
         name = cell.name,
-        nodesets = nodesets.join(" "),
+        nodesets = nodesets,
         setup = rails.setup(&groups),
         supply_count = supplies.len(),
         temp_count = temps.len(),

@@ -385,7 +385,7 @@ pub fn declarations(spec: &Spec, rails: &Rails) -> String {
 /// `monitor` is the subcircuit with the ports of tsd_monitor. `bias` holds
 /// the bandgap's lines, which drive BANDGAP_VBG_NET and sink IB through
 /// BANDGAP_IB_NET. `probes` are the nets that each step's rail check reads.
-pub fn hyst(spec: &Spec, monitor: &str, bias: &str, probes: &[String]) -> String {
+pub fn hyst(spec: &Spec, monitor: &str, guesses: &str, bias: &str, probes: &[String]) -> String {
     let rails = Rails { source: "vdd".into(), supply: "vdd".into(), nodes: probes.to_vec() };
     let (window_low, window_high) = spec.window_c();
     let up = BiasUp { vbg_v: VBG_UP_SHARE * spec.vbg, ib_a: IB_UP_SHARE * spec.ib_at(window_low) };
@@ -431,7 +431,7 @@ option noinit
 .end
 ",
         generated = generated(&spec.path),
-        circuit = wiring::circuit("Vdd vdd 0 {vdd}", monitor, bias),
+        circuit = wiring::circuit("Vdd vdd 0 {vdd}", monitor, guesses, bias),
         pulse = SET_PULSE_V,
         low_pct = 100.0 * LOGIC_LOW,
         high_pct = 100.0 * LOGIC_HIGH,
@@ -517,7 +517,7 @@ mod tests {
 
     fn deck() -> String {
         let probes = vec!["tsd".to_string(), "ib".to_string()];
-        hyst(&spec(), "tsd_monitor", "Vbandgap vbgcore 0 1.2\nIib ibsink 0 1u\n", &probes)
+        hyst(&spec(), "tsd_monitor", "", "Vbandgap vbgcore 0 1.2\nIib ibsink 0 1u\n", &probes)
     }
 
     #[test]

@@ -120,7 +120,7 @@ destroy all
 /// holds with the VBG pin back at VBG. `iq_max` is the largest supply
 /// current of all readings, in uA, and 1e9 when a transient fails a check,
 /// leaves the rails, or when no end reading is tripped or none released.
-pub fn iq(spec: &Spec, monitor: &str, bandgap: &str, probes: &[String]) -> String {
+pub fn iq(spec: &Spec, monitor: &str, guesses: &str, bandgap: &str, probes: &[String]) -> String {
     let rails = Rails { source: wiring::SUPPLY_NET.into(), supply: wiring::SUPPLY_NET.into(), nodes: probes.to_vec() };
     let temps = temperatures();
     let (low, high) = TEMP_RANGE_C;
@@ -192,7 +192,7 @@ echo \"iq_max = $&iqmax\"
 ",
         bandgap_name = wiring::BANDGAP,
         generated = generated(&spec.path),
-        circuit = wiring::circuit("Vdd vdd 0 {vdd}", monitor, bandgap),
+        circuit = wiring::circuit("Vdd vdd 0 {vdd}", monitor, guesses, bandgap),
         solver = wiring::SOLVER_OPTIONS,
         reading_us = READING_S * 1e6,
         setup = rails.setup(&[RAIL_GROUP.to_string()]),
@@ -398,7 +398,7 @@ mod tests {
     }
 
     fn deck() -> String {
-        iq(&spec(), wiring::MONITOR, &wiring::bandgap_instance(), &wiring::port_probes())
+        iq(&spec(), wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes())
     }
 
     #[test]

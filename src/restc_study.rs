@@ -165,8 +165,9 @@ pub fn restc(context: &Context, spec_path: &Path, report: &Path) -> Result<Restc
         println!("restc: {} holds {} {} instances", path.display(), restc::kit_instance_count(text), restc::KIT_RESISTOR);
     }
     let probes = wiring::port_probes();
-    let hyst_bench = hyst::hyst(&spec, wiring::MONITOR, &wiring::bandgap_instance(), &probes);
-    let iq_bench = iq::iq(&spec, wiring::MONITOR, &wiring::bandgap_instance(), &probes);
+    let guesses = wiring::guesses_for(&cells);
+    let hyst_bench = hyst::hyst(&spec, wiring::MONITOR, &guesses, &wiring::bandgap_instance(), &probes);
+    let iq_bench = iq::iq(&spec, wiring::MONITOR, &guesses, &wiring::bandgap_instance(), &probes);
 
     // Read the declared TC and check the plain resistors at each corner
     let mut corners = Vec::new();

@@ -261,7 +261,7 @@ echo \"startup run: {at}, TSD ends at $&tsdend of VDD with $&edges crossings, VB
 /// must fall once the hold ends, at 200 C and at `band_c`, where it must stay
 /// high, and at `band_c` with VBG held 500 mV low past the longest hold, where
 /// the hold must keep TSD high and then let the comparator release it.
-pub fn startup(spec: &Spec, monitor: &str, bandgap: &str, probes: &[String], band_c: f64) -> String {
+pub fn startup(spec: &Spec, monitor: &str, guesses: &str, bandgap: &str, probes: &[String], band_c: f64) -> String {
     let rails = Rails { source: wiring::SUPPLY_NET.into(), supply: wiring::SUPPLY_NET.into(), nodes: probes.to_vec() };
     let mut body = String::new();
     for run in runs(band_c) {
@@ -291,7 +291,7 @@ alter vbit0 dc = 1
 ",
         bandgap_name = wiring::BANDGAP,
         generated = generated(&spec.path),
-        circuit = wiring::circuit(&format!("Vdd vdd 0 PWL(0 0 {} {{vdd}})", number(RAMP_S)), monitor, bandgap),
+        circuit = wiring::circuit(&format!("Vdd vdd 0 PWL(0 0 {} {{vdd}})", number(RAMP_S)), monitor, guesses, bandgap),
         ramp_us = RAMP_S * 1e6,
         hold_min_us = HOLD_MIN_S * 1e6,
         hold_max_us = HOLD_MAX_S * 1e6,
@@ -366,7 +366,7 @@ mod tests {
     }
 
     fn deck() -> String {
-        startup(&spec(), wiring::MONITOR, &wiring::bandgap_instance(), &wiring::port_probes(), 167.5)
+        startup(&spec(), wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes(), 167.5)
     }
 
     #[test]

@@ -44,11 +44,19 @@ pub const PEAK_INSTANCE: &str = "xpeak";
 /// monitor must go without them, because ngspice refuses a guess that
 /// holds an expression when its node does not exist.
 pub fn monitor_guesses() -> String {
-    let guesses: Vec<String> = crate::bench::PEAK_NODESETS
-        .iter()
-        .map(|(net, below)| format!("v(xdut.{PEAK_INSTANCE}.{net})={{vdd-{below}}}"))
-        .collect();
-    format!("* Node guesses of the peaking source\n.nodeset {}", guesses.join(" "))
+    format!("* Node guesses of the peaking source\n.nodeset {}", crate::bench::peak_nodesets(&format!("xdut.{PEAK_INSTANCE}")))
+}
+
+/// Node guesses for the monitor that `netlists` define
+///
+/// A monitor that places tsd_peak as PEAK_INSTANCE gets the guesses, and a
+/// behavioural one none.
+pub fn guesses_for(netlists: &str) -> String {
+    let placed = netlists.lines().any(|line| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.first().is_some_and(|name| name.eq_ignore_ascii_case(PEAK_INSTANCE)) && words.last() == Some(&"tsd_peak")
+    });
+    if placed { monitor_guesses() } else { String::new() }
 }
 
 /// Control lines that make each operating point start from zero supply
@@ -59,10 +67,6 @@ pub fn monitor_guesses() -> String {
 /// cells as they power up and find the real point.
 pub const SOLVER_OPTIONS: &str = "option gminsteps=0 srcsteps=20";
 
-/// Bandgap lines of a bench of the real monitor: the bandgap and the guesses
-pub fn real_bandgap_lines() -> String {
-    format!("{}\n\n{}", bandgap_instance(), monitor_guesses())
-}
 
 /// Monitor ports that a rail check probes, the rails left out
 pub fn port_probes() -> Vec<String> {
@@ -87,15 +91,17 @@ pub fn branch_currents() -> [(&'static str, String); 5] {
 /// Circuit lines that every bench of the monitor shares
 ///
 /// `supply` is the line of the supply source on SUPPLY_NET, `monitor` the
-/// monitor's subcircuit name and `bandgap` the lines that drive
+/// monitor's subcircuit name, `guesses` its node guesses (monitor_guesses()
+/// for the real monitor, empty for a behavioural one) and `bandgap` the lines that drive
 /// BANDGAP_VBG_NET and sink IB through BANDGAP_IB_NET, normally
 /// bandgap_instance(). The set source starts flat, and each bench alters it.
-pub fn circuit(supply: &str, monitor: &str, bandgap: &str) -> String {
+pub fn circuit(supply: &str, monitor: &str, guesses: &str, bandgap: &str) -> String {
     format!(
         "{supply}
 {MONITOR_SENSE} {SUPPLY_NET} {monitor_vdd} 0
 {BANDGAP_SENSE} {SUPPLY_NET} {bandgap_vdd} 0
 Xdut {wiring} {monitor}
+{guesses}
 
 * Bandgap
 {bandgap}
@@ -123,15 +129,24 @@ mod tests {
 
     #[test]
     fn cells_hang_off_the_supply_through_their_sense_sources() {
-        let text = circuit("Vdd vdd 0 {vdd}", MONITOR, &bandgap_instance());
+        let text = circuit("Vdd vdd 0 {vdd}", MONITOR, "", &bandgap_instance());
         assert!(text.starts_with("Vdd vdd 0 {vdd}\n"));
         assert!(text.contains("\nvsensemonitor vdd vddmonitor 0\nvsensebandgap vdd vddbandgap 0\n"));
         assert!(text.contains("\nXdut vddmonitor 0 vbg ib code0 code1 tsd tsd_monitor\n"));
-        let real = circuit("Vdd vdd 0 {vdd}", MONITOR, &real_bandgap_lines());
+        let real = circuit("Vdd vdd 0 {vdd}", MONITOR, &monitor_guesses(), &bandgap_instance());
+        assert!(!text.contains(".nodeset"), "{text}");
         assert!(real.contains("\n.nodeset v(xdut.xpeak.b)={vdd-0.7} "), "{real}");
         assert!(text.contains("\nXbandgap vddbandgap 0 vbgcore ibsink tsd_bandgap\n"));
         assert!(text.contains("\nvset vbg vbgcore PULSE(0 0 "));
         assert!(text.contains("\nvibsense ib ibsink 0\n"));
+    }
+
+    #[test]
+    fn only_a_monitor_with_the_peaking_source_gets_guesses() {
+        assert_eq!(guesses_for("Xsensor VDD VSS IB VNTC IBP IBC tsd_sensor\nXpeak VDD VSS IBP EN HYST tsd_peak\n"), monitor_guesses());
+        assert_eq!(guesses_for("Xloop VDD VSS VBG IB CODE0 CODE1 TSD hyst_loop\n"), "");
+        assert_eq!(guesses_for("* Xpeak is not placed here tsd_peak\n"), "");
+        assert_eq!(guesses_for(""), "");
     }
 
     #[test]

@@ -35,7 +35,7 @@ fn case_text(name: &str) -> String {
 /// The generated bench with the supply, the loop and a case's monitor
 fn deck(spec: &Spec, case: &str, bias: &str, vdd: f64) -> String {
     let probes: Vec<String> = ["vbg", "ib", "code0", "code1", "tsd"].iter().map(|net| net.to_string()).collect();
-    let bench = hyst::hyst(spec, "tsd_monitor", &case_text(bias), &probes);
+    let bench = hyst::hyst(spec, "tsd_monitor", "", &case_text(bias), &probes);
     let (title, body) = bench.split_once('\n').expect("title line");
     format!("{title}\n.param vdd={vdd}\n{}{}{body}", case_text("loop"), case_text(case))
 }

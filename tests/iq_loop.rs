@@ -32,7 +32,7 @@ fn case_text(path: &str) -> String {
 /// The generated bench with the behavioural models, a monitor case and a bandgap case
 fn deck(monitor: &str, bandgap: &str) -> String {
     let spec = spec();
-    let bench = iq::iq(&spec, wiring::MONITOR, &wiring::bandgap_instance(), &wiring::port_probes());
+    let bench = iq::iq(&spec, wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes());
     let (title, body) = bench.split_once('\n').expect("title line");
     let models = [case_text("hyst/loop.spice"), case_text("iq/monitor_model.spice"), case_text("bandgap/model.spice")].concat();
     format!("{title}\n.param vdd={VDD}\n{models}{}{}{body}", case_text(monitor), case_text(bandgap))

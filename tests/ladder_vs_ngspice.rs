@@ -1,8 +1,9 @@
 //! Sensor and ladder sizer against ngspice
 
-use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::sync::{Arc, Mutex, OnceLock};
+
+mod common;
+use common::Measured;
 
 use puktrip::bench;
 use puktrip::cells::{ladder_cell, sensor_cell, RES_WIDTH};
@@ -47,16 +48,8 @@ fn sized(tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
 
 /// Size every cell of a specification once per test binary, with a run folder of this test's own
 fn sized_from(path: &str, tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
-    type Measured = Result<(Spec, ladder::LadderDesign), String>;
-    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<OnceLock<Measured>>>>> = OnceLock::new();
-
-    // Take this specification's slot, then measure outside the lock, so that
-    // a failed sizing fails only the tests that use it
-    let slot = {
-        let mut cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new())).lock().unwrap_or_else(|e| e.into_inner());
-        cache.entry(path.to_string()).or_default().clone()
-    };
-    let measured = slot.get_or_init(|| {
+    static MEASURED: Measured<(Spec, ladder::LadderDesign)> = Measured::new();
+    let (spec, design) = MEASURED.get(path, || {
         let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml"))?;
         let stem = Path::new(path).file_stem().ok_or("no file name")?.to_string_lossy().to_string();
         let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
@@ -69,7 +62,6 @@ fn sized_from(path: &str, tag: &str) -> (Spec, ladder::LadderDesign, PathBuf) {
         std::fs::remove_dir_all(&folder).ok();
         Ok((spec, design))
     });
-    let (spec, design) = measured.clone().unwrap_or_else(|error| panic!("{path}: {error}"));
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
     (spec, design, folder)
 }

@@ -1,8 +1,9 @@
 //! Peak sizer against ngspice
 
-use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::sync::{Arc, Mutex, OnceLock};
+
+mod common;
+use common::Measured;
 
 use puktrip::cells::peak_cell;
 use puktrip::compare::{within, worst};
@@ -35,16 +36,8 @@ fn sized(tag: &str) -> Sized {
 
 /// Measure and size a specification once per test binary, with a run folder of this test's own
 fn sized_from(path: &str, tag: &str) -> Sized {
-    type Measured = Result<(Spec, peak::PeakData, peak::PeakDesign), String>;
-    static MEASURED: OnceLock<Mutex<HashMap<String, Arc<OnceLock<Measured>>>>> = OnceLock::new();
-
-    // Take this specification's slot, then measure outside the lock, so that
-    // a failed sizing fails only the tests that use it
-    let slot = {
-        let mut cache = MEASURED.get_or_init(|| Mutex::new(HashMap::new())).lock().unwrap_or_else(|e| e.into_inner());
-        cache.entry(path.to_string()).or_default().clone()
-    };
-    let measured = slot.get_or_init(|| {
+    static MEASURED: Measured<(Spec, peak::PeakData, peak::PeakDesign)> = Measured::new();
+    let (spec, data, design) = MEASURED.get(path, || {
         let spec = spec::load(Path::new(path), Path::new("signoff/tsd.limits.toml"))?;
         let stem = Path::new(path).file_stem().ok_or("no file name")?.to_string_lossy().to_string();
         let folder = std::env::temp_dir().join(format!("puktrip-measure-{stem}-{}", std::process::id()));
@@ -55,7 +48,6 @@ fn sized_from(path: &str, tag: &str) -> Sized {
         std::fs::remove_dir_all(&folder).ok();
         Ok((spec, data, design))
     });
-    let (spec, data, design) = measured.clone().unwrap_or_else(|error| panic!("{path}: {error}"));
     let folder = std::env::temp_dir().join(format!("puktrip-{tag}-{}", std::process::id()));
     Sized { spec, data, design, folder }
 }

@@ -128,7 +128,7 @@ fn iq_that_holds_only_with_flat_resistors_fails_with_the_declared_tc() {
     let (kit, declared, _) = restc::declared_replacement(&run, &corner, &[&cells]).expect("declared TC");
     let flat = Replacement { tc: ResistorTc::flat(kit.tc.tnom_c), ohms: declared.ohms.clone() };
     let row = spec::read_row(&spec.limits, "iq").expect("iq row");
-    let bench = iq::iq(&spec, wiring::MONITOR, &wiring::bandgap_instance(), &wiring::port_probes());
+    let bench = iq::iq(&spec, wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes());
     let models = measure::model_text(&corner).expect("models");
     let unit_ohm = declared.ohms[&unit()];
 

@@ -66,7 +66,7 @@ fn tag_of(monitor: &str, bandgap: &str) -> String {
 /// The hyst bench on a monitor case with the good bandgap, at the start-up supply
 fn hyst_of(monitor: &str) -> HystFigures {
     let spec = spec();
-    let bench = hyst::hyst(&spec, wiring::MONITOR, &wiring::bandgap_instance(), &wiring::port_probes());
+    let bench = hyst::hyst(&spec, wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes());
     let tag = format!("hyst-{}", tag_of(monitor, "bandgap/good.spice"));
     println!("startup loop: running the hyst bench on {monitor} at {VDD} V");
     let text = run(&tag, &with_cells(&bench, &cells(monitor, "bandgap/good.spice")));
@@ -94,7 +94,7 @@ fn band() -> f64 {
 fn figures(monitor: &str, bandgap: &str) -> (StartupFigures, Vec<FigureRow>, Vec<String>) {
     let spec = spec();
     let band_c = band();
-    let bench = startup::startup(&spec, wiring::MONITOR, &wiring::bandgap_instance(), &wiring::port_probes(), band_c);
+    let bench = startup::startup(&spec, wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes(), band_c);
     let rows = startup::rows(&spec, band_c);
     let tag = tag_of(monitor, bandgap);
     println!("startup loop: running {monitor} with {bandgap} at {VDD} V");

@@ -9,34 +9,33 @@ use super::{Entry, OutputFile, SizeRun, Sized, COMP_PORTS, LADDER_PORTS, PEAK_PO
 /// Ports of tsd_monitor
 pub const MONITOR_PORTS: [&str; 7] = ["VDD", "VSS", "VBG", "IB", "CODE0", "CODE1", "TSD"];
 
-/// One subcircuit instance: its name, its cell, its ports and each port's net
+/// One subcircuit instance: its name, its cell and ports, and the ports whose net has another name
+///
+/// Every other port joins the monitor's net of its own name.
 pub struct Instance {
     pub name: &'static str,
     pub cell: &'static str,
     pub ports: &'static [&'static str],
-    pub nets: Vec<(&'static str, &'static str)>,
+    pub renamed: &'static [(&'static str, &'static str)],
 }
 
 impl Instance {
-    /// The instance line, nets in the cell's port order
-    pub fn line(&self) -> Result<String, String> {
-        let mut nets = Vec::new();
-        for port in self.ports {
-            let net = self
-                .nets
-                .iter()
-                .find(|(name, _)| name == port)
-                .map(|(_, net)| *net)
-                .ok_or_else(|| format!("{} ({}): port {port} is not wired", self.name, self.cell))?;
-            nets.push(net);
-        }
+    /// Each port with its net, in the cell's port order
+    pub fn nets(&self) -> Vec<(&'static str, &'static str)> {
+        self.ports
+            .iter()
+            .map(|port| (*port, self.renamed.iter().find(|(name, _)| name == port).map_or(*port, |(_, net)| *net)))
+            .collect()
+    }
 
-        // Refuse a wire to a port the cell does not have
-        for (port, _) in &self.nets {
+    /// The instance line, refusing a renamed port the cell does not have
+    pub fn line(&self) -> Result<String, String> {
+        for (port, _) in self.renamed {
             if !self.ports.contains(port) {
                 return Err(format!("{} ({}): the cell has no port {port}", self.name, self.cell));
             }
         }
+        let nets: Vec<&str> = self.nets().into_iter().map(|(_, net)| net).collect();
         Ok(format!("X{} {} {}", self.name, nets.join(" "), self.cell))
     }
 }
@@ -48,53 +47,11 @@ impl Instance {
 /// the peaking source, whose I_HYST enters the ladder at R4's top.
 pub fn monitor_instances() -> Vec<Instance> {
     vec![
-        Instance {
-            name: "sensor",
-            cell: "tsd_sensor",
-            ports: &SENSOR_PORTS,
-            nets: vec![("VDD", "VDD"), ("VSS", "VSS"), ("IB", "IB"), ("VNTC", "VNTC"), ("IBP", "IBP"), ("IBC", "IBC")],
-        },
-        Instance {
-            name: "ladder",
-            cell: "tsd_ladder",
-            ports: &LADDER_PORTS,
-            nets: vec![("VBG", "VBG"), ("VSS", "VSS"), ("HYST", "HYST"), ("TAP0", "TAP0"), ("TAP1", "TAP1"), ("TAP2", "TAP2")],
-        },
-        Instance {
-            name: "tapsel",
-            cell: "tsd_tapsel",
-            ports: &TAPSEL_PORTS,
-            nets: vec![
-                ("VDD", "VDD"),
-                ("VSS", "VSS"),
-                ("CODE0", "CODE0"),
-                ("CODE1", "CODE1"),
-                ("TAP0", "TAP0"),
-                ("TAP1", "TAP1"),
-                ("TAP2", "TAP2"),
-                ("VREF", "VREF"),
-            ],
-        },
-        Instance {
-            name: "comp",
-            cell: "tsd_comp",
-            ports: &COMP_PORTS,
-            nets: vec![
-                ("VDD", "VDD"),
-                ("VSS", "VSS"),
-                ("IB", "IBC"),
-                ("VREF", "VREF"),
-                ("VNTC", "VNTC"),
-                ("TSD", "TSD"),
-                ("EN", "EN"),
-            ],
-        },
-        Instance {
-            name: "peak",
-            cell: "tsd_peak",
-            ports: &PEAK_PORTS,
-            nets: vec![("VDD", "VDD"), ("VSS", "VSS"), ("IB", "IBP"), ("EN", "EN"), ("IHYST", "HYST")],
-        },
+        Instance { name: "sensor", cell: "tsd_sensor", ports: &SENSOR_PORTS, renamed: &[] },
+        Instance { name: "ladder", cell: "tsd_ladder", ports: &LADDER_PORTS, renamed: &[] },
+        Instance { name: "tapsel", cell: "tsd_tapsel", ports: &TAPSEL_PORTS, renamed: &[] },
+        Instance { name: "comp", cell: "tsd_comp", ports: &COMP_PORTS, renamed: &[("IB", "IBC")] },
+        Instance { name: "peak", cell: "tsd_peak", ports: &PEAK_PORTS, renamed: &[("IB", "IBP"), ("IHYST", "HYST")] },
     ]
 }
 
@@ -127,12 +84,13 @@ impl Entry for Monitor {
 
     fn netlists(&self, spec: &Spec, _sized: &Sized) -> Result<Vec<OutputFile>, String> {
         let header = vec![generated(&spec.path), "top level of the monitor; the bandgap stays outside it".to_string()];
-        let bandgap = wiring::real_bandgap_lines();
+        let bandgap = wiring::bandgap_instance();
+        let guesses = wiring::monitor_guesses();
         let probes = wiring::port_probes();
         Ok(vec![
             OutputFile::new("cells", "tsd_monitor.spice", monitor_spice(&header)?.into_bytes()),
-            OutputFile::new("benches", "hyst.sp", hyst::hyst(spec, wiring::MONITOR, &bandgap, &probes).into_bytes()),
-            OutputFile::new("benches", "iq.sp", iq::iq(spec, wiring::MONITOR, &bandgap, &probes).into_bytes()),
+            OutputFile::new("benches", "hyst.sp", hyst::hyst(spec, wiring::MONITOR, &guesses, &bandgap, &probes).into_bytes()),
+            OutputFile::new("benches", "iq.sp", iq::iq(spec, wiring::MONITOR, &guesses, &bandgap, &probes).into_bytes()),
         ])
     }
 }
@@ -154,7 +112,7 @@ mod tests {
     fn each_monitor_port_reaches_a_cell() {
         let instances = monitor_instances();
         for port in MONITOR_PORTS {
-            let used = instances.iter().any(|instance| instance.nets.iter().any(|(_, net)| *net == port));
+            let used = instances.iter().any(|instance| instance.nets().iter().any(|(_, net)| *net == port));
             assert!(used, "monitor port {port} reaches no cell");
         }
     }
@@ -163,11 +121,11 @@ mod tests {
     fn inner_nets_join_at_least_two_cells() {
         let instances = monitor_instances();
         for instance in &instances {
-            for (_, net) in &instance.nets {
-                if MONITOR_PORTS.contains(net) {
+            for (_, net) in instance.nets() {
+                if MONITOR_PORTS.contains(&net) {
                     continue;
                 }
-                let users = instances.iter().filter(|other| other.nets.iter().any(|(_, n)| n == net)).count();
+                let users = instances.iter().filter(|other| other.nets().iter().any(|(_, n)| *n == net)).count();
                 assert!(users >= 2, "net {net} of {} reaches no other cell", instance.name);
             }
         }
@@ -180,12 +138,10 @@ mod tests {
     }
 
     #[test]
-    fn a_missing_or_unknown_port_is_refused() {
-        let mut instance = monitor_instances().remove(4);
-        instance.nets.retain(|(port, _)| *port != "EN");
-        assert!(instance.line().unwrap_err().contains("port EN is not wired"));
-        let mut instance = monitor_instances().remove(4);
-        instance.nets.push(("CLK", "CLK"));
+    fn an_unknown_port_is_refused() {
+        let instance = Instance { name: "peak", cell: "tsd_peak", ports: &PEAK_PORTS, renamed: &[("CLK", "CLK")] };
         assert!(instance.line().unwrap_err().contains("no port CLK"));
+        let instance = Instance { name: "peak", cell: "tsd_peak", ports: &PEAK_PORTS, renamed: &[("IB", "IBP")] };
+        assert_eq!(instance.line().unwrap(), "Xpeak VDD VSS IBP EN IHYST tsd_peak");
     }
 }

@@ -31,8 +31,8 @@ pub struct SensorSizing {
 pub const SENSOR_PORTS: [&str; 6] = ["VDD", "VSS", "IB", "VNTC", "IBP", "IBC"];
 
 /// NMOS unit of the comparator's sink, the peaking source's IB mirror unit
-pub const SINK_W_NM: i64 = 2000;
-pub const SINK_L_NM: i64 = 4000;
+pub const SINK_W_NM: i64 = crate::sizer::peak::NMOS_W_NM;
+pub const SINK_L_NM: i64 = crate::sizer::peak::NMOS_L_NM;
 /// NMOS units side by side in the sink's diode and in its output
 pub const SINK_UNITS: usize = 2;
 

@@ -43,6 +43,10 @@ pub const MCB_UNITS_MAX: usize = 16;
 /// Most NMOS units of the cascode bias mirror tried
 pub const BIAS_MIRROR_UNITS_MAX: usize = 4;
 
+/// NMOS unit of the IB mirror, which the sensor's sink for the comparator shares
+pub const NMOS_W_NM: i64 = 2000;
+pub const NMOS_L_NM: i64 = 4000;
+
 /// Fixed unit choices of the peaking source
 #[derive(Clone, Debug, PartialEq)]
 pub struct PeakUnits {
@@ -69,8 +73,8 @@ impl Default for PeakUnits {
             // Keep PMOS L below 3 um: the kit's long-channel PMOS bins give NaN above about 197 C
             bias_diode_w_nm: 500,
             bias_diode_l_nm: 2500,
-            nmos_w_nm: 2000,
-            nmos_l_nm: 4000,
+            nmos_w_nm: NMOS_W_NM,
+            nmos_l_nm: NMOS_L_NM,
             switch_w_nm: 2000,
             switch_l_nm: 1000,
             bias_mirror_units: 1,
