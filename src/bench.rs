@@ -38,7 +38,12 @@ pub const FAILED_LOW: f64 = -1e9;
 /// Values scaled from a unit prefix carry float noise in their last digits,
 /// such as 1.2499999999999999e-6 for 1.25 uA; nine digits drop it.
 pub fn number(value: f64) -> String {
-    let text = format!("{value:.8e}");
+    significant(value, 9)
+}
+
+/// A value in exponent form with at most `digits` significant digits, trailing zeros dropped
+pub fn significant(value: f64, digits: usize) -> String {
+    let text = format!("{value:.*e}", digits.saturating_sub(1));
     let (mantissa, exponent) = text.split_once('e').expect("exponent form");
     let mantissa = if mantissa.contains('.') { mantissa.trim_end_matches('0').trim_end_matches('.') } else { mantissa };
     format!("{mantissa}e{exponent}")

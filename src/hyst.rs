@@ -67,10 +67,7 @@ pub fn code_bits(index: usize) -> (bool, bool) {
 
 /// A number in six significant digits, as the deck prints it
 pub fn number(value: f64) -> String {
-    let text = format!("{value:.5e}");
-    let (mantissa, exponent) = text.split_once('e').expect("exponent");
-    let mantissa = if mantissa.contains('.') { mantissa.trim_end_matches('0').trim_end_matches('.') } else { mantissa };
-    format!("{mantissa}e{exponent}")
+    crate::bench::significant(value, 6)
 }
 
 /// Time at which the set pulse starts to fall, in s
