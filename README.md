@@ -64,7 +64,7 @@ The sizer predicts 4.082 µA with EN high and 1.674 µA with EN low at the worst
 | IBP | output | copy of IB sourced into the peaking source's IB input |
 | IBC | output | copy of IB sunk out of the comparator's IB input |
 
-The stacked input diodes are the monitor's only IB master. Two more cascoded outputs of the same size copy IB, one into the peaking source and one into an NMOS mirror of two 2/4 µm units that sinks IB out of the comparator. The ladder bench holds IBC at the IB pin's voltage and checks both copies at `ib_at`. The copy for the peaking source is within 1 % of IB and the one for the comparator within 5 %, because that sink has no cascode, for headroom, and runs about 2.5 % high (`make ladder-check`).
+The stacked input diodes are the monitor's only IB master. Two more cascoded outputs of the same size copy IB, one into the peaking source and one into an NMOS mirror of two 2/4 µm units that sinks IB out of the comparator. The ladder bench holds IBC at the IB pin's voltage and checks both copies at `ib_at`. The copy for the peaking source is within 1 % of IB and the one for the comparator within 5 %, because that sink has no cascode, for headroom, and runs about 2.5 % high (`make ladder-check`). The fault `sensor_copy_uncascoded` puts the gate of the first copy's cascode on VSS, and the check then reads 1.0435 of IB at 175 °C against 1.0002 without it (`cargo test --release --test ladder_vs_ngspice` on a copy with the patch applied).
 
 `tsd_ladder` divides VBG with equal `res_xhigh_po` units, with R4 at its foot. The sizer places each tap where V_NTC at its code equals the tap voltage, and reports the rounding in °C. It then sets R4 so that I_HYST injected at R4's top raises the tap of CODE k by
 
