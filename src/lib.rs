@@ -1,5 +1,6 @@
 //! puktrip library
 
+pub mod bandgap_bench;
 pub mod bench;
 pub mod cells;
 pub mod circuit;

@@ -2,7 +2,7 @@
 
 use crate::equations::{self, TcInputs};
 use crate::measure::thermal_voltage;
-use crate::sizer::{self, ladder, peak};
+use crate::sizer::{self, bandgap, ladder, peak};
 use crate::spec::Spec;
 
 /// Print the ported equations of the peaking source, then the committed eq. 13
@@ -298,4 +298,171 @@ pub fn budget(design: &ladder::LadderDesign) {
     }
     let (sigma, bound) = design.budget_total();
     println!("  {:32}  {sigma:7.2}  {bound:7.2}  against ±{} C", "total", ladder::TRIP_LIMIT_C);
+}
+
+/// Print what the kit measurements give the bandgap
+pub fn bandgap_measurements(spec: &Spec, data: &bandgap::BandgapData) {
+    let middle = spec.codes_c[spec.codes_c.len() / 2];
+    let pair = &data.pair;
+    println!("Measured for tsd_bandgap (ngspice, tt)");
+    println!(
+        "  {} pair, {} and {} units, each at {:.3} uA x T/T0 with T0 = {} C:",
+        bandgap::PNP.model(),
+        bandgap::Q1_UNITS,
+        bandgap::Q1_UNITS * bandgap::RATIO,
+        pair.current_a * 1e6,
+        pair.current_at_c
+    );
+    for temp in [-40.0, 27.0, middle, 205.0] {
+        if let (Ok(veb), Ok(delta)) = (pair.veb1(temp), pair.delta(temp)) {
+            println!(
+                "    {temp:6.1} C: V_EB1 {veb:.4} V, ΔV_EB {:.3} mV (V_T ln N {:.3} mV)",
+                delta * 1e3,
+                thermal_voltage(temp) * (bandgap::RATIO as f64).ln() * 1e3
+            );
+        }
+    }
+    if let (Ok(s1), Ok(sd)) = (pair.veb1_slope(middle), pair.delta_slope(middle)) {
+        println!("  at {middle} C: dV_EB1/dT {:+.4} mV/K, dΔV_EB/dT {:+.4} mV/K", s1 * 1e3, sd * 1e3);
+    }
+    println!(
+        "  {}: {:.1} ohm/um, heads {:.0} ohm at {middle} C; {:.1} ohm/um with low resistors at {} C",
+        bandgap::RES_WIDTH.model(),
+        data.res_mid.ohm_per_um,
+        data.res_mid.head_ohm,
+        data.res_worst.ohm_per_um,
+        bandgap::WORST_TEMP_C
+    );
+    let g = &data.gm;
+    println!(
+        "  gm/I at the groups' own currents, {middle} C: input {:.1}, NMOS mirror {:.1}, PMOS mirror {:.1}, buffer input {:.1}, buffer mirror {:.1} 1/V",
+        g.input, g.n_mirror, g.p_mirror, g.buffer_input, g.buffer_load
+    );
+    let m = &data.mismatch;
+    println!(
+        "  kit mismatch: PMOS V_T {:.1} mV um, NMOS V_T {:.1} mV um (drawn twice), res_xhigh_po {:.2} % um, W3p40L3p40 I_S {:.3} %",
+        m.pmos_vth * 1e3,
+        m.nmos_vth * 1e3,
+        m.res * 100.0,
+        m.pnp_is * 100.0
+    );
+    println!(
+        "  declared res_xhigh_po TC: tc1 {:.4e}/K, tc2 {:.3e}/K2 from {} C",
+        data.declared.tc1, data.declared.tc2, data.declared.tnom_c
+    );
+    println!(
+        "  swept from {} to {} C at tt, ss and ff, no NaN and a current rising with V_GS: {}",
+        bandgap::SWEEP_TEMPS_C.0,
+        bandgap::SWEEP_TEMPS_C.1,
+        data.swept.join("; ")
+    );
+}
+
+/// Print the sizing of the bandgap
+pub fn bandgap_design(spec: &Spec, design: &bandgap::BandgapDesign, declared: &bandgap::DeclaredFigures) {
+    let s = &design.sizing;
+    let middle = spec.codes_c[spec.codes_c.len() / 2];
+    println!("tsd_bandgap sizing");
+    println!(
+        "  core current {:.3} uA a branch at {middle} C, half of IB (bias.ib {} uA at {} C)",
+        design.branch_a * 1e6,
+        spec.ib_a * 1e6,
+        spec.ib_at_c
+    );
+    println!(
+        "  R2 {} units of {} x {} um = {:.1} kohm, from ΔV_EB / I",
+        s.r2_units,
+        s.res_width.nm() as f64 / 1e3,
+        s.res_l_nm as f64 / 1e3,
+        design.r2_ohm / 1e3
+    );
+    println!(
+        "  R1 {} units = {:.1} kohm: R1/R2 {:.3} drawn, {:.3} for a zero TC at {middle} C (-dV_EB1/dT over dΔV_EB/dT); the TC crosses zero at {:.1} C",
+        s.r1_units,
+        design.r1_ohm / 1e3,
+        design.ratio,
+        design.ratio_wanted,
+        design.tc_zero_c
+    );
+    println!("  VBG = V_EB1 + (R1/R2) ΔV_EB, from the pair sweep:");
+    for code in &design.codes {
+        println!("    {:5.0} C: {:.4} V", code.code_c, code.vbg_v);
+    }
+    println!(
+        "  VBG {:.4} V at {middle} C for the ladder's taps, spread {:.3} mV over {} to {} C",
+        design.vbg_v,
+        design.spread_v * 1e3,
+        spec.codes_c[0],
+        spec.codes_c[spec.codes_c.len() - 1]
+    );
+    println!(
+        "  IB {:.3} uA at {} C: core current x 2 x {}/{} stacks x {}/{} sink units",
+        design.ib_a * 1e6,
+        spec.ib_at_c,
+        s.ib_stacks,
+        s.core_stacks,
+        s.sink_out,
+        s.sink_ref
+    );
+    let o = &design.offset;
+    println!(
+        "  opamp inputs {} x {}/{} um a side, {:.0} um2; gain from the input offset to VBG {:.2}",
+        s.inputs,
+        s.in_w_nm as f64 / 1e3,
+        s.in_l_nm as f64 / 1e3,
+        (s.in_w_nm * s.in_l_nm) as f64 / 1e6 * s.inputs as f64,
+        o.gain
+    );
+    println!("  mismatch budget from the kit's coefficients:");
+    println!("    part                              input mV  VBG mV");
+    for part in &o.parts {
+        println!("    {:32}  {:8.3}  {:6.2}", part.part, part.input_v * 1e3, part.vbg_v * 1e3);
+    }
+    println!(
+        "    opamp offset sigma {:.3} mV (at most {:.1} mV), sigma(VBG) {:.2} mV (target {:.1} mV, row 10 mV)",
+        o.offset_v * 1e3,
+        bandgap::OFFSET_MAX_V * 1e3,
+        o.sigma_vbg_v * 1e3,
+        bandgap::SIGMA_TARGET_V * 1e3
+    );
+    let b = &design.supply;
+    println!(
+        "  supply current at {} V, {} C, {} with {} resistors (branch {:.3} uA), the ladder left out:",
+        bandgap::WORST_VDD,
+        bandgap::WORST_TEMP_C,
+        bandgap::WORST_PROCESS,
+        bandgap::WORST_RES,
+        b.branch_a * 1e6
+    );
+    for (line, value) in &b.lines {
+        println!("    {line:20} {:.3} uA", value * 1e6);
+    }
+    println!(
+        "    total {:.3} uA (at most {:.1}); {:.3} uA with the declared resistor TC (at most {:.1})",
+        b.total_a * 1e6,
+        bandgap::BUDGET_A * 1e6,
+        b.declared_a * 1e6,
+        bandgap::BUDGET_DECLARED_A * 1e6
+    );
+    println!(
+        "  at {} C on the schematic, tt, 4.5 V: VBG {:.4} V and IB {:.4} uA with the kit's res_xhigh_po (flat in ngspice)",
+        declared.temp_c,
+        declared.flat.0,
+        declared.flat.1 * 1e6
+    );
+    println!(
+        "    plain res_xhigh_po with the declared tc1 {:.4e} and tc2 {:.3e}: VBG {:.4} V ({:+.1} mV), IB {:.4} uA ({:+.1} %)",
+        declared.tc.tc1,
+        declared.tc.tc2,
+        declared.declared.0,
+        (declared.declared.0 - declared.flat.0) * 1e3,
+        declared.declared.1 * 1e6,
+        100.0 * (declared.declared.1 / declared.flat.1 - 1.0)
+    );
+    println!(
+        "    zero-TC composite with a positive-TC kit resistor: VBG {:.4} V, IB {:.4} uA, as with flat resistors by construction",
+        declared.flat.0,
+        declared.flat.1 * 1e6
+    );
+    println!("    chosen: plain res_xhigh_po; the composite is listed in signoff/pending with the declared-TC shift");
 }

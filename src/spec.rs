@@ -29,9 +29,10 @@ pub const SUPPLY_MAX_V: f64 = 5.5;
 /// The sensor's IB node sits two PMOS gate-source drops below VDD, about
 /// 2.4 V at ss and -40 C, and the sink that draws IB needs about 0.3 V more.
 pub const SUPPLY_MIN_V: f64 = 3.0;
-/// Lowest and highest VBG, in V, around the 1.2 V of a Kuijk reference on the kit's PNP
+/// Lowest and highest VBG, in V, around the 1.32 V that a Kuijk reference on the
+/// kit's W3p40L3p40 PNP gives with its TC zero near 175 C (puktrip size specs/tsd.toml)
 pub const VBG_MIN_V: f64 = 1.1;
-pub const VBG_MAX_V: f64 = 1.3;
+pub const VBG_MAX_V: f64 = 1.35;
 /// Most ladder current, in A
 ///
 /// VBG/3.8 mV units of the shortest 1 um unit (3.2 kohm) draw about 1.2 uA;

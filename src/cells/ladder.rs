@@ -6,7 +6,7 @@ use crate::netlist::{cell_spice, generated};
 use crate::report;
 use crate::spec::Spec;
 
-use super::{Entry, OutputFile, SizeRun, Sized, RES_WIDTH};
+use super::{with_vbg, Entry, OutputFile, SizeRun, Sized, RES_WIDTH};
 
 /// Sizes of the ladder and R4
 #[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
@@ -54,7 +54,7 @@ impl Entry for Ladder {
     /// Report the ladder, which the sensor's entry has sized with the sensor
     fn size(&self, run: &mut SizeRun) -> Result<(), String> {
         let chain = run.chain.as_ref().ok_or("tsd_ladder is sized with tsd_sensor, which has not run")?;
-        report::ladder(run.spec, chain);
+        report::ladder(&run.ladder_spec()?, chain);
         report::budget(chain);
         Ok(())
     }
@@ -73,7 +73,7 @@ impl Entry for Ladder {
         let cell = ladder_cell(&sized.ladder);
         Ok(vec![
             OutputFile::new("cells", "tsd_ladder.spice", cell_spice(&cell, &header).into_bytes()),
-            OutputFile::new("benches", "ladder.sp", bench::ladder(spec, spec.ihyst_a).into_bytes()),
+            OutputFile::new("benches", "ladder.sp", bench::ladder(&with_vbg(spec, sized.bandgap.vbg_v), spec.ihyst_a).into_bytes()),
         ])
     }
 }

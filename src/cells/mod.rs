@@ -6,10 +6,12 @@ use crate::circuit::ResWidth;
 use crate::sizer;
 use crate::spec::Spec;
 
+mod bandgap;
 mod ladder;
 mod peak;
 mod sensor;
 
+pub use bandgap::{bandgap_cell, Bandgap, BandgapDevice, BandgapSaved, BandgapSizing, BANDGAP_GUESSES, BANDGAP_PORTS};
 pub use ladder::{ladder_cell, Ladder, LadderSizing, LADDER_PORTS};
 pub use peak::{peak_cell, Peak, PeakDevice, PeakSizing, PEAK_PORTS};
 pub use sensor::{sensor_cell, Sensor, SensorSizing, SENSOR_PORTS};
@@ -40,12 +42,26 @@ pub struct SizeRun<'a> {
     pub peak: Option<sizer::peak::PeakDesign>,
     pub ladder_data: Option<sizer::ladder::LadderData>,
     pub chain: Option<sizer::ladder::LadderDesign>,
+    pub bandgap: Option<sizer::bandgap::BandgapDesign>,
 }
 
 impl<'a> SizeRun<'a> {
     pub fn new(spec: &'a Spec, runs: PathBuf) -> SizeRun<'a> {
-        SizeRun { spec, runs, peak_data: None, peak: None, ladder_data: None, chain: None }
+        SizeRun { spec, runs, peak_data: None, peak: None, ladder_data: None, chain: None, bandgap: None }
     }
+
+    /// The specification with VBG as the bandgap gives it, for the ladder's taps
+    pub fn ladder_spec(&self) -> Result<Spec, String> {
+        let bandgap = self.bandgap.as_ref().ok_or("the ladder is sized after tsd_bandgap")?;
+        Ok(with_vbg(self.spec, bandgap.vbg_v))
+    }
+}
+
+/// A copy of the specification whose VBG is the one the bandgap gives
+pub fn with_vbg(spec: &Spec, vbg: f64) -> Spec {
+    let mut copy = spec.clone();
+    copy.vbg = vbg;
+    copy
 }
 
 /// One cell: how it is sized and which files it writes
@@ -65,8 +81,8 @@ pub trait Entry {
 }
 
 /// Every cell, in the order in which it is sized
-pub fn entries() -> [&'static dyn Entry; 3] {
-    [&Peak, &Sensor, &Ladder]
+pub fn entries() -> [&'static dyn Entry; 4] {
+    [&Peak, &Bandgap, &Sensor, &Ladder]
 }
 
 /// What the sizer saves for the view writers
@@ -90,6 +106,7 @@ pub struct Sized {
     pub total_ohm: f64,
     /// Predicted hysteresis width of each code, in C
     pub dh_c: Vec<f64>,
+    pub bandgap: BandgapSaved,
 }
 
 impl Sized {
@@ -99,6 +116,7 @@ impl Sized {
         let data = run.peak_data.as_ref().ok_or_else(|| missing("tsd_peak"))?;
         let design = run.peak.as_ref().ok_or_else(|| missing("tsd_peak"))?;
         let chain = run.chain.as_ref().ok_or_else(|| missing("tsd_sensor"))?;
+        let bandgap = run.bandgap.as_ref().ok_or_else(|| missing("tsd_bandgap"))?;
         Ok(Sized {
             spec_path: run.spec.path.clone(),
             spec_hash: run.spec.hash.clone(),
@@ -113,6 +131,7 @@ impl Sized {
             r4_ohm: chain.r4_ohm,
             total_ohm: chain.total_ohm,
             dh_c: chain.codes.iter().map(|c| c.dh_c).collect(),
+            bandgap: BandgapSaved::from_design(bandgap),
         })
     }
 }

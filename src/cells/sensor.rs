@@ -63,7 +63,10 @@ impl Entry for Sensor {
         let design = run.peak.as_ref().ok_or("tsd_sensor is sized after tsd_peak")?;
         let data = sizer::measure_ladder(&run.runs, run.spec, peak_data)?;
         report::pnp(run.spec, &data);
-        let chain = ladder::size(run.spec, &data, &sizer::ihyst_table(design))?;
+
+        // Place the taps for the VBG that the bandgap gives
+        let spec = run.ladder_spec()?;
+        let chain = ladder::size(&spec, &data, &sizer::ihyst_table(design))?;
         report::sensor(&data, &chain);
         run.ladder_data = Some(data);
         run.chain = Some(chain);

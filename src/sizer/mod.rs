@@ -1,5 +1,6 @@
 //! Closed-form sizing from measured slopes
 
+pub mod bandgap;
 pub mod ladder;
 pub mod peak;
 

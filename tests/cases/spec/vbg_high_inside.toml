@@ -1,5 +1,5 @@
 # expect: ok
-# VBG at the 1.3 V ceiling
+# VBG at the 1.35 V ceiling
 kit = "sky130"
 
 [trip]
@@ -21,7 +21,7 @@ ihyst = "1.25 uA"
 
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
-vbg = "1.3 V"
+vbg = "1.35 V"
 current = "0.6 uA"
 
 # Corners, equal to the locked ones in signoff/tsd.limits.toml

@@ -154,7 +154,7 @@ The tool refuses a specification with a message that gives the key, the value as
 | `corner[i].temp`, `bias.ib_at` | −40 to 205 °C | range in which the PNP was measured |
 | `trip.codes` | at least 2 °C apart, sweep window inside −40 to 205 °C | closer codes share a ladder tap |
 | `trip.hysteresis` | 5 to 30 °C | R4 needs units shorter than 1 µm below, and the release nears the foot of the sweep window above |
-| `ladder.vbg` | 1.1 to 1.3 V | what a bandgap on the kit's PNP gives |
+| `ladder.vbg` | 1.1 to 1.35 V, and within 11 mV of the VBG that `puktrip size` predicts | what a bandgap on the kit's PNP gives |
 | `ladder.current` | area bound up to 1 µA | the ladder takes at most a quarter of the area limit, and 1 µm units at the largest tap step carry about 1.2 µA |
 | `bias.ib` | area bound up to the budget | R1 takes at most a quarter of the area limit |
 | `peak.ihyst` | 0.25 µA up to the budget | R4 grows as the width over I_HYST |
