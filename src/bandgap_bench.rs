@@ -228,6 +228,8 @@ pub fn bench(spec: &Spec, sized: &Sized) -> Result<String, String> {
 let corner_vdd = 0
 let vbg_window = vector({window_count})
 let vbg_vdd_mv = 0
+let vbg_vdd_lo = 0
+let vbg_vdd_hi = 0
 let ib_ua = 0
 let ib_comp_pct = 0
 let idd_ua = 0
@@ -260,16 +262,16 @@ fn middle_lines(rails: &Rails, temp_c: f64) -> String {
     // Step the supply down and up from the corner's, each point from the last
     let (low, high) = SWEEP_VDD;
     let count = ((high - low) / 0.1).round() as usize;
-    text.push_str("let vbg_vdd = vector(2)\nlet vbg_vdd[0] = v(vbg)\nlet vbg_vdd[1] = v(vbg)\n");
+    text.push_str("let const.vbg_vdd_lo = v(vbg)\nlet const.vbg_vdd_hi = v(vbg)\n");
     for index in (0..=count).rev().chain(0..=count) {
         let vdd = low + 0.1 * index as f64;
         text.push_str(&format!("alterparam vdd = {vdd:.2}\nreset\n"));
         text.push_str(&solve(temp_c, &format!(
-            "let vbg_vdd[0] = min(vbg_vdd[0], v(vbg))\nlet vbg_vdd[1] = max(vbg_vdd[1], v(vbg))\n{}",
+            "if v(vbg) lt const.vbg_vdd_lo\nlet const.vbg_vdd_lo = v(vbg)\nend\nif v(vbg) gt const.vbg_vdd_hi\nlet const.vbg_vdd_hi = v(vbg)\nend\n{}",
             rails.check("vdd", &format!("VDD {vdd:.2} V"))
         )));
     }
-    text.push_str("let const.vbg_vdd_mv = 1000*(vbg_vdd[1]-vbg_vdd[0])\nalterparam vdd = $corner\nreset\n");
+    text.push_str("let const.vbg_vdd_mv = 1000*(const.vbg_vdd_hi-const.vbg_vdd_lo)\nalterparam vdd = $corner\nreset\n");
     text
 }
 
@@ -335,6 +337,35 @@ mod tests {
         assert!(walk.windows(2).all(|w| (w[1] - w[0]).abs() <= 15.0 + 1e-9));
         assert_eq!(steps(165.0, 165.0, 5.0), vec![165.0]);
         assert_eq!(steps(165.0, 185.0, 5.0), vec![170.0, 175.0, 180.0, 185.0]);
+    }
+
+    fn sized() -> (Spec, Sized) {
+        let spec = crate::spec::load(std::path::Path::new("specs/tsd.toml"), std::path::Path::new("signoff/tsd.limits.toml")).unwrap();
+        let text = std::fs::read_to_string("tests/cases/bandgap/sized.toml").expect("sizing case");
+        (spec, toml::from_str(&text).expect("sizing"))
+    }
+
+    #[test]
+    fn bench_checks_every_point_and_guards_every_figure() {
+        let (spec, sized) = sized();
+        let text = bench(&spec, &sized).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+
+        // Check that every solve is judged or only carries its guesses, and every tran is judged
+        let solves = lines.iter().filter(|l| **l == "op").count();
+        assert!(solves > 40, "only {solves} solves");
+        assert_eq!(text.matches("tran ").count(), STARTUP_TEMPS_C.len());
+        assert_eq!(text.matches("let railend").count(), STARTUP_TEMPS_C.len());
+        for name in ["vbg_err_mv", "vbg_spread_mv", "vbg_vdd_mv", "ib_ua", "ib_comp_pct", "idd_ua", "startup_pct", "vbg_165", "vbg_175", "vbg_185"] {
+            let index = lines.iter().position(|l| l.starts_with(&format!("echo \"{name} = $&"))).unwrap_or_else(|| panic!("{name} is not printed"));
+            assert!(lines[index - 3].starts_with("if rails_"), "{name} is printed unguarded");
+        }
+
+        // Check the order: cold start-ups, the window, then hot
+        let window = text.find("let const.vbg_window[0]").unwrap();
+        assert!(text.find("* Start up at -40 C").unwrap() < window && text.find("* Start up at 27 C").unwrap() < window);
+        assert!(text.find("* Start up at 205 C").unwrap() > window);
+        assert!(text.contains(&format!("{:.4} V at 175 C", sized.bandgap.vbg_v)));
     }
 
     #[test]

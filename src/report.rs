@@ -389,11 +389,13 @@ pub fn bandgap_design(spec: &Spec, design: &bandgap::BandgapDesign, declared: &b
         println!("    {:5.0} C: {:.4} V", code.code_c, code.vbg_v);
     }
     println!(
-        "  VBG {:.4} V at {middle} C for the ladder's taps, spread {:.3} mV over {} to {} C",
+        "  VBG {:.4} V at {middle} C for the ladder's taps, spread {:.3} mV over {} to {} C, farthest {:+.3} mV at {} C",
         design.vbg_v,
         design.spread_v * 1e3,
         spec.codes_c[0],
-        spec.codes_c[spec.codes_c.len() - 1]
+        spec.codes_c[spec.codes_c.len() - 1],
+        design.worst_v * 1e3,
+        design.worst_c
     );
     println!(
         "  IB {:.3} uA at {} C: core current x 2 x {}/{} stacks x {}/{} sink units",

@@ -723,10 +723,10 @@ mod tests {
 
     #[test]
     fn vbg_is_a_bandgap_voltage() {
-        accepts(&[("vbg = \"1.2 V\"", "vbg = \"1.1 V\"")]);
-        refuses(&[("vbg = \"1.2 V\"", "vbg = \"1.09 V\"")], "ladder.vbg");
-        accepts(&[("vbg = \"1.2 V\"", "vbg = \"1.3 V\"")]);
-        refuses(&[("vbg = \"1.2 V\"", "vbg = \"1.31 V\"")], "ladder.vbg");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.1 V\"")]);
+        refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.09 V\"")], "ladder.vbg");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.35 V\"")]);
+        refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.36 V\"")], "ladder.vbg");
     }
 
     #[test]
@@ -737,18 +737,19 @@ mod tests {
         assert!((least / by_hand - 1.0).abs() < 1e-3, "{least} against {by_hand}");
         assert!((least - 52.6e-9).abs() < 0.1e-9, "{least}");
 
-        accepts(&[("current = \"0.6 uA\"", "current = \"53 nA\"")]);
-        let error = refuses(&[("current = \"0.6 uA\"", "current = \"52 nA\"")], "ladder.current");
+        // Hold VBG at 1.2 V, for which the bounds above are worked out
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"53 nA\"")]);
+        let error = refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"52 nA\"")], "ladder.current");
         assert!(error.contains("52 nA") && error.contains("52.6 nA"), "{error}");
-        let error = refuses(&[("current = \"0.6 uA\"", "current = \"1 nA\"")], "ladder.current");
+        let error = refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"1 nA\"")], "ladder.current");
         assert!(error.contains("1 nA lies below"), "{error}");
-        accepts(&[("current = \"0.6 uA\"", "current = \"1 uA\"")]);
-        refuses(&[("current = \"0.6 uA\"", "current = \"1.01 uA\"")], "ladder.current");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"1 uA\"")]);
+        refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"1.01 uA\"")], "ladder.current");
 
         // Follow the area limit of the named limits file
         let small = Limits { area_um2: 20000.0, ..lock() };
-        accepts(&[("current = \"0.6 uA\"", "current = \"0.1 uA\"")]);
-        refuses_with(&[("current = \"0.6 uA\"", "current = \"0.1 uA\"")], &small, "ladder.current");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"0.1 uA\"")]);
+        refuses_with(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"0.1 uA\"")], &small, "ladder.current");
     }
 
     #[test]

@@ -539,11 +539,26 @@ pub struct BandgapDesign {
     /// VBG at the middle code and at each code, in V
     pub vbg_v: f64,
     pub codes: Vec<CodeVbg>,
-    /// Spread of VBG over the codes' window, in V
+    /// Spread of VBG over the codes' window, and the largest deviation from VBG at the middle code with its temperature, in V and C
     pub spread_v: f64,
+    pub worst_v: f64,
+    pub worst_c: f64,
     pub ib_a: f64,
     pub offset: OffsetBudget,
     pub supply: SupplyBudget,
+}
+
+/// The point of largest distance from a target, signed, among (temperature, value) points
+pub fn worst_deviation(points: &[(f64, f64)], target: f64) -> Result<(f64, f64), String> {
+    let worst = points
+        .iter()
+        .filter(|(_, v)| v.is_finite())
+        .max_by(|a, b| (a.1 - target).abs().total_cmp(&(b.1 - target).abs()))
+        .ok_or("no finite point to judge")?;
+    if points.iter().any(|(_, v)| !v.is_finite()) {
+        return Err("a point is not a number".to_string());
+    }
+    Ok((worst.0, worst.1 - target))
 }
 
 /// Predicted VBG at a temperature for a ratio
@@ -725,10 +740,12 @@ pub fn size(spec: &Spec, data: &BandgapData) -> Result<BandgapDesign, String> {
     let mut window = Vec::new();
     let mut temp = low;
     while temp <= high + 1e-9 {
-        window.push(vbg_at(pair, ratio, temp)?);
+        window.push((temp, vbg_at(pair, ratio, temp)?));
         temp += 1.0;
     }
-    let spread = window.iter().cloned().fold(f64::NEG_INFINITY, f64::max) - window.iter().cloned().fold(f64::INFINITY, f64::min);
+    let values: Vec<f64> = window.iter().map(|p| p.1).collect();
+    let spread = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max) - values.iter().cloned().fold(f64::INFINITY, f64::min);
+    let (worst_c, worst_v) = worst_deviation(&window, vbg)?;
 
     // Size the inputs: the fewest units that meet the offset and sigma targets
     let core = CoreValues { middle_c: middle, branch_a: delta / r2, r1_ohm: r1, r2_ohm: r2, vbg_v: vbg, veb1_v: pair.veb1(middle)? };
@@ -763,6 +780,8 @@ pub fn size(spec: &Spec, data: &BandgapData) -> Result<BandgapDesign, String> {
         vbg_v: vbg,
         codes,
         spread_v: spread,
+        worst_v,
+        worst_c,
         ib_a: ib,
         offset,
         supply,
@@ -881,12 +900,12 @@ pub fn read_operating(text: &str) -> Result<(f64, f64), String> {
 mod tests {
     use super::*;
 
-    /// A pair whose ΔV_EB is V_T ln 24 and whose Q1 falls 1.8 mV/K
+    /// A pair whose ΔV_EB is V_T ln 24 and whose Q1 falls 1.8 mV/K at 175 C, faster when hotter
     fn pair() -> PairCurve {
         let points = (0..=245)
             .map(|k| {
                 let t = -40.0 + k as f64;
-                let one = 0.78 - 1.8e-3 * (t + 40.0);
+                let one = 0.78 - 1.8e-3 * (t + 40.0) - 2e-6 * (t - 175.0) * (t - 175.0) + 2e-6 * 215.0 * 215.0;
                 (t, one, one - thermal_voltage(t) * 24f64.ln())
             })
             .collect();
@@ -930,7 +949,8 @@ mod tests {
     fn offset_just_past_either_target_is_refused() {
         assert!(check_offset(&budget(OFFSET_MAX_V, SIGMA_TARGET_V)).is_ok());
         assert!(check_offset(&budget(OFFSET_MAX_V * 1.001, 1e-3)).unwrap_err().contains("input offset sigma of 1.001 mV"));
-        assert!(check_offset(&budget(0.5e-3, SIGMA_TARGET_V * 1.001)).unwrap_err().contains("sigma(VBG) of 8.01 mV"));
+        let past = format!("sigma(VBG) of {:.2} mV", SIGMA_TARGET_V * 1.001e3);
+        assert!(check_offset(&budget(0.5e-3, SIGMA_TARGET_V * 1.001)).unwrap_err().contains(&past));
         assert!(check_offset(&budget(f64::NAN, 1e-3)).is_err());
     }
 
@@ -960,6 +980,8 @@ mod tests {
             vbg_v: 1.3160,
             codes: vec![],
             spread_v: 0.0,
+            worst_v: 0.0,
+            worst_c: 175.0,
             ib_a: 1e-6,
             offset: budget(0.8e-3, 7e-3),
             supply: supply(3e-6, 5e-6),
@@ -978,6 +1000,21 @@ mod tests {
         assert!(read_operating("vbg = 1.3160\n").unwrap_err().contains("no value of ib"));
         assert!(read_operating("vbg = nan\nib = 1e-6\n").is_err());
         assert!(read_operating("vbg = 2.1e-05\nib = 1e-12\n").unwrap_err().contains("did not reach its operating point"));
+    }
+
+    #[test]
+    fn worst_deviation_in_either_order() {
+        let points = [(165.0, 1.3162), (175.0, 1.3166), (185.0, 1.3171)];
+        let (temp, deviation) = worst_deviation(&points, 1.3166).unwrap();
+        assert_eq!(temp, 185.0);
+        assert!((deviation - 0.5e-3).abs() < 1e-9);
+        let reversed = [points[2], points[1], points[0]];
+        assert_eq!(worst_deviation(&reversed, 1.3166).unwrap().0, 185.0);
+        let below = [(165.0, 1.3150), (175.0, 1.3166), (185.0, 1.3171)];
+        let (temp, deviation) = worst_deviation(&below, 1.3166).unwrap();
+        assert!(temp == 165.0 && deviation < 0.0);
+        assert!(worst_deviation(&[], 1.3).is_err());
+        assert!(worst_deviation(&[(165.0, f64::NAN), (175.0, 1.3)], 1.3).is_err());
     }
 
     #[test]
