@@ -34,7 +34,7 @@ Plan review
      - The trip-error budget left out the bandgap opamp offset, which reaches the tap at about 1.7 °C per mV. With inputs of W/L 100 at L 0.5 µm, σ_trip is about 6.2 °C and the 40-sample yield about 89 % against 90 %.
      - medium
      - Size the bandgap opamp and the comparator for an offset σ of at most 1 mV, about 300 µm² of gate per 5 V PMOS input. The sizer prints σ_trip from the kit's mismatch data.
-     - Open with ``tsd_monitor``: the 40-sample ``hyst`` run at ss and 3.5 V. Open with ``tsd_bandgap``: its own 40-sample run with σ(VBG) of at most 10 mV.
+     - Open with ``tsd_monitor``: the 40-sample ``hyst`` run at ss and 3.5 V. Covered on ``tsd_bandgap`` by its sizer, which takes the fewest opamp input units that hold the input offset σ within 1 mV and σ(VBG) within 7.5 mV (36 units of 10/2.5 µm a side, 0.71 mV, 7.49 mV from ``puktrip size specs/tsd.toml``), with the unit tests ``offset_just_past_either_target_is_refused`` in ``src/sizer/bandgap.rs``. Covered by the own row ``vbg_sigma``, σ(VBG) of at most 10 mV over 40 fixed-seed samples of ``benches/bandgap_mc.sp``, and by ``sigma_matches_a_mismatch_run`` in ``tests/bandgap_vs_ngspice.rs``, which holds the sizer's σ within 30 % of its own 40-sample run. The trip budget of the ladder sizer still carries the plan's 1.7 °C estimate for the opamp offset, which ``signoff/pending`` lists.
    * - 5
      - The planted fault that flips the sign of the PNP TC could pass. The sizer sized R4 from an absolute slope, and the wrongly extrapolated V_NTC is off by only 37 mV at 165 and 185 °C, inside a 15 % tolerance.
      - medium
@@ -85,6 +85,31 @@ A second reading of the plan found three more cases. Each was checked with the s
      - medium
      - State the power-up state, hold the comparator's feedback in it until VBG and IB have settled, and add a ``startup`` run at 165 °C with CODE 01.
      - Not built yet. The rule is in the ``puktrip:bench:startup`` row of ``signoff/pending``.
+
+Second review of the plan
+-------------------------
+
+The second reading of the plan gave findings 9 to 16. The rows below are those that ``tsd_bandgap`` now covers. Findings 9 to 11 and 16 are covered by the rows R1 to R3 and R5 above, and findings 13 and 15 wait for ``tsd_monitor``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The IB pin has no headroom when cold. At ss, −40 °C and 3.5 V the sensor's master leaves 0.442 V, and a self-biased NMOS cascode sink needs about 1.1 V.
+     - medium
+     - A wide-swing cascode sink in the bandgap, good to 0.5 V, and a sensor master sized for at least 0.7 V at the pin.
+     - The master is covered by row R4 above. Covered on ``tsd_bandgap`` by its wide-swing sink, whose cascode bias is a diode of two 0.5/16 µm units in series, and by the own row ``ib_compliance``, which holds the change of IB between a pin at 2 V and at 0.5 V to 1 % at every corner. Open with ``tsd_monitor``: the ``startup`` and ``iq`` benches at −40 °C with the real pin.
+   * - 14
+     - The declared resistor TC shifts the trip by +4 to +5.5 °C. IB and the core current rise 1.44 times at 175 °C and VBG rises by about 14 mV.
+     - high
+     - A systematic line in the trip budget, own rows in the ``restc`` study, and a zero-TC composite for the bandgap's PTAT resistor as the candidate cure.
+     - Covered on ``tsd_bandgap`` by its sizer, which runs the cell at 175 °C with every ``res_xhigh_po`` replaced by a plain resistor carrying the kit's tc1 and tc2 and prints VBG 1.3312 V against 1.3166 V (+14.6 mV) and IB 1.444 µA against 1.003 µA (+44 %) (``puktrip size specs/tsd.toml``), and predicts 4.82 µA against the 6.2 µA budget line at the worst point. The sizer draws the plain resistor, so the shift stands. Open in ``signoff/pending``: the zero-TC composite and the ``restc`` rows of ``tsd_monitor``.
 
 Review of the landed cells
 --------------------------

@@ -122,8 +122,18 @@ fn rails(sizing: &BandgapSizing) -> Rails {
 }
 
 /// The bandgap bench: VBG over the codes' window and supply, IB and its compliance,
-/// the supply current at the budget's worst point, and start-up
+/// and the supply current at the budget's worst point
 pub fn bench(spec: &Spec, sized: &Sized) -> Result<String, String> {
+    deck(spec, sized, false)
+}
+
+/// The start-up bench: a VDD ramp from zero at each start-up temperature
+pub fn startup(spec: &Spec, sized: &Sized) -> Result<String, String> {
+    deck(spec, sized, true)
+}
+
+/// The bandgap's DC figures, or its start-ups alone
+fn deck(spec: &Spec, sized: &Sized, startups: bool) -> Result<String, String> {
     let rails = rails(&sized.bandgap.sizing);
     let codes = &spec.codes_c;
     let (low, high) = (codes[0], codes[codes.len() - 1]);
@@ -142,8 +152,8 @@ pub fn bench(spec: &Spec, sized: &Sized) -> Result<String, String> {
     if !(low..=high).contains(&middle) {
         return Err(format!("bias.ib_at {middle} C lies outside the codes' window"));
     }
-    let mut groups: Vec<String> = ["window", "vdd", "ib", "comp", "idd", "startup"].iter().map(|g| g.to_string()).collect();
-    groups.sort();
+    let names: &[&str] = if startups { &["startup"] } else { &["comp", "ib", "idd", "vdd", "window"] };
+    let groups: Vec<String> = names.iter().map(|g| g.to_string()).collect();
     for temp in STARTUP_TEMPS_C {
         if (low..=high).contains(&temp) {
             return Err(format!("the start-up at {temp} C lies inside the codes' window"));
@@ -157,18 +167,20 @@ pub fn bench(spec: &Spec, sized: &Sized) -> Result<String, String> {
 
     // Walk cold first, then up through each start-up below the window
     let mut at = GUESS_TEMP_C;
-    let coldest = STARTUP_TEMPS_C.iter().cloned().fold(GUESS_TEMP_C, f64::min);
-    control.push_str(&walk(at, coldest, TEMP_STEP_C));
-    at = coldest;
-    for (index, temp) in STARTUP_TEMPS_C.iter().enumerate().filter(|(_, t)| **t < low) {
-        control.push_str(&walk(at, *temp, TEMP_STEP_C));
-        control.push_str(&startup_lines(index, *temp, &rails));
-        at = *temp;
+    if startups {
+        let coldest = STARTUP_TEMPS_C.iter().cloned().fold(GUESS_TEMP_C, f64::min);
+        control.push_str(&walk(at, coldest, TEMP_STEP_C));
+        at = coldest;
+        for (index, temp) in STARTUP_TEMPS_C.iter().enumerate().filter(|(_, t)| **t < low) {
+            control.push_str(&walk(at, *temp, TEMP_STEP_C));
+            control.push_str(&startup_lines(index, *temp, &rails));
+            at = *temp;
+        }
     }
 
     // Walk up to the window, then through it
     control.push_str("\n* Walk up to the codes' window and read VBG across it\n");
-    for (index, temp) in window.iter().enumerate() {
+    for (index, temp) in window.iter().enumerate().filter(|_| !startups) {
         let mut checks = format!("let const.vbg_window[{index}] = v(vbg)\n");
         checks.push_str(&rails.check("window", &format!("{temp} C")));
         if (temp - middle).abs() < 1e-9 {
@@ -188,10 +200,12 @@ pub fn bench(spec: &Spec, sized: &Sized) -> Result<String, String> {
     for (index, temp) in STARTUP_TEMPS_C.iter().enumerate().filter(|(_, t)| **t > high) {
         control.push_str(&walk(at, *temp, TEMP_STEP_C));
         at = *temp;
-        if (*temp - BUDGET_TEMP_C).abs() < 1e-9 {
+        if (*temp - BUDGET_TEMP_C).abs() < 1e-9 && !startups {
             control.push_str(&budget_lines(&rails));
         }
-        control.push_str(&startup_lines(index, *temp, &rails));
+        if startups {
+            control.push_str(&startup_lines(index, *temp, &rails));
+        }
     }
     if !STARTUP_TEMPS_C.iter().any(|t| (t - BUDGET_TEMP_C).abs() < 1e-9) {
         return Err(format!("no start-up runs at the budget's {BUDGET_TEMP_C} C"));
@@ -199,25 +213,30 @@ pub fn bench(spec: &Spec, sized: &Sized) -> Result<String, String> {
 
     // Judge the figures
     let mut figures = String::from("\n* Print the figures, each guarded by the rail checks of its points\nsetplot const\n");
-    figures.push_str(&format!(
-        "let vbg_dev = vbg_window - {sized_vbg}\nlet vbg_hi = vecmax(vbg_dev)\nlet vbg_lo = vecmin(vbg_dev)\nlet vbg_err_mv = 1000*vbg_hi\nif abs(vbg_lo) gt abs(vbg_hi)\nlet vbg_err_mv = 1000*vbg_lo\nend\nlet vbg_spread_mv = 1000*(vecmax(vbg_window)-vecmin(vbg_window))\n"
-    ));
-    for (index, code) in codes.iter().enumerate() {
-        let point = window.iter().position(|t| (t - code).abs() < 1e-9).expect("code in window");
-        figures.push_str(&format!("let vbg_{index} = vbg_window[{point}]\n"));
-        figures.push_str(&Rails::figure(&format!("vbg_{}", *code as i64), &format!("vbg_{index}"), "window", FAILED_HIGH));
+    if startups {
+        figures.push_str("let startup_pct = vecmax(startup_err)\n");
+        figures.push_str(&Rails::figure("startup_pct", "startup_pct", "startup", FAILED_HIGH));
+    } else {
+        figures.push_str(&format!(
+            "let vbg_dev = vbg_window - {sized_vbg}\nlet vbg_hi = vecmax(vbg_dev)\nlet vbg_lo = vecmin(vbg_dev)\nlet vbg_err_mv = 1000*vbg_hi\nif abs(vbg_lo) gt abs(vbg_hi)\nlet vbg_err_mv = 1000*vbg_lo\nend\nlet vbg_spread_mv = 1000*(vecmax(vbg_window)-vecmin(vbg_window))\n"
+        ));
+        for (index, code) in codes.iter().enumerate() {
+            let point = window.iter().position(|t| (t - code).abs() < 1e-9).expect("code in window");
+            figures.push_str(&format!("let vbg_{index} = vbg_window[{point}]\n"));
+            figures.push_str(&Rails::figure(&format!("vbg_{}", *code as i64), &format!("vbg_{index}"), "window", FAILED_HIGH));
+        }
+        for (name, group) in [("vbg_err_mv", "window"), ("vbg_spread_mv", "window"), ("vbg_vdd_mv", "vdd"), ("ib_ua", "ib"), ("ib_comp_pct", "comp"), ("idd_ua", "idd")] {
+            figures.push_str(&Rails::figure(name, name, group, FAILED_HIGH));
+        }
     }
-    figures.push_str(&Rails::figure("vbg_err_mv", "vbg_err_mv", "window", FAILED_HIGH));
-    figures.push_str(&Rails::figure("vbg_spread_mv", "vbg_spread_mv", "window", FAILED_HIGH));
-    figures.push_str(&Rails::figure("vbg_vdd_mv", "vbg_vdd_mv", "vdd", FAILED_HIGH));
-    figures.push_str(&Rails::figure("ib_ua", "ib_ua", "ib", FAILED_HIGH));
-    figures.push_str(&Rails::figure("ib_comp_pct", "ib_comp_pct", "comp", FAILED_HIGH));
-    figures.push_str(&Rails::figure("idd_ua", "idd_ua", "idd", FAILED_HIGH));
-    figures.push_str("let startup_pct = vecmax(startup_err)\n");
-    figures.push_str(&Rails::figure("startup_pct", "startup_pct", "startup", FAILED_HIGH));
+    let title = if startups {
+        "bandgap_startup: tsd_bandgap started by a VDD ramp at each start-up temperature"
+    } else {
+        "bandgap: tsd_bandgap at schematic level"
+    };
 
     Ok(format!(
-        "* bandgap: tsd_bandgap at schematic level
+        "* {title}
 * {generated}
 * VBG sized for the ladder's taps: {sized_vbg:.4} V at {middle} C
 
@@ -354,18 +373,29 @@ mod tests {
         // Check that every solve is judged or only carries its guesses, and every tran is judged
         let solves = lines.iter().filter(|l| **l == "op").count();
         assert!(solves > 40, "only {solves} solves");
-        assert_eq!(text.matches("tran ").count(), STARTUP_TEMPS_C.len());
-        assert_eq!(text.matches("let railend").count(), STARTUP_TEMPS_C.len());
-        for name in ["vbg_err_mv", "vbg_spread_mv", "vbg_vdd_mv", "ib_ua", "ib_comp_pct", "idd_ua", "startup_pct", "vbg_165", "vbg_175", "vbg_185"] {
+        assert_eq!(text.matches("tran ").count(), 0);
+        for name in ["vbg_err_mv", "vbg_spread_mv", "vbg_vdd_mv", "ib_ua", "ib_comp_pct", "idd_ua", "vbg_165", "vbg_175", "vbg_185"] {
             let index = lines.iter().position(|l| l.starts_with(&format!("echo \"{name} = $&"))).unwrap_or_else(|| panic!("{name} is not printed"));
             assert!(lines[index - 3].starts_with("if rails_"), "{name} is printed unguarded");
         }
 
-        // Check the order: cold start-ups, the window, then hot
-        let window = text.find("let const.vbg_window[0]").unwrap();
-        assert!(text.find("* Start up at -40 C").unwrap() < window && text.find("* Start up at 27 C").unwrap() < window);
-        assert!(text.find("* Start up at 205 C").unwrap() > window);
         assert!(text.contains(&format!("{:.4} V at 175 C", sized.bandgap.vbg_v)));
+        assert!(text.find("let const.idd_ua").unwrap() > text.find("let const.vbg_window[4]").unwrap());
+    }
+
+    #[test]
+    fn startup_bench_ramps_at_each_temperature_and_judges_the_end() {
+        let (spec, sized) = sized();
+        let text = startup(&spec, &sized).unwrap();
+        assert_eq!(text.matches("tran ").count(), STARTUP_TEMPS_C.len());
+        assert_eq!(text.matches("let railend").count(), STARTUP_TEMPS_C.len());
+        assert!(text.contains(&format!("Vdd vdd 0 dc {{vdd}} pwl(0 0 {STARTUP_RAMP_S:e} {STARTUP_VDD})")));
+        let cold = text.find("* Start up at -40 C").unwrap();
+        assert!(cold < text.find("* Start up at 27 C").unwrap() && text.find("* Start up at 27 C").unwrap() < text.find("* Start up at 205 C").unwrap());
+        assert!(!text.contains("vbg_window["));
+        let lines: Vec<&str> = text.lines().collect();
+        let index = lines.iter().position(|l| l.starts_with("echo \"startup_pct = $&")).expect("startup_pct");
+        assert!(lines[index - 3].starts_with("if rails_startup"));
     }
 
     #[test]

@@ -314,6 +314,7 @@ impl Entry for Bandgap {
         Ok(vec![
             OutputFile::new("cells", "tsd_bandgap.spice", cell_spice(&cell, &header).into_bytes()),
             OutputFile::new("benches", "bandgap.sp", bandgap_bench::bench(spec, sized)?.into_bytes()),
+            OutputFile::new("benches", "bandgap_startup.sp", bandgap_bench::startup(spec, sized)?.into_bytes()),
             OutputFile::new("benches", "bandgap_mc.sp", bandgap_bench::mismatch(spec, sized)?.into_bytes()),
         ])
     }

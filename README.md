@@ -2,7 +2,7 @@
 
 puktrip sizes and lays out a thermal-shutdown monitor with its bandgap on the SKY130 process. It sizes every cell from closed-form equations and from slopes that it measures on the kit's devices in ngspice. It then writes a SPICE netlist per cell, ngspice testbenches, GDS and LEF. The design ports the peaking current source of "Design Options for Thermal Shutdown Circuitry with Hysteresis Width Independent on the Activation Temperature" (Section II.C) from bipolar transistors to 5 V PMOS in weak inversion.
 
-This release lays out the peaking source `tsd_peak` and sizes the sensor `tsd_sensor` and the ladder `tsd_ladder` at schematic level. The other cells of the monitor, and the layouts still to come, are listed in `signoff/pending` until they are built.
+This release lays out the peaking source `tsd_peak` and sizes the bandgap `tsd_bandgap`, the sensor `tsd_sensor` and the ladder `tsd_ladder` at schematic level. The other cells of the monitor, and the layouts still to come, are listed in `signoff/pending` until they are built.
 
 ## The peaking source
 
@@ -49,6 +49,62 @@ Every operating point of the bench is checked against the rails. When the supply
 
 The sizer predicts 4.082 µA with EN high and 1.674 µA with EN low at the worst point, within 1.3 % of the extracted bench.
 
+## The bandgap
+
+`tsd_bandgap` gives the ladder its VBG and draws the monitor's bias current IB out of the IB pin. It is a Kuijk cell on `sky130_fd_pr__pnp_05v5_W3p40L3p40` units. Q1 is one unit and Q2 is 24, each used as a diode with base and collector on the substrate. R1A and R1B run from the core node VC to the emitters, and R2 sits in series with Q2. An opamp with a PMOS input pair holds the two branches at equal voltage and drives VC through an NMOS source follower. The follower draws its current through a PMOS diode, so every PMOS with its gate on that diode carries a copy of the core's PTAT current. One copy feeds the opamp's tail, and another feeds the reference of a wide-swing NMOS cascode that sinks IB. A unity-gain buffer with its own follower drives the VBG pin, so the ladder's current never loads the core.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 3.5 to 5.5 V |
+| VSS | ground | also the PNPs' base and collector |
+| VBG | output | bandgap voltage for the ladder, 1.317 V |
+| IB | output | PTAT current sunk from the pin, 1 µA at 175 °C, held from 0.5 V up |
+
+The start-up lifts the opamp's output while the core sits at zero current. A chain of narrow `res_xhigh_po` units pulls node S towards VDD, and S drives an NMOS follower into the opamp's output. Once the IB reference carries current, an NMOS pulls S to ground and the follower turns off. Without the start-up the core stays at zero at -40, 27 and 205 °C.
+
+### How the sizer sizes it
+
+`puktrip size specs/tsd.toml` prints each step with its source. The sizer sweeps V_EB of Q1 and Q2 in ngspice from -40 to 205 °C, each at a PTAT current of half of IB. It sets R2 from ΔV_EB at the middle code and that current, in 8 units of 1.41 µm width. It then draws R1 in whole units so that the TC of VBG = V_EB1 + (R1/R2)·ΔV_EB crosses zero at the middle code. The ladder's taps are placed for the VBG that this gives, and the sizer refuses a specification whose `ladder.vbg` lies more than 11 mV from it, naming the key.
+
+| Figure | Value | Source |
+|---|---|---|
+| ΔV_EB at 175 °C | 124.3 mV against V_T ln 24 = 122.7 mV | pair sweep |
+| R2, R1 | 8 and 62 units of 1.41 × 21.05 µm, R1/R2 7.750 against 7.721 wanted | pair sweep |
+| TC zero | 176.4 °C | pair sweep |
+| VBG | 1.3166 V at 175 °C, 0.30 mV spread from 165 to 185 °C | pair sweep |
+| IB | 1.000 µA at 175 °C | core current and mirror ratios |
+
+The opamp's inputs are sized from the kit's mismatch data. The sizer adds the input pair, the opamp's mirrors referred to its input by their gm/I ratio, the PNPs, R1A against R1B, the ratio R1/R2 and the buffer. It multiplies the opamp's input offset by the gain to VBG, (V_T/I + R1)(1 + V_T/(I R1) + R2/R1)/R2, which is 9.42. It then takes the fewest input units of 10/2.5 µm that keep the input offset σ within 1 mV and σ(VBG) within 7.5 mV, below the 10 mV of the mismatch row. It chooses 36 units a side, 900 µm², for an offset σ of 0.71 mV and a σ(VBG) of 7.49 mV.
+
+The sizer checks the supply current at the budget's worst point, 5.5 V, 205 °C, ff with low resistors, with the ladder left out. It predicts 3.11 µA against the budget line of 4 µA, and 4.82 µA against 6.2 µA with the kit's declared resistor TC. It refuses a sizing past either line. Each MOS size of the cell is swept from -40 to 205 °C at tt, ss and ff as a diode at its source's distance from its body, and a size whose model gives NaN or a current that falls as V_GS rises is refused with the cell and the device named.
+
+ngspice holds `res_xhigh_po` flat over temperature. The sizer therefore runs the cell at 175 °C twice, once with the kit's resistors and once with every unit replaced by a plain resistor that carries the kit's declared tc1 and tc2.
+
+| Resistors | VBG at 175 °C | IB at 175 °C |
+|---|---|---|
+| kit `res_xhigh_po`, flat in ngspice | 1.3166 V | 1.0031 µA |
+| plain, with the declared tc1 and tc2 | 1.3312 V (+14.6 mV) | 1.4441 µA (+44 %) |
+| zero-TC composite with a positive-TC kit resistor | as with flat resistors | as with flat resistors |
+
+The sizer draws the plain resistor. The composite would remove the shift, and `signoff/pending` keeps it open.
+
+### The bandgap bench
+
+`benches/bandgap.sp` runs `tsd_bandgap` with the ladder's resistance on VBG and a source on the IB pin at 2 V. ngspice finds the cell's operating point from `.nodeset` guesses, and each point of the bench starts from the one before it. Temperature and supply are walked in steps of at most 10 °C and 0.1 V. Every point is checked against the rails as in the peak bench.
+
+| Figure | Point | Meaning |
+|---|---|---|
+| `vbg_165`, `vbg_175`, `vbg_185` | the corner's supply | VBG at each code |
+| `vbg_err_mv` | 165 to 185 °C in 5 °C steps | VBG less the value the taps were sized for, the deviation of largest size |
+| `vbg_spread_mv` | the same | spread of VBG over the codes' window |
+| `vbg_vdd_mv` | 3.5 to 5.5 V at 175 °C | spread of VBG over supply |
+| `ib_ua` | 175 °C, pin at 2 V | IB |
+| `ib_comp_pct` | 175 °C | change of IB between a pin at 2 V and at 0.5 V |
+| `idd_ua` | 5.5 V, 205 °C | supply current, the ladder's current left out |
+| `startup_pct` | -40, 27 and 205 °C | VBG 150 µs after a VDD ramp of 0 to 3.5 V in 10 µs, against its operating point, the worst of three |
+
+`benches/bandgap_mc.sp` prints VBG at 175 °C once a run, for the 40-sample mismatch row.
+
 ## The sensor and the ladder
 
 `tsd_sensor` biases one substrate PNP (`sky130_fd_pr__pnp_05v5_W0p68L0p68`) from a cascoded PMOS mirror of IB, so V_NTC falls by about 1.76 mV/K near the trip codes (as `puktrip size specs/tsd.toml` measures it). In ngspice .dc sweeps of the kit's 5 V PMOS, the models give NaN above about 197 °C when L is 3 µm or more, so each mirror device is a series stack of 2/2.5 µm units. The sizer picks the shortest stack whose mismatch keeps the trip σ within 0.3 °C. It then adds stacks side by side and cascode units, least gate area first, until the IB pin stays at least 0.7 V above VSS at ss, −40 °C and 3.5 V, which the bandgap's wide-swing cascode sink needs. It reads the pin in ngspice and prints it with the trip σ that the widening costs. With the kit on this machine, `puktrip size specs/tsd.toml` chooses three stacks of four units side by side and six 5/1 µm cascode units. They hold the pin at 0.704 V, where single stacks of four units leave 0.442 V, and raise the mirror's trip σ from 0.22 to 0.23 °C. Each device size of the cell is swept from −40 to 205 °C at tt, ss and ff, and a size whose model gives NaN or a current that falls as V_GS rises is refused.
@@ -60,7 +116,7 @@ The sizer predicts 4.082 µA with EN high and 1.674 µA with EN low at the worst
 | IB | input | PTAT bias current drawn out of the cell, 1 µA at 175 °C |
 | VNTC | output | the PNP's emitter-base voltage |
 
-`tsd_ladder` divides VBG with equal `res_xhigh_po` units, with R4 at its foot. The sizer places each tap where V_NTC at its code equals the tap voltage, and reports the rounding in °C. It then sets R4 so that I_HYST injected at R4's top raises the tap of CODE k by
+`tsd_ladder` divides VBG with equal `res_xhigh_po` units, with R4 at its foot. The sizer places each tap where V_NTC at its code equals the tap voltage, for the VBG that the bandgap sizer predicts, and reports the rounding in °C. It then sets R4 so that I_HYST injected at R4's top raises the tap of CODE k by
 
     ΔV_k = I_HYST · R4 · (R_T − R_k) / R_T = ΔH · |d(V_NTC − V_REF,k)/dT|
 
@@ -70,7 +126,7 @@ The kit sets the PNP's saturation current in its resistor corner files. At a fix
 
 | Port | Direction | Function |
 |---|---|---|
-| VBG | input | bandgap voltage, 1.2 V |
+| VBG | input | bandgap voltage, 1.317 V as `tsd_bandgap` gives it |
 | VSS | ground | |
 | HYST | input | top of R4, where I_HYST enters |
 | TAP0, TAP1, TAP2 | output | taps of CODE 00, 01 and 10 |
@@ -200,5 +256,6 @@ Each cell is one entry of the list in `src/cells/mod.rs`, in its own file under 
 | `signoff/tsd.toml` | sign-off configuration |
 | `signoff/pending` | every figure not met yet and every part not built yet |
 | `doc/design_review.rst` | the design review's findings and what covers each |
+| `benches/bandgap.sp`, `benches/bandgap_mc.sp` | the bandgap's bench and its mismatch bench, generated by puktrip |
 | `doc/peak_restc.md` | the declared resistor TC study of the peaking source, generated by `make peak-restc` |
 | `tests/cases/` | test inputs |
