@@ -352,8 +352,8 @@ pub fn bandgap_measurements(spec: &Spec, data: &bandgap::BandgapData) {
     );
     println!(
         "  swept from {} to {} C at tt, ss and ff, no NaN and a current rising with V_GS: {}",
-        bandgap::SWEEP_TEMPS_C.0,
-        bandgap::SWEEP_TEMPS_C.1,
+        sizer::sweep::SWEEP_TEMPS_C.0,
+        sizer::sweep::SWEEP_TEMPS_C.1,
         data.swept.join("; ")
     );
 }
@@ -467,4 +467,14 @@ pub fn bandgap_design(spec: &Spec, design: &bandgap::BandgapDesign, declared: &b
         declared.flat.1 * 1e6
     );
     println!("    chosen: plain res_xhigh_po; the composite is listed in signoff/pending with the declared-TC shift");
+}
+
+/// Print the MOS sizes of a cell swept over temperature
+pub fn swept(cell: &str, swept: &[String]) {
+    println!(
+        "  {cell} swept from {} to {} C at tt, ss and ff, no NaN and a current rising with V_GS: {}",
+        sizer::sweep::SWEEP_TEMPS_C.0,
+        sizer::sweep::SWEEP_TEMPS_C.1,
+        swept.join("; ")
+    );
 }

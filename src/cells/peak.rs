@@ -162,6 +162,10 @@ impl Entry for Peak {
         report::peak_measurements(run.spec, &data);
         let design = peak::size(run.spec, &units, &data)?;
         report::peak_design(run.spec, &design, &data);
+
+        // Sweep every MOS size of the cell over temperature
+        let swept = sizer::sweep::sweep_devices(&run.runs.join("peak_sweeps"), &sizer::peak_devices(&design.sizing))?;
+        report::swept("tsd_peak", &swept);
         run.peak_data = Some(data);
         run.peak = Some(design);
         Ok(())

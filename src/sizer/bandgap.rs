@@ -10,7 +10,7 @@ use crate::netlist::{cell_spice, microns};
 use crate::restc::{self, Replacement, ResistorTc};
 use crate::spec::Spec;
 
-use super::PROCESSES;
+use super::sweep::{sweep_devices, SweptDevice, SWEEP_TEMPS_C};
 
 /// PNP unit, Q1 units and the ratio N
 pub const PNP: PnpKind = PnpKind::W340;
@@ -44,8 +44,6 @@ pub const WORST_PROCESS: &str = "ff";
 pub const WORST_RES: &str = "low";
 pub const WORST_VDD: f64 = 5.5;
 pub const WORST_TEMP_C: f64 = 205.0;
-/// Temperature sweep of every MOS size, in C
-pub const SWEEP_TEMPS_C: (f64, f64, f64) = (-40.0, 205.0, 5.0);
 /// PNP model of the W3p40L3p40 unit: share of the kit's I_S mismatch, XTI and TREF (models_bjt.spice)
 pub const PNP_MISMATCH_SHARE: f64 = 0.13;
 pub const PNP_XTI: f64 = 5.0;
@@ -231,65 +229,6 @@ pub struct BandgapData {
     pub declared: ResistorTc,
     /// Device sizes swept without a refusal, as printed
     pub swept: Vec<String>,
-}
-
-/// One MOS size of a cell and the bias at which it is swept
-pub struct SweptDevice {
-    pub cell: &'static str,
-    pub devices: String,
-    pub bias: MosBias,
-}
-
-/// Refusal of a device sweep, naming the cell and the device
-pub fn sweep_refusal(device: &SweptDevice, process: &str, error: &str) -> String {
-    format!(
-        "{} {} {}/{} um at {process}: {error}; use another size",
-        device.cell,
-        device.devices,
-        device.bias.w_nm as f64 / 1e3,
-        device.bias.l_nm as f64 / 1e3
-    )
-}
-
-/// Sweep each device over SWEEP_TEMPS_C at tt, ss and ff, refusing NaN or a falling current
-pub fn sweep_devices(root: &Path, devices: &[SweptDevice]) -> Result<Vec<String>, String> {
-    let (low, high, step) = SWEEP_TEMPS_C;
-    let count = ((high - low) / step).round() as usize;
-    let temps: Vec<f64> = (0..=count).map(|index| low + step * index as f64).collect();
-    let mut jobs = Vec::new();
-    for (index, device) in devices.iter().enumerate() {
-        for process in PROCESSES {
-            jobs.push((index, device, process, root.join(format!("{}_{index}_{process}", device.cell))));
-        }
-    }
-
-    // Run three sweeps at a time, one thread each
-    for chunk in jobs.chunks(3) {
-        let results: Vec<Result<(), String>> = std::thread::scope(|scope| {
-            let handles: Vec<_> = chunk
-                .iter()
-                .map(|(_, device, process, folder)| {
-                    let temps = &temps;
-                    scope.spawn(move || {
-                        measure::mos_curves(folder, &ModelCorner::new(process, "typical"), &device.bias, temps)
-                            .map(|_| ())
-                            .map_err(|error| sweep_refusal(device, process, &error))
-                    })
-                })
-                .collect();
-            handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("sweep thread panicked".into()))).collect()
-        });
-        for result in results {
-            result?;
-        }
-    }
-    Ok(devices
-        .iter()
-        .map(|d| {
-            let kind = if d.bias.kind == MosKind::Pfet5 { "PMOS" } else { "NMOS" };
-            format!("{} {kind} {}/{} um (diode, source {} V off the body)", d.devices, d.bias.w_nm as f64 / 1e3, d.bias.l_nm as f64 / 1e3, d.bias.vsb)
-        })
-        .collect())
 }
 
 /// Every MOS size of tsd_bandgap, each as a diode at its source's distance from the body
@@ -1024,10 +963,4 @@ mod tests {
         assert!(ResUnit::from_pair(15_000.0, 14_000.0).is_err());
     }
 
-    #[test]
-    fn sweep_refusal_names_cell_and_device() {
-        let devices = bandgap_devices(&base_sizing());
-        let error = sweep_refusal(&devices[2], "ss", "current does not rise with gate drive at 200 C");
-        assert!(error.starts_with("tsd_bandgap M2, M1 10/2.5 um at ss: current does not rise"), "{error}");
-    }
 }

@@ -3,6 +3,7 @@
 pub mod bandgap;
 pub mod ladder;
 pub mod peak;
+pub mod sweep;
 
 use std::path::Path;
 
@@ -266,6 +267,22 @@ fn measure_bias_corners(run: &Path, spec: &Spec, temp_c: f64) -> Result<Vec<ladd
         corners.push(ladder::BiasCorner { res: res.to_string(), res_ohm: values[1].1, ib_tracking: tracking, vntc_fixed, vntc_tracking });
     }
     Ok(corners)
+}
+
+/// Every MOS size of tsd_peak, each as a diode at its source's distance from the body
+pub fn peak_devices(s: &crate::cells::PeakSizing) -> Vec<sweep::SweptDevice> {
+    use crate::cells::PeakDevice as D;
+    let names = |list: &[D]| list.iter().map(|d| d.prefix()).collect::<Vec<_>>().join(", ");
+    let diode = |kind, w_nm, l_nm, vsb| MosBias { kind, w_nm, l_nm, vds: 0.0, vsb };
+    let device = |list: &[D], bias| sweep::SweptDevice { cell: "tsd_peak", devices: names(list), bias };
+    vec![
+        device(&[D::M2, D::M3], diode(MosKind::Pfet5, s.p_w_nm, s.p_l_nm, 0.0)),
+        device(&[D::Mc2, D::Mc3], diode(MosKind::Pfet5, s.p_w_nm, s.p_l_nm, CASCODE_VSB)),
+        device(&[D::Mcb], diode(MosKind::Pfet5, s.pb_w_nm, s.pb_l_nm, 0.0)),
+        device(&[D::Mnb, D::Mn, D::Mnp], diode(MosKind::Nfet5, s.n_w_nm, s.n_l_nm, 0.0)),
+        device(&[D::Mnc, D::Mnk, D::Mnpk], diode(MosKind::Nfet5, s.n_w_nm, s.n_l_nm, 0.5)),
+        device(&[D::M1], diode(MosKind::Nfet5, s.sw_w_nm, s.sw_l_nm, 0.5)),
+    ]
 }
 
 /// I_HYST of the typical corner against temperature

@@ -16,7 +16,7 @@ This release lays out the peaking source `tsd_peak` and sizes the bandgap `tsd_b
 | EN | input | high enables I_HYST (the comparator's output) |
 | IHYST | output | hysteresis current into the top of R4, 1.25 µA at 175 °C |
 
-The input mirror takes I_IN = 2/3 of IB, and M3 is five times as wide as M2 so that I_HYST still reaches 1.25 µA. R1 is drawn at the kit's narrowest `res_xhigh_po` width of 0.35 µm. The sizer prints the cell's supply current at the budget's worst point (5.5 V, 205 °C, ff with low resistors), with the IB input counted, and refuses a sizing in which I_IN and I_HYST together exceed 2.5 µA there.
+The input mirror takes I_IN = 2/3 of IB, and M3 is five times as wide as M2 so that I_HYST still reaches 1.25 µA. Each MOS size of the cell is swept from -40 to 205 °C at tt, ss and ff as a diode at its source's distance from its body, as in the sensor and the bandgap, and a size whose model gives NaN or a current that falls as V_GS rises is refused. R1 is drawn at the kit's narrowest `res_xhigh_po` width of 0.35 µm. The sizer prints the cell's supply current at the budget's worst point (5.5 V, 205 °C, ff with low resistors), with the IB input counted, and refuses a sizing in which I_IN and I_HYST together exceed 2.5 µA there.
 
 ### The peak bench
 
