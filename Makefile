@@ -13,7 +13,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit peak-check ladder-check peak-restc venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit peak-check ladder-check bandgap-check peak-restc venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -43,6 +43,10 @@ peak-check: tool
 # Compare the sensor and ladder sizer with ngspice alone
 ladder-check: tool
 	cargo test --release --locked --test ladder_vs_ngspice
+
+# Compare the bandgap sizer with ngspice alone
+bandgap-check: tool
+	cargo test --release --locked --test bandgap_vs_ngspice
 
 # Run the peak bench's temperature sweep with the kit's declared resistor TC
 peak-restc: views

@@ -1,6 +1,7 @@
 //! Bandgap sizer against ngspice
 
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
 
 use puktrip::cells::bandgap_cell;
 use puktrip::measure::{self, printed, thermal_voltage, ModelCorner, K_OVER_Q};
@@ -19,6 +20,9 @@ const DELTA_TOLERANCE: f64 = 0.02;
 /// Samples and threads of the mismatch run
 const SAMPLES: usize = 40;
 const THREADS: usize = 3;
+
+/// Run one test at a time, since each runs ngspice on up to three threads
+static SERIAL: Mutex<()> = Mutex::new(());
 
 struct Sized {
     spec: Spec,
@@ -53,6 +57,7 @@ fn operate(run: &Sized, corner: &ModelCorner, vdd: f64, temp_c: f64, name: &str)
 
 #[test]
 fn vbg_and_ib_match_the_schematic() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
     let run = sized("bandgap");
     let mut failures = Vec::new();
     let typical = ModelCorner::typical();
@@ -74,6 +79,7 @@ fn vbg_and_ib_match_the_schematic() {
 /// The supply current at the budget's worst point, the ladder left out
 #[test]
 fn supply_at_the_worst_point_matches_the_schematic() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
     let run = sized("bandgap-supply");
     let corner = ModelCorner::new(bandgap::WORST_PROCESS, bandgap::WORST_RES);
     let (_, _, idd) = operate(&run, &corner, bandgap::WORST_VDD, bandgap::WORST_TEMP_C, "worst");
@@ -86,6 +92,7 @@ fn supply_at_the_worst_point_matches_the_schematic() {
 /// ΔV_EB by hand at the middle code: V_T ln N for an ideal PNP, against the sweep
 #[test]
 fn delta_veb_by_hand() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
     let run = sized("bandgap-hand");
     let temp = run.spec.ib_at_c;
     let by_hand = thermal_voltage(temp) * (bandgap::RATIO as f64).ln();
@@ -98,6 +105,7 @@ fn delta_veb_by_hand() {
 /// The sizer's sigma(VBG) against a run of fixed-seed mismatch samples
 #[test]
 fn sigma_matches_a_mismatch_run() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
     let run = sized("bandgap-mc");
     let corner = ModelCorner::new("tt_mm", "typical");
     let cell = cell_spice(&bandgap_cell(&run.design.sizing), &[]);

@@ -240,7 +240,7 @@ Run `make test`. It runs the unit and integration tests, checks that `derive/pea
 
 `signoff` is the sign-off command installed on the machine, and the project depends on it. It runs DRC, LVS, extraction and the LEF check on the layout, simulates every bench on the extracted netlists at every corner, and compares the committed views with the built ones. Its last line is the verdict. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its reason. CI fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
-While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check` and `make ladder-check` compare the sizer with ngspice on the schematic of the peaking source and of the sensor with the ladder. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4.
+While you design, `signoff sim signoff/tsd.toml peak --schematic` runs one bench on the schematic and prints its figures. `make peak-check` and `make ladder-check` compare the sizer with ngspice on the schematic of the peaking source and of the sensor with the ladder. `make bandgap-check` does the same for the bandgap. It holds VBG within 5 mV at 27, 175 and 205 °C, IB within 3 % and the supply current at the worst point within 10 %, compares ΔV_EB with V_T ln N, and runs 40 mismatch samples of its own, against which the sizer's σ(VBG) must lie within 30 %. The second uses `benches/ladder.sp`, which drives VBG and IB from bench sources and a bench current into R4.
 
 ## Adding a cell
 
