@@ -103,7 +103,23 @@ The sizer draws the plain resistor. The composite would remove the shift, and `s
 | `idd_ua` | 5.5 V, 205 °C | supply current, the ladder's current left out |
 | `startup_pct` | -40, 27 and 205 °C | VBG 150 µs after a VDD ramp of 0 to 3.5 V in 10 µs, against its operating point, the worst of three |
 
-`benches/bandgap_mc.sp` prints VBG at 175 °C once a run, for the 40-sample mismatch row.
+`benches/bandgap_startup.sp` prints `startup_pct` alone, so that the start-up fault reruns only the ramps. `benches/bandgap_mc.sp` prints VBG at 175 °C once a run, for the 40-sample mismatch row.
+
+`signoff run signoff/tsd.toml` gave these figures on the schematic. The worst of three corners is shown.
+
+| Figure | Limit | Worst | Corner |
+|---|---|---|---|
+| `vbg_err_mv` | −11 to +11 mV | −1.24 mV | ss |
+| `vbg_spread_mv` | | 0.35 mV | ff |
+| `vbg_vdd_mv` | | 2.93 mV | ss |
+| `ib_ua` | 0.8 to 1.2 µA | 1.183 µA (0.871 µA at ss) | ff |
+| `ib_comp_pct` | at most 1 % | 0.35 % | ff |
+| `startup_pct` | at most 1 % | 0.06 % | ff |
+| `idd_ua` | at most 4 µA | 3.36 µA | ff |
+| σ of `vbg_mid_mv`, 40 samples | at most 10 mV | 7.23 mV | tt |
+
+IB follows the resistor corner, as the sensor's bias needs, so it moves by −13 % and +18 % at ss and ff. The sizer predicts 3.11 µA at the worst point, 7 % below the bench. The fault `bandgap_startup` leaves MST out, and sign-off then reads `startup_pct` as 100 % at every corner.
+
 
 ## The sensor and the ladder
 
