@@ -13,7 +13,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit test-lib peak-check ladder-check comp-check tapsel-check peak-restc restc venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit test-lib peak-check ladder-check comp-check tapsel-check bandgap-check peak-restc restc venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -62,6 +62,10 @@ comp-check: tool
 # Check the tap selector's decoder at every code
 tapsel-check: tool
 	cargo test --release --locked --lib cells::tapsel
+
+# Compare the bandgap sizer with ngspice alone
+bandgap-check: tool
+	cargo test --release --locked --test bandgap_vs_ngspice
 
 # Run the peak bench's temperature sweep with the kit's declared resistor TC
 peak-restc: views

@@ -30,9 +30,10 @@ pub const SUPPLY_MAX_V: f64 = 5.5;
 /// bandgap's sink. Its widest master reaches 0.683 V at 3.3 V and 0.703 V at
 /// 3.35 V (`puktrip size` on tests/cases/spec/supply_min_inside.toml).
 pub const SUPPLY_MIN_V: f64 = 3.35;
-/// Lowest and highest VBG, in V, around the 1.2 V of a Kuijk reference on the kit's PNP
+/// Lowest and highest VBG, in V, around the 1.32 V that a Kuijk reference on the
+/// kit's W3p40L3p40 PNP gives with its TC zero near 175 C (puktrip size specs/tsd.toml)
 pub const VBG_MIN_V: f64 = 1.1;
-pub const VBG_MAX_V: f64 = 1.3;
+pub const VBG_MAX_V: f64 = 1.35;
 /// Most ladder current, in A
 ///
 /// VBG/3.8 mV units of the shortest 1 um unit (3.2 kohm) draw about 1.2 uA;
@@ -768,10 +769,10 @@ mod tests {
 
     #[test]
     fn vbg_is_a_bandgap_voltage() {
-        accepts(&[("vbg = \"1.2 V\"", "vbg = \"1.1 V\"")]);
-        refuses(&[("vbg = \"1.2 V\"", "vbg = \"1.09 V\"")], "ladder.vbg");
-        accepts(&[("vbg = \"1.2 V\"", "vbg = \"1.3 V\"")]);
-        refuses(&[("vbg = \"1.2 V\"", "vbg = \"1.31 V\"")], "ladder.vbg");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.1 V\"")]);
+        refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.09 V\"")], "ladder.vbg");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.35 V\"")]);
+        refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.36 V\"")], "ladder.vbg");
     }
 
     #[test]
@@ -812,18 +813,19 @@ mod tests {
         assert!((least / by_hand - 1.0).abs() < 1e-3, "{least} against {by_hand}");
         assert!((least - 52.6e-9).abs() < 0.1e-9, "{least}");
 
-        accepts(&[("current = \"0.6 uA\"", "current = \"53 nA\"")]);
-        let error = refuses(&[("current = \"0.6 uA\"", "current = \"52 nA\"")], "ladder.current");
+        // Hold VBG at 1.2 V, for which the bounds above are worked out
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"53 nA\"")]);
+        let error = refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"52 nA\"")], "ladder.current");
         assert!(error.contains("52 nA") && error.contains("52.6 nA"), "{error}");
-        let error = refuses(&[("current = \"0.6 uA\"", "current = \"1 nA\"")], "ladder.current");
+        let error = refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"1 nA\"")], "ladder.current");
         assert!(error.contains("1 nA lies below"), "{error}");
-        accepts(&[("current = \"0.6 uA\"", "current = \"1 uA\"")]);
-        refuses(&[("current = \"0.6 uA\"", "current = \"1.01 uA\"")], "ladder.current");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"1 uA\"")]);
+        refuses(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"1.01 uA\"")], "ladder.current");
 
         // Follow the area limit of the named limits file
         let small = Limits { area_um2: 20000.0, ..lock() };
-        accepts(&[("current = \"0.6 uA\"", "current = \"0.1 uA\"")]);
-        refuses_with(&[("current = \"0.6 uA\"", "current = \"0.1 uA\"")], &small, "ladder.current");
+        accepts(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"0.1 uA\"")]);
+        refuses_with(&[("vbg = \"1.317 V\"", "vbg = \"1.2 V\""), ("current = \"0.6 uA\"", "current = \"0.1 uA\"")], &small, "ladder.current");
     }
 
     #[test]

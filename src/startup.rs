@@ -424,7 +424,7 @@ mod tests {
         assert_eq!((row("tsd_edges_band").min, row("tsd_edges_band").max), (Some(0.0), Some(0.0)));
         assert_eq!((row("hold_us_vbglow").min, row("hold_us_vbglow").max), (Some(2.0), Some(50.0)));
         assert!(rows.iter().all(|r| r.figure != "hold_us_band" && r.figure != "tsd_end_vbglow"));
-        assert!((row("vbg_band").min.unwrap() - 0.96).abs() < 1e-12);
+        assert!((row("vbg_band").min.unwrap() - VBG_UP_SHARE * spec().vbg).abs() < 1e-12);
     }
 
     #[test]
@@ -491,8 +491,10 @@ mod tests {
         let text = printed(&rows);
         assert!(read("", &rows).unwrap_err().contains("no value of tsd_hold_m40"));
         assert!(read(&text.replace("hold_us_27 = 2\n", ""), &rows).unwrap_err().contains("hold_us_27"));
-        assert!(read(&text.replace("vbg_200 = 0.96", "vbg_200 = 0.96V"), &rows).unwrap_err().contains("not a number"));
-        assert!(read(&text.replace("vbg_200 = 0.96", "vbg_200 = nan"), &rows).unwrap_err().contains("not finite"));
+        let vbg = format!("vbg_200 = {}\n", VBG_UP_SHARE * spec().vbg);
+        assert!(text.contains(&vbg), "{text}");
+        assert!(read(&text.replace(&vbg, &vbg.replace('\n', "V\n")), &rows).unwrap_err().contains("not a number"));
+        assert!(read(&text.replace(&vbg, "vbg_200 = nan\n"), &rows).unwrap_err().contains("not finite"));
         assert!(read(&format!("{text}tsd_edges_band = 0\n"), &rows).unwrap_err().contains("2 values of tsd_edges_band"));
     }
 }

@@ -6,6 +6,7 @@ use crate::circuit::ResWidth;
 use crate::sizer;
 use crate::spec::Spec;
 
+mod bandgap;
 mod comp;
 mod ladder;
 mod monitor;
@@ -13,6 +14,7 @@ mod peak;
 mod sensor;
 mod tapsel;
 
+pub use bandgap::{bandgap_cell, Bandgap, BandgapDevice, BandgapSaved, BandgapSizing, BANDGAP_GUESSES, BANDGAP_PORTS};
 pub use comp::{comp_cell, Comp, CompDevice, CompSizing, COMP_PORTS};
 pub use ladder::{ladder_cell, Ladder, LadderSizing, LADDER_PORTS};
 pub use monitor::{monitor_spice, Monitor, MONITOR_PORTS};
@@ -48,12 +50,26 @@ pub struct SizeRun<'a> {
     pub chain: Option<sizer::ladder::LadderDesign>,
     pub comp: Option<sizer::comp::CompDesign>,
     pub tapsel: Option<sizer::tapsel::TapselDesign>,
+    pub bandgap: Option<sizer::bandgap::BandgapDesign>,
 }
 
 impl<'a> SizeRun<'a> {
     pub fn new(spec: &'a Spec, runs: PathBuf) -> SizeRun<'a> {
-        SizeRun { spec, runs, peak_data: None, peak: None, ladder_data: None, chain: None, comp: None, tapsel: None }
+        SizeRun { spec, runs, peak_data: None, peak: None, ladder_data: None, chain: None, comp: None, tapsel: None, bandgap: None }
     }
+
+    /// The specification with VBG as the bandgap gives it, for the ladder's taps
+    pub fn ladder_spec(&self) -> Result<Spec, String> {
+        let bandgap = self.bandgap.as_ref().ok_or("the ladder is sized after tsd_bandgap")?;
+        Ok(with_vbg(self.spec, bandgap.vbg_v))
+    }
+}
+
+/// A copy of the specification whose VBG is the one the bandgap gives
+pub fn with_vbg(spec: &Spec, vbg: f64) -> Spec {
+    let mut copy = spec.clone();
+    copy.vbg = vbg;
+    copy
 }
 
 /// One cell: how it is sized and which files it writes
@@ -73,8 +89,8 @@ pub trait Entry {
 }
 
 /// Every cell, in the order in which it is sized
-pub fn entries() -> [&'static dyn Entry; 6] {
-    [&Peak, &Sensor, &Ladder, &Comp, &Tapsel, &Monitor]
+pub fn entries() -> [&'static dyn Entry; 7] {
+    [&Peak, &Bandgap, &Sensor, &Ladder, &Comp, &Tapsel, &Monitor]
 }
 
 /// What the sizer saves for the view writers
@@ -105,6 +121,7 @@ pub struct Sized {
     pub tapsel: TapselSizing,
     /// Predicted error of VREF against its tap at the leakage point, in mV
     pub tapsel_error_mv: f64,
+    pub bandgap: BandgapSaved,
 }
 
 impl Sized {
@@ -116,6 +133,7 @@ impl Sized {
         let chain = run.chain.as_ref().ok_or_else(|| missing("tsd_sensor"))?;
         let comp = run.comp.as_ref().ok_or_else(|| missing("tsd_comp"))?;
         let tapsel = run.tapsel.as_ref().ok_or_else(|| missing("tsd_tapsel"))?;
+        let bandgap = run.bandgap.as_ref().ok_or_else(|| missing("tsd_bandgap"))?;
         Ok(Sized {
             spec_path: run.spec.path.clone(),
             spec_hash: run.spec.hash.clone(),
@@ -135,6 +153,7 @@ impl Sized {
             comp_tail_a: comp.tail_a,
             tapsel: tapsel.sizing.clone(),
             tapsel_error_mv: tapsel.error_v * 1e3,
+            bandgap: BandgapSaved::from_design(bandgap),
         })
     }
 }

@@ -8,7 +8,7 @@ use crate::measure::{self, model_text, printed, run_deck, ModelCorner, MosBias};
 use crate::netlist::{cell_spice, microns};
 use crate::spec::Spec;
 
-use super::{sweep_devices, SweptDevice};
+use super::sweep::{sweep_devices, SweptDevice};
 
 /// PMOS unit of the master, tail, second stage and hold charger
 pub const P_W_NM: i64 = 5000;
@@ -259,6 +259,7 @@ fn spread(run: &Path, kind: MosKind, w_nm: i64, l_nm: i64, stack: usize, current
 /// The device sizes of tsd_comp, each at its own bias, for the temperature sweep
 pub fn comp_devices() -> Vec<SweptDevice> {
     let diode = |devices: &str, kind, w_nm, l_nm, vsb| SweptDevice {
+        cell: "tsd_comp",
         devices: devices.to_string(),
         bias: MosBias { kind, w_nm, l_nm, vds: 0.0, vsb },
     };
@@ -398,7 +399,7 @@ pub fn measure(root: &Path, spec: &Spec) -> Result<CompData, String> {
     }
 
     // Sweep every device size over temperature at each process
-    let swept = sweep_devices(&root.join("sweeps"), "tsd_comp", &comp_devices())?;
+    let swept = sweep_devices(&root.join("sweeps"), &comp_devices())?;
     Ok(CompData { design_c, input, loads, second_ratio, second_vdd, holds, swept })
 }
 

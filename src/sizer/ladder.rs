@@ -42,8 +42,6 @@ pub const PIN_MIN_V: f64 = 0.7;
 /// Process and temperature of the headroom check, at the specification's least supply
 pub const PIN_PROCESS: &str = "ss";
 pub const PIN_TEMP_C: f64 = -40.0;
-/// Temperatures over which every sensor device is swept, in C
-pub const SWEEP_TEMPS_C: (f64, f64, f64) = (-40.0, 205.0, 5.0);
 /// Source-to-well voltage of the cascode unit when swept, near the master's V_SG
 pub const CASCODE_SWEEP_VSB: f64 = 1.0;
 /// Gate area of each comparator input device, in um2
@@ -114,7 +112,7 @@ pub struct LadderData {
     pub bias_corners: Vec<BiasCorner>,
     /// Middle code, at which the bias corners are measured, in C
     pub bias_corner_c: f64,
-    /// Sensor devices swept over SWEEP_TEMPS_C at tt, ss and ff without a refusal
+    /// Sensor devices swept over the sweep's temperatures at tt, ss and ff without a refusal
     pub swept: Vec<String>,
     /// Resistor per um of body and per head pair, at the bias temperature
     pub res_ohm_per_um: f64,

@@ -1,8 +1,10 @@
 //! Closed-form sizing from measured slopes
 
+pub mod bandgap;
 pub mod comp;
 pub mod ladder;
 pub mod peak;
+pub mod sweep;
 pub mod tapsel;
 
 use std::path::Path;
@@ -133,7 +135,7 @@ pub fn measure_ladder(root: &Path, spec: &Spec, peak: &PeakData) -> Result<Ladde
     let pins = measure_pins(&root.join("pins"), spec, pin_vdd)?;
 
     // Sweep every sensor device over temperature at each process
-    let swept = sweep_devices(&root.join("sensor_sweeps"), "tsd_sensor", &sensor_devices())?;
+    let swept = sweep::sweep_devices(&root.join("sensor_sweeps"), &sensor_devices())?;
 
     // Measure V_NTC at the middle code at each resistor corner
     let middle = spec.codes_c[spec.codes_c.len() / 2];
@@ -189,14 +191,8 @@ fn measure_pins(run: &Path, spec: &Spec, vdd: f64) -> Result<Vec<ladder::PinPoin
     Ok(options.into_iter().zip(volts).map(|(option, volts)| ladder::PinPoint { option, volts }).collect())
 }
 
-/// One device size and the bias at which it is swept
-pub struct SweptDevice {
-    pub devices: String,
-    pub bias: MosBias,
-}
-
 /// The device sizes that tsd_sensor uses, each at its own bias
-pub fn sensor_devices() -> Vec<SweptDevice> {
+pub fn sensor_devices() -> Vec<sweep::SweptDevice> {
     let mirror = MosBias { kind: MosKind::Pfet5, w_nm: ladder::MIRROR_W_NM, l_nm: ladder::MIRROR_L_NM, vds: 0.0, vsb: 0.0 };
     let cascode = MosBias {
         kind: MosKind::Pfet5,
@@ -207,47 +203,10 @@ pub fn sensor_devices() -> Vec<SweptDevice> {
     };
     let sink = MosBias { kind: MosKind::Nfet5, w_nm: SINK_W_NM, l_nm: SINK_L_NM, vds: 0.0, vsb: 0.0 };
     vec![
-        SweptDevice { devices: "MSA, MSO, MSP and MSQ mirror unit".to_string(), bias: mirror },
-        SweptDevice { devices: "MSC, MSOC, MSPC and MSQC cascode unit".to_string(), bias: cascode },
-        SweptDevice { devices: "MSN and MSNO sink unit".to_string(), bias: sink },
+        sweep::SweptDevice { cell: "tsd_sensor", devices: "MSA, MSO, MSP and MSQ mirror unit".to_string(), bias: mirror },
+        sweep::SweptDevice { cell: "tsd_sensor", devices: "MSC, MSOC, MSPC and MSQC cascode unit".to_string(), bias: cascode },
+        sweep::SweptDevice { cell: "tsd_sensor", devices: "MSN and MSNO sink unit".to_string(), bias: sink },
     ]
-}
-
-/// Refusal of a device sweep, naming the cell and the device
-pub fn sweep_refusal(cell: &str, device: &SweptDevice, process: &str, error: &str) -> String {
-    format!(
-        "{cell} {} {}/{} um at {process}: {error}; use another size",
-        device.devices,
-        device.bias.w_nm as f64 / 1e3,
-        device.bias.l_nm as f64 / 1e3
-    )
-}
-
-/// Sweep each device of a cell over SWEEP_TEMPS_C, refusing NaN or a falling current
-pub fn sweep_devices(root: &Path, cell: &str, devices: &[SweptDevice]) -> Result<Vec<String>, String> {
-    let (low, high, step) = ladder::SWEEP_TEMPS_C;
-    let count = ((high - low) / step).round() as usize;
-    let temps: Vec<f64> = (0..=count).map(|index| low + step * index as f64).collect();
-    let mut swept = Vec::new();
-    for device in devices {
-        for process in PROCESSES {
-            let kind = match device.bias.kind {
-                MosKind::Pfet5 => "p",
-                MosKind::Nfet5 => "n",
-            };
-            let folder = root.join(format!("{kind}{}_{}_{}_{process}", device.bias.w_nm, device.bias.l_nm, (device.bias.vsb * 1000.0).round()));
-            measure::mos_curves(&folder, &ModelCorner::new(process, "typical"), &device.bias, &temps)
-                .map_err(|error| sweep_refusal(cell, device, process, &error))?;
-        }
-        swept.push(format!(
-            "{} {}/{} um ({})",
-            device.devices,
-            device.bias.w_nm as f64 / 1e3,
-            device.bias.l_nm as f64 / 1e3,
-            if device.bias.vsb == 0.0 { "diode".to_string() } else { format!("diode, source {} V below the well", device.bias.vsb) }
-        ));
-    }
-    Ok(swept)
 }
 
 /// Run the comparator's measurements
@@ -283,22 +242,25 @@ fn measure_bias_corners(run: &Path, spec: &Spec, temp_c: f64) -> Result<Vec<ladd
     Ok(corners)
 }
 
+/// Every MOS size of tsd_peak, each as a diode at its source's distance from the body
+pub fn peak_devices(s: &crate::cells::PeakSizing) -> Vec<sweep::SweptDevice> {
+    use crate::cells::PeakDevice as D;
+    let names = |list: &[D]| list.iter().map(|d| d.prefix()).collect::<Vec<_>>().join(", ");
+    let diode = |kind, w_nm, l_nm, vsb| MosBias { kind, w_nm, l_nm, vds: 0.0, vsb };
+    let device = |list: &[D], bias| sweep::SweptDevice { cell: "tsd_peak", devices: names(list), bias };
+    vec![
+        device(&[D::M2, D::M3], diode(MosKind::Pfet5, s.pmos_w_nm, s.pmos_l_nm, 0.0)),
+        device(&[D::Mc2, D::Mc3], diode(MosKind::Pfet5, s.pmos_w_nm, s.pmos_l_nm, CASCODE_VSB)),
+        device(&[D::Mcb], diode(MosKind::Pfet5, s.bias_diode_w_nm, s.bias_diode_l_nm, 0.0)),
+        device(&[D::Mnb, D::Mn, D::Mnp], diode(MosKind::Nfet5, s.nmos_w_nm, s.nmos_l_nm, 0.0)),
+        device(&[D::Mnc, D::Mnk, D::Mnpk], diode(MosKind::Nfet5, s.nmos_w_nm, s.nmos_l_nm, 0.5)),
+        device(&[D::M1], diode(MosKind::Nfet5, s.switch_w_nm, s.switch_l_nm, 0.5)),
+    ]
+}
+
 /// I_HYST of the typical corner against temperature
 pub fn ihyst_table(design: &peak::PeakDesign) -> ladder::CurrentTable {
     let mut points = design.table.clone();
     points.sort_by(|a, b| a.0.total_cmp(&b.0));
     ladder::CurrentTable { points }
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn sweep_refusal_names_cell_and_device() {
-        let devices = sensor_devices();
-        let error = sweep_refusal("tsd_sensor", &devices[1], "ss", "current does not rise with gate drive at 200 C");
-        assert!(error.starts_with("tsd_sensor MSC, MSOC, MSPC and MSQC cascode unit 5/1 um at ss: current does not rise"), "{error}");
-        assert!(sweep_refusal("tsd_sensor", &devices[0], "ff", "not a number row").contains("MSA, MSO, MSP and MSQ mirror unit 2/2.5 um at ff"));
-    }
 }

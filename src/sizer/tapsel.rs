@@ -11,7 +11,7 @@ use crate::tiler::mos::strip_width;
 
 use super::comp::{LOGIC_N, LOGIC_P};
 use super::ladder::LadderDesign;
-use super::{sweep_devices, SweptDevice};
+use super::sweep::{sweep_devices, SweptDevice};
 
 /// Largest tap error allowed by the tapsel row, in V
 pub const TAP_ERROR_MAX_V: f64 = 0.2e-3;
@@ -137,10 +137,11 @@ pub fn size(root: &Path, spec: &Spec, chain: &LadderDesign) -> Result<TapselDesi
 
     // Sweep the switch over temperature; the logic units are swept with tsd_comp
     let device = SweptDevice {
+        cell: "tsd_tapsel",
         devices: "MW0 to MW2 pass switch".to_string(),
         bias: MosBias { kind: MosKind::Nfet5, w_nm: SWITCH_W_NM, l_nm: SWITCH_L_NM, vds: 0.0, vsb: 0.0 },
     };
-    let swept = sweep_devices(&root.join("sweeps"), "tsd_tapsel", &[device])?;
+    let swept = sweep_devices(&root.join("sweeps"), &[device])?;
     let sizing = TapselSizing {
         logic_n_w_nm: LOGIC_N.0,
         logic_n_l_nm: LOGIC_N.1,
