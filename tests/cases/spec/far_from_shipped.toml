@@ -22,7 +22,7 @@ ihyst = "0.5 uA"
 
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
-vbg = "1.15 V"
+vbg = "1.2678 V"
 current = "0.3 uA"
 
 # Corners, equal to those in limits/supply_45_55.limits.toml

@@ -1,11 +1,11 @@
 # expect: size trip.hysteresis
-# A 17.5 C width, whose spread between codes 20 C apart is past the 1.6 C gate
+# A 19 C width, whose spread between codes 20 C apart is past the 1.6 C gate
 kit = "sky130"
 
 [trip]
 # Trip temperatures for CODE 00, 01 and 10; code 11 repeats the last
 codes = ["165 C", "175 C", "185 C"]
-hysteresis = "17.5 C"
+hysteresis = "19 C"
 
 [supply]
 min = "3.5 V"
@@ -21,7 +21,7 @@ ihyst = "1.25 uA"
 
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
-vbg = "1.2 V"
+vbg = "1.317 V"
 current = "0.6 uA"
 
 # Corners, equal to the locked ones in signoff/tsd.limits.toml

@@ -21,7 +21,7 @@ ihyst = "1.25 uA"
 
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
-vbg = "1.2 V"
+vbg = "1.317 V"
 current = "53 nA"
 
 # Corners, equal to the locked ones in signoff/tsd.limits.toml

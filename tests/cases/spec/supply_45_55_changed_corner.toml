@@ -22,7 +22,7 @@ ihyst = "1.25 uA"
 
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
-vbg = "1.2 V"
+vbg = "1.317 V"
 current = "0.6 uA"
 
 # Corners, one differing from those in limits/supply_45_55.limits.toml

@@ -1,5 +1,5 @@
-# expect: ok
-# VBG at the 1.35 V ceiling
+# expect: size ladder.vbg
+# VBG at the 1.35 V ceiling of the reader, which the sizer refuses as 33 mV from the bandgap's 1.3166 V
 kit = "sky130"
 
 [trip]

@@ -1,5 +1,5 @@
-# expect: ok
-# VBG at the 1.1 V floor
+# expect: size ladder.vbg
+# VBG at the 1.1 V floor of the reader, which the sizer refuses as 217 mV from the bandgap's 1.3166 V
 kit = "sky130"
 
 [trip]
