@@ -231,6 +231,11 @@ impl Entry for Comp {
         report::comp_measurements(&data);
         let design = comp::size(run.spec, &data, &run.runs.join("comp_check"))?;
         report::comp_design(run.spec, &design);
+
+        // Print the trip budget with the sized bandgap and comparator
+        let chain = run.chain.as_mut().ok_or("tsd_comp is sized after tsd_sensor")?;
+        chain.set_comparator(design.sigma_v);
+        report::budget(chain);
         run.comp = Some(design);
         Ok(())
     }

@@ -55,7 +55,6 @@ impl Entry for Ladder {
     fn size(&self, run: &mut SizeRun) -> Result<(), String> {
         let chain = run.chain.as_ref().ok_or("tsd_ladder is sized with tsd_sensor, which has not run")?;
         report::ladder(&run.ladder_spec()?, chain);
-        report::budget(chain);
         Ok(())
     }
 

@@ -88,7 +88,9 @@ impl Entry for Sensor {
 
         // Place the taps for the VBG that the bandgap gives
         let spec = run.ladder_spec()?;
-        let chain = ladder::size(&spec, &data, &sizer::ihyst_table(design))?;
+        let mut chain = ladder::size(&spec, &data, &sizer::ihyst_table(design))?;
+        let bandgap = run.bandgap.as_ref().ok_or("tsd_sensor is sized after tsd_bandgap")?;
+        chain.set_bandgap(bandgap.vbg_v, bandgap.offset.sigma_vbg_v, sizer::bandgap::VBG_KEY_TOLERANCE_V);
         report::sensor(&data, &chain);
         run.ladder_data = Some(data);
         run.chain = Some(chain);

@@ -51,6 +51,10 @@ pub const BANDGAP_OFFSET_V: f64 = 1e-3;
 pub const BANDGAP_GAIN_C_PER_MV: f64 = 1.7;
 /// VBG bound over corners, until tsd_bandgap is sized, in C
 pub const VBG_BOUND_C: f64 = 2.5;
+/// Budget lines that hold the plan's estimates until the bandgap is sized
+const BANDGAP_OFFSET_PART: &str = "bandgap opamp offset";
+const VBG_BOUND_PART: &str = "VBG over corners";
+const COMPARATOR_PART: &str = "comparator offset";
 /// Largest trip error allowed, in C
 pub const TRIP_LIMIT_C: f64 = 10.0;
 
@@ -204,6 +208,22 @@ pub struct LadderDesign {
 }
 
 impl LadderDesign {
+    /// Replace the bandgap's estimated lines with the sized bandgap's figures
+    pub fn set_bandgap(&mut self, vbg: f64, sigma_vbg_v: f64, tolerance_v: f64) {
+        let [mismatch, bound] = bandgap_lines(&self.codes, vbg, sigma_vbg_v, tolerance_v);
+        self.budget.retain(|line| line.part != BANDGAP_OFFSET_PART && line.part != VBG_BOUND_PART);
+        self.budget.insert(0, mismatch);
+        self.budget.push(bound);
+    }
+
+    /// Replace the comparator's estimated line with the sized comparator's offset
+    pub fn set_comparator(&mut self, sigma_v: f64) {
+        let line = comparator_line(&self.codes, sigma_v);
+        for existing in self.budget.iter_mut().filter(|l| l.part == COMPARATOR_PART) {
+            *existing = line.clone();
+        }
+    }
+
     /// Root-sum-square sigma and summed bound of the budget
     pub fn budget_total(&self) -> (f64, f64) {
         let sigma = self.budget.iter().map(|l| l.sigma_c * l.sigma_c).sum::<f64>().sqrt();
@@ -752,6 +772,39 @@ pub fn size(spec: &Spec, data: &LadderData, ihyst: &CurrentTable) -> Result<Ladd
     })
 }
 
+/// Budget lines of a sized bandgap: its mismatch and the VBG row's tolerance
+///
+/// A change of VBG moves each tap by its share of VBG, so the trip moves by
+/// that share over the V_NTC slope; the code with the largest ratio sets both.
+pub fn bandgap_lines(codes: &[CodePoint], vbg: f64, sigma_vbg_v: f64, tolerance_v: f64) -> [BudgetLine; 2] {
+    let per_volt = codes.iter().map(|c| c.tap_v / vbg / c.slope.abs()).fold(0.0, f64::max);
+    [
+        BudgetLine {
+            part: "bandgap mismatch".into(),
+            sigma_c: sigma_vbg_v * per_volt,
+            bound_c: 0.0,
+            source: format!("sigma(VBG) {:.2} mV of the sized tsd_bandgap", sigma_vbg_v * 1e3),
+        },
+        BudgetLine {
+            part: "VBG over corners and window".into(),
+            sigma_c: 0.0,
+            bound_c: tolerance_v * per_volt,
+            source: format!("the vbg_window row's ±{:.0} mV about the sized {:.4} V", tolerance_v * 1e3, vbg),
+        },
+    ]
+}
+
+/// Budget line of a sized comparator, at the code of flattest slope
+pub fn comparator_line(codes: &[CodePoint], sigma_v: f64) -> BudgetLine {
+    let per_volt = codes.iter().map(|c| 1.0 / c.slope.abs()).fold(0.0, f64::max);
+    BudgetLine {
+        part: COMPARATOR_PART.into(),
+        sigma_c: sigma_v * per_volt,
+        bound_c: 0.0,
+        source: format!("offset sigma {:.3} mV of the sized tsd_comp", sigma_v * 1e3),
+    }
+}
+
 /// Trip-error budget from the kit's mismatch and corner data
 #[allow(clippy::too_many_arguments)]
 fn budget(
@@ -772,14 +825,14 @@ fn budget(
 
     // Add the reference and comparator offsets
     lines.push(BudgetLine {
-        part: "bandgap opamp offset".into(),
+        part: BANDGAP_OFFSET_PART.into(),
         sigma_c: BANDGAP_GAIN_C_PER_MV * BANDGAP_OFFSET_V * 1e3,
         bound_c: 0.0,
         source: "estimate until tsd_bandgap is sized".into(),
     });
     let offset = data.mismatch.pmos_vth * 2f64.sqrt() / COMPARATOR_GATE_UM2.sqrt();
     lines.push(BudgetLine {
-        part: "comparator offset".into(),
+        part: COMPARATOR_PART.into(),
         sigma_c: offset * 1e3 * per_mv,
         bound_c: 0.0,
         source: format!("{COMPARATOR_GATE_UM2} um2 inputs at the kit's PMOS mismatch"),
@@ -824,7 +877,7 @@ fn budget(
 
     // Add VBG over corners
     lines.push(BudgetLine {
-        part: "VBG over corners".into(),
+        part: VBG_BOUND_PART.into(),
         sigma_c: 0.0,
         bound_c: VBG_BOUND_C,
         source: "estimate until tsd_bandgap is sized".into(),
@@ -849,6 +902,34 @@ mod tests {
             ihyst_release: 1.2e-6,
             dv: 0.026,
             dh_c,
+        }
+    }
+
+    #[test]
+    fn bandgap_lines_take_the_code_of_largest_share_in_either_order() {
+        let mut steep = code(165.0, 0.0, 15.0);
+        steep.tap_v = 0.50;
+        let mut flat = code(185.0, 0.0, 15.0);
+        flat.tap_v = 0.45;
+        flat.slope = -1.5e-3;
+        // Check by hand: 0.45 V / 1.3 V / 1.5 mV/K = 230.8 C/V, above 0.50 / 1.3 / 1.76e-3 = 218.5 C/V
+        for codes in [vec![steep.clone(), flat.clone()], vec![flat.clone(), steep.clone()]] {
+            let [mismatch, bound] = bandgap_lines(&codes, 1.3, 7.5e-3, 11e-3);
+            assert!((mismatch.sigma_c - 7.5e-3 * 230.769).abs() < 1e-3, "{}", mismatch.sigma_c);
+            assert!((bound.bound_c - 11e-3 * 230.769).abs() < 1e-3, "{}", bound.bound_c);
+            assert_eq!((mismatch.bound_c, bound.sigma_c), (0.0, 0.0));
+        }
+    }
+
+    #[test]
+    fn comparator_line_takes_the_flattest_slope_in_either_order() {
+        let steep = code(165.0, 0.0, 15.0);
+        let mut flat = code(185.0, 0.0, 15.0);
+        flat.slope = -1.6e-3;
+        // Check by hand: 0.7 mV over 1.6 mV/K is 0.4375 C, against 0.398 C at 1.76 mV/K
+        for codes in [vec![steep.clone(), flat.clone()], vec![flat.clone(), steep.clone()]] {
+            let line = comparator_line(&codes, 0.7e-3);
+            assert!((line.sigma_c - 0.4375).abs() < 1e-9, "{}", line.sigma_c);
         }
     }
 
