@@ -48,7 +48,7 @@ fn sized_cells_give_the_sized_widths() {
     // Assemble the monitor from the committed cells and the ideal ones, with VBG as sized
     let probes: Vec<String> = ["vbg", "ib", "code0", "code1", "tsd"].iter().map(|net| net.to_string()).collect();
     let guesses = puktrip::wiring::monitor_guesses();
-    let bench = hyst::hyst(&spec, "tsd_monitor", &guesses, &read("tests/cases/hyst/bias.spice"), &probes);
+    let bench = hyst::hyst(&spec, "tsd_monitor", &guesses, &read("tests/cases/hyst/bias_sized.spice"), &probes);
     let (title, body) = bench.split_once('\n').expect("title line");
     let mut deck = format!("{title}\n.param vdd=4.5\n.param sized_vbg={vbg}\n");
     deck.push_str(&measure::model_text(&ModelCorner::typical()).expect("models"));
