@@ -54,7 +54,7 @@ Plan review
      - The ``hyst`` bench relied on ``.dc temp`` keeping the state from point to point, which ngspice does not do. On a bistable behavioural loop with a 28 mV hysteresis step, the rising sweep trips and the falling sweep releases at the same 176.5 °C, although the tripped state holds down to about 162 °C.
      - high
      - Run each temperature as a short transient whose state is first set by a pulse on a bench source in series with the VBG pin, with the amplitude given in C2 below. Find trip and release by bisection.
-     - Covered by ``tests/hyst_loop.rs``, which runs the generated ``hyst`` bench on the behavioural loop of ``tests/cases/hyst/`` and holds every trip error and width within 0.2 °C of the value set. ``cargo test --release --test hyst_loop`` reads widths of 14.430, 14.942 and 15.746 °C against 14.5, 15 and 15.8 °C set, at 3.5, 4.5 and 5.5 V. On the sized sensor, ladder and peaking source with an ideal comparator and bandgap, ``cargo test --release --test hyst_cells`` gives widths of 14.32, 14.94 and 15.60 °C by its bisections against 14.35, 14.98 and 15.63 °C from the sizer, at tt and 4.5 V with VBG at the bandgap's 1.3166 V. Two of its steps end off the rails, so the test lists that run as a miss. Open: the ``hyst`` rows on ``tsd_monitor`` with ``tsd_bandgap``, whose operating point the bench does not yet solve, as ``signoff/pending`` says.
+     - Covered by ``tests/hyst_loop.rs``, which runs the generated ``hyst`` bench on the behavioural loop of ``tests/cases/hyst/`` and holds every trip error and width within 0.2 °C of the value set. ``cargo test --release --test hyst_loop`` reads widths of 14.430, 14.942 and 15.746 °C against 14.5, 15 and 15.8 °C set, at 3.5, 4.5 and 5.5 V. On the sized sensor, ladder and peaking source with an ideal comparator and bandgap, ``cargo test --release --test hyst_cells`` ran with VBG at the bandgap's 1.3166 V at tt and 4.5 V. The bisections give trips of 165.14, 174.92 and 184.66 °C and widths of 14.32, 14.98 and 15.60 °C against 14.35, 14.98 and 15.63 °C from the sizer, but the first step of CODE 01 solves to a false operating point of the ladder's resistor chain, so the test lists the run as a miss. Open: the ``hyst`` rows on ``tsd_monitor`` with ``tsd_bandgap``, whose operating points the bench does not solve yet, as ``signoff/pending`` says.
    * - 13
      - The power-on hold would re-fire during the −500 mV set pulse of the ``hyst`` bench. The pulse puts about 0.7 V on the VBG pin, so a hold that judges VBG re-asserts, TSD stays high through the release pulse, and the bench reads a width of zero or fails every step.
      - high

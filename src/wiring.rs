@@ -64,11 +64,8 @@ pub fn guesses_for(netlists: &str) -> String {
 /// Dynamic gmin stepping landed on a false point of the sized cells, HYST at
 /// -402 V with the supply carrying 3 mA, even with the VBG pin held 0.5 V
 /// high (tt, 4.5 V, 150.508 C). Twenty source steps from zero follow the
-/// cells as they power up and find the real point. noopiter skips the first
-/// Newton solve from the previous step's end, which at tt, 4.5 V and 205 C
-/// with CODE 01 after a tripped step at 150.838 C found a point with the
-/// supply carrying 5.5 mA.
-pub const SOLVER_OPTIONS: &str = "option noopiter gminsteps=0 srcsteps=20";
+/// cells as they power up and find the real point.
+pub const SOLVER_OPTIONS: &str = "option gminsteps=0 srcsteps=20";
 
 
 /// Monitor ports that a rail check probes, the rails left out

@@ -78,6 +78,9 @@ fn hyst_of(monitor: &str) -> HystFigures {
         figures.ok,
         figures.checks.len()
     );
+    for check in figures.checks.iter().take(3) {
+        println!("startup loop: {tag}: {check}");
+    }
     figures
 }
 
