@@ -37,8 +37,19 @@ pub const INPUT_W_NM: i64 = 10_000;
 pub const INPUT_L_NM: i64 = 2500;
 pub const INPUTS_TRIED: (usize, usize, usize) = (8, 96, 4);
 /// Supply current budget of the cell at the worst point, as ngspice models the resistors and with their declared TC, in A
+///
+/// Both lines hold for an IB of BUDGET_IB_A at BUDGET_IB_C. Every branch of
+/// the cell follows IB, so the lines scale with the specification's IB there.
 pub const BUDGET_A: f64 = 4e-6;
 pub const BUDGET_DECLARED_A: f64 = 6.2e-6;
+pub const BUDGET_IB_A: f64 = 1e-6;
+pub const BUDGET_IB_C: f64 = 175.0;
+
+/// Both budget lines for a specification's IB, in A
+pub fn budget_lines(spec: &Spec) -> (f64, f64) {
+    let scale = spec.ib_at(BUDGET_IB_C) / BUDGET_IB_A;
+    (BUDGET_A * scale, BUDGET_DECLARED_A * scale)
+}
 /// Worst point of the budget: process, resistor corner, supply and temperature
 pub const WORST_PROCESS: &str = "ff";
 pub const WORST_RES: &str = "low";
@@ -617,10 +628,10 @@ pub fn supply_budget(s: &BandgapSizing, data: &BandgapData, r2_units: usize) -> 
 }
 
 /// Refuse a supply current past either budget line
-pub fn check_supply(budget: &SupplyBudget) -> Result<(), String> {
+pub fn check_supply(budget: &SupplyBudget, lines: (f64, f64)) -> Result<(), String> {
     for (label, value, limit) in [
-        ("as ngspice models the resistors", budget.total_a, BUDGET_A),
-        ("with the declared resistor TC", budget.declared_a, BUDGET_DECLARED_A),
+        ("as ngspice models the resistors", budget.total_a, lines.0),
+        ("with the declared resistor TC", budget.declared_a, lines.1),
     ] {
         if !(value <= limit) {
             return Err(format!(
@@ -706,7 +717,7 @@ pub fn size(spec: &Spec, data: &BandgapData) -> Result<BandgapDesign, String> {
 
     // Check the supply current at the worst point
     let supply = supply_budget(&s, data, R2_UNITS)?;
-    check_supply(&supply)?;
+    check_supply(&supply, budget_lines(spec))?;
     let ib = 2.0 * core.branch_a * s.ib_stacks as f64 / s.core_stacks as f64 * s.sink_out as f64 / s.sink_ref as f64;
     Ok(BandgapDesign {
         sizing: s,
@@ -899,10 +910,21 @@ mod tests {
 
     #[test]
     fn supply_just_past_either_budget_is_refused() {
-        assert!(check_supply(&supply(BUDGET_A, BUDGET_DECLARED_A)).is_ok());
-        assert!(check_supply(&supply(BUDGET_A * 1.001, 5e-6)).unwrap_err().contains("as ngspice models the resistors is past 4.0 uA"));
-        assert!(check_supply(&supply(3e-6, BUDGET_DECLARED_A * 1.001)).unwrap_err().contains("declared resistor TC is past 6.2 uA"));
-        assert!(check_supply(&supply(f64::NAN, 1e-6)).is_err());
+        let lines = (BUDGET_A, BUDGET_DECLARED_A);
+        assert!(check_supply(&supply(BUDGET_A, BUDGET_DECLARED_A), lines).is_ok());
+        assert!(check_supply(&supply(BUDGET_A * 1.001, 5e-6), lines).unwrap_err().contains("as ngspice models the resistors is past 4.0 uA"));
+        assert!(check_supply(&supply(3e-6, BUDGET_DECLARED_A * 1.001), lines).unwrap_err().contains("declared resistor TC is past 6.2 uA"));
+        assert!(check_supply(&supply(f64::NAN, 1e-6), lines).is_err());
+    }
+
+    #[test]
+    fn budget_lines_follow_ib_at_175_c() {
+        // Check by hand: 1 uA at 27 C is 1.4928 uA at 175 C, so the lines grow by that ratio
+        let mut spec = crate::spec::load(std::path::Path::new("specs/tsd.toml"), std::path::Path::new("signoff/tsd.limits.toml")).unwrap();
+        assert_eq!(budget_lines(&spec), (4e-6, 6.2e-6));
+        spec.ib_at_c = 27.0;
+        let (line, declared) = budget_lines(&spec);
+        assert!((line - 4e-6 * 448.15 / 300.15).abs() < 1e-15 && (declared - 6.2e-6 * 448.15 / 300.15).abs() < 1e-15);
     }
 
     #[test]

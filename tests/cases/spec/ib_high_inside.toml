@@ -21,7 +21,7 @@ ihyst = "0.25 uA"
 
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
-vbg = "1.317 V"
+vbg = "1.2925 V"
 current = "0.6 uA"
 
 # Corners, equal to the locked ones in signoff/tsd.limits.toml

@@ -1,5 +1,5 @@
 # expect: ok
-# Ladder current just above the 52.6 nA at which the ladder fills its area share
+# Ladder current just above the 58.8 nA at which the ladder fills its area share
 kit = "sky130"
 
 [trip]
@@ -22,7 +22,7 @@ ihyst = "1.25 uA"
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
 vbg = "1.317 V"
-current = "53 nA"
+current = "59 nA"
 
 # Corners, equal to the locked ones in signoff/tsd.limits.toml
 [[corner]]

@@ -1,5 +1,5 @@
 # expect: ladder.current
-# Ladder current just below the 52.6 nA at which the ladder fills its area share
+# Ladder current just below the 58.8 nA at which the ladder fills its area share
 kit = "sky130"
 
 [trip]
@@ -22,7 +22,7 @@ ihyst = "1.25 uA"
 [ladder]
 # Bandgap voltage at the ladder top, and the current it draws
 vbg = "1.317 V"
-current = "52 nA"
+current = "58 nA"
 
 # Corners, equal to the locked ones in signoff/tsd.limits.toml
 [[corner]]

@@ -218,7 +218,7 @@ The fault `hold_removed` of `signoff/tsd.toml` feeds VDD to the NAND gates in pl
 | TAP0, TAP1, TAP2 | input | taps of `tsd_ladder` |
 | VREF | output | the selected tap, to the comparator |
 
-`benches/tapsel.sp` loads one `tsd_ladder` netlist with the selector and compares VREF with the same tap of a second, unloaded ladder at every code, at 205 °C and 5.5 V. The figure `tap_err_mv` is held to ±0.2 mV and is not met. Each n+ junction of a switch leaks about 1 nA into the substrate at 205 °C, and the taps stand up to 483 kΩ high, so VREF sits −2.50 mV from its tap at ss after extraction. The sizer draws the switches at the kit's narrowest 0.42 µm and predicts the error from the junctions as drawn (1.95 mV at ff, against 1.82 mV after extraction). The row stays in `signoff/pending`, and so does its fault, which swaps codes 00 and 01; `make tapsel-check` catches that fault meanwhile.
+`benches/tapsel.sp` loads one `tsd_ladder` netlist with the selector and compares VREF with the same tap of a second, unloaded ladder at every code, at 205 °C and 5.5 V. The figure `tap_err_mv` is held to ±0.2 mV and is not met. Each n+ junction of a switch leaks about 1 nA into the substrate at 205 °C, and the taps stand up to 514 kΩ high, so VREF sits −2.66 mV from its tap at ss after extraction. The sizer draws the switches at the kit's narrowest 0.42 µm and predicts the error from the junctions as drawn (2.07 mV at ff, against 1.97 mV after extraction). The row stays in `signoff/pending`, and so does its fault, which swaps codes 00 and 01; `make tapsel-check` catches that fault meanwhile.
 
 ## The hysteresis bench
 
@@ -393,7 +393,7 @@ The tool refuses a specification with a message that gives the key, the value as
 | `bias.ib` | area bound up to the budget | R1 takes at most a quarter of the area limit |
 | `peak.ihyst` | 0.25 µA up to the budget | R4 grows as the width over I_HYST |
 
-The area bounds follow from the `area` row of the limits file and the kit's 2 kΩ/sq `res_xhigh_po`. The budget bound keeps I_IN, which is at least 2/3 of IB, and I_HYST, with 2 % added for whole units, within the peaking source's 2.5 µA at 205 °C with low resistors. For `specs/tsd.toml` the ladder current must be at least 52.6 nA, IB at least 0.5138 µA and I_HYST at most 1.293 µA (`cargo test --lib spec`).
+The area bounds follow from the `area` row of the limits file and the kit's 2 kΩ/sq `res_xhigh_po`. The budget bound keeps I_IN, which is at least 2/3 of IB, and I_HYST, with 2 % added for whole units, within the peaking source's 2.5 µA at 205 °C with low resistors. For `specs/tsd.toml` the ladder current must be at least 58.8 nA, IB at least 0.5138 µA and I_HYST at most 1.293 µA (`cargo test --lib spec`).
 
 ### Runs and their outputs
 
