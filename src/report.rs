@@ -594,12 +594,13 @@ pub fn bandgap_design(spec: &Spec, design: &bandgap::BandgapDesign, declared: &b
     for (line, value) in &b.lines {
         println!("    {line:20} {:.3} uA", value * 1e6);
     }
+    let (line, declared_line) = bandgap::budget_lines(spec);
     println!(
         "    total {:.3} uA (at most {:.1}); {:.3} uA with the declared resistor TC (at most {:.1})",
         b.total_a * 1e6,
-        bandgap::budget_lines(spec).0 * 1e6,
+        line * 1e6,
         b.declared_a * 1e6,
-        bandgap::budget_lines(spec).1 * 1e6
+        declared_line * 1e6
     );
     println!(
         "  at {} C on the schematic, tt, 4.5 V: VBG {:.4} V and IB {:.4} uA with the kit's res_xhigh_po (flat in ngspice)",

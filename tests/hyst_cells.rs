@@ -10,7 +10,7 @@ use puktrip::spec;
 const WIDTH_TOLERANCE_C: f64 = 0.5;
 const TRIP_TOLERANCE_C: f64 = 1.0;
 
-/// Listed miss: a step with a false operating point, and only that kind of failure
+/// Listed miss: the listed step with a false operating point, and only that kind of failure
 ///
 /// At tt and 4.5 V, with the taps sized for the bandgap's 1.3166 V, the first
 /// step of CODE 01, at 205 C after a tripped step of CODE 00 at 150.838 C,
@@ -82,7 +82,7 @@ fn sized_cells_give_the_sized_widths() {
     }
 
     // Report the listed miss when a false operating point alone failed the run
-    let false_point = figures.checks.iter().any(|c| c.contains("is off the rails"))
+    let false_point = figures.checks.iter().any(|c| c.contains("CODE 01 (175 C) at 205 C is off the rails"))
         && figures.checks.iter().all(|c| {
             c.contains("is off the rails") || c.contains("did not reach the") || c.contains(" steps failed a check and ")
         });

@@ -44,16 +44,9 @@ pub const PIN_PROCESS: &str = "ss";
 pub const PIN_TEMP_C: f64 = -40.0;
 /// Source-to-well voltage of the cascode unit when swept, near the master's V_SG
 pub const CASCODE_SWEEP_VSB: f64 = 1.0;
-/// Gate area of each comparator input device, in um2
-pub const COMPARATOR_GATE_UM2: f64 = 300.0;
-/// Bandgap opamp offset and its gain to the trip, until tsd_bandgap is sized
-pub const BANDGAP_OFFSET_V: f64 = 1e-3;
-pub const BANDGAP_GAIN_C_PER_MV: f64 = 1.7;
-/// VBG bound over corners, until tsd_bandgap is sized, in C
-pub const VBG_BOUND_C: f64 = 2.5;
-/// Budget lines that hold the plan's estimates until the bandgap is sized
-const BANDGAP_OFFSET_PART: &str = "bandgap opamp offset";
-const VBG_BOUND_PART: &str = "VBG over corners";
+/// Budget lines that the sized bandgap and comparator add
+const BANDGAP_MISMATCH_PART: &str = "bandgap mismatch";
+const VBG_BOUND_PART: &str = "VBG over corners and window";
 const COMPARATOR_PART: &str = "comparator offset";
 /// Largest trip error allowed, in C
 pub const TRIP_LIMIT_C: f64 = 10.0;
@@ -208,20 +201,19 @@ pub struct LadderDesign {
 }
 
 impl LadderDesign {
-    /// Replace the bandgap's estimated lines with the sized bandgap's figures
+    /// Add the sized bandgap's lines to the budget, in place of any earlier ones
     pub fn set_bandgap(&mut self, vbg: f64, sigma_vbg_v: f64, tolerance_v: f64) {
         let [mismatch, bound] = bandgap_lines(&self.codes, vbg, sigma_vbg_v, tolerance_v);
-        self.budget.retain(|line| line.part != BANDGAP_OFFSET_PART && line.part != VBG_BOUND_PART);
+        self.budget.retain(|line| line.part != BANDGAP_MISMATCH_PART && line.part != VBG_BOUND_PART);
         self.budget.insert(0, mismatch);
         self.budget.push(bound);
     }
 
-    /// Replace the comparator's estimated line with the sized comparator's offset
+    /// Add the sized comparator's line to the budget, in place of an earlier one
     pub fn set_comparator(&mut self, sigma_v: f64) {
-        let line = comparator_line(&self.codes, sigma_v);
-        for existing in self.budget.iter_mut().filter(|l| l.part == COMPARATOR_PART) {
-            *existing = line.clone();
-        }
+        self.budget.retain(|line| line.part != COMPARATOR_PART);
+        let after = self.budget.iter().position(|line| line.part == BANDGAP_MISMATCH_PART).map_or(0, |index| index + 1);
+        self.budget.insert(after, comparator_line(&self.codes, sigma_v));
     }
 
     /// Root-sum-square sigma and summed bound of the budget
@@ -780,13 +772,13 @@ pub fn bandgap_lines(codes: &[CodePoint], vbg: f64, sigma_vbg_v: f64, tolerance_
     let per_volt = codes.iter().map(|c| c.tap_v / vbg / c.slope.abs()).fold(0.0, f64::max);
     [
         BudgetLine {
-            part: "bandgap mismatch".into(),
+            part: BANDGAP_MISMATCH_PART.into(),
             sigma_c: sigma_vbg_v * per_volt,
             bound_c: 0.0,
             source: format!("sigma(VBG) {:.2} mV of the sized tsd_bandgap", sigma_vbg_v * 1e3),
         },
         BudgetLine {
-            part: "VBG over corners and window".into(),
+            part: VBG_BOUND_PART.into(),
             sigma_c: 0.0,
             bound_c: tolerance_v * per_volt,
             source: format!("the vbg_window row's ±{:.0} mV about the sized {:.4} V", tolerance_v * 1e3, vbg),
@@ -805,7 +797,9 @@ pub fn comparator_line(codes: &[CodePoint], sigma_v: f64) -> BudgetLine {
     }
 }
 
-/// Trip-error budget from the kit's mismatch and corner data
+/// Trip-error budget of the sensor and the ladder from the kit's mismatch and corner data
+///
+/// The bandgap's and the comparator's lines join it once those cells are sized.
 #[allow(clippy::too_many_arguments)]
 fn budget(
     spec: &Spec,
@@ -818,25 +812,9 @@ fn budget(
     slope: f64,
     shift: &BiasShift,
 ) -> Vec<BudgetLine> {
-    let per_mv = 1e-3 / slope.abs();
     let middle = spec.codes_c[spec.codes_c.len() / 2];
     let vt = thermal_voltage(middle);
     let mut lines = Vec::new();
-
-    // Add the reference and comparator offsets
-    lines.push(BudgetLine {
-        part: BANDGAP_OFFSET_PART.into(),
-        sigma_c: BANDGAP_GAIN_C_PER_MV * BANDGAP_OFFSET_V * 1e3,
-        bound_c: 0.0,
-        source: "estimate until tsd_bandgap is sized".into(),
-    });
-    let offset = data.mismatch.pmos_vth * 2f64.sqrt() / COMPARATOR_GATE_UM2.sqrt();
-    lines.push(BudgetLine {
-        part: COMPARATOR_PART.into(),
-        sigma_c: offset * 1e3 * per_mv,
-        bound_c: 0.0,
-        source: format!("{COMPARATOR_GATE_UM2} um2 inputs at the kit's PMOS mismatch"),
-    });
 
     // Add the ladder's unit mismatch at the worst tap, and the rounding
     let area = RES_WIDTH.nm() as f64 / 1e3 * (values.unit - data.res_head_ohm) / data.res_ohm_per_um;
@@ -875,13 +853,6 @@ fn budget(
         ),
     });
 
-    // Add VBG over corners
-    lines.push(BudgetLine {
-        part: VBG_BOUND_PART.into(),
-        sigma_c: 0.0,
-        bound_c: VBG_BOUND_C,
-        source: "estimate until tsd_bandgap is sized".into(),
-    });
     lines
 }
 
