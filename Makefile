@@ -9,6 +9,9 @@ VENV := $(BUILD)/venv
 export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo
 export CARGO_TARGET_DIR := $(CURDIR)/$(BUILD)/target
 
+# Run each ngspice on one thread, sign-off's too, so that parallel runs share the cores
+export OMP_NUM_THREADS := 1
+
 # Keep pip from writing outside the build folder
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1

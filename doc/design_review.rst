@@ -59,7 +59,7 @@ Plan review
      - The power-on hold would re-fire during the −500 mV set pulse of the ``hyst`` bench. The pulse puts about 0.7 V on the VBG pin, so a hold that judges VBG re-asserts, TSD stays high through the release pulse, and the bench reads a width of zero or fails every step.
      - high
      - The hold of ``tsd_comp`` watches only IB and a delay. A mirror of IB/8 charges the hold capacitor, and TSD and EN stay high until two inverters see it charged. The cell has no VBG pin.
-     - Covered on ``tsd_comp`` by the rows ``comp_hold`` and ``comp_hold_time`` of the ``comp`` bench after extraction. With the supply ramped over 10 µs and IB from 20 µs, TSD stays high until the hold ends 11.6 to 27.3 µs after IB and then falls for a released input. It stays high throughout without IB and for a tripped input. ``tests/comp_vs_ngspice.rs`` holds the bench's hold within 15 % of the sizer's C·V/I (19.55 against 19.13 µs at tt). Covered by the ``hold_removed`` fault, which feeds VDD to the output gates in place of the hold and must fail ``comp_hold``. Open with ``tsd_monitor`` and ``tsd_bandgap``: the ``startup`` run with VBG held low past the hold, and the ``hyst`` bench itself.
+     - Covered on ``tsd_comp`` by the rows ``comp_hold`` and ``comp_hold_time`` of the ``comp`` bench after extraction. With the supply ramped over 10 µs and IB from 20 µs, TSD stays high until the hold ends 11.6 to 27.3 µs after IB and then falls for a released input. It stays high throughout without IB and for a tripped input. ``tests/comp_vs_ngspice.rs`` holds the bench's hold within 15 % of the sizer's C·V/I (19.55 against 19.13 µs at tt). Covered by the ``hold_removed`` fault, which feeds VDD to the output gates in place of the hold and must fail ``comp_hold``. Covered on the schematic of ``tsd_monitor`` with ``tsd_bandgap`` by the ``startup_vbglow`` rows. With VBG held 500 mV low until 70 µs, the hold keeps TSD high and the comparator then releases it at tt, ss and ff (``tsd_decided`` at most 7.8e-8 of VDD, the hold ending 17.4 to 27.1 µs after the ramp, ``signoff sim signoff/tsd.toml startup_vbglow --schematic``). The fault ``hold_removed_startup`` applies the same patch and must fail ``startup_vbglow_tsd_hold``. Open: the ``hyst`` bench on the sized cells.
 
 Second review
 -------------
@@ -89,7 +89,7 @@ A second reading of the plan found three more cases. Each was checked with the s
      - At power-up inside the hysteresis band, the state of TSD depends on whether V_REF or V_NTC settles first. A dip during a real shutdown can then re-enable the load before the die has cooled.
      - medium
      - State the power-up state, hold the comparator's feedback in it until VBG and IB have settled, and add a ``startup`` run at 165 °C with CODE 01.
-     - The ``startup`` bench of ``src/startup.rs`` ramps VDD at −40, 27 and 200 °C, at the middle of CODE 01's band as ``hyst`` measures it, and there with VBG held 500 mV low past the longest hold. On behavioural cells, ``cargo test --release --test startup_loop`` passes a good hold and fails a hold that does nothing (``tsd_hold_vbglow`` 0 against at least 0.9), a hold that watches VBG (``tsd_decided_vbglow`` 1 against at most 0.1) and a hold without its delay. Open with ``tsd_monitor``, as the ``puktrip:bench:startup`` row of ``signoff/pending`` says.
+     - The ``startup`` bench of ``src/startup.rs`` ramps VDD at −40, 27 and 200 °C, at the middle of CODE 01's band as ``hyst`` measures it, and there with VBG held 500 mV low past the longest hold. On behavioural cells, ``cargo test --release --test startup_loop`` passes a good hold and fails a hold that does nothing (``tsd_hold_vbglow`` 0 against at least 0.9), a hold that watches VBG (``tsd_decided_vbglow`` 1 against at most 0.1) and a hold without its delay. On the schematic of ``tsd_monitor`` with ``tsd_bandgap`` the fix does not hold yet (``signoff sim signoff/tsd.toml startup_hot --schematic``). The hold counts its delay from IB, and IB flows well before VBG has settled, so the comparator decides while VBG is still 27 to 311 mV below its end value. Inside the band TSD then releases at tt, ss and ff (``tsd_end`` 5.3e-8 of VDD against at least 0.9), and at 200 °C it falls and trips again at tt and ss. Open in ``signoff/pending``: a hold that outlasts VBG's settling, or a faster start of the bandgap.
 
 Second review of the plan
 -------------------------
@@ -115,6 +115,11 @@ The second reading of the plan gave findings 9 to 16. The rows below are those t
      - high
      - A systematic line in the trip budget, own rows in the ``restc`` study, and a zero-TC composite for the bandgap's PTAT resistor as the candidate cure.
      - Covered on ``tsd_bandgap`` by its sizer, which runs the cell at 175 °C with every ``res_xhigh_po`` replaced by a plain resistor carrying the kit's tc1 and tc2 and prints VBG 1.3312 V against 1.3166 V (+14.6 mV) and IB 1.444 µA against 1.003 µA (+44 %) (``puktrip size specs/tsd.toml``), and predicts 4.82 µA against the 6.2 µA budget line at the worst point. The sizer draws the plain resistor, so the shift stands. Open in ``signoff/pending``: the zero-TC composite and the ``restc`` rows of ``tsd_monitor``.
+   * - 15
+     - A ``startup`` row at a fixed 165 °C fails legal parts. A trip error of +5.5 °C with a ΔH of 15 °C puts the release at 165.5 °C, so the die is released after the hold although every specification row passes.
+     - medium
+     - Start up at the middle of the band that ``hyst`` measures at the same corner and supply.
+     - Covered by ``startup::band_middle``, which takes the middle of CODE 01's band from a ``hyst`` run and refuses a run that failed or found no trip or release. ``cargo test --release --test startup_loop`` takes it from the ``hyst`` bench on the behavioural loop, 167.500 °C at 3.5 V. Covered in part on ``tsd_monitor``: the ``startup_hot`` and ``startup_vbglow`` rows hold their runs at the middle that the sizer predicts at tt and 4.5 V, 167.467 °C, at every corner, and the unit test ``signoff_holds_every_figure_of_the_decks_to_the_bench_bounds`` holds ``signoff/tsd.toml`` to it. Open: the middle from ``hyst`` at each corner and supply, once ``hyst`` runs on the sized cells.
 
 Review of the landed cells
 --------------------------

@@ -138,6 +138,22 @@ let const.rails_{group} = const.rails_{group} + 1 - railok
         )
     }
 
+    /// Control lines that set `railok` for the last point of the transient just run, without counting it
+    pub fn inside_end(&self) -> String {
+        format!(
+            "let railend = length(time)-1
+let railidd = -i({source})[railend]
+let railok = abs(railidd) le {SUPPLY_MAX_A:e}
+foreach railnode $railnodes
+let railok = railok and (v($railnode)[railend] ge {low}) and (v($railnode)[railend] le v({supply})[railend]+{RAIL_MARGIN_V})
+end
+",
+            source = self.source,
+            supply = self.supply,
+            low = -RAIL_MARGIN_V,
+        )
+    }
+
     /// Control lines that judge the last point of the transient just run and count it in `group`
     pub fn check_end(&self, group: &str, point: &str) -> String {
         format!(

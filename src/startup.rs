@@ -31,6 +31,12 @@ pub const HOT_TEMP_C: f64 = 200.0;
 pub const VBG_SETTLED_MV: f64 = 5.0;
 /// Rail check group of each run
 const RAIL_GROUP: &str = "run";
+/// Solves of one run, each with half the last one's largest step
+///
+/// A point of the kit's res_xhigh_po chain can jump to a state that its
+/// voltage coefficient allows only beyond about 18 V across a segment, and
+/// a shorter step keeps the solver away from it.
+pub const ATTEMPTS: usize = 3;
 
 /// Time at which the ramp ends, the hold windows start from it
 fn ramp_end_s() -> f64 {
@@ -56,9 +62,10 @@ pub enum Outcome {
 /// One run of the bench
 #[derive(Clone, Debug, PartialEq)]
 pub struct Run {
-    /// Name part of its figures: m40, 27, 200, band, vbglow
+    /// Name part of its figures: m40, 27, 200, band, vbglow; empty in a sign-off deck
     pub tag: String,
-    pub temp_c: f64,
+    /// Temperature that the run sets, none where sign-off sets it
+    pub temp_c: Option<f64>,
     pub outcome: Outcome,
 }
 
@@ -70,6 +77,24 @@ impl Run {
     fn falls(&self) -> bool {
         self.outcome != Outcome::Tripped
     }
+
+    /// Name of one of the run's figures
+    fn figure(&self, kind: &str) -> String {
+        if self.tag.is_empty() {
+            kind.to_string()
+        } else {
+            format!("{kind}_{}", self.tag)
+        }
+    }
+
+    /// Where the run stands, for its figures' words and progress lines
+    fn place(&self) -> String {
+        match (self.temp_c, self.tag.as_str()) {
+            (_, "band" | "vbglow") => "the middle of CODE 01's band".to_string(),
+            (Some(temp_c), _) => format!("{temp_c} C"),
+            (None, _) => "each temperature of its rows".to_string(),
+        }
+    }
 }
 
 /// The runs at the given middle of CODE 01's band, in order
@@ -78,11 +103,39 @@ impl Run {
 pub fn runs(band_c: f64) -> Vec<Run> {
     let band_c = (band_c * 1000.0).round() / 1000.0;
     let mut runs: Vec<Run> =
-        COLD_TEMPS_C.iter().map(|t| Run { tag: hyst::figure_tag(*t), temp_c: *t, outcome: Outcome::Released }).collect();
-    runs.push(Run { tag: hyst::figure_tag(HOT_TEMP_C), temp_c: HOT_TEMP_C, outcome: Outcome::Tripped });
-    runs.push(Run { tag: "band".into(), temp_c: band_c, outcome: Outcome::Tripped });
-    runs.push(Run { tag: "vbglow".into(), temp_c: band_c, outcome: Outcome::ReleasedWithVbgLow });
+        COLD_TEMPS_C.iter().map(|t| Run { tag: hyst::figure_tag(*t), temp_c: Some(*t), outcome: Outcome::Released }).collect();
+    runs.push(Run { tag: hyst::figure_tag(HOT_TEMP_C), temp_c: Some(HOT_TEMP_C), outcome: Outcome::Tripped });
+    runs.push(Run { tag: "band".into(), temp_c: Some(band_c), outcome: Outcome::Tripped });
+    runs.push(Run { tag: "vbglow".into(), temp_c: Some(band_c), outcome: Outcome::ReleasedWithVbgLow });
     runs
+}
+
+/// One deck of the bench for sign-off: one run, at each temperature of its rows
+///
+/// Sign-off refuses a deck that sets one temperature of its own, and runs
+/// each temperature of a row apart, so the corners and temperatures share
+/// the cores.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SignoffDeck {
+    pub bench: &'static str,
+    pub outcome: Outcome,
+    pub temps_c: Vec<f64>,
+}
+
+impl SignoffDeck {
+    pub fn run(&self) -> Run {
+        Run { tag: String::new(), temp_c: None, outcome: self.outcome }
+    }
+}
+
+/// The sign-off decks: released below release, tripped above trip and inside the band, and VBG held low
+pub fn signoff_decks(band_c: f64) -> Vec<SignoffDeck> {
+    let band_c = (band_c * 1000.0).round() / 1000.0;
+    vec![
+        SignoffDeck { bench: "startup_cold", outcome: Outcome::Released, temps_c: COLD_TEMPS_C.to_vec() },
+        SignoffDeck { bench: "startup_hot", outcome: Outcome::Tripped, temps_c: vec![HOT_TEMP_C, band_c] },
+        SignoffDeck { bench: "startup_vbglow", outcome: Outcome::ReleasedWithVbgLow, temps_c: vec![band_c] },
+    ]
 }
 
 /// Bounds of one figure, as a specification row holds them
@@ -119,33 +172,32 @@ impl FigureRow {
 
 /// Figures of one run with their bounds
 pub fn run_rows(spec: &Spec, run: &Run) -> Vec<FigureRow> {
-    let tag = &run.tag;
-    let at = if run.tag == "band" || run.vbg_low() { "the middle of CODE 01's band".to_string() } else { format!("{} C", run.temp_c) };
+    let at = run.place();
     let hold_us = (HOLD_MIN_S * 1e6, HOLD_MAX_S * 1e6);
     let mut rows = vec![FigureRow::new(
-        format!("tsd_hold_{tag}"),
+        run.figure("tsd_hold"),
         Some(LOGIC_HIGH),
         None,
         format!("least TSD over VDD in the {} us after the ramp at {at}", HOLD_MIN_S * 1e6),
     )];
     match run.outcome {
-        Outcome::Released => rows.push(FigureRow::new(format!("tsd_end_{tag}"), Some(-LOGIC_LOW), Some(LOGIC_LOW), format!("TSD over VDD at the end, released at {at}"))),
-        Outcome::Tripped => rows.push(FigureRow::new(format!("tsd_end_{tag}"), Some(LOGIC_HIGH), None, format!("TSD over VDD at the end, tripped at {at}"))),
+        Outcome::Released => rows.push(FigureRow::new(run.figure("tsd_end"), Some(-LOGIC_LOW), Some(LOGIC_LOW), format!("TSD over VDD at the end, released at {at}"))),
+        Outcome::Tripped => rows.push(FigureRow::new(run.figure("tsd_end"), Some(LOGIC_HIGH), None, format!("TSD over VDD at the end, tripped at {at}"))),
         Outcome::ReleasedWithVbgLow => rows.push(FigureRow::new(
-            format!("tsd_decided_{tag}"),
+            run.figure("tsd_decided"),
             Some(-LOGIC_LOW),
             Some(LOGIC_LOW),
             format!("TSD over VDD just before VBG comes up, released by the comparator at {at}"),
         )),
     }
     let edges = if run.falls() { 1.0 } else { 0.0 };
-    rows.push(FigureRow::new(format!("tsd_edges_{tag}"), Some(edges), Some(edges), format!("TSD crossings of VDD/2 after the ramp at {at}")));
+    rows.push(FigureRow::new(run.figure("tsd_edges"), Some(edges), Some(edges), format!("TSD crossings of VDD/2 after the ramp at {at}")));
     if run.falls() {
-        rows.push(FigureRow::new(format!("hold_us_{tag}"), Some(hold_us.0), Some(hold_us.1), format!("time from the ramp's end until TSD falls at {at}, us")));
+        rows.push(FigureRow::new(run.figure("hold_us"), Some(hold_us.0), Some(hold_us.1), format!("time from the ramp's end until TSD falls at {at}, us")));
     }
-    rows.push(FigureRow::new(format!("vbg_{tag}"), Some(VBG_UP_SHARE * spec.vbg), None, format!("VBG at the end at {at}, V")));
+    rows.push(FigureRow::new(run.figure("vbg"), Some(VBG_UP_SHARE * spec.vbg), None, format!("VBG at the end at {at}, V")));
     rows.push(FigureRow::new(
-        format!("vbg_settle_mv_{tag}"),
+        run.figure("vbg_settle_mv"),
         None,
         Some(VBG_SETTLED_MV),
         format!("largest move of VBG after the comparator's decision at {at}, mV"),
@@ -159,24 +211,32 @@ pub fn rows(spec: &Spec, band_c: f64) -> Vec<FigureRow> {
 }
 
 /// Vector of the control language that holds each kind of figure, by the figure's name
+///
+/// VBG's settling comes before VBG, whose name begins it.
 const VECTORS: [(&str, &str); 7] = [
-    ("tsd_hold_", "tsdhold"),
-    ("tsd_end_", "tsdend"),
-    ("tsd_decided_", "tsddecided"),
-    ("tsd_edges_", "edges"),
-    ("hold_us_", "holdus"),
-    ("vbg_settle_mv_", "vbgsettle"),
-    ("vbg_", "vbgend"),
+    ("tsd_hold", "tsdhold"),
+    ("tsd_end", "tsdend"),
+    ("tsd_decided", "tsddecided"),
+    ("tsd_edges", "edges"),
+    ("hold_us", "holdus"),
+    ("vbg_settle_mv", "vbgsettle"),
+    ("vbg", "vbgend"),
 ];
 
-/// Vector that holds a figure, empty for an unknown name
+/// Vector that holds a figure, tagged or not, empty for an unknown name
 fn vector_of(figure: &str) -> &'static str {
-    VECTORS.iter().find(|(head, _)| figure.starts_with(head)).map_or("", |(_, vector)| vector)
+    VECTORS
+        .iter()
+        .find(|(kind, _)| figure == *kind || figure.strip_prefix(kind).is_some_and(|rest| rest.starts_with('_')))
+        .map_or("", |(_, vector)| vector)
 }
 
 /// Control lines of one run
 fn run_lines(spec: &Spec, run: &Run, rails: &Rails) -> String {
-    let at = format!("{} at {} C", run.tag, run.temp_c);
+    let at = match run.temp_c {
+        Some(temp_c) => format!("{} at {temp_c} C", run.tag),
+        None => "the run".to_string(),
+    };
     let pulse = if run.vbg_low() {
         format!("[ -{SET_PULSE_V} 0 {} {SET_EDGE_S:e} {SET_EDGE_S:e} 1 2 ]", number(vbg_release_s()))
     } else {
@@ -188,10 +248,21 @@ fn run_lines(spec: &Spec, run: &Run, rails: &Rails) -> String {
     let release = number(vbg_release_s());
     let mut text = format!(
         "
-* Run {tag}: ramp VDD at {temp} C{vbg_note}
+* Run {tag}: ramp VDD at {place}{vbg_note}
 alter @{source}[pulse] = {pulse}
-option temp={temp}
-tran {PRINT_STEP_S:e} {stop} 0 {STEP_MAX_S:e}
+{temp}
+* Solve the run, again with half the largest step while its end leaves the rails
+let const.stepmax = {STEP_MAX_S:e}
+let const.attempt = 0
+while const.attempt lt {ATTEMPTS}
+tran {PRINT_STEP_S:e} {stop} 0 $&const.stepmax
+{inside}if railok eq 1
+break
+end
+echo \"startup retry: {at} leaves the rails with steps up to $&const.stepmax s\"
+let const.stepmax = const.stepmax/2
+let const.attempt = const.attempt + 1
+end
 let last = length(time)-1
 let supply = v(vdd)[last]
 let share = v(tsd)/(v(vdd) + 1e-9)
@@ -227,8 +298,9 @@ let ibend = mean(i({ib_sense})*endwindow)/mean(endwindow)
 {rails}
 echo \"startup run: {at}, TSD ends at $&tsdend of VDD with $&edges crossings, VBG $&vbgend V, IB $&ibend A\"
 ",
-        tag = run.tag,
-        temp = run.temp_c,
+        tag = if run.tag.is_empty() { "once" } else { &run.tag },
+        place = run.place(),
+        temp = run.temp_c.map_or(String::new(), |temp_c| format!("option temp={temp_c}\n")),
         vbg_note = if run.vbg_low() { format!(", VBG held {SET_PULSE_V} V low until {} us", vbg_release_s() * 1e6) } else { String::new() },
         source = wiring::SET_SOURCE,
         stop = number(STOP_S),
@@ -238,6 +310,7 @@ echo \"startup run: {at}, TSD ends at $&tsdend of VDD with $&edges crossings, VB
         vbg_net = wiring::BANDGAP_VBG_NET,
         ib_sense = wiring::IB_SENSE,
         rails = rails.check_end(RAIL_GROUP, &at),
+        inside = rails.inside_end(),
     );
 
     // Print the run's figures, failed when it left the rails
@@ -262,13 +335,23 @@ echo \"startup run: {at}, TSD ends at $&tsdend of VDD with $&edges crossings, VB
 /// high, and at `band_c` with VBG held 500 mV low past the longest hold, where
 /// the hold must keep TSD high and then let the comparator release it.
 pub fn startup(spec: &Spec, monitor: &str, guesses: &str, bandgap: &str, probes: &[String], band_c: f64) -> String {
+    deck(spec, "startup", monitor, guesses, bandgap, probes, &runs(band_c))
+}
+
+/// One sign-off deck of the bench, whose rows set its temperature
+pub fn signoff_deck(spec: &Spec, signoff: &SignoffDeck, monitor: &str, guesses: &str, bandgap: &str, probes: &[String]) -> String {
+    deck(spec, signoff.bench, monitor, guesses, bandgap, probes, &[signoff.run()])
+}
+
+/// A deck of the given runs
+fn deck(spec: &Spec, name: &str, monitor: &str, guesses: &str, bandgap: &str, probes: &[String], runs: &[Run]) -> String {
     let rails = Rails { source: wiring::SUPPLY_NET.into(), supply: wiring::SUPPLY_NET.into(), nodes: probes.to_vec() };
     let mut body = String::new();
-    for run in runs(band_c) {
-        body.push_str(&run_lines(spec, &run, &rails));
+    for run in runs {
+        body.push_str(&run_lines(spec, run, &rails));
     }
     format!(
-        "* startup: power-up of {monitor} and {bandgap_name}
+        "* {name}: power-up of {monitor} and {bandgap_name}
 * {generated}
 
 {circuit}
@@ -278,11 +361,21 @@ pub fn startup(spec: &Spec, monitor: &str, guesses: &str, bandgap: &str, probes:
 * within {hold_max_us} us below release and stay high above trip and inside the band.
 * With VBG held {SET_PULSE_V} V low until {release_us} us, the comparator must release TSD
 * once the hold has ended. VBG must move by at most {VBG_SETTLED_MV} mV after the decision.
-* A run whose last point leaves the rails prints its figures outside every limit.
+* A run whose last point still leaves the rails after its last solve prints its figures
+* outside every limit.
 
 * Skip printing each transient's initial solution
 option noinit
+
+* Integrate by Gear's method with the KLU solver
+* The trapezoidal rule rings on the sized cells' start-up and slows the runs many times over.
+option klu
+option method=gear
 {setup}
+* Keep each run's largest step and solve count in the constants plot
+let stepmax = 0
+let attempt = 0
+
 * Select CODE 01
 alter vbit1 dc = 0
 alter vbit0 dc = 1
@@ -295,7 +388,7 @@ alter vbit0 dc = 1
         ramp_us = RAMP_S * 1e6,
         hold_min_us = HOLD_MIN_S * 1e6,
         hold_max_us = HOLD_MAX_S * 1e6,
-        release_us = vbg_release_s() * 1e6,
+        release_us = (vbg_release_s() * 1e6).round(),
         setup = rails.setup(&[RAIL_GROUP.to_string()]),
     )
 }
@@ -371,7 +464,7 @@ mod tests {
 
     #[test]
     fn runs_cover_cold_hot_band_and_vbg_low() {
-        let tags: Vec<(String, f64)> = runs(167.5).iter().map(|r| (r.tag.clone(), r.temp_c)).collect();
+        let tags: Vec<(String, f64)> = runs(167.5).iter().map(|r| (r.tag.clone(), r.temp_c.unwrap())).collect();
         let expected = [("m40", -40.0), ("27", 27.0), ("200", 200.0), ("band", 167.5), ("vbglow", 167.5)];
         assert_eq!(tags, expected.iter().map(|(t, c)| (t.to_string(), *c)).collect::<Vec<_>>());
         let text = deck();
@@ -398,6 +491,140 @@ mod tests {
         assert!(low > text.rfind("[ 0 0 0 5e-7").unwrap());
         assert!(vbg_release_s() > RAMP_S + HOLD_MAX_S);
         assert!(STOP_S > vbg_release_s() + READING_S);
+    }
+
+    #[test]
+    fn each_run_is_solved_again_with_shorter_steps_while_it_leaves_the_rails() {
+        let text = deck();
+        assert!(text.contains("\noption klu\noption method=gear\n"), "{text}");
+        let first = text.find("\ntran ").unwrap();
+        assert!(text[..first].contains("\nlet stepmax = 0\nlet attempt = 0\n"), "the constants plot holds both before any analysis");
+        assert_eq!(text.matches(&format!("let const.stepmax = {STEP_MAX_S:e}\n")).count(), 5);
+        assert_eq!(text.matches(&format!("while const.attempt lt {ATTEMPTS}\n")).count(), 5);
+        assert_eq!(text.matches("\ntran 1e-7 1e-4 0 $&const.stepmax\n").count(), 5);
+        assert_eq!(text.matches("let const.stepmax = const.stepmax/2\n").count(), 5);
+
+        // Check that the loop leaves on a run inside the rails, and that the counted check follows it
+        let run = &text[text.find("* Run 27:").unwrap()..text.find("* Run 200:").unwrap()];
+        let (solve, rest) = run.split_at(run.find("\nend\nlet last").expect("end of the loop"));
+        assert!(solve.contains("if railok eq 1\nbreak\nend\n"), "{solve}");
+        assert!(!solve.contains("rail check:"), "{solve}");
+        assert!(rest.contains("echo \"rail check: 27 at 27 C is off the rails"), "{rest}");
+    }
+
+    /// A row of a sign-off file: name, figure, min, max and temperatures
+    type Listed = (String, String, Option<f64>, Option<f64>, Vec<f64>);
+
+    /// Rows of a sign-off file that read a startup deck
+    fn signoff_rows(text: &str) -> Result<Vec<Listed>, String> {
+        let table: toml::Table = toml::from_str(text).map_err(|e| e.to_string())?;
+        let specs = table.get("spec").and_then(|v| v.as_array()).ok_or("no [[spec]] rows")?;
+        let number = |v: &toml::Value| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)).ok_or(format!("{v} is not a number"));
+        let mut rows = Vec::new();
+        for row in specs {
+            let row = row.as_table().ok_or("a row is not a table")?;
+            let figure = row.get("figure").and_then(|v| v.as_str()).ok_or("a row has no figure")?;
+            if !figure.starts_with("startup_") {
+                continue;
+            }
+            let name = row.get("name").and_then(|v| v.as_str()).ok_or("a row has no name")?;
+            let temps = match row.get("at").and_then(|at| at.get("temp")) {
+                Some(toml::Value::Array(list)) => list.iter().map(number).collect::<Result<Vec<f64>, String>>()?,
+                Some(value) => vec![number(value)?],
+                None => Vec::new(),
+            };
+            let min = row.get("min").map(number).transpose()?;
+            let max = row.get("max").map(number).transpose()?;
+            rows.push((name.to_string(), figure.to_string(), min, max, temps));
+        }
+        Ok(rows)
+    }
+
+    /// Rows that the sign-off decks call for at the sized band's middle
+    fn expected_rows(band_c: f64) -> Vec<Listed> {
+        let spec = spec();
+        let mut expected = Vec::new();
+        for deck in signoff_decks(band_c) {
+            for row in run_rows(&spec, &deck.run()) {
+                expected.push((format!("{}_{}", deck.bench, row.figure), format!("{}.{}", deck.bench, row.figure), row.min, row.max, deck.temps_c.clone()));
+            }
+        }
+        expected
+    }
+
+    /// Differences between the decks' rows and those of a sign-off file
+    fn row_differences(text: &str, band_c: f64) -> Result<Vec<String>, String> {
+        let listed = signoff_rows(text)?;
+        let expected = expected_rows(band_c);
+        let mut differences = Vec::new();
+        for row in &expected {
+            match listed.iter().find(|l| l.1 == row.1) {
+                Some(found) if found == row => {}
+                Some(found) => differences.push(format!("{found:?} against {row:?}")),
+                None => differences.push(format!("{} has no row", row.1)),
+            }
+        }
+        for found in &listed {
+            if !expected.iter().any(|row| row.1 == found.1) {
+                differences.push(format!("{} is no figure of the decks", found.1));
+            }
+        }
+        Ok(differences)
+    }
+
+    /// Middle of CODE 01's band in the sizing case
+    fn sized_band() -> f64 {
+        let text = std::fs::read_to_string("tests/cases/bandgap/sized.toml").expect("sizing case");
+        let sized: crate::cells::Sized = toml::from_str(&text).expect("sizing");
+        crate::cells::band_middle(&sized).expect("band")
+    }
+
+    #[test]
+    fn signoff_holds_every_figure_of_the_decks_to_the_bench_bounds() {
+        let text = std::fs::read_to_string("signoff/tsd.toml").expect("sign-off file");
+        let band = sized_band();
+        assert!((band - 167.467).abs() < 1e-3, "{band}");
+        assert_eq!(row_differences(&text, band).unwrap(), Vec::<String>::new());
+        assert_eq!(expected_rows(band).len(), 6 + 5 + 6);
+    }
+
+    #[test]
+    fn a_changed_missing_or_extra_signoff_row_is_found() {
+        let text = std::fs::read_to_string("signoff/tsd.toml").expect("sign-off file");
+        let band = sized_band();
+        let widened = text.replacen("figure = \"startup_cold.hold_us\"\nmin = 2\nmax = 50", "figure = \"startup_cold.hold_us\"\nmin = 2\nmax = 51", 1);
+        assert_ne!(widened, text);
+        assert_eq!(row_differences(&widened, band).unwrap().len(), 1);
+        let moved = text.replace("at = {temp = [200, 167.467]}", "at = {temp = [200, 165]}");
+        assert_ne!(moved, text);
+        assert_eq!(row_differences(&moved, band).unwrap().len(), 5);
+        assert_eq!(row_differences(&text, band + 0.01).unwrap().len(), 5 + 6);
+        let dropped = text.replacen("figure = \"startup_hot.vbg\"", "figure = \"peak.vbg\"", 1);
+        assert!(row_differences(&dropped, band).unwrap()[0].contains("startup_hot.vbg has no row"));
+        let extra = format!("{text}\n[[spec]]\nname = \"startup_spare\"\nfigure = \"startup_hot.spare\"\nmax = 1\n");
+        assert!(row_differences(&extra, band).unwrap()[0].contains("spare is no figure"));
+        assert!(row_differences("[[spec]]\nname = 3", band).is_err());
+        assert!(row_differences("[[spec]\n", band).is_err());
+    }
+
+    #[test]
+    fn signoff_decks_set_no_temperature_and_print_untagged_figures() {
+        for deck in signoff_decks(167.467) {
+            let text = signoff_deck(&spec(), &deck, wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes());
+            assert!(!text.contains("option temp"), "{}", deck.bench);
+            assert_eq!(text.matches("\ntran ").count(), 1);
+            assert!(text.starts_with(&format!("* {}: power-up", deck.bench)));
+            for row in run_rows(&spec(), &deck.run()) {
+                assert!(!row.figure.ends_with('_'), "{}", row.figure);
+                assert!(!vector_of(&row.figure).is_empty(), "{}", row.figure);
+                assert_eq!(text.matches(&format!("echo \"{} = $&", row.figure)).count(), 1, "{}", row.figure);
+            }
+        }
+        assert_eq!(vector_of("vbg_settle_mv"), "vbgsettle");
+        assert_eq!(vector_of("vbg_settle_mv_27"), "vbgsettle");
+        assert_eq!(vector_of("vbg"), "vbgend");
+        assert_eq!(vector_of("vbgx"), "");
+        assert_eq!(vector_of("tsd_endx_27"), "");
     }
 
     #[test]

@@ -17,7 +17,7 @@ mod tapsel;
 pub use bandgap::{bandgap_cell, Bandgap, BandgapDevice, BandgapSaved, BandgapSizing, BANDGAP_GUESSES, BANDGAP_PORTS};
 pub use comp::{comp_cell, Comp, CompDevice, CompSizing, COMP_PORTS};
 pub use ladder::{ladder_cell, Ladder, LadderSizing, LADDER_PORTS};
-pub use monitor::{monitor_spice, Monitor, MONITOR_PORTS};
+pub use monitor::{band_middle, monitor_spice, Monitor, MONITOR_PORTS};
 pub use peak::{peak_cell, Peak, PeakDevice, PeakSizing, PEAK_PORTS};
 pub use sensor::{sensor_cell, Sensor, SensorSizing, SENSOR_PORTS, SINK_L_NM, SINK_UNITS, SINK_W_NM};
 pub use tapsel::{selected_taps, tapsel_cell, Tapsel, TapselDevice, TapselSizing, TAPSEL_PORTS};
@@ -114,6 +114,9 @@ pub struct Sized {
     pub total_ohm: f64,
     /// Predicted hysteresis width of each code, in C
     pub dh_c: Vec<f64>,
+    /// Predicted trip of each code, in C; empty in a sizing saved before it was kept
+    #[serde(default)]
+    pub trip_c: Vec<f64>,
     pub comp: CompSizing,
     /// Predicted offset sigma in mV, and tail current at the bias temperature in A
     pub comp_sigma_mv: f64,
@@ -148,6 +151,7 @@ impl Sized {
             r4_ohm: chain.r4_ohm,
             total_ohm: chain.total_ohm,
             dh_c: chain.codes.iter().map(|c| c.dh_c).collect(),
+            trip_c: chain.codes.iter().map(|c| c.trip_c).collect(),
             comp: comp.sizing.clone(),
             comp_sigma_mv: comp.sigma_v * 1e3,
             comp_tail_a: comp.tail_a,

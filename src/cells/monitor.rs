@@ -1,7 +1,7 @@
 //! Monitor tsd_monitor
 
 use crate::netlist::generated;
-use crate::{hyst, iq, wiring};
+use crate::{hyst, iq, startup, wiring};
 use crate::spec::Spec;
 
 use super::{Entry, OutputFile, SizeRun, Sized, COMP_PORTS, LADDER_PORTS, PEAK_PORTS, SENSOR_PORTS, TAPSEL_PORTS};
@@ -70,6 +70,20 @@ pub fn monitor_spice(header: &[String]) -> Result<String, String> {
     Ok(out)
 }
 
+/// Middle of CODE 01's band as the sizer predicts it, in C
+///
+/// The startup bench is to take the middle from the hyst bench at its own
+/// corner and supply; until hyst runs on the sized cells, this stands in.
+pub fn band_middle(sized: &Sized) -> Result<f64, String> {
+    let missing = || "the sizing predicts no trip for CODE 01; run puktrip size again".to_string();
+    let trip = sized.trip_c.get(1).ok_or_else(missing)?;
+    let width = sized.dh_c.get(1).ok_or_else(missing)?;
+    if !trip.is_finite() || !width.is_finite() || *width <= 0.0 {
+        return Err(format!("CODE 01 is predicted to trip at {trip} C with a width of {width} C, which gives no band"));
+    }
+    Ok(trip - 0.5 * width)
+}
+
 /// The monitor in the cell list, with nothing of its own to size
 pub struct Monitor;
 
@@ -82,16 +96,23 @@ impl Entry for Monitor {
         Ok(())
     }
 
-    fn netlists(&self, spec: &Spec, _sized: &Sized) -> Result<Vec<OutputFile>, String> {
+    fn netlists(&self, spec: &Spec, sized: &Sized) -> Result<Vec<OutputFile>, String> {
         let header = vec![generated(&spec.path), "top level of the monitor; the bandgap stays outside it".to_string()];
         let bandgap = wiring::bandgap_instance();
         let guesses = wiring::monitor_guesses();
         let probes = wiring::port_probes();
-        Ok(vec![
+        let mut files = vec![
             OutputFile::new("cells", "tsd_monitor.spice", monitor_spice(&header)?.into_bytes()),
             OutputFile::new("benches", "hyst.sp", hyst::hyst(spec, wiring::MONITOR, &guesses, &bandgap, &probes).into_bytes()),
             OutputFile::new("benches", "iq.sp", iq::iq(spec, wiring::MONITOR, &guesses, &bandgap, &probes).into_bytes()),
-        ])
+        ];
+
+        // Write each sign-off deck of the startup bench; its rows carry the band's middle
+        for deck in startup::signoff_decks(band_middle(sized)?) {
+            let text = startup::signoff_deck(spec, &deck, wiring::MONITOR, "", &bandgap, &probes);
+            files.push(OutputFile::new("benches", &format!("{}.sp", deck.bench), text.into_bytes()));
+        }
+        Ok(files)
     }
 }
 
@@ -143,5 +164,31 @@ mod tests {
         assert!(instance.line().unwrap_err().contains("no port CLK"));
         let instance = Instance { name: "peak", cell: "tsd_peak", ports: &PEAK_PORTS, renamed: &[("IB", "IBP")] };
         assert_eq!(instance.line().unwrap(), "Xpeak VDD VSS IBP EN IHYST tsd_peak");
+    }
+
+    fn sizing(trip_c: Vec<f64>, dh_c: Vec<f64>) -> Sized {
+        let text = std::fs::read_to_string("tests/cases/bandgap/sized.toml").expect("sizing case");
+        let mut sized: Sized = toml::from_str(&text).expect("sizing");
+        sized.trip_c = trip_c;
+        sized.dh_c = dh_c;
+        sized
+    }
+
+    #[test]
+    fn band_middle_is_half_a_width_below_the_trip_of_code_01() {
+        let middle = band_middle(&sizing(vec![165.1, 174.9, 184.7], vec![14.3, 15.0, 15.6])).unwrap();
+        assert!((middle - 167.4).abs() < 1e-9, "{middle}");
+    }
+
+    #[test]
+    fn a_sizing_without_a_band_for_code_01_is_refused() {
+        let message = band_middle(&sizing(vec![], vec![14.3, 15.0, 15.6])).unwrap_err();
+        assert!(message.contains("run puktrip size again"), "{message}");
+        let message = band_middle(&sizing(vec![165.1], vec![14.3])).unwrap_err();
+        assert!(message.contains("run puktrip size again"), "{message}");
+        let message = band_middle(&sizing(vec![165.1, 174.9, 184.7], vec![14.3, 0.0, 15.6])).unwrap_err();
+        assert!(message.contains("gives no band"), "{message}");
+        let message = band_middle(&sizing(vec![165.1, f64::NAN, 184.7], vec![14.3, 15.0, 15.6])).unwrap_err();
+        assert!(message.contains("gives no band"), "{message}");
     }
 }

@@ -306,7 +306,17 @@ During the tripped pulse the VBG pin stands 1.5 V high, so the ladder draws abou
 
 ## The start-up bench
 
-`src/startup.rs` writes the `startup` bench. Each run ramps VDD from 0 to the bench's supply in 10 µs with CODE 01 selected and lasts 100 µs. Like `hyst`, the bench waits for both cells. You can run it on behavioural cells with `cargo test --release --test startup_loop`.
+`src/startup.rs` writes the `startup` bench. Each run ramps VDD from 0 to the bench's supply in 10 µs with CODE 01 selected and lasts 100 µs. Because the supply starts at zero, no run needs an operating point of the sized cells, which is what keeps `hyst` and `iq` off them so far. You can run all five runs in one deck on behavioural cells with `cargo test --release --test startup_loop`.
+
+For `tsd_monitor` with `tsd_bandgap`, `puktrip build` writes the bench as three decks of one run each. Sign-off sets each run's temperature from its rows and runs every temperature and corner apart, so the runs share the cores. You can run a deck on the sized cells with `signoff sim signoff/tsd.toml startup_cold --schematic`.
+
+| Deck | Runs | Temperatures |
+|---|---|---|
+| `benches/startup_cold.sp` | `m40`, `27` | −40 and 27 °C |
+| `benches/startup_hot.sp` | `200`, `band` | 200 °C and the middle of CODE 01's band |
+| `benches/startup_vbglow.sp` | `vbglow` | the middle of CODE 01's band |
+
+These decks print each figure without the run's name, and the row of figure `vbg` of `startup_hot` is `startup_hot_vbg`.
 
 | Run | Temperature | TSD after the hold |
 |---|---|---|
@@ -315,7 +325,9 @@ During the tripped pulse the VBG pin stands 1.5 V high, so the ladder draws abou
 | `band` | the middle of CODE 01's band | stays high |
 | `vbglow` | the middle of CODE 01's band, VBG held 500 mV low by the set source until 70 µs | falls once while VBG is still low |
 
-You pass the middle of the band in. `startup::band_middle` takes it from a `hyst` run at the same corner and supply, and refuses a run that failed or found no trip or release of CODE 01. A fixed 165 °C would fail a legal part whose trip error exceeds ΔH − 10 °C.
+You pass the middle of the band in. `startup::band_middle` takes it from a `hyst` run at the same corner and supply, and refuses a run that failed or found no trip or release of CODE 01. A fixed 165 °C would fail a legal part whose trip error exceeds ΔH − 10 °C. Until `hyst` runs on the sized cells, the rows of `startup_hot` and `startup_vbglow` take the middle that the sizer predicts at tt and 4.5 V for every corner, 167.467 °C for `specs/tsd.toml`, and a unit test holds the rows of `signoff/tsd.toml` to it and to the bench's bounds.
+
+The runs integrate by Gear's method with the KLU solver. A run whose last point leaves the rails is solved again with half the largest step, three solves at most, and each new solve prints a `startup retry:` line. The sized cells need this. At the comparator's decision a segment of the ladder's `res_xhigh_po` chain can jump to a second solution of the kit's model, whose resistance falls to zero at about 18 V across a 1.85 µm segment and then turns negative, so that the segment feeds about 3 mA into the supply. Only a run that still leaves the rails after its third solve prints its figures outside their bounds.
 
 Each run prints its figures as `name = value` under the run's name, and `startup::rows` gives the bounds of each, so that each can stand as a row. TSD is read as a share of VDD.
 
@@ -330,7 +342,24 @@ Each run prints its figures as `name = value` under the run's name, and `startup
 | `vbg_RUN` | all | at least 0.8 of the specification's VBG | VBG at the bandgap's output over the last 2 µs |
 | `vbg_settle_mv_RUN` | all | at most 5 mV | largest move of VBG from the comparator's decision to the end |
 
-The decision is TSD's fall where it falls, and otherwise 60 µs, the end of the longest hold allowed. `hold_us` resolves the bench's largest time step of 0.5 µs. A run whose last point leaves the rails prints every figure outside its bounds. The released rows carry a lower bound as well, because a released TSD reads a few nV below zero, and sign-off fails a figure that meets a lone maximum only by being negative.
+The decision is TSD's fall where it falls, and otherwise 60 µs, the end of the longest hold allowed. `hold_us` resolves the bench's largest time step of 0.2 µs. The released rows carry a lower bound as well, because a released TSD reads a few nV below zero, and sign-off fails a figure that meets a lone maximum only by being negative.
+
+### Sized cells
+
+On the schematic of `tsd_monitor` with `tsd_bandgap`, the power-on hold ends while VBG is still settling, so the comparator decides against a low reference. Inside the band TSD then comes up released, which is the outcome the hold is there to prevent. The hold counts its delay from IB, and IB flows well before VBG has settled. The table gives each row's worst figure from `signoff sim signoff/tsd.toml startup_cold --schematic` and its two siblings.
+
+| Row | Worst figure | Where | Bound | Met |
+|---|---|---|---|---|
+| `startup_cold_hold_us` | 58.37 µs | ss, −40 °C | 2 to 50 µs | no |
+| `startup_cold_vbg_settle_mv` | 85.1 mV | ss, −40 °C | at most 5 mV | no |
+| `startup_hot_tsd_end` | 5.3e-8 of VDD | ss, band | at least 0.9 | no, at every corner |
+| `startup_hot_tsd_edges` | 2 | tt, 200 °C | 0 | no, at tt and ss |
+| `startup_hot_vbg_settle_mv` | 387 mV | ss, 200 °C | at most 5 mV | no |
+| `startup_vbglow_tsd_decided` | 7.8e-8 of VDD | ff, band | −0.1 to 0.1 | yes |
+| `startup_vbglow_hold_us` | 17.4 to 27.1 µs | ff and ss, band | 2 to 50 µs | yes |
+| `startup_vbglow_vbg_settle_mv` | 331 mV | ss, band | at most 5 mV | no |
+
+Every other row of the three decks is met at tt, ss and ff. The band is the sizer's middle, 167.467 °C.
 
 ### Behavioural cells
 
