@@ -188,7 +188,7 @@ The power-on hold holds TSD and EN high until IB flows and a delay has run out. 
 | `hold_us` | VDD ramp of 10 µs, IB from 20 µs | time from IB to the fall of TSD |
 | `hold_ok` | the same ramp | 1 when TSD stays high until the hold ends, at least 5 µs after IB, and then falls; stays high without IB; and stays high for a tripped input |
 
-The fault `hold_removed` of `signoff/tsd.toml` feeds VDD to the NAND gates in place of the hold, and `hold_ok` must then fail. On the schematic at tt, TSD falls 3.3 µs after IB without the hold. The run without IB alone would not catch it, because the unbiased comparator rests tripped.
+The fault `hold_removed` of `signoff/tsd.toml` feeds VDD to the NAND gates in place of the hold, and `hold_ok` must then fail. On the schematic at tt, TSD falls 3.3 µs after IB without the hold. The run without IB alone would not catch it, because the unbiased comparator rests tripped. The fault `hold_removed_startup` applies the same patch to the whole monitor and must fail `startup_vbglow_tsd_hold`, the least TSD in the 2 µs after the ramp with VBG held low.
 
 `benches/compmc.sp` prints `offset_mv` at 0.5 V once, for the 40 mismatch samples of the sigma row. Every operating point and the end of every transient is checked against the rails, as in the peak bench, except the inner nets of series stacks, which float in an off stack.
 
