@@ -157,20 +157,12 @@ end
     /// Control lines that judge the last point of the transient just run and count it in `group`
     pub fn check_end(&self, group: &str, point: &str) -> String {
         format!(
-            "let railend = length(time)-1
-let railidd = -i({source})[railend]
-let railok = abs(railidd) le {SUPPLY_MAX_A:e}
-foreach railnode $railnodes
-let railok = railok and (v($railnode)[railend] ge {low}) and (v($railnode)[railend] le v({supply})[railend]+{RAIL_MARGIN_V})
-end
-if railok eq 0
+            "{inside}if railok eq 0
 echo \"rail check: {point} is off the rails, supply $&railidd A\"
 end
 let const.rails_{group} = const.rails_{group} + 1 - railok
 ",
-            source = self.source,
-            supply = self.supply,
-            low = -RAIL_MARGIN_V,
+            inside = self.inside_end(),
         )
     }
 

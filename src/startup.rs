@@ -368,7 +368,8 @@ fn deck(spec: &Spec, name: &str, monitor: &str, guesses: &str, bandgap: &str, pr
 option noinit
 
 * Integrate by Gear's method with the KLU solver
-* The trapezoidal rule rings on the sized cells' start-up and slows the runs many times over.
+* With the trapezoidal rule the sized cells' first run left the rails, and without KLU
+* it had not ended after 13 minutes.
 option klu
 option method=gear
 {setup}
