@@ -47,6 +47,20 @@ enum Command {
         /// Page that the study writes
         #[arg(long, default_value = "doc/restc.md")]
         report: PathBuf,
+        /// Run only this corner
+        #[arg(long)]
+        corner: Option<String>,
+        /// Run only this supply, in V
+        #[arg(long)]
+        vdd: Option<f64>,
+    },
+    /// Run the hyst bench for sign-off at the corner that its environment names
+    HystRun {
+        #[arg(long, default_value = "specs/tsd.toml")]
+        spec: PathBuf,
+        /// Folder of the bench's three decks
+        #[arg(long, default_value = "benches")]
+        benches: PathBuf,
     },
 }
 
@@ -62,7 +76,11 @@ fn run(cli: &Cli) -> Result<(), String> {
             flow::views(&context, spec, &[flow::View::Netlist, flow::View::Layout])
         }
         Command::PeakRestc { spec, report } => puktrip::study::peak_restc(&context, spec, report).map(|_| ()),
-        Command::Restc { spec, report } => puktrip::restc_study::restc(&context, spec, report).map(|_| ()),
+        Command::Restc { spec, report, corner, vdd } => {
+            let selection = puktrip::restc_study::Selection { corner: corner.clone(), vdd: *vdd };
+            puktrip::restc_study::restc(&context, spec, report, &selection).map(|_| ())
+        }
+        Command::HystRun { spec, benches } => puktrip::hyst::signoff_run(&puktrip::spec::load(spec, &context.limits)?, benches),
     }
 }
 

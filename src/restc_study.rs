@@ -140,7 +140,7 @@ fn judge(bench: &str, text: &str, spec: &Spec, rows: &[RowLimits], corner: &str,
         .collect())
 }
 
-/// One deck to run
+/// One bench run: an iq deck, or the hyst decks with their models and cells
 struct Job {
     corner: String,
     bench: &'static str,
@@ -149,14 +149,37 @@ struct Job {
     deck: String,
 }
 
+/// Which runs of the study to make: every corner and supply unless narrowed
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Selection {
+    pub corner: Option<String>,
+    pub vdd: Option<f64>,
+}
+
+impl Selection {
+    fn takes(&self, corner: &str, vdd: f64) -> bool {
+        self.corner.as_deref().is_none_or(|name| name == corner) && self.vdd.is_none_or(|volts| (volts - vdd).abs() < 1e-9)
+    }
+}
+
+/// Run one job: the hyst runner on its prelude, or one iq deck
+fn run_job(job: &Job, decks: &hyst::HystDecks, codes_c: &[f64]) -> Result<String, String> {
+    if job.bench == "hyst" {
+        hyst::run(&job.folder, &job.deck, decks, codes_c).map(|run| hyst::printed(&run.figures))
+    } else {
+        measure::run_deck(&job.folder, &job.deck)
+    }
+}
+
 /// The hyst and iq benches with every res_xhigh_po carrying the kit's declared TC
 ///
-/// At each corner of the specification, hyst runs at the least, typical and
-/// most supply and iq at the most. Each figure is held to its specification
+/// At each corner of the specification that `selection` takes, hyst runs at
+/// the least, typical and most supply and iq at the most. Each figure is held to its specification
 /// row. The study writes its report page, then stops with an error when a
 /// row fails.
-pub fn restc(context: &Context, spec_path: &Path, report: &Path) -> Result<RestcStudy, String> {
+pub fn restc(context: &Context, spec_path: &Path, report: &Path, selection: &Selection) -> Result<RestcStudy, String> {
     let spec = spec::load(spec_path, &context.limits)?;
+    let sized = crate::flow::load_sized(context)?;
     let netlists = cell_netlists(&context.build)?;
     let rows = study_rows(&spec)?;
     let runs = context.build.join("restc");
@@ -166,13 +189,14 @@ pub fn restc(context: &Context, spec_path: &Path, report: &Path) -> Result<Restc
     }
     let probes = wiring::port_probes();
     let guesses = wiring::guesses_for(&cells);
-    let hyst_bench = hyst::hyst(&spec, wiring::MONITOR, &guesses, &wiring::bandgap_instance(), &probes);
+    let anchor_guesses = format!("{guesses}\n{}", wiring::bandgap_guesses_for(&cells));
+    let hyst_decks = hyst::decks(&spec, &hyst::Prediction::of(&sized)?, wiring::MONITOR, &wiring::bandgap_instance(), &anchor_guesses, &guesses, &probes);
     let iq_bench = iq::iq(&spec, wiring::MONITOR, &guesses, &wiring::bandgap_instance(), &probes);
 
     // Read the declared TC and check the plain resistors at each corner
     let mut corners = Vec::new();
     let mut jobs = Vec::new();
-    for corner in &spec.corners {
+    for corner in spec.corners.iter().filter(|corner| selection.corner.as_deref().is_none_or(|name| name == corner.name)) {
         let model = ModelCorner::new(&corner.process, &corner.res);
         let folder = runs.join(&corner.name);
         println!("restc: reading the declared TC and measuring every unit at {} ({})", corner.name, model.tag());
@@ -193,22 +217,24 @@ pub fn restc(context: &Context, spec_path: &Path, report: &Path) -> Result<Restc
 
         // Assemble the corner's decks
         let models = measure::model_text(&model)?;
-        for vdd in supplies(&spec) {
+        for vdd in supplies(&spec).into_iter().filter(|vdd| selection.takes(&corner.name, *vdd)) {
             jobs.push(Job {
                 corner: corner.name.clone(),
                 bench: "hyst",
                 vdd,
                 folder: folder.join(format!("hyst_{vdd}")),
-                deck: assemble(&hyst_bench, vdd, &cells, &replacement, &models)?,
+                deck: assemble("* prelude\n", vdd, &cells, &replacement, &models)?.split_once('\n').map(|(_, body)| body.to_string()).unwrap_or_default(),
             });
         }
-        jobs.push(Job {
-            corner: corner.name.clone(),
-            bench: "iq",
-            vdd: spec.vdd_max,
-            folder: folder.join(format!("iq_{}", spec.vdd_max)),
-            deck: assemble(&iq_bench, spec.vdd_max, &cells, &replacement, &models)?,
-        });
+        if selection.takes(&corner.name, spec.vdd_max) {
+            jobs.push(Job {
+                corner: corner.name.clone(),
+                bench: "iq",
+                vdd: spec.vdd_max,
+                folder: folder.join(format!("iq_{}", spec.vdd_max)),
+                deck: assemble(&iq_bench, spec.vdd_max, &cells, &replacement, &models)?,
+            });
+        }
         corners.push(RestcCorner { name: corner.name.clone(), kit, replacement, plain });
     }
 
@@ -220,7 +246,8 @@ pub fn restc(context: &Context, spec_path: &Path, report: &Path) -> Result<Restc
                 .iter()
                 .map(|job| {
                     println!("restc: running {} at {}, {} V", job.bench, job.corner, job.vdd);
-                    scope.spawn(move || measure::run_deck(&job.folder, &job.deck))
+                    let (decks, codes) = (&hyst_decks, &spec.codes_c);
+                    scope.spawn(move || run_job(job, decks, codes))
                 })
                 .collect();
             handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("bench thread panicked".into()))).collect()

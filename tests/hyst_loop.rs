@@ -4,17 +4,19 @@ use std::path::Path;
 use std::sync::{Condvar, Mutex};
 
 use puktrip::bench::FAILED_HIGH;
-use puktrip::hyst::{self, HystFigures};
-use puktrip::measure;
+use puktrip::hyst::{self, HystFigures, Prediction};
 use puktrip::spec::{self, Spec};
+use puktrip::wiring;
 
 /// Folder of the loop and its cases
 const CASES: &str = "tests/cases/hyst";
 /// Supply of the runs, in V, unless a test names others
 const VDD: f64 = 4.5;
 /// Largest error of a trip or width against the loop's setting, in C
-const TOLERANCE_C: f64 = 0.2;
-/// Most ngspice runs at a time
+const TOLERANCE_C: f64 = 0.1;
+/// Slope of the loop's V_NTC, in V/K
+const LOOP_SLOPE_V: f64 = 1.76e-3;
+/// Most runs at a time
 const RUNS_MAX: usize = 2;
 
 static RUNNING: Mutex<usize> = Mutex::new(0);
@@ -32,16 +34,24 @@ fn case_text(name: &str) -> String {
     std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
 }
 
-/// The generated bench with the supply, the loop and a case's monitor
-fn deck(spec: &Spec, case: &str, bias: &str, vdd: f64) -> String {
-    let probes: Vec<String> = ["vbg", "ib", "code0", "code1", "tsd"].iter().map(|net| net.to_string()).collect();
-    let bench = hyst::hyst(spec, "tsd_monitor", "", &case_text(bias), &probes);
-    let (title, body) = bench.split_once('\n').expect("title line");
-    format!("{title}\n.param vdd={vdd}\n{}{}{body}", case_text("loop"), case_text(case))
+/// What a sizer would predict for the loop: every code on its trip with the specified width
+fn prediction(spec: &Spec) -> Prediction {
+    let middle = spec.codes_c[spec.codes_c.len() / 2];
+    Prediction {
+        trip_c: spec.codes_c.clone(),
+        release_c: spec.codes_c.iter().map(|code| code - spec.hysteresis_c).collect(),
+        anchor_c: middle - spec.hysteresis_c / 2.0,
+        step_v: spec.hysteresis_c * LOOP_SLOPE_V,
+    }
 }
 
-/// Run a deck in a folder of its own, two at a time
-fn run(tag: &str, deck: &str) -> String {
+/// Run a case through the bench of a specification, two runs at a time
+fn figures_for(spec_path: &str, case: &str, bias: &str, vdd: f64) -> HystFigures {
+    let spec = spec(spec_path);
+    let tag = format!("{case}-{bias}-{vdd}");
+    println!("hyst loop: running {case} with {bias} at {vdd} V, window {:?} C", spec.window_c());
+    let decks = hyst::decks(&spec, &prediction(&spec), wiring::MONITOR, &case_text(bias), "", "", &wiring::port_probes());
+    let prelude = format!(".param vdd={vdd}\n{}{}", case_text("loop"), case_text(case));
     {
         let mut running = RUNNING.lock().unwrap();
         while *running >= RUNS_MAX {
@@ -50,21 +60,14 @@ fn run(tag: &str, deck: &str) -> String {
         *running += 1;
     }
     let folder = std::env::temp_dir().join(format!("puktrip-hyst-{tag}-{}", std::process::id()));
-    let result = measure::run_deck(&folder, deck);
+    let result = hyst::run(&folder, &prelude, &decks, &spec.codes_c);
     *RUNNING.lock().unwrap() -= 1;
     FREED.notify_one();
-    let text = result.unwrap_or_else(|e| panic!("{tag}: {e}"));
+    let run = result.unwrap_or_else(|e| panic!("{tag}: {e}"));
     std::fs::remove_dir_all(&folder).ok();
-    text
-}
 
-/// Run a case through the bench of a specification and read its figures
-fn figures_for(spec_path: &str, case: &str, bias: &str, vdd: f64) -> HystFigures {
-    let spec = spec(spec_path);
-    let tag = format!("{case}-{bias}-{vdd}");
-    println!("hyst loop: running {case} with {bias} at {vdd} V, window {:?} C", spec.window_c());
-    let text = run(&tag, &deck(&spec, case, bias, vdd));
-    let figures = hyst::read(&text, &spec.codes_c).unwrap_or_else(|e| panic!("{tag}: {e}"));
+    // Report the run as the bench prints it
+    let figures = run.figures;
     for code in &figures.codes {
         println!(
             "hyst loop: {tag}: {} C trips at {:.3} C and releases at {:.3} C, trip error {:.3} C, width {:.3} C",
@@ -101,7 +104,7 @@ fn has_check(figures: &HystFigures, words: &str) {
 }
 
 #[test]
-fn loop_reads_the_widths_set() {
+fn loop_reads_the_trips_and_widths_set() {
     let trip_errors = [2.0, -1.0, 3.0];
     let widths = [14.5, 15.0, 15.8];
     for vdd in [3.5, 4.5, 5.5] {
@@ -110,8 +113,8 @@ fn loop_reads_the_widths_set() {
         for (index, code) in figures.codes.iter().enumerate() {
             near(&format!("trip error of {} C", code.code_c), code.trip_err_c, trip_errors[index]);
             near(&format!("width of {} C", code.code_c), code.dh_c, widths[index]);
-            assert!((code.trip_c - code.code_c - code.trip_err_c).abs() < 1e-3);
-            assert!((code.trip_c - code.release_c - code.dh_c).abs() < 1e-3);
+            assert!((code.trip_c - code.code_c - code.trip_err_c).abs() < 1e-9);
+            assert!((code.trip_c - code.release_c - code.dh_c).abs() < 1e-9);
         }
         near("dh_spread", figures.dh_spread_c, widths[2] - widths[0]);
         assert_eq!(figures.ok, 1.0);
@@ -119,16 +122,16 @@ fn loop_reads_the_widths_set() {
 }
 
 #[test]
-fn set_pulse_too_small_fails_the_run() {
-    let figures = figures("weak_pulse", "bias", VDD);
+fn a_force_that_does_not_reach_the_source_fails_the_run() {
+    let figures = figures("en_open", "bias", VDD);
     all_failed(&figures);
-    has_check(&figures, "did not reach the");
+    has_check(&figures, "forcing source does not reach the peaking source");
 }
 
 #[test]
 fn trip_just_past_the_window_prints_the_failing_value() {
     let figures = figures("trip_past_window", "bias", VDD);
-    has_check(&figures, "CODE 10 (185 C) does not trip up to 205 C");
+    has_check(&figures, "CODE 10 (185 C) EN low is released up to 205 C");
     let hot = &figures.codes[2];
     assert_eq!((hot.trip_c, hot.trip_err_c, hot.dh_c), (FAILED_HIGH, FAILED_HIGH, FAILED_HIGH));
     assert_eq!(figures.dh_spread_c, FAILED_HIGH);
@@ -153,7 +156,7 @@ fn trip_just_inside_the_window_is_found() {
 #[test]
 fn release_just_past_the_window_prints_the_failing_value() {
     let figures = figures("release_past_window", "bias", VDD);
-    has_check(&figures, "CODE 00 (165 C) is still tripped at 130 C");
+    has_check(&figures, "CODE 00 (165 C) EN high is tripped down to 130 C");
     let cold = &figures.codes[0];
     assert_eq!((cold.release_c, cold.dh_c), (FAILED_HIGH, FAILED_HIGH));
     near("trip error of 165 C", cold.trip_err_c, 0.0);
@@ -174,7 +177,7 @@ fn release_just_inside_the_window_is_found() {
 fn tsd_between_the_rails_fails_the_run() {
     let figures = figures("soft", "bias", VDD);
     all_failed(&figures);
-    has_check(&figures, "between 10 and 90 % of VDD");
+    has_check(&figures, "has TSD between the logic levels");
 }
 
 #[test]
@@ -182,6 +185,13 @@ fn supply_current_off_the_rails_fails_the_run() {
     let figures = figures("supply_load", "bias", VDD);
     all_failed(&figures);
     has_check(&figures, "rail check:");
+}
+
+#[test]
+fn supply_current_just_inside_the_rails_passes() {
+    let figures = figures("supply_inside", "bias", VDD);
+    assert!(figures.checks.is_empty(), "{:?}", figures.checks);
+    assert_eq!(figures.ok, 1.0);
 }
 
 #[test]

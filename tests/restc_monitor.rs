@@ -87,9 +87,11 @@ fn study_holds_the_rows_of_behavioural_cells() {
     let (monitor, bandgap) = cells("restc/monitor_good.spice");
     std::fs::write(build.join("cells/tsd_monitor.spice"), &monitor).unwrap();
     std::fs::write(build.join("cells/tsd_bandgap.spice"), &bandgap).unwrap();
+    std::fs::create_dir_all(build.join("size")).unwrap();
+    std::fs::copy("tests/cases/bandgap/sized.toml", build.join("size/tsd.toml")).unwrap();
     let context = Context { limits: PathBuf::from("signoff/tsd.limits.toml"), build: build.clone() };
     let report = build.join("restc.md");
-    let study = restc_study::restc(&context, Path::new("specs/tsd.toml"), &report).expect("study");
+    let study = restc_study::restc(&context, Path::new("specs/tsd.toml"), &report, &restc_study::Selection::default()).expect("study");
 
     // Check the figures: 7 hyst rows at three supplies and iq, at three corners
     assert_eq!(study.figures.len(), 3 * (3 * 7 + 1));

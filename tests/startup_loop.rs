@@ -63,14 +63,26 @@ fn tag_of(monitor: &str, bandgap: &str) -> String {
     format!("{}-{}", monitor.replace(['/', '.'], "_"), bandgap.replace(['/', '.'], "_"))
 }
 
-/// The hyst bench on a monitor case with the good bandgap, at the start-up supply
+/// The hyst bench on the hysteresis loop of the same trips and widths, with the good bandgap, at the start-up supply
+///
+/// The start-up loop holds no inner EN for the bench to force, so the band
+/// comes from tests/cases/hyst/loop.spice, whose sensor, reference and step
+/// it shares.
 fn hyst_of(monitor: &str) -> HystFigures {
     let spec = spec();
-    let bench = hyst::hyst(&spec, wiring::MONITOR, "", &wiring::bandgap_instance(), &wiring::port_probes());
+    let prediction = hyst::Prediction {
+        trip_c: spec.codes_c.clone(),
+        release_c: spec.codes_c.iter().map(|code| code - spec.hysteresis_c).collect(),
+        anchor_c: BAND_SET_C,
+        step_v: spec.hysteresis_c * 1.76e-3,
+    };
+    let decks = hyst::decks(&spec, &prediction, wiring::MONITOR, &wiring::bandgap_instance(), "", "", &wiring::port_probes());
     let tag = format!("hyst-{}", tag_of(monitor, "bandgap/good.spice"));
     println!("startup loop: running the hyst bench on {monitor} at {VDD} V");
-    let text = run(&tag, &with_cells(&bench, &cells(monitor, "bandgap/good.spice")));
-    let figures = hyst::read(&text, &spec.codes_c).unwrap_or_else(|e| panic!("{tag}: {e}"));
+    let prelude = format!(".param vdd={VDD}\n{}{}{}{}", case_text("hyst/loop.spice"), case_text("bandgap/model.spice"), case_text(monitor), case_text("bandgap/good.spice"));
+    let folder = std::env::temp_dir().join(format!("puktrip-startup-{tag}-{}", std::process::id()));
+    let figures = hyst::run(&folder, &prelude, &decks, &spec.codes_c).unwrap_or_else(|e| panic!("{tag}: {e}")).figures;
+    std::fs::remove_dir_all(&folder).ok();
     println!(
         "startup loop: {tag}: CODE 01 trips at {:.3} C and releases at {:.3} C, ok {}, {} checks failed",
         figures.codes[1].trip_c,
@@ -87,7 +99,7 @@ fn hyst_of(monitor: &str) -> HystFigures {
 /// Middle of CODE 01's band, from the hyst bench on the good loop
 fn band() -> f64 {
     *BAND.get_or_init(|| {
-        let band = startup::band_middle(&hyst_of("startup/monitor.spice")).expect("band of the good loop");
+        let band = startup::band_middle(&hyst_of("hyst/plain.spice")).expect("band of the good loop");
         println!("startup loop: middle of CODE 01's band {band:.3} C");
         band
     })
@@ -158,13 +170,6 @@ fn hold_that_watches_vbg_fails_with_vbg_held_low() {
     let (_, _, failures) = figures("startup/watch_vbg.spice", "bandgap/good.spice");
     fails(&failures, "tsd_decided_vbglow");
     assert!(failures.iter().all(|f| f.contains("_vbglow = ")), "only the VBG-low run may fail: {failures:?}");
-}
-
-#[test]
-fn hold_that_watches_vbg_fails_the_hyst_bench() {
-    let figures = hyst_of("startup/watch_vbg.spice");
-    assert_eq!(figures.ok, 0.0);
-    assert!(figures.checks.iter().any(|c| c.contains("did not reach the released state")), "{:?}", figures.checks);
 }
 
 #[test]

@@ -103,9 +103,15 @@ impl Entry for Monitor {
         let probes = wiring::port_probes();
         let mut files = vec![
             OutputFile::new("cells", "tsd_monitor.spice", monitor_spice(&header)?.into_bytes()),
-            OutputFile::new("benches", "hyst.sp", hyst::hyst(spec, wiring::MONITOR, &guesses, &bandgap, &probes).into_bytes()),
             OutputFile::new("benches", "iq.sp", iq::iq(spec, wiring::MONITOR, &guesses, &bandgap, &probes).into_bytes()),
         ];
+
+        // Write the hyst bench's three decks, the anchor guessed like the other benches
+        let anchor_guesses = format!("{guesses}\n{}", wiring::bandgap_guesses());
+        let decks = hyst::decks(spec, &hyst::Prediction::of(sized)?, wiring::MONITOR, &bandgap, &anchor_guesses, &guesses, &probes);
+        for (name, text) in [("hyst_anchor.sp", decks.anchor), ("hyst_trip.sp", decks.trip), ("hyst_release.sp", decks.release)] {
+            files.push(OutputFile::new("benches", name, text.into_bytes()));
+        }
 
         // Write each sign-off deck of the startup bench; its rows carry the band's middle
         for deck in startup::signoff_decks(band_middle(sized)?) {

@@ -1,10 +1,11 @@
 * Behavioural monitor for the restc study: the iq bench's monitor with its ladder drawn from 16 kit units
 *
-* Needs hyst_loop from tests/cases/hyst/loop.spice. Each unit is about
+* Needs hyst_loop_en from tests/cases/hyst/loop.spice, and brings out its EN,
+* VNTC and VREF for the hyst bench. Each unit is about
 * 126 kohm on tt, so the ladder draws about 0.6 uA from 1.2 V.
 
-.subckt restc_monitor VDD VSS VBG IB CODE0 CODE1 TSD bias=6u
-Xloop VDD VSS VBG IB CODE0 CODE1 TSD hyst_loop
+.subckt restc_monitor VDD VSS VBG IB CODE0 CODE1 TSD EN VNTC VREF bias=6u
+Xloop VDD VSS VBG IB CODE0 CODE1 TSD EN VNTC VREF hyst_loop_en
 XRL_0 VBG RL_n1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=40
 XRL_1 RL_n1 RL_n2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=40
 XRL_2 RL_n2 RL_n3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=40
