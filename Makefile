@@ -16,7 +16,7 @@ export OMP_NUM_THREADS := 1
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tool views update test unit test-lib peak-check ladder-check comp-check tapsel-check bandgap-check peak-restc restc venv derive derive-check signoff pending clean
+.PHONY: all tool views update test unit test-lib peak-check ladder-check comp-check tapsel-check bandgap-check peak-restc restc hyst-confirm venv derive derive-check signoff pending clean
 
 all: views venv
 
@@ -77,6 +77,10 @@ peak-restc: views
 # Run the monitor's hyst and iq benches with the kit's declared resistor TC
 restc: views
 	$(TOOL) restc $(SPEC)
+
+# Check the hyst bench against a closed-loop sweep and the sizer at tt and 4.5 V
+hyst-confirm: views
+	$(TOOL) hyst-confirm $(SPEC)
 
 # Install sympy again only when its pins change
 $(VENV)/.installed: derive/requirements.txt

@@ -24,7 +24,7 @@ Plan review
      - Cancelling the code spread with R1 by eq. 13 of the paper (Section II.C) forces x past 1. I_HYST then collapses at high supply, giving a ΔH of 9.6 °C at 5.5 V, and a falling M1 drive raises I_HYST, so TSD can sit between the rails.
      - high
      - Take I_IN from a switched NMOS mirror of IB, independent of VDD. Hold x between 0.9 and 1 and never above 1 at any corner. R1 is only the off-state pull-up, with V_SG2/R1 below 5 % of I_IN. Eq. 13 is printed with its residual and not used to cancel. The sizer refuses a code spread above 1.6 °C.
-     - Covered on ``tsd_peak`` by the sizer's unit tests in ``src/sizer/peak.rs``. They refuse x just past 1 and pass x just inside it, refuse x below 0.9 at the design point, check the R1 share limit on both sides, and find the worst point in either order. Covered by ``derive/peak.py``, whose sympy run proves that at x = 1 the TC of I_HYST is 1/T0 − α whatever R1 is. ``make derive-check`` reruns it in ``make test``, and the unit test ``residual_at_peak_ignores_r1`` in ``src/equations.rs`` checks the same in Rust. Covered by the ladder sizer's spread gate in ``src/sizer/ladder.rs`` with the unit tests ``spread_just_past_the_limit_is_refused`` and ``spread_finds_the_codes_in_either_order``. The ``hyst`` bench fails any step that ends with TSD between 10 % and 90 % of VDD, which ``tsd_between_the_rails_fails_the_run`` in ``tests/hyst_loop.rs`` shows on a behavioural loop with one state. Open with ``tsd_monitor``: the ``hyst`` bench at 5.5 V.
+     - Covered on ``tsd_peak`` by the sizer's unit tests in ``src/sizer/peak.rs``. They refuse x just past 1 and pass x just inside it, refuse x below 0.9 at the design point, check the R1 share limit on both sides, and find the worst point in either order. Covered by ``derive/peak.py``, whose sympy run proves that at x = 1 the TC of I_HYST is 1/T0 − α whatever R1 is. ``make derive-check`` reruns it in ``make test``, and the unit test ``residual_at_peak_ignores_r1`` in ``src/equations.rs`` checks the same in Rust. Covered by the ladder sizer's spread gate in ``src/sizer/ladder.rs`` with the unit tests ``spread_just_past_the_limit_is_refused`` and ``spread_finds_the_codes_in_either_order``. The ``hyst`` bench fails any step that ends with TSD between 10 % and 90 % of VDD, The open-loop ``hyst`` bench fails a search with more than two points between 10 % and 90 % of VDD, which ``tsd_between_the_rails_fails_the_run`` in ``tests/hyst_loop.rs`` shows on a loop whose comparator gain is 20 per volt. On the schematic of ``tsd_monitor`` with ``tsd_bandgap`` at 5.5 V every code trips within +0.47 °C with widths of 14.57 to 16.16 °C at tt, ss and ff (``signoff sim signoff/tsd.toml hyst --schematic --samples 0``). Open: the same rows after extraction.
    * - 3
      - The current budget added nominal values and left out the IB reference branch. At the worst point, with IB set to 1 µA at 27 °C, the lines add to about 28 µA against 25 µA.
      - medium
@@ -53,13 +53,13 @@ Plan review
    * - 8
      - The ``hyst`` bench relied on ``.dc temp`` keeping the state from point to point, which ngspice does not do. On a bistable behavioural loop with a 28 mV hysteresis step, the rising sweep trips and the falling sweep releases at the same 176.5 °C, although the tripped state holds down to about 162 °C.
      - high
-     - Run each temperature as a short transient whose state is first set by a pulse on a bench source in series with the VBG pin, with the amplitude given in C2 below. Find trip and release by bisection.
-     - Covered by ``tests/hyst_loop.rs``, which runs the generated ``hyst`` bench on the behavioural loop of ``tests/cases/hyst/`` and holds every trip error and width within 0.2 °C of the value set. ``cargo test --release --test hyst_loop`` reads widths of 14.430, 14.942 and 15.746 °C against 14.5, 15 and 15.8 °C set, at 3.5, 4.5 and 5.5 V. On the sized sensor, ladder and peaking source with an ideal comparator and bandgap, ``cargo test --release --test hyst_cells`` ran with VBG at the bandgap's 1.3166 V at tt and 4.5 V. The bisections give trips of 165.14, 174.92 and 184.66 °C and widths of 14.32, 14.98 and 15.60 °C against 14.35, 14.98 and 15.63 °C from the sizer, but the first step of CODE 01 solves to a false operating point of the ladder's resistor chain, so the test lists the run as a miss. Open: the ``hyst`` rows on ``tsd_monitor`` with ``tsd_bandgap``, whose operating points the bench does not solve yet, as ``signoff/pending`` says.
+     - First fixed with set-state transients. That bench could not run on the sized cells (finding 20 below), so the bench now forces the monitor's inner EN and finds each crossing open loop, where the loop has one state at every temperature.
+     - Superseded by finding 20 below. Before it, covered by ``tests/hyst_loop.rs``, which runs the generated ``hyst`` bench on the behavioural loop of ``tests/cases/hyst/`` and holds every trip error and width within 0.2 °C of the value set. ``cargo test --release --test hyst_loop`` reads widths of 14.430, 14.942 and 15.746 °C against 14.5, 15 and 15.8 °C set, at 3.5, 4.5 and 5.5 V. On the sized sensor, ladder and peaking source with an ideal comparator and bandgap, ``cargo test --release --test hyst_cells`` ran with VBG at the bandgap's 1.3166 V at tt and 4.5 V. The bisections give trips of 165.14, 174.92 and 184.66 °C and widths of 14.32, 14.98 and 15.60 °C against 14.35, 14.98 and 15.63 °C from the sizer, but the first step of CODE 01 solves to a false operating point of the ladder's resistor chain, so the test lists the run as a miss. Open: the ``hyst`` rows on ``tsd_monitor`` with ``tsd_bandgap``, whose operating points the bench does not solve yet, as ``signoff/pending`` says.
    * - 13
      - The power-on hold would re-fire during the −500 mV set pulse of the ``hyst`` bench. The pulse puts about 0.7 V on the VBG pin, so a hold that judges VBG re-asserts, TSD stays high through the release pulse, and the bench reads a width of zero or fails every step.
      - high
      - The hold of ``tsd_comp`` watches only IB and a delay. A mirror of IB/8 charges the hold capacitor, and TSD and EN stay high until two inverters see it charged. The cell has no VBG pin.
-     - Covered on ``tsd_comp`` by the rows ``comp_hold`` and ``comp_hold_time`` of the ``comp`` bench after extraction. With the supply ramped over 10 µs and IB from 20 µs, TSD stays high until the hold ends 11.6 to 27.3 µs after IB and then falls for a released input. It stays high throughout without IB and for a tripped input. ``tests/comp_vs_ngspice.rs`` holds the bench's hold within 15 % of the sizer's C·V/I (19.55 against 19.13 µs at tt). Covered by the ``hold_removed`` fault, which feeds VDD to the output gates in place of the hold and must fail ``comp_hold``. Covered on the schematic of ``tsd_monitor`` with ``tsd_bandgap`` by the ``startup_vbglow`` rows. With VBG held 500 mV low until 70 µs, the hold keeps TSD high and the comparator then releases it at tt, ss and ff (``tsd_decided`` at most 7.8e-8 of VDD, the hold ending 17.4 to 27.1 µs after the ramp, ``signoff sim signoff/tsd.toml startup_vbglow --schematic``). The fault ``hold_removed_startup`` applies the same patch and must fail ``startup_vbglow_tsd_hold``. Open: the ``hyst`` bench on the sized cells.
+     - Covered on ``tsd_comp`` by the rows ``comp_hold`` and ``comp_hold_time`` of the ``comp`` bench after extraction. With the supply ramped over 10 µs and IB from 20 µs, TSD stays high until the hold ends 11.6 to 27.3 µs after IB and then falls for a released input. It stays high throughout without IB and for a tripped input. ``tests/comp_vs_ngspice.rs`` holds the bench's hold within 15 % of the sizer's C·V/I (19.55 against 19.13 µs at tt). Covered by the ``hold_removed`` fault, which feeds VDD to the output gates in place of the hold and must fail ``comp_hold``. Covered on the schematic of ``tsd_monitor`` with ``tsd_bandgap`` by the ``startup_vbglow`` rows. With VBG held 500 mV low until 70 µs, the hold keeps TSD high and the comparator then releases it at tt, ss and ff (``tsd_decided`` at most 7.8e-8 of VDD, the hold ending 17.4 to 27.1 µs after the ramp, ``signoff sim signoff/tsd.toml startup_vbglow --schematic``). The fault ``hold_removed_startup`` applies the same patch and must fail ``startup_vbglow_tsd_hold``. The open-loop ``hyst`` bench no longer moves the VBG pin, so the case cannot arise there.
 
 Second review
 -------------
@@ -83,8 +83,8 @@ A second reading of the plan found three more cases. Each was checked with the s
    * - C2
      - A ±100 mV set pulse at VBG can miss a hysteresis width that is too wide. The pulse moves a tap by its share of VBG, and where that is less than the true width, the bench reads a narrower band. With the sensor as ``puktrip size specs/tsd.toml`` sizes it (one W0p68L0p68), the 185 °C tap is 38 % of VBG, so the pulse reaches 21.7 °C against a predicted width of 15.7 °C. The case does not fail for this sizing, but an array of eight PNPs would make it fail.
      - high
-     - Set the state with pulses of about ±500 mV and fail any step in which TSD has not reached the intended state before the pulse ends.
-     - The method is covered by ``set_pulse_too_small_fails_the_run`` in ``tests/hyst_loop.rs``. On a loop whose ±500 mV pulse moves the reference by only 15 mV against a 26.4 mV step, 38 steps fail the set-state check and every figure is printed outside its limits (``cargo test --release --test hyst_loop``). Open with ``tsd_monitor``: the ``hyst`` bench in sign-off, which the ``puktrip:bench:hyst`` row of ``signoff/pending`` holds.
+     - First fixed with pulses of about ±500 mV. The open-loop bench of finding 20 sets no state by a pulse, so a pulse cannot fall short. Its own risk of that kind, a force that does not reach the peaking source, fails the run when forcing EN high raises V_REF of CODE 00 by less than half the tap rise that the sizer predicts.
+     - Covered by ``a_force_that_does_not_reach_the_source_fails_the_run`` in ``tests/hyst_loop.rs``, on a loop whose step follows TSD instead of EN: every figure is printed outside its limits (``cargo test --release --test hyst_loop``). On the sized cells at tt and 4.5 V, forcing EN raises V_REF by 26.58 mV against the sizer's 26.76 mV (``signoff sim signoff/tsd.toml hyst --schematic``).
    * - C3
      - At power-up inside the hysteresis band, the state of TSD depends on whether V_REF or V_NTC settles first. A dip during a real shutdown can then re-enable the load before the die has cooled.
      - medium
@@ -119,7 +119,7 @@ The second reading of the plan gave findings 9 to 16. The rows below are those t
      - A ``startup`` row at a fixed 165 °C fails legal parts. A trip error of +5.5 °C with a ΔH of 15 °C puts the release at 165.5 °C, so the die is released after the hold although every specification row passes.
      - medium
      - Start up at the middle of the band that ``hyst`` measures at the same corner and supply.
-     - Covered by ``startup::band_middle``, which takes the middle of CODE 01's band from a ``hyst`` run and refuses a run that failed or found no trip or release. ``cargo test --release --test startup_loop`` takes it from the ``hyst`` bench on the behavioural loop, 167.500 °C at 3.5 V. Covered in part on ``tsd_monitor``: the ``startup_hot`` and ``startup_vbglow`` rows hold their runs at the middle that the sizer predicts at tt and 4.5 V, 167.467 °C, at every corner, and the unit test ``signoff_holds_every_figure_of_the_decks_to_the_bench_bounds`` holds ``signoff/tsd.toml`` to it. Open: the middle from ``hyst`` at each corner and supply, once ``hyst`` runs on the sized cells.
+     - Covered by ``startup::band_middle``, which takes the middle of CODE 01's band from a ``hyst`` run and refuses a run that failed or found no trip or release. ``cargo test --release --test startup_loop`` takes it from the open-loop ``hyst`` bench on the behavioural loop, 167.493 °C at 3.5 V against 167.5 °C set. Covered in part on ``tsd_monitor``: the ``startup_hot`` and ``startup_vbglow`` rows hold their runs at the middle that the sizer predicts at tt and 4.5 V, 167.467 °C, at every corner, and the unit test ``signoff_holds_every_figure_of_the_decks_to_the_bench_bounds`` holds ``signoff/tsd.toml`` to it. ``hyst`` now runs on the sized cells and puts the middle at 167.59 °C at tt and 4.5 V, 0.13 °C above the sizer's (``signoff sim signoff/tsd.toml hyst --schematic --samples 0``). Open: the rows' middle taken from ``hyst`` at each corner and supply.
 
 Review of the landed cells
 --------------------------
@@ -175,5 +175,70 @@ A review re-simulated the landed ``tsd_peak``, ``tsd_sensor`` and ``tsd_ladder``
      - medium
      - The sizer tries I_IN mirror ratios from the largest I_IN down and keeps the first that meets the budget line with MC2 and M2 more than 4·V_T from the edge of saturation. It chose I_IN = 2/3 of IB with S3/S2 = 5 and R1 at 0.35 µm width, 41.3 MΩ.
      - Covered by the sizer, which prints 2.409 µA for I_IN and I_HYST at the worst point. Covered by ``bench_figures_match_the_sizer``, which holds the bench's supply current at that point within 5 % of the sizer (4.125 against 4.082 µA with EN high and 1.683 against 1.674 µA with EN low on the schematic). After extraction the bench gives 4.13 and 1.69 µA.
+
+Third review
+------------
+
+The third review re-simulated the monitor at schematic level with the bandgap, tried ways to measure its trip and release, and ran the held-out and malformed specifications. Findings 17 to 26 keep its numbers. The rows that another part of the work covers say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The power-on hold ends before VBG has settled, so TSD comes up released inside the band.
+     - high
+     - A faster start-up of the bandgap, a READY output that rises once VBG has settled, and a hold that waits for it.
+     - Open: the ``startup_*`` rows of ``signoff/pending`` hold the figures, and the bandgap's repair is not built yet.
+   * - 18
+     - The bandgap opamp's input pair runs out of V_SD when hot at ss.
+     - medium
+     - Keep at least 0.2 V of V_SD at ss, 205 °C and 3.5 V.
+     - Open with the bandgap's repair.
+   * - 19
+     - The sign-off library drops the declared resistor TC, and the trip moves by up to +8.5 °C on silicon.
+     - high
+     - The ``restc`` rows under both libraries, and a zero-TC composite for the bandgap's PTAT resistors.
+     - Open: ``make restc`` runs the open-loop ``hyst`` bench with the declared TC, and ``signoff/pending`` holds the composite.
+   * - 20
+     - Finding 8 was wrong in part, and the transient bench that it led to cannot run on the sized cells. ngspice's ``dc`` sweep runs Newton from the point before and loses the state only when Newton fails, while the set-state transients land on false points of the ``res_xhigh_po`` model and a run of 78 steps takes 35 minutes or more.
+     - high
+     - Measure open loop. A bench source forces the monitor's inner EN, each point is one operating point solved from the node voltages of one anchor, and each crossing is found from a bracket by a threshold line and halving.
+     - Covered by the ``hyst`` bench, which ``puktrip hyst-run`` runs for sign-off. On the schematic every trip, width and spread row is met at tt, ss and ff and 3.5, 4.5 and 5.5 V: trip errors from −0.309 to +0.847 °C, widths from 14.223 to 16.156 °C and ``dh_spread`` from 1.431 to 1.540 °C, nine runs in 157 s on 8 cores (``signoff sim signoff/tsd.toml hyst --schematic --samples 0``). At tt and 4.5 V the trips are 165.43, 175.11 and 184.92 °C and the widths 14.33, 15.03 and 15.78 °C, against 165.42, 175.10 and 184.90 °C and 14.31, 14.99 and 15.77 °C from the review's study. Covered on a behavioural loop by ``tests/hyst_loop.rs``, which reads back the trips and widths set within 0.1 °C and fails a loop whose EN force does not reach the step. The second simulation is ``make hyst-confirm`` (``doc/hyst_confirm.md``): a closed-loop dc sweep of CODE 00 at tt and 4.5 V holds the released state by Newton up to 165.332 °C and the tripped state down to 151.201 °C, each 0.1 °C short of the open-loop crossing, with no point solved afresh, and the sizer's trips and widths lie within 0.23 and 0.18 °C of the bench. Open: the other side of each closed-loop crossing, where Newton fails and ngspice's fresh solve took 3.5 min of gmin stepping at one point, as ``signoff/pending`` says.
+   * - 21
+     - Every held-out specification is refused as written, because VBG is a required input that the user cannot know.
+     - medium
+     - Derive VBG in the sizer and keep the key as an optional check.
+     - Open with the sizer's repair.
+   * - 22
+     - Waiting for READY alone would break the hold's own 50 µs bound with the landed bandgap.
+     - medium
+     - The faster start-up as the baseline, and a READY that waits a settle time after VBG's level.
+     - Open with the bandgap's repair.
+   * - 23
+     - An ``iq`` bench that forces both states at every temperature cannot finish, because each point outside the band moves the solve to the other EN level.
+     - high
+     - Read each state only where it holds, continued in the closed loop, and both states inside the band that ``hyst`` measured.
+     - Open: the ``iq`` bench with held states is not built, and ``signoff/pending`` keeps the ``iq`` row with its reason. The measurements that the fix rests on hold on the sized cells: a point solved from a same-level guess costs 15 to 50 iterations, and one from the other EN level without the peaking source guessed anew about 1000.
+   * - 24
+     - The CI budget used an unloaded point time.
+     - medium
+     - Budget from measured times, reach the second EN level without a fresh solve, and let ``r4_halved`` simulate only the rows it needs at one corner and supply.
+     - A ``hyst`` run on the sized cells takes about 90 s of CPU time, 15 to 25 s of it the anchor's one fresh solve by gmin stepping (``signoff sim signoff/tsd.toml hyst --schematic --samples 0``, 830 s of user and sys time for nine runs). The release deck reaches EN high from the anchor's guesses with the peaking source guessed anew, about 20 iterations a point. ``r4_halved`` fails the own row ``dh_175_tt``, a copy of ``dh_175`` at tt and 4.5 V alone. CI_FIGURES
+   * - 25
+     - Diffusion and n-well resistors cannot carry the composite's positive-TC share.
+     - medium
+     - ``res_high_po``, poly on oxide, at a share of about 0.75.
+     - Open with the composite.
+   * - 26
+     - Two of the three tap-leakage cures cannot work.
+     - low
+     - A buffer on each tap ahead of the switches, or a lower tap resistance at its Iq cost.
+     - Open: the ``tap_error`` row of ``signoff/pending``.
 
 These tables are updated as each part lands.

@@ -175,6 +175,10 @@ pub const SUPPLY_MAX_A: f64 = 1e-3;
 pub const RAIL_MARGIN_V: f64 = 0.1;
 /// Node file that the anchor writes, and the guesses that a search reads
 pub const ANCHOR_FILE: &str = "anchor.ic";
+/// Node files of CODE 00's first released point with EN low and first tripped
+/// point with EN high, states that the closed loop holds too
+pub const RELEASED_FILE: &str = "released.ic";
+pub const TRIPPED_FILE: &str = "tripped.ic";
 pub const GUESS_FILE: &str = "guesses.sp";
 
 /// EN level of a search: low finds each trip, high each release
@@ -374,7 +378,7 @@ end
 let const.celsius = floor(const.celsius*1000 + 0.5)/1000
 end
 end
-{point}destroy all
+{point}{keep}destroy all
 
 * Move an end that does not bracket the {crossing}, or move the bracket's end
 if const.phase eq 0
@@ -445,7 +449,22 @@ echo \"found_{crossing}_{tag} = $&const.found\"
         point = point(&label, checks),
         half = number(RESOLUTION_C / 2.0),
         quarter = number(RESOLUTION_C / 4.0),
+        keep = keep_lines(level, index),
     )
+}
+
+/// Control lines that keep CODE 00's first point in the state that the closed loop holds
+///
+/// With EN low that is the first released point, with EN high the first tripped one.
+fn keep_lines(level: Level, index: usize) -> String {
+    if index != 0 {
+        return String::new();
+    }
+    let (file, held) = match level {
+        Level::Low => (RELEASED_FILE, "const.ended eq 0"),
+        Level::High => (TRIPPED_FILE, "const.ended eq 1"),
+    };
+    format!("if ({held}) and (const.kept eq 0)\nwrnodev {file}\nlet const.kept = 1\nend\n")
 }
 
 /// Netlist lines of every deck of the run: the circuit and the forcing source
@@ -484,6 +503,7 @@ let margin = 0
 let mlow = 0
 let mhigh = 0
 let refined = 0
+let kept = 0
 let threshold = {THRESHOLD_START_MV}
 ",
         checks.nodes.join(" ")

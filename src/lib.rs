@@ -9,6 +9,7 @@ pub mod comp_bench;
 pub mod equations;
 pub mod flow;
 pub mod hyst;
+pub mod hyst_study;
 pub mod iq;
 pub mod kit;
 pub mod measure;

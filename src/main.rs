@@ -54,6 +54,17 @@ enum Command {
         #[arg(long)]
         vdd: Option<f64>,
     },
+    /// Check the hyst bench against a closed-loop sweep and the sizer at one corner and supply
+    HystConfirm {
+        spec: PathBuf,
+        /// Page that the check writes
+        #[arg(long, default_value = "doc/hyst_confirm.md")]
+        report: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value_t = 4.5)]
+        vdd: f64,
+    },
     /// Run the hyst bench for sign-off at the corner that its environment names
     HystRun {
         #[arg(long, default_value = "specs/tsd.toml")]
@@ -80,6 +91,7 @@ fn run(cli: &Cli) -> Result<(), String> {
             let selection = puktrip::restc_study::Selection { corner: corner.clone(), vdd: *vdd };
             puktrip::restc_study::restc(&context, spec, report, &selection).map(|_| ())
         }
+        Command::HystConfirm { spec, report, corner, vdd } => puktrip::hyst_study::confirm(&context, spec, report, corner, *vdd),
         Command::HystRun { spec, benches } => puktrip::hyst::signoff_run(&puktrip::spec::load(spec, &context.limits)?, benches),
     }
 }

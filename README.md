@@ -222,7 +222,7 @@ The fault `hold_removed` of `signoff/tsd.toml` feeds VDD to the NAND gates in pl
 
 ## The hysteresis bench
 
-`src/hyst.rs` writes the `hyst` bench of `tsd_monitor` with its bandgap, and `puktrip build` writes it to `benches/hyst.sp`, with `benches/iq.sp` beside it. Sign-off runs them once `tsd_bandgap` exists. You can run its method on a behavioural loop with `cargo test --release --test hyst_loop`.
+The `hyst` bench measures the trip and the release of every code of `tsd_monitor` with `tsd_bandgap`, open loop. A bench source forces the monitor's inner net EN, which drives the peaking source's switch, so the comparator cannot change the reference it compares with. With EN low, the trip of a code is the temperature at which TSD crosses half the supply. With EN high, the release is. `src/hyst.rs` writes the bench as three decks, `benches/hyst_anchor.sp`, `benches/hyst_trip.sp` and `benches/hyst_release.sp`, and `puktrip hyst-run` runs them for sign-off at the corner, supply and mismatch sample that sign-off names. You can run the method on a behavioural loop with `cargo test --release --test hyst_loop`.
 
 The `hyst`, `iq` and `startup` benches wire the two cells alike, and `src/wiring.rs` holds that wiring in one place. The bandgap's ports are taken as `tsd_bandgap VDD VSS VBG IB`, with IB the drain of its sink.
 
@@ -230,12 +230,23 @@ The `hyst`, `iq` and `startup` benches wire the two cells alike, and `src/wiring
 |---|---|
 | `vdd` | the supply source |
 | `vddmonitor`, `vddbandgap` | each cell's VDD, through a zero-volt source that reads its supply current |
-| `vbg` | the monitor's VBG pin, behind the set source `vset` |
+| `vbg` | the monitor's VBG pin, behind the set source `vset` of the `iq` and `startup` benches |
 | `vbgcore` | the bandgap's VBG, ahead of the set source |
 | `ib`, `ibsink` | the monitor's and the bandgap's IB, joined by the sense source `vibsense` |
 | `code0`, `code1`, `tsd` | the monitor's CODE inputs at VDD logic and its output |
+| `xdut.en` | the monitor's inner EN, held at 0 V or at the supply by `venforce` |
+| `xdut.vntc`, `xdut.vref` | the monitor's inner V_NTC and V_REF, which the bench reads |
 
-The bench finds the trip and the release of each code by bisection over the sweep window, which runs from the lowest code minus 35 °C to the highest code plus 20 °C. Each step is a 15.5 µs transient at one temperature. A source in series with the VBG pin starts at −500 mV to release TSD or at +500 mV to trip it, so that the step's operating point already lies in the set state, and returns to zero after 5 µs. TSD at the end of the step tells whether the state holds. The trip is where a released start turns tripped, and the release is where a tripped start falls back. The bench takes the window's two ends and then 11 halvings, which resolve 0.04 °C over the 75 °C window of the default codes. A `.dc temp` sweep cannot do this, because ngspice solves each temperature afresh and keeps no state.
+### How a run proceeds
+
+Each point is one operating point at one temperature. A point solved afresh on the sized cells costs about 1000 Newton iterations, while a point solved from the node voltages of a nearby point costs 15 to 50, so a run solves afresh only once.
+
+1. The anchor solves CODE 00 with EN low at the middle of CODE 01's predicted band, from the node guesses of the peaking source and the bandgap. It checks the point and writes its node voltages.
+2. The trip deck finds the trip of each code with EN low. Its guesses are the anchor's nodes, less the tap selector and V_REF, which change with the code.
+3. The release deck first solves the anchor's point with EN high, then finds the release of each code. Its guesses also leave out the peaking source, which takes its own guesses for the on state.
+4. `puktrip hyst-run` reads the crossings of both decks, checks that EN high raised V_REF of CODE 00 by at least half the tap rise that the sizer predicts, and prints the figures.
+
+A search starts from a bracket of ±2.5 °C around the crossing that the sizer predicts. It checks that the bracket's hot end is tripped and its cold end released, and moves an end that is not to the end of the sweep window, which runs from the lowest code minus 35 °C to the highest code plus 20 °C. It then narrows the bracket to 0.04 °C and takes its middle. The first two points lie 0.02 °C below and above the temperature at which V_NTC − V_REF, drawn as a line between the bracket's ends, meets the comparator's threshold of the search before, so that with a known threshold four points find a crossing. Later points halve the bracket. The comparator's threshold on the sized cells lies at −0.17 to −0.24 mV of V_NTC − V_REF at tt and 4.5 V.
 
 | Figure | Meaning |
 |---|---|
@@ -245,42 +256,56 @@ The bench finds the trip and the release of each code by bisection over the swee
 | `ok` | 1 when every code trips within ±10 °C with a width of 10 to 20 °C, else 0 |
 | `trip_c_165`, `release_c_165` and so on | trip and release temperatures, in °C |
 
-The names follow the codes of your specification. Each step runs four checks, and a step that fails one prints a line starting with `hyst check` or `rail check` and fails the whole run. Every figure of that run is then printed as 1e9 and `ok` as 0.
+The names follow the codes of your specification. A point that fails a check prints a line starting with `hyst check` or `rail check` and fails the whole run, which then prints every figure as 1e9 and `ok` as 0. A code whose crossing lies outside the window prints 1e9 for its own figures, and for `dh_spread` when it is the hottest or the coldest code.
 
-| Check | A step fails when |
+| Check | The run fails when |
 |---|---|
-| set state | TSD is not within 10 % of the rail of the set state during the last microsecond of the pulse |
-| decision | TSD ends between 10 % and 90 % of VDD |
-| bandgap | VBG ends below 80 % of the specification's VBG, or IB below half of the specification's IB at the window's cold end |
-| rails | the supply current exceeds 100 µA, or a probed node leaves ground or VDD by more than 0.1 V |
+| rails | at a point the supply current, less what the forcing source takes, exceeds 1 mA, a probed port leaves ground or VDD by more than 0.1 V, or V_REF leaves the range from ground to the VBG pin |
+| bandgap | at a point VBG lies below 80 % of the specification's VBG, or IB below half of the specification's IB at the window's cold end |
+| decision | more than two points of one search have TSD between 10 % and 90 % of VDD |
+| enable | forcing EN high raises V_REF of CODE 00 at the anchor by less than half the tap rise that the sizer predicts |
 
-The set-state check matters most. A pulse that cannot move the comparator past the hysteresis step would otherwise read a narrower band. A code whose trip or release lies outside the window prints 1e9 for its own figures, and for `dh_spread` when it is the hottest or the coldest code.
+A point inside the comparator's transition draws shoot-through current, up to 151 µA at tt and 5.5 V, so the supply limit is 1 mA. The false operating points of the kit's `res_xhigh_po` model drew 2.45 mA or more, and one put V_REF at 4 V, which the V_REF check catches.
+
+A dc sweep of the forcing source between the two EN levels, which the plan names, failed Newton at most of its steps and fell back to gmin stepping. Solving the release deck's points from the EN-low anchor with the peaking source guessed anew costs about 20 iterations a point instead.
+
+### Results on the schematic
+
+`signoff sim signoff/tsd.toml hyst --schematic --samples 0` gave these figures, nine runs in 157 s of wall time and 830 s of CPU time on 8 cores.
+
+| Corner | VDD | Trip errors (°C) | Widths (°C) | `dh_spread` (°C) |
+|---|---|---|---|---|
+| tt | 3.5 V | +0.698, +0.374, +0.174 | 14.275, 14.977, 15.762 | 1.487 |
+| tt | 4.5 V | +0.430, +0.113, −0.084 | 14.332, 15.034, 15.779 | 1.447 |
+| tt | 5.5 V | +0.312, +0.005, −0.146 | 14.574, 15.284, 16.111 | 1.537 |
+| ss | 3.5 V | +0.611, +0.274, +0.056 | 14.228, 14.921, 15.659 | 1.431 |
+| ss | 4.5 V | +0.297, −0.033, −0.209 | 14.223, 14.917, 15.726 | 1.503 |
+| ss | 5.5 V | +0.213, −0.107, −0.309 | 14.564, 15.267, 16.050 | 1.486 |
+| ff | 3.5 V | +0.847, +0.543, +0.375 | 14.400, 15.113, 15.918 | 1.518 |
+| ff | 4.5 V | +0.553, +0.252, +0.112 | 14.384, 15.095, 15.924 | 1.540 |
+| ff | 5.5 V | +0.468, +0.176, +0.012 | 14.636, 15.353, 16.156 | 1.520 |
+
+The narrowest margin is the width of CODE 10 at ff and 5.5 V, 0.344 °C inside its 16.5 °C limit.
 
 ### The behavioural loop
 
-`tests/cases/hyst/loop.spice` has the monitor's ports. Its V_NTC falls 1.76 mV/K, its reference is a share of VBG, and its comparator is bistable, with a step of the width times 1.76 mV/K fed back while TSD is high. `cargo test --release --test hyst_loop` gave these figures at 3.5, 4.5 and 5.5 V alike.
-
-| Code | Trip error set | Trip error read | Width set | Width read |
-|---|---|---|---|---|
-| 165 °C | +2 °C | +1.970 °C | 14.5 °C | 14.430 °C |
-| 175 °C | −1 °C | −1.036 °C | 15 °C | 14.942 °C |
-| 185 °C | +3 °C | +2.990 °C | 15.8 °C | 15.746 °C |
-
-`dh_spread` reads 1.317 °C against 1.3 °C set. The loop's finite comparator gain narrows each width by about 0.05 °C. The same test runs the wrong circuits below, and each must fail as stated.
+`tests/cases/hyst/loop.spice` has the monitor's ports, and `hyst_loop_en` brings out EN, V_NTC and V_REF as inner nets of a monitor built on it. Its V_NTC falls 1.76 mV/K, its reference is a share of VBG, and its comparator drives TSD and, through a driver that draws from VDD, EN, which adds a step of the width times 1.76 mV/K to the reference. `cargo test --release --test hyst_loop` reads back the trip errors of +2, −1 and +3 °C and the widths of 14.5, 15 and 15.8 °C that `monitor.spice` sets within 0.1 °C, at 3.5, 4.5 and 5.5 V. The same test runs the wrong circuits below, and each must fail as stated.
 
 | Case | Wrong circuit | Result |
 |---|---|---|
-| `weak_pulse.spice` | the pulse moves the reference by 15 mV against a 26.4 mV step | 38 steps fail the set-state check, every figure 1e9 |
-| `soft.spice` | comparator gain of 20 per volt, so the loop has one state | TSD ends between the rails, every figure 1e9 |
-| `supply_load.spice` | 10 kΩ across the supply | rail check, every figure 1e9 |
+| `en_open.spice` | the step follows TSD, so forcing EN does not reach it | enable check, every figure 1e9 |
+| `soft.spice` | comparator gain of 20 per volt | decision check, every figure 1e9 |
+| `supply_load.spice` | 4.4 kΩ across the supply, 1.023 mA | rail check, every figure 1e9; `supply_inside.spice` with 4.6 kΩ passes |
 | `bias_no_ib.spice`, `bias_stuck.spice` | no IB, or a bandgap stuck at zero current | bandgap check, every figure 1e9 |
 | `trip_past_window.spice`, `release_past_window.spice` | trip 0.1 °C above or release 0.1 °C below the window | that code's figures 1e9 |
 
+The fault `r4_halved` of `signoff/tsd.toml` draws R4 as one unit where the sizer chose two. It must fail the own row `dh_175_tt`, a copy of `dh_175` at tt and 4.5 V alone, so that the fault simulates one corner and supply.
+
 ## The quiescent current bench
 
-`src/iq.rs` writes the `iq` bench, which reads the supply current of `tsd_monitor` and `tsd_bandgap` in both states from −40 to 205 °C in 5 °C steps, with CODE 00 selected. Like `hyst`, it waits for both cells. You can run it on behavioural cells with `cargo test --release --test iq_loop`.
+`src/iq.rs` writes the `iq` bench, which reads the supply current of `tsd_monitor` and `tsd_bandgap` in both states from −40 to 205 °C in 5 °C steps, with CODE 00 selected. It is not in `signoff/tsd.toml` yet, because its set pulses at the VBG pin lead the sized cells to the false operating points that retired the transient `hyst` bench, and `signoff/pending` names the bench with held states that replaces it. You can run it on behavioural cells with `cargo test --release --test iq_loop`.
 
-At each temperature two transients run, each after a set pulse at the VBG pin. A pulse of −500 mV sets TSD released, as in `hyst`. A pulse of +1.5 V sets it tripped, because +500 mV moves the tap of CODE 00 by only about 0.2 V, while V_NTC at −40 °C lies about 0.36 V above its value at 165 °C. Each transient is read twice, in the last microsecond of the pulse, while the pulse holds the state, and in the last microsecond of the transient, when the pin is back at VBG and TSD is in the state that holds there. Each reading prints one `iq point` line with TSD and five branches.
+At each temperature two transients run, each after a set pulse at the VBG pin. A pulse of −500 mV sets TSD released. A pulse of +1.5 V sets it tripped, because +500 mV moves the tap of CODE 00 by only about 0.2 V, while V_NTC at −40 °C lies about 0.36 V above its value at 165 °C. Each transient is read twice, in the last microsecond of the pulse, while the pulse holds the state, and in the last microsecond of the transient, when the pin is back at VBG and TSD is in the state that holds there. Each reading prints one `iq point` line with TSD and five branches.
 
 | Branch | Current |
 |---|---|
@@ -306,7 +331,7 @@ During the tripped pulse the VBG pin stands 1.5 V high, so the ladder draws abou
 
 ## The start-up bench
 
-`src/startup.rs` writes the `startup` bench. Each run ramps VDD from 0 to the bench's supply in 10 µs with CODE 01 selected and lasts 100 µs. Because the supply starts at zero, no run needs an operating point of the sized cells, which is what keeps `hyst` and `iq` off them so far. You can run all five runs in one deck on behavioural cells with `cargo test --release --test startup_loop`.
+`src/startup.rs` writes the `startup` bench. Each run ramps VDD from 0 to the bench's supply in 10 µs with CODE 01 selected and lasts 100 µs. Because the supply starts at zero, no run needs an operating point of the sized cells, which is what keeps `iq` off them so far. You can run all five runs in one deck on behavioural cells with `cargo test --release --test startup_loop`.
 
 For `tsd_monitor` with `tsd_bandgap`, `puktrip build` writes the bench as three decks of one run each. Sign-off sets each run's temperature from its rows and runs every temperature and corner apart, so the runs share the cores. You can run a deck on the sized cells with `signoff sim signoff/tsd.toml startup_cold --schematic`.
 
@@ -325,7 +350,7 @@ These decks print each figure without the run's name, and the row of figure `vbg
 | `band` | the middle of CODE 01's band | stays high |
 | `vbglow` | the middle of CODE 01's band, VBG held 500 mV low by the set source until 70 µs | falls once while VBG is still low |
 
-You pass the middle of the band in. `startup::band_middle` takes it from a `hyst` run at the same corner and supply, and refuses a run that failed or found no trip or release of CODE 01. A fixed 165 °C would fail a legal part whose trip error exceeds ΔH − 10 °C. Until `hyst` runs on the sized cells, the rows of `startup_hot` and `startup_vbglow` take the middle that the sizer predicts at tt and 4.5 V for every corner, 167.467 °C for `specs/tsd.toml`, and a unit test holds the rows of `signoff/tsd.toml` to it and to the bench's bounds.
+You pass the middle of the band in. `startup::band_middle` takes it from a `hyst` run at the same corner and supply, and refuses a run that failed or found no trip or release of CODE 01. A fixed 165 °C would fail a legal part whose trip error exceeds ΔH − 10 °C. The rows of `startup_hot` and `startup_vbglow` still take the middle that the sizer predicts at tt and 4.5 V for every corner, 167.467 °C for `specs/tsd.toml`, and a unit test holds the rows of `signoff/tsd.toml` to it and to the bench's bounds. The `hyst` bench now measures the band at each corner and supply, with its middle at 167.59 °C at tt and 4.5 V (`signoff sim signoff/tsd.toml hyst --schematic --samples 0`), and taking the rows' middle from there is open.
 
 The runs integrate by Gear's method with the KLU solver. A run whose last point leaves the rails is solved again with half the largest step, three solves at most, and each new solve prints a `startup retry:` line. The sized cells need this. At the comparator's decision a segment of the ladder's `res_xhigh_po` chain can jump to a second solution of the kit's model, whose resistance falls to zero at about 18 V across a 1.85 µm segment and then turns negative, so that the segment feeds about 3 mA into the supply. Only a run that still leaves the rails after its third solve prints its figures outside their bounds.
 
@@ -363,12 +388,12 @@ Every other row of the three decks is met at tt, ss and ff. The band is the size
 
 ### Behavioural cells
 
-`tests/cases/startup/loop.spice` adds a power-on hold to the loop of `hyst`. The hold drives the comparator's output high until VDD is above 2.8 V, IB is above 0.3 µA and a delay of 20 µs·ln 2 has run out. The `hyst` bench on this loop at 3.5 V puts the middle of CODE 01's band at 167.500 °C, and with it every figure of the good loop holds. TSD falls 12.25 µs after the ramp against 11.86 µs by hand, and VBG moves by 0.148 mV after the fall against 0.151 mV by hand.
+`tests/cases/startup/loop.spice` adds a power-on hold to the loop of `hyst`. The hold drives the comparator's output high until VDD is above 2.8 V, IB is above 0.3 µA and a delay of 20 µs·ln 2 has run out. The start-up loop has no inner EN for the open-loop `hyst` bench to force, so the test takes the band from `tests/cases/hyst/plain.spice`, the loop of `hyst` with the same trips and widths. The bench puts the middle of CODE 01's band there at 167.493 °C at 3.5 V against 167.5 °C set, and with it every figure of the good start-up loop holds. TSD falls 12.25 µs after the ramp against 11.86 µs by hand, and VBG moves by 0.148 mV after the fall against 0.151 mV by hand.
 
 | Case | Wrong circuit | Figures that fail |
 |---|---|---|
 | `no_hold.spice` | the hold does nothing | `tsd_hold`, `tsd_edges` and `hold_us` of every falling run, `tsd_hold_band` and `tsd_end_band` |
-| `watch_vbg.spice` | the hold also waits for 1 V at the VBG pin | `tsd_decided_vbglow`, `tsd_edges_vbglow` and `hold_us_vbglow`; the `hyst` bench on it fails its released sets |
+| `watch_vbg.spice` | the hold also waits for 1 V at the VBG pin | `tsd_decided_vbglow`, `tsd_edges_vbglow` and `hold_us_vbglow` |
 | `no_delay.spice` | the hold has no delay and ends before the ramp does | `tsd_hold` of every run but `200`, `tsd_edges` and `hold_us` of the falling runs, and `tsd_end_band` |
 | `hold_past.spice`, `hold_inside.spice` | delays that end the hold 50.75 and 49.75 µs after the ramp | `hold_us` of the falling runs, and nothing |
 | `bandgap/dead.spice` | a bandgap that never starts | `vbg` of every run, and every figure of the falling runs but `tsd_hold` and `vbg_settle_mv` |
@@ -379,7 +404,7 @@ Every other row of the three decks is met at tt, ss and ff. The band is the size
 
 `make restc` runs `puktrip restc specs/tsd.toml`, which repeats `hyst` and `iq` with every `sky130_fd_pr__res_xhigh_po` instance of the monitor and the bandgap replaced by a plain resistor carrying the kit's declared tc1 and tc2. `Replacement::rewrite_deck` in `src/restc.rs` rewrites a whole deck, cells and bench, as `make peak-restc` does for the peaking source. It measures each unit at the corner at 27 °C, checks each plain resistor in ngspice against its unit and its TC, and refuses a deck that holds no kit resistor or keeps one after the rewrite.
 
-At each corner of the specification, the study runs `hyst` at 3.5, 4.5 and 5.5 V and `iq` at 5.5 V, and holds `trip_err`, `dh`, `dh_spread` and `iq_max` to the limits of their locked rows. It writes `doc/restc.md`, then stops with an error when a row fails. It reads every netlist in `build/cells/`, and until `tsd_monitor` and `tsd_bandgap` are built it stops with a message that names the missing netlist.
+At each corner of the specification, the study runs `hyst` at 3.5, 4.5 and 5.5 V and `iq` at 5.5 V, and holds `trip_err`, `dh`, `dh_spread` and `iq_max` to the limits of their locked rows. It writes `doc/restc.md`, then stops with an error when a row fails. It reads every netlist in `build/cells/` and the sizing in `build/size/`, and until `tsd_monitor` and `tsd_bandgap` are built it stops with a message that names the missing netlist. `--corner NAME` and `--vdd V` narrow the study to one corner or one supply, and `iq` runs only when its supply is among those taken. At tt and 4.5 V alone (`puktrip restc specs/tsd.toml --corner tt --vdd 4.5`) the sized monitor with its bandgap trips at +5.97, +6.38 and +7.04 °C with widths of 15.33, 16.21 and 17.22 °C, so `dh_185` fails its limit by 0.72 °C, against +0.43, +0.11 and −0.08 °C and 14.33, 15.03 and 15.78 °C with the kit's flat resistors.
 
 `cargo test --release --test restc_monitor` runs the study on behavioural cells with 17 kit units. At 205 °C a plain unit reads 81515.3 Ω in ngspice against 126172.0 Ω·0.646065 = 81515.3 Ω by hand. `iq_max` reads 18.1253, 17.7808 and 18.6067 µA at tt, ss and ff, each as the hand figure gives it, and a monitor whose `iq_max` is 23.9993 µA with flat resistors reads 25.3165 µA with the declared TC and fails the row.
 
@@ -441,6 +466,7 @@ You can also run each step alone.
 | `puktrip build specs/tsd.toml` | size, then write every view |
 | `puktrip peak-restc specs/tsd.toml` | run the peak bench's temperature sweep with the kit's declared resistor TC and write `doc/peak_restc.md` (`make peak-restc`) |
 | `puktrip restc specs/tsd.toml` | run the monitor's `hyst` and `iq` benches with the kit's declared resistor TC and write `doc/restc.md` (`make restc`) |
+| `puktrip hyst-run` | run the `hyst` bench's three decks at the corner that sign-off names in its environment, and print the figures; sign-off runs it as the bench's command |
 
 ## Testing and sign-off
 
