@@ -118,4 +118,4 @@ pending:
 test: unit derive-check signoff pending
 
 clean:
-	rm -rf $(BUILD)/size $(BUILD)/measure $(BUILD)/cells $(BUILD)/benches $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff
+	rm -rf $(BUILD)/size $(BUILD)/measure $(BUILD)/cache $(BUILD)/cells $(BUILD)/benches $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff

@@ -2,6 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
+use crate::measure;
 use crate::cells::{entries, SizeRun};
 use crate::report;
 use crate::spec::{self, Spec};
@@ -49,6 +50,8 @@ pub fn size(context: &Context, spec_path: &Path) -> Result<Sized, String> {
     let path = stage.write("size", "tsd.toml", header.as_bytes())?;
     stage.commit()?;
     println!("puktrip: wrote {} and {}", path.display(), context.build.join("measure").display());
+    let (runs, hits) = measure::run_counts();
+    println!("puktrip: {runs} ngspice runs, {hits} more taken from {}", measure::CACHE_FOLDER);
     Ok(sized)
 }
 

@@ -1,6 +1,8 @@
 //! Kit device measurements in ngspice
 
+use std::hash::{Hash, Hasher};
 use std::path::Path;
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::process::Command;
 
 use crate::circuit::{MosKind, PnpKind, ResWidth};
@@ -100,9 +102,106 @@ fn cap_of(res: &str) -> &'static str {
     }
 }
 
-/// Run one ngspice deck in its own folder and return what it printed
+/// Folder of the run cache, under the build folder of the working folder
+///
+/// It lies beside build/measure, which each sizing replaces whole.
+pub const CACHE_FOLDER: &str = "build/cache";
+/// Files of a run folder that the cache neither keeps nor restores
+const RUN_FILES: [&str; 3] = ["deck.sp", ".spiceinit", "run.out"];
+
+/// Runs made and runs taken from the cache since the program started
+static RUNS: AtomicUsize = AtomicUsize::new(0);
+static HITS: AtomicUsize = AtomicUsize::new(0);
+
+/// Runs made by ngspice and runs taken from the cache so far
+pub fn run_counts() -> (usize, usize) {
+    (RUNS.load(Ordering::Relaxed), HITS.load(Ordering::Relaxed))
+}
+
+/// Run a deck with ngspice in a folder of its own, or take its earlier run from the cache
+///
+/// The deck is written to `deck.sp` with a start-up file that sets the
+/// kit's compatibility mode, and ngspice runs in batch mode on one thread.
+/// A deck that ran before with the same text and the same included files
+/// gives the same output and files again without a run.
 pub fn run_deck(folder: &Path, deck: &str) -> Result<String, String> {
-    run_deck_with("ngspice", folder, deck)
+    run_cached("ngspice", folder, deck, Path::new(CACHE_FOLDER)).map(|(text, _)| text)
+}
+
+/// Key of a run: the program, the deck and the contents of every file it includes
+///
+/// A relative include is read from the run folder, where the caller wrote
+/// it before the run. An include that cannot be read is part of the key by
+/// its name alone, so ngspice reports it as it would without the cache.
+fn cache_key(program: &str, folder: &Path, deck: &str) -> String {
+    let mut parts: Vec<Vec<u8>> = vec![program.as_bytes().to_vec(), deck.as_bytes().to_vec()];
+    for line in deck.lines() {
+        let lower = line.trim_start().to_lowercase();
+        if !(lower.starts_with(".include") || lower.starts_with(".lib")) {
+            continue;
+        }
+        let Some(name) = line.split_whitespace().nth(1) else { continue };
+        let path = Path::new(name.trim_matches(|c| c == '"' || c == '\''));
+        let path = if path.is_absolute() { path.to_path_buf() } else { folder.join(path) };
+        parts.push(std::fs::read(&path).unwrap_or_default());
+    }
+
+    // Hash twice with different seeds for a 128-bit key
+    let mut key = String::new();
+    for seed in [0x7075_6b74_7269_7030u64, 0x6e67_7370_6963_6531] {
+        let mut hasher = std::collections::hash_map::DefaultHasher::new();
+        seed.hash(&mut hasher);
+        for part in &parts {
+            part.len().hash(&mut hasher);
+            part.hash(&mut hasher);
+        }
+        key.push_str(&format!("{:016x}", hasher.finish()));
+    }
+    key
+}
+
+/// Run a deck with a given simulator command and cache folder; the flag tells a cache hit
+fn run_cached(program: &str, folder: &Path, deck: &str, cache: &Path) -> Result<(String, bool), String> {
+    std::fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+    let entry = cache.join(cache_key(program, folder, deck));
+
+    // Restore an earlier run's output and files
+    if let Ok(text) = std::fs::read_to_string(entry.join("out.txt")) {
+        let files = entry.join("files");
+        for file in std::fs::read_dir(&files).map_err(|e| format!("cache entry {} is broken: {e}", entry.display()))? {
+            let file = file.map_err(|e| format!("cache entry {} is broken: {e}", entry.display()))?.path();
+            if let Some(name) = file.file_name() {
+                std::fs::copy(&file, folder.join(name)).map_err(|e| format!("cannot restore {}: {e}", file.display()))?;
+            }
+        }
+        std::fs::write(folder.join("deck.sp"), deck).map_err(|e| format!("cannot write deck: {e}"))?;
+        std::fs::write(folder.join("run.out"), &text).ok();
+        HITS.fetch_add(1, Ordering::Relaxed);
+        return Ok((text, true));
+    }
+
+    // Run, then keep the output and every file the run left in its folder
+    let text = run_deck_with(program, folder, deck)?;
+    RUNS.fetch_add(1, Ordering::Relaxed);
+    let staging = cache.join(format!("{}.{}.{:?}", entry.file_name().and_then(|n| n.to_str()).unwrap_or("entry"), std::process::id(), std::thread::current().id()));
+    let kept = (|| -> std::io::Result<()> {
+        std::fs::create_dir_all(staging.join("files"))?;
+        for file in std::fs::read_dir(folder)? {
+            let path = file?.path();
+            let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("");
+            if path.is_file() && !RUN_FILES.contains(&name) {
+                std::fs::copy(&path, staging.join("files").join(name))?;
+            }
+        }
+        std::fs::write(staging.join("out.txt"), &text)?;
+        std::fs::rename(&staging, &entry)
+    })();
+
+    // Leave a cache entry that another run wrote first, or that could not be kept
+    if kept.is_err() {
+        std::fs::remove_dir_all(&staging).ok();
+    }
+    Ok((text, false))
 }
 
 /// Run a deck with a given simulator command
@@ -740,6 +839,45 @@ mod tests {
         assert!(printed_all("r0 = 3\nr0 = nan\n", "r0").is_err());
         assert!(printed_all("r0 = 3\nr0 = x\n", "r0").is_err());
         assert!(printed_all("", "r0").is_err());
+    }
+
+    #[test]
+    fn a_second_run_of_the_same_deck_comes_from_the_cache() {
+        let base = std::env::temp_dir().join(format!("puktrip-cache-{}", std::process::id()));
+        let cache = base.join("cache");
+        std::fs::create_dir_all(base.join("first")).unwrap();
+        std::fs::write(base.join("first/divider.sp"), "R1 a b 1k\nR2 b 0 3k\n").unwrap();
+        let deck = "* cached divider\nV1 a 0 4\n.include divider.sp\n.control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\nwrdata vb.txt v(b)\n.endc\n.end\n";
+        let (text, hit) = run_cached("ngspice", &base.join("first"), deck, &cache).expect("first run");
+        assert!(!hit);
+        assert_eq!(printed(&text, "vb").unwrap(), 3.0);
+
+        // Check that a second folder with the same include is served from the cache, files too
+        std::fs::create_dir_all(base.join("second")).unwrap();
+        std::fs::write(base.join("second/divider.sp"), "R1 a b 1k\nR2 b 0 3k\n").unwrap();
+        let (again, hit) = run_cached("ngspice", &base.join("second"), deck, &cache).expect("second run");
+        assert!(hit);
+        assert_eq!(again, text);
+        assert_eq!(std::fs::read(base.join("second/vb.txt")).unwrap(), std::fs::read(base.join("first/vb.txt")).unwrap());
+
+        // Check that a changed include runs again
+        std::fs::create_dir_all(base.join("third")).unwrap();
+        std::fs::write(base.join("third/divider.sp"), "R1 a b 3k\nR2 b 0 1k\n").unwrap();
+        let (changed, hit) = run_cached("ngspice", &base.join("third"), deck, &cache).expect("third run");
+        assert!(!hit);
+        assert_eq!(printed(&changed, "vb").unwrap(), 1.0);
+        std::fs::remove_dir_all(&base).ok();
+    }
+
+    #[test]
+    fn a_failed_run_is_not_cached() {
+        let base = std::env::temp_dir().join(format!("puktrip-cache-failed-{}", std::process::id()));
+        let cache = base.join("cache");
+        let deck = "* broken\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n";
+        assert!(run_cached("ngspice", &base.join("first"), deck, &cache).is_err());
+        assert!(run_cached("ngspice", &base.join("second"), deck, &cache).is_err());
+        assert!(!cache.exists() || std::fs::read_dir(&cache).unwrap().next().is_none());
+        std::fs::remove_dir_all(&base).ok();
     }
 
     #[test]
