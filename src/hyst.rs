@@ -173,6 +173,12 @@ pub const EN_STEP_SHARE: f64 = 0.5;
 pub const SUPPLY_MAX_A: f64 = 1e-3;
 /// Margin of a probed node beyond ground or the supply, in V
 pub const RAIL_MARGIN_V: f64 = 0.1;
+/// Tries of the anchor, and how far from the band's middle the second and third lie, in C
+///
+/// One of 40 mismatch samples at ss and 3.5 V solved its first anchor to a
+/// false point with VBG at 0.24 V.
+pub const ANCHOR_ATTEMPTS: usize = 3;
+pub const ANCHOR_RETRY_C: f64 = 15.0;
 /// Node file that the anchor writes, and the guesses that a search reads
 pub const ANCHOR_FILE: &str = "anchor.ic";
 /// Node files of CODE 00's first released point with EN low and first tripped
@@ -504,6 +510,7 @@ let mlow = 0
 let mhigh = 0
 let refined = 0
 let kept = 0
+let attempt = 0
 let threshold = {THRESHOLD_START_MV}
 ",
         checks.nodes.join(" ")
@@ -538,16 +545,40 @@ pub fn decks(spec: &Spec, prediction: &Prediction, monitor: &str, bandgap: &str,
 {circuit}{guesses}
 .control
 * Solve CODE 00 at {anchor} C with EN low from the deck's own guesses, and
-* write the point's node voltages for the searches. The anchor fails the run
-* when its point is off the rails or the bandgap is not up.
+* write the point's node voltages for the searches. A fresh solve can land
+* on a false point, so a point that is off the rails or finds the bandgap
+* down is tried again at another temperature. The anchor fails the run when
+* every try fails.
 {start}alter vbit1 dc = 0
 alter vbit0 dc = 0
+
+* Try the anchor, then {retry} C below and above it, and keep the first good point
+let const.attempt = 0
+while const.attempt lt {ANCHOR_ATTEMPTS}
+if const.attempt eq 0
 let const.celsius = {anchor}
-{point}let const.crossing = v({VREF_NET})
+else
+if const.attempt eq 1
+let const.celsius = {below}
+else
+let const.celsius = {above}
+end
+end
+let const.failed = 0
+{point}if const.failed eq 0
+let const.crossing = v({VREF_NET})
 wrnodev {ANCHOR_FILE}
+end
 destroy all
+if const.failed eq 0
+break
+end
+let const.attempt = const.attempt + 1
+end
 setplot const
+let tries = attempt + 1 - (attempt ge {ANCHOR_ATTEMPTS})
 echo \"vref_en_low = $&crossing\"
+echo \"anchor_tries = $&tries\"
 echo \"anchor_failed = $&failed\"
 .endc
 .end
@@ -556,6 +587,9 @@ echo \"anchor_failed = $&failed\"
         guesses = if guesses.is_empty() { String::new() } else { format!("{}\n", guesses.trim_end()) },
         start = start(&checks),
         point = point("anchor, CODE 00 EN low", &checks),
+        retry = ANCHOR_RETRY_C,
+        below = number(prediction.anchor_c - ANCHOR_RETRY_C),
+        above = number(prediction.anchor_c + ANCHOR_RETRY_C),
     );
 
     // Search every code at one EN level from that level's anchor
@@ -789,7 +823,13 @@ pub fn run(folder: &Path, prelude: &str, decks: &HystDecks, codes_c: &[f64]) -> 
     let text = run_deck(&anchor_folder, &with_prelude(&decks.anchor))?;
     let anchor_failed = once(&text, "anchor_failed")?;
     let vref_low = once(&text, "vref_en_low")?;
-    let mut checks = failed_checks(&text);
+    let anchor_tries = once(&text, "anchor_tries")?;
+
+    // Keep the checks of an anchor that failed; those of a try that a later one replaced are only noted
+    let mut checks = if anchor_failed != 0.0 { failed_checks(&text) } else { Vec::new() };
+    if anchor_failed == 0.0 && anchor_tries > 1.0 {
+        println!("hyst run: the anchor took {anchor_tries} tries, the first {} off the rails or with the bandgap down", anchor_tries - 1.0);
+    }
     outputs.push(("anchor", text));
     if anchor_failed != 0.0 {
         let crossings = Crossings { trip_c: none(), release_c: none(), checks, failed: true };
@@ -989,6 +1029,8 @@ mod tests {
         let decks = decks();
         assert_eq!(decks.anchor.matches("\nop\n").count(), 1);
         assert!(decks.anchor.contains("let const.celsius = 1.67467e2\n"));
+        assert!(decks.anchor.contains("let const.celsius = 1.52467e2\n") && decks.anchor.contains("let const.celsius = 1.82467e2\n"));
+        assert!(decks.anchor.contains(&format!("while const.attempt lt {ANCHOR_ATTEMPTS}\n")));
         assert!(decks.anchor.contains("\nwrnodev anchor.ic\n"));
         assert!(decks.anchor.contains("echo \"anchor_failed = $&failed\""));
         let first = decks.release.find("let const.celsius = 1.67467e2\n").expect("anchor point with EN high");
