@@ -232,21 +232,6 @@ pub struct Prediction {
 }
 
 impl Prediction {
-    /// The prediction of a sizing: each code's trip and width, and CODE 00's tap rise
-    pub fn of(sized: &crate::cells::Sized) -> Result<Prediction, String> {
-        let anchor_c = crate::cells::band_middle(sized)?;
-        if sized.trip_c.len() != sized.dh_c.len() || sized.trip_c.is_empty() {
-            return Err("the sizing predicts no trip and width for every code; run puktrip size again".into());
-        }
-        let release_c = sized.trip_c.iter().zip(&sized.dh_c).map(|(trip, width)| trip - width).collect();
-        let tap = sized.r4_ohm + sized.ladder.taps.first().copied().unwrap_or(0) as f64 * sized.unit_ohm;
-        let step_v = sized.ihyst_a * sized.r4_ohm * (sized.total_ohm - tap) / sized.total_ohm;
-        if !(step_v.is_finite() && step_v > 0.0) {
-            return Err(format!("the sizing predicts a tap rise of {step_v} V for CODE 00"));
-        }
-        Ok(Prediction { trip_c: sized.trip_c.clone(), release_c, anchor_c, step_v })
-    }
-
     /// Predicted crossing of a code at an EN level, in C
     fn crossing_c(&self, level: Level, index: usize) -> f64 {
         match level {
@@ -1115,22 +1100,6 @@ mod tests {
         let text = decks().trip;
         assert!(text.contains("let forced = i(venforce)*(i(venforce) gt 0)\n"));
         assert!(text.contains(&format!("let railok = abs(railidd) le {SUPPLY_MAX_A:e}\n")));
-    }
-
-    #[test]
-    fn prediction_follows_the_sizing() {
-        let text = std::fs::read_to_string("tests/cases/bandgap/sized.toml").expect("sizing case");
-        let mut sized: crate::cells::Sized = toml::from_str(&text).expect("sizing");
-        sized.trip_c = vec![165.0, 175.0, 185.0];
-        sized.dh_c = vec![14.0, 15.0, 16.0];
-        let prediction = Prediction::of(&sized).expect("prediction");
-        assert_eq!(prediction.release_c, vec![151.0, 160.0, 169.0]);
-        assert_eq!(prediction.anchor_c, 167.5);
-        let tap = sized.r4_ohm + sized.ladder.taps[0] as f64 * sized.unit_ohm;
-        let hand = sized.ihyst_a * sized.r4_ohm * (1.0 - tap / sized.total_ohm);
-        assert!((prediction.step_v - hand).abs() < 1e-12 && prediction.step_v > 0.01 && prediction.step_v < 0.05, "{}", prediction.step_v);
-        sized.dh_c = vec![14.0, 15.0];
-        assert!(Prediction::of(&sized).unwrap_err().contains("every code"));
     }
 
     #[test]

@@ -167,7 +167,7 @@ pub fn against_sizer(prediction: &Prediction, figures: &HystFigures) -> Result<V
 pub fn confirm(context: &Context, spec_path: &Path, report: &Path, corner_name: &str, vdd: f64) -> Result<(), String> {
     let spec: Spec = spec::load(spec_path, &context.limits)?;
     let sized = crate::flow::load_sized(context)?;
-    let prediction = Prediction::of(&sized)?;
+    let prediction = crate::cells::hyst_prediction(&sized)?;
     let corner = spec.corners.iter().find(|c| c.name == corner_name).ok_or_else(|| format!("the specification has no corner {corner_name}"))?;
     let netlists = restc_study::cell_netlists(&context.build)?;
     let cells: String = netlists.iter().map(|(_, text)| text.as_str()).collect::<Vec<_>>().join("\n");

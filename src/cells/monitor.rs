@@ -84,6 +84,21 @@ pub fn band_middle(sized: &Sized) -> Result<f64, String> {
     Ok(trip - 0.5 * width)
 }
 
+/// What the sizer predicts for the hyst bench: each code's trip and width, and CODE 00's tap rise
+pub fn hyst_prediction(sized: &Sized) -> Result<hyst::Prediction, String> {
+    let anchor_c = band_middle(sized)?;
+    if sized.trip_c.len() != sized.dh_c.len() || sized.trip_c.is_empty() {
+        return Err("the sizing predicts no trip and width for every code; run puktrip size again".into());
+    }
+    let release_c = sized.trip_c.iter().zip(&sized.dh_c).map(|(trip, width)| trip - width).collect();
+    let tap = sized.r4_ohm + sized.ladder.taps.first().copied().unwrap_or(0) as f64 * sized.unit_ohm;
+    let step_v = sized.ihyst_a * sized.r4_ohm * (sized.total_ohm - tap) / sized.total_ohm;
+    if !(step_v.is_finite() && step_v > 0.0) {
+        return Err(format!("the sizing predicts a tap rise of {step_v} V for CODE 00"));
+    }
+    Ok(hyst::Prediction { trip_c: sized.trip_c.clone(), release_c, anchor_c, step_v })
+}
+
 /// The monitor in the cell list, with nothing of its own to size
 pub struct Monitor;
 
@@ -108,7 +123,7 @@ impl Entry for Monitor {
 
         // Write the hyst bench's three decks, the anchor guessed like the other benches
         let anchor_guesses = format!("{guesses}\n{}", wiring::bandgap_guesses());
-        let decks = hyst::decks(spec, &hyst::Prediction::of(sized)?, wiring::MONITOR, &bandgap, &anchor_guesses, &guesses, &probes);
+        let decks = hyst::decks(spec, &hyst_prediction(sized)?, wiring::MONITOR, &bandgap, &anchor_guesses, &guesses, &probes);
         for (name, text) in [("hyst_anchor.sp", decks.anchor), ("hyst_trip.sp", decks.trip), ("hyst_release.sp", decks.release)] {
             files.push(OutputFile::new("benches", name, text.into_bytes()));
         }
@@ -178,6 +193,19 @@ mod tests {
         sized.trip_c = trip_c;
         sized.dh_c = dh_c;
         sized
+    }
+
+    #[test]
+    fn hyst_prediction_follows_the_sizing() {
+        let mut sized = sizing(vec![165.0, 175.0, 185.0], vec![14.0, 15.0, 16.0]);
+        let prediction = hyst_prediction(&sized).expect("prediction");
+        assert_eq!(prediction.release_c, vec![151.0, 160.0, 169.0]);
+        assert_eq!(prediction.anchor_c, 167.5);
+        let tap = sized.r4_ohm + sized.ladder.taps[0] as f64 * sized.unit_ohm;
+        let hand = sized.ihyst_a * sized.r4_ohm * (1.0 - tap / sized.total_ohm);
+        assert!((prediction.step_v - hand).abs() < 1e-12 && prediction.step_v > 0.01 && prediction.step_v < 0.05, "{}", prediction.step_v);
+        sized.dh_c = vec![14.0, 15.0];
+        assert!(hyst_prediction(&sized).unwrap_err().contains("every code"));
     }
 
     #[test]
