@@ -48,44 +48,6 @@ pub fn monitor_guesses() -> String {
     format!("* Node guesses of the peaking source\n.nodeset {}", crate::bench::peak_nodesets(&format!("xdut.{PEAK_INSTANCE}")))
 }
 
-/// Node guesses of the bandgap beside the monitor, from the bandgap's own guesses
-///
-/// A net near the supply keeps its distance from VDD, so that every corner
-/// starts close.
-pub fn bandgap_guesses() -> String {
-    let guesses: Vec<String> = crate::cells::BANDGAP_GUESSES
-        .iter()
-        .map(|(net, volts, from_vdd)| {
-            let name = net.to_lowercase();
-            if *from_vdd {
-                format!("v(xbandgap.{name})={{vdd-{volts}}}")
-            } else {
-                format!("v(xbandgap.{name})={volts}")
-            }
-        })
-        .collect();
-    format!("* Node guesses of the bandgap\n.nodeset {}", guesses.join(" "))
-}
-
-/// Node guesses of the bandgap that `netlists` define
-///
-/// A bandgap whose subcircuit holds every guessed net gets the guesses, and
-/// a behavioural one none, for the same reason as guesses_for.
-pub fn bandgap_guesses_for(netlists: &str) -> String {
-    let start = format!(".subckt {BANDGAP} ");
-    let body: Vec<&str> = netlists
-        .lines()
-        .skip_while(|line| !line.to_lowercase().starts_with(&start))
-        .take_while(|line| !line.to_lowercase().starts_with(".ends"))
-        .collect();
-    let holds = |net: &str| body.iter().any(|line| line.split_whitespace().any(|word| word.eq_ignore_ascii_case(net)));
-    if !body.is_empty() && crate::cells::BANDGAP_GUESSES.iter().all(|(net, _, _)| holds(net)) {
-        bandgap_guesses()
-    } else {
-        String::new()
-    }
-}
-
 /// Node guesses for the monitor that `netlists` define
 ///
 /// A monitor that places tsd_peak as PEAK_INSTANCE gets the guesses, and a
@@ -186,16 +148,6 @@ mod tests {
         assert_eq!(guesses_for("Xloop VDD VSS VBG IB CODE0 CODE1 TSD hyst_loop\n"), "");
         assert_eq!(guesses_for("* Xpeak is not placed here tsd_peak\n"), "");
         assert_eq!(guesses_for(""), "");
-    }
-
-    #[test]
-    fn only_the_real_bandgap_gets_guesses() {
-        let real = std::fs::read_to_string("cells/tsd_bandgap.spice").expect("bandgap netlist");
-        assert_eq!(bandgap_guesses_for(&real), bandgap_guesses());
-        assert!(bandgap_guesses().contains("v(xbandgap.k)={vdd-1.304}"));
-        let model = ".subckt tsd_bandgap VDD VSS VBG IB\nXcore VDD VSS VBG IB bandgap_model\n.ends tsd_bandgap\n";
-        assert_eq!(bandgap_guesses_for(model), "");
-        assert_eq!(bandgap_guesses_for(""), "");
     }
 
     #[test]

@@ -4,7 +4,7 @@ use crate::netlist::generated;
 use crate::{hyst, iq, startup, wiring};
 use crate::spec::Spec;
 
-use super::{Entry, OutputFile, SizeRun, Sized, COMP_PORTS, LADDER_PORTS, PEAK_PORTS, SENSOR_PORTS, TAPSEL_PORTS};
+use super::{Entry, OutputFile, SizeRun, Sized, BANDGAP_GUESSES, COMP_PORTS, LADDER_PORTS, PEAK_PORTS, SENSOR_PORTS, TAPSEL_PORTS};
 
 /// Ports of tsd_monitor
 pub const MONITOR_PORTS: [&str; 7] = ["VDD", "VSS", "VBG", "IB", "CODE0", "CODE1", "TSD"];
@@ -84,6 +84,44 @@ pub fn band_middle(sized: &Sized) -> Result<f64, String> {
     Ok(trip - 0.5 * width)
 }
 
+/// Node guesses of the bandgap beside the monitor, from the bandgap's own guesses
+///
+/// A net near the supply keeps its distance from VDD, so that every corner
+/// starts close.
+pub fn bandgap_guesses() -> String {
+    let guesses: Vec<String> = BANDGAP_GUESSES
+        .iter()
+        .map(|(net, volts, from_vdd)| {
+            let name = net.to_lowercase();
+            if *from_vdd {
+                format!("v(xbandgap.{name})={{vdd-{volts}}}")
+            } else {
+                format!("v(xbandgap.{name})={volts}")
+            }
+        })
+        .collect();
+    format!("* Node guesses of the bandgap\n.nodeset {}", guesses.join(" "))
+}
+
+/// Node guesses of the bandgap that `netlists` define
+///
+/// A bandgap whose subcircuit holds every guessed net gets the guesses, and
+/// a behavioural one none, for the same reason as guesses_for.
+pub fn bandgap_guesses_for(netlists: &str) -> String {
+    let start = format!(".subckt {} ", wiring::BANDGAP);
+    let body: Vec<&str> = netlists
+        .lines()
+        .skip_while(|line| !line.to_lowercase().starts_with(&start))
+        .take_while(|line| !line.to_lowercase().starts_with(".ends"))
+        .collect();
+    let holds = |net: &str| body.iter().any(|line| line.split_whitespace().any(|word| word.eq_ignore_ascii_case(net)));
+    if !body.is_empty() && BANDGAP_GUESSES.iter().all(|(net, _, _)| holds(net)) {
+        bandgap_guesses()
+    } else {
+        String::new()
+    }
+}
+
 /// What the sizer predicts for the hyst bench: each code's trip and width, and CODE 00's tap rise
 pub fn hyst_prediction(sized: &Sized) -> Result<hyst::Prediction, String> {
     let anchor_c = band_middle(sized)?;
@@ -122,7 +160,7 @@ impl Entry for Monitor {
         ];
 
         // Write the hyst bench's three decks, the anchor guessed like the other benches
-        let anchor_guesses = format!("{guesses}\n{}", wiring::bandgap_guesses());
+        let anchor_guesses = format!("{guesses}\n{}", bandgap_guesses());
         let decks = hyst::decks(spec, &hyst_prediction(sized)?, wiring::MONITOR, &bandgap, &anchor_guesses, &guesses, &probes);
         for (name, text) in [("hyst_anchor.sp", decks.anchor), ("hyst_trip.sp", decks.trip), ("hyst_release.sp", decks.release)] {
             files.push(OutputFile::new("benches", name, text.into_bytes()));
@@ -193,6 +231,16 @@ mod tests {
         sized.trip_c = trip_c;
         sized.dh_c = dh_c;
         sized
+    }
+
+    #[test]
+    fn only_the_real_bandgap_gets_guesses() {
+        let real = std::fs::read_to_string("cells/tsd_bandgap.spice").expect("bandgap netlist");
+        assert_eq!(bandgap_guesses_for(&real), bandgap_guesses());
+        assert!(bandgap_guesses().contains("v(xbandgap.k)={vdd-1.304}"));
+        let model = ".subckt tsd_bandgap VDD VSS VBG IB\nXcore VDD VSS VBG IB bandgap_model\n.ends tsd_bandgap\n";
+        assert_eq!(bandgap_guesses_for(model), "");
+        assert_eq!(bandgap_guesses_for(""), "");
     }
 
     #[test]
