@@ -287,6 +287,8 @@ A dc sweep of the forcing source between the two EN levels, which the plan names
 
 The narrowest margin is the width of CODE 10 at ff and 5.5 V, 0.344 °C inside its 16.5 °C limit.
 
+The 40 fixed-seed mismatch samples at ss and 3.5 V all pass, so `mc_yield` is 1, with trip errors from −4.45 to +3.51 °C, widths from 12.40 to 17.52 °C and σ(ΔH) of 0.820 °C at 175 °C against the stretch row's 1.71 °C (`signoff sim signoff/tsd.toml hyst --schematic --corner ss --at vdd=3.5 --samples 40`). One sample solved its first anchor to a false point with VBG at 0.24 V, so the anchor is tried again 15 °C below and above the band's middle before a run fails.
+
 ### The behavioural loop
 
 `tests/cases/hyst/loop.spice` has the monitor's ports, and `hyst_loop_en` brings out EN, V_NTC and V_REF as inner nets of a monitor built on it. Its V_NTC falls 1.76 mV/K, its reference is a share of VBG, and its comparator drives TSD and, through a driver that draws from VDD, EN, which adds a step of the width times 1.76 mV/K to the reference. `cargo test --release --test hyst_loop` reads back the trip errors of +2, −1 and +3 °C and the widths of 14.5, 15 and 15.8 °C that `monitor.spice` sets within 0.1 °C, at 3.5, 4.5 and 5.5 V. The same test runs the wrong circuits below, and each must fail as stated.
@@ -299,7 +301,7 @@ The narrowest margin is the width of CODE 10 at ff and 5.5 V, 0.344 °C inside i
 | `bias_no_ib.spice`, `bias_stuck.spice` | no IB, or a bandgap stuck at zero current | bandgap check, every figure 1e9 |
 | `trip_past_window.spice`, `release_past_window.spice` | trip 0.1 °C above or release 0.1 °C below the window | that code's figures 1e9 |
 
-The fault `r4_halved` of `signoff/tsd.toml` draws R4 as one unit where the sizer chose two. It must fail the own row `dh_175_tt`, a copy of `dh_175` at tt and 4.5 V alone, so that the fault simulates one corner and supply.
+The fault `r4_halved` of `signoff/tsd.toml` draws R4 as one unit where the sizer chose two. It must fail the own row `dh_175_tt`, a copy of `dh_175` at tt and 4.5 V alone, so that the fault simulates one corner and supply, and `signoff run signoff/tsd.toml` caught it there at 7.82 °C.
 
 ## The quiescent current bench
 
