@@ -148,8 +148,8 @@ pub const VNTC_NET: &str = "xdut.vntc";
 pub const BRACKET_C: f64 = 2.5;
 /// Width of the bracket at which a search stops, in C
 ///
-/// Seven halvings take the first bracket there, and a search that had to
-/// fall back to an end of the window needs up to eleven.
+/// Seven halvings take the first bracket there, and nine a bracket that
+/// had to move to an end of the window, up to about 20 C wide.
 pub const RESOLUTION_C: f64 = 0.04;
 /// Most operating points of one search
 pub const POINTS_MAX: usize = 16;
@@ -225,7 +225,7 @@ pub struct Prediction {
     /// Trip and release of each code, in C
     pub trip_c: Vec<f64>,
     pub release_c: Vec<f64>,
-    /// Temperature of the first solve of each EN level, in C
+    /// Temperature of the anchor's solve, in C
     pub anchor_c: f64,
     /// Rise of CODE 00's tap when I_HYST flows, in V
     pub step_v: f64,
@@ -280,7 +280,7 @@ let railok = railok and (v($railnode) ge {low}) and (v($railnode) le supply+{RAI
 end
 
 * Check that VREF lies inside the ladder, between ground and the VBG pin
-let railok = railok and (v({VREF_NET}) ge {low}) and (v({VREF_NET}) le v(vbg)+{RAIL_MARGIN_V})
+let railok = railok and (v({VREF_NET}) ge {low}) and (v({VREF_NET}) le v({pin})+{RAIL_MARGIN_V})
 if railok eq 0
 echo \"rail check: {at} is off the rails, supply $&railidd A\"
 let const.failed = const.failed + 1
@@ -304,6 +304,7 @@ echo \"hyst point: {at}, TSD $&tsdnow V, VNTC - VREF $&const.margin mV\"
         supply = wiring::SUPPLY_NET,
         low = -RAIL_MARGIN_V,
         vbg = wiring::BANDGAP_VBG_NET,
+        pin = wiring::MONITOR_WIRING[2],
         ib = wiring::IB_SENSE,
         vbg_up = number(checks.vbg_v),
         ib_up = number(checks.ib_a),

@@ -128,7 +128,7 @@ pub fn run_deck(folder: &Path, deck: &str) -> Result<String, String> {
     run_cached("ngspice", folder, deck, Path::new(CACHE_FOLDER)).map(|(text, _)| text)
 }
 
-/// Key of a run: the program, the deck and the contents of every file it includes
+/// Key of a run: the program, the deck and the contents of every file that its own lines include
 ///
 /// A relative include is read from the run folder, where the caller wrote
 /// it before the run. An include that cannot be read is part of the key by

@@ -58,8 +58,11 @@ fn deck(bench: &str, run: &Sized, corner: &ModelCorner, vdd: f64, temp_c: f64, e
 }
 
 /// Reference unit of the bench's PTAT source at the bias temperature, as the sizer saves it
-fn reference_ohm(spec: &Spec) -> f64 {
-    let folder = std::env::temp_dir().join(format!("puktrip-comp-reference-{}", std::process::id()));
+///
+/// Each test measures in a folder of its own, tagged, because tests run side by side
+/// and each removes its folder when done.
+fn reference_ohm(spec: &Spec, tag: &str) -> f64 {
+    let folder = std::env::temp_dir().join(format!("puktrip-comp-reference-{tag}-{}", std::process::id()));
     let values = measure::resistor(&folder, &ModelCorner::typical(), puktrip::cells::RES_WIDTH, puktrip::bench::REFERENCE_L_NM, &[spec.ib_at_c])
         .expect("reference resistor");
     std::fs::remove_dir_all(&folder).ok();
@@ -99,7 +102,7 @@ fn tail_and_second_stage_currents_match_the_schematic() {
 
 /// Offsets of the compmc bench over seeded mismatch samples at tt, the design temperature and 4.5 V
 fn offset_samples(run: &Sized) -> Vec<f64> {
-    let bench = comp_bench::offset_samples(&run.spec, &comp_cell(&run.design.sizing), reference_ohm(&run.spec));
+    let bench = comp_bench::offset_samples(&run.spec, &comp_cell(&run.design.sizing), reference_ohm(&run.spec, "offset"));
     let corner = ModelCorner::new("tt_mm", "typical");
     let seeds: Vec<u32> = (1..=SAMPLES).collect();
     let mut offsets = Vec::new();
@@ -154,7 +157,7 @@ fn offset_sigma_matches_the_samples_and_a_hand_calculation() {
 fn hold_of_the_bench_matches_the_sizer() {
     let run = sized();
     let tt = run.design.holds.iter().find(|h| h.corner == "tt").expect("hold at tt");
-    let bench = comp_bench::comp(&run.spec, &comp_cell(&run.design.sizing), reference_ohm(&run.spec));
+    let bench = comp_bench::comp(&run.spec, &comp_cell(&run.design.sizing), reference_ohm(&run.spec, "hold"));
     let text = measure::run_deck(&run.folder.join("bench"), &deck(&bench, run, &ModelCorner::typical(), tt.vdd, tt.temp_c, ""))
         .expect("comp bench");
     let hold = printed(&text, "hold_us").expect("hold_us printed") * 1e-6;
