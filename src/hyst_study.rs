@@ -176,9 +176,7 @@ pub fn confirm(context: &Context, spec_path: &Path, report: &Path, corner_name: 
     let folder = context.build.join("hyst_confirm");
 
     // Run the open-loop bench
-    let guesses = wiring::guesses_for(&cells);
-    let anchor_guesses = format!("{guesses}\n{}", crate::cells::bandgap_guesses_for(&cells));
-    let decks = hyst::decks(&spec, &prediction, wiring::MONITOR, &wiring::bandgap_instance(), &anchor_guesses, &guesses, &wiring::port_probes());
+    let decks = crate::cells::hyst_decks_for(&spec, &sized, &cells)?;
     println!("hyst confirm: running the open-loop bench at {corner_name}, {vdd} V");
     let open = hyst::run(&folder.join("open"), &prelude, &decks, &spec.codes_c)?;
     if open.figures.failed() {

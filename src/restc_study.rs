@@ -189,8 +189,7 @@ pub fn restc(context: &Context, spec_path: &Path, report: &Path, selection: &Sel
     }
     let probes = wiring::port_probes();
     let guesses = wiring::guesses_for(&cells);
-    let anchor_guesses = format!("{guesses}\n{}", crate::cells::bandgap_guesses_for(&cells));
-    let hyst_decks = hyst::decks(&spec, &crate::cells::hyst_prediction(&sized)?, wiring::MONITOR, &wiring::bandgap_instance(), &anchor_guesses, &guesses, &probes);
+    let hyst_decks = crate::cells::hyst_decks_for(&spec, &sized, &cells)?;
     let iq_bench = iq::iq(&spec, wiring::MONITOR, &guesses, &wiring::bandgap_instance(), &probes);
 
     // Read the declared TC and check the plain resistors at each corner

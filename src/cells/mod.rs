@@ -17,7 +17,7 @@ mod tapsel;
 pub use bandgap::{bandgap_cell, Bandgap, BandgapDevice, BandgapSaved, BandgapSizing, BANDGAP_GUESSES, BANDGAP_PORTS};
 pub use comp::{comp_cell, Comp, CompDevice, CompSizing, COMP_PORTS};
 pub use ladder::{ladder_cell, Ladder, LadderSizing, LADDER_PORTS};
-pub use monitor::{band_middle, bandgap_guesses, bandgap_guesses_for, hyst_prediction, monitor_spice, Monitor, MONITOR_PORTS};
+pub use monitor::{band_middle, bandgap_guesses, bandgap_guesses_for, hyst_decks_for, hyst_prediction, monitor_spice, Monitor, MONITOR_PORTS};
 pub use peak::{peak_cell, Peak, PeakDevice, PeakSizing, PEAK_PORTS};
 pub use sensor::{sensor_cell, Sensor, SensorSizing, SENSOR_PORTS, SINK_L_NM, SINK_UNITS, SINK_W_NM};
 pub use tapsel::{selected_taps, tapsel_cell, Tapsel, TapselDevice, TapselSizing, TAPSEL_PORTS};

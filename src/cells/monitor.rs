@@ -137,6 +137,15 @@ pub fn hyst_prediction(sized: &Sized) -> Result<hyst::Prediction, String> {
     Ok(hyst::Prediction { trip_c: sized.trip_c.clone(), release_c, anchor_c, step_v })
 }
 
+/// The hyst bench's decks for the netlists that `netlists` define, as the studies run them
+///
+/// The real monitor and bandgap get their guesses and a behavioural one none.
+pub fn hyst_decks_for(spec: &Spec, sized: &Sized, netlists: &str) -> Result<hyst::HystDecks, String> {
+    let guesses = wiring::guesses_for(netlists);
+    let anchor_guesses = format!("{guesses}\n{}", bandgap_guesses_for(netlists));
+    Ok(hyst::decks(spec, &hyst_prediction(sized)?, wiring::MONITOR, &wiring::bandgap_instance(), &anchor_guesses, &guesses, &wiring::port_probes()))
+}
+
 /// The monitor in the cell list, with nothing of its own to size
 pub struct Monitor;
 
