@@ -27,8 +27,8 @@ The input mirror takes I_IN = 2/3 of IB, and M3 is five times as wide as M2 so t
 | Figure | Point | Meaning |
 |---|---|---|
 | `ihyst_ua` | 175 °C, the corner's supply | I_HYST with EN high |
-| `ihyst_vdd_pct` | 3.5 to 5.5 V | spread of I_HYST over supply |
-| `ihyst_temp_pct` | 100 to 180 °C | spread of I_HYST over temperature |
+| `ihyst_vdd_pct` | 3.5 to 5.5 V | the largest minus the least I_HYST, in steps of 0.1 V at the run's temperature, in percent of I_HYST at 4.5 V |
+| `ihyst_temp_pct` | 100 to 180 °C | the largest minus the least I_HYST, in steps of 5 °C at the corner's supply, in percent of I_HYST at 140 °C |
 | `ihyst_off_na` | 5.5 V, 205 °C | I_HYST with EN low, in nA |
 | `dihyst_dib` | 120, 175 and 205 °C | relative change of I_HYST over the relative change of IB, for IB stepped by ±5 % |
 | `idd_on_ua`, `idd_off_ua` | 5.5 V, 205 °C | supply current with EN high and low, IB input included |
@@ -173,7 +173,9 @@ The sizer reads the spread of V_GS over 160 instances of each device option in t
 
 Here σ_in is the spread of one input unit, N the units on each side, σ_load the spread of one load stack and P the stacks side by side. The load runs in strong inversion as series stacks of 2/4 µm units, so its share stays small. Input units are 20/1.5 µm, because 5 V PMOS of 2 µm or longer misbehave in the models above about 167 °C. With the kit on this machine, `puktrip size specs/tsd.toml` chooses 26 input units a side and loads of 8 units in series, 2 side by side, 1816 µm² of gate, for a predicted σ of 0.698 mV. The sizer then solves the cell in ngspice at each corner at common modes of 0.35 and 0.9 V, cold at 3.5 V with V_NTC at 0.9 V, and at the budget's worst point. It refuses a candidate whose tail leaves IB by more than 5 %, whose input pair has less than 0.2 V of V_SD, whose IB pin falls below 0.7 V, or whose supply current exceeds 4 µA, a budget that scales with the specification's IB because every current of the cell mirrors it. Every device size is swept from −40 to 205 °C at tt, ss and ff at its own bias.
 
-The power-on hold holds TSD and EN high until IB flows and a delay has run out. A mirror of IB/8 charges six 10/5 µm gates, and two inverters sense the node. Without IB the node stays low, so the hold also covers the supply ramp, since IB flows only once VDD lifts the master. The hold watches neither the VBG pin nor any other input. The sizer predicts the delay as C·V_sense/I_charger at each corner (19.1 µs at tt). For a large IB it adds capacitor units until the shortest delay is 1.3 times 5 µs, and it refuses a delay outside 5 to 100 µs with `bias.ib` named. The comparator adds no hysteresis of its own. A loss of IB while VDD stays up is not seen by the hold.
+The power-on hold holds TSD and EN high until IB flows and a delay has run out. A mirror of IB/8 charges six 10/5 µm gates, and two inverters sense the node. Without IB the node stays low, so the hold also covers the supply ramp, since IB flows only once VDD lifts the master. The hold watches neither the VBG pin nor any other input. The sizer predicts the delay as C·V_sense/I_charger at each corner (19.1 µs at tt). For a large IB it adds capacitor units until the shortest delay is 1.3 times 5 µs, and it refuses a delay outside 5 to 100 µs with `bias.ib` named. The comparator adds no hysteresis of its own. A loss of IB while VDD stays up is not seen by the hold. A dip of VDD below 3.5 V need not restart the hold, and TSD can then read released for a while after the supply returns, with the die above every trip.
+
+VDD may move within its range by 2 V in 50 µs or slower. While VDD ramps, VBG lags it, so the trip and the release move, the more the faster the ramp. A ramp of 2 V in 20 µs or faster can flip TSD either way, and can release a tripped monitor while the die is hot.
 
 ### The comp benches
 
@@ -285,9 +287,9 @@ A dc sweep of the forcing source between the two EN levels, which the plan names
 | ff | 4.5 V | +0.553, +0.252, +0.112 | 14.384, 15.095, 15.924 | 1.540 |
 | ff | 5.5 V | +0.468, +0.176, +0.012 | 14.636, 15.353, 16.156 | 1.520 |
 
-The narrowest margin is the width of CODE 10 at ff and 5.5 V, 0.344 °C inside its 16.5 °C limit.
+The narrowest margin is the width of CODE 10 at ff and 5.5 V, 0.344 °C inside its 16.5 °C limit. These figures use the PDK's library as sign-off loads it, which holds `res_xhigh_po` flat over temperature. With the kit's declared resistor TC, the width of CODE 10 and the width difference fail at several corners and supplies, as described under the resistor TC study of the monitor.
 
-The 40 fixed-seed mismatch samples at ss and 3.5 V all pass, so `mc_yield` is 1, with trip errors from −4.45 to +3.51 °C, widths from 12.40 to 17.52 °C and σ(ΔH) of 0.820 °C at 175 °C against the stretch row's 1.71 °C (`signoff sim signoff/tsd.toml hyst --schematic --corner ss --at vdd=3.5 --samples 40`). One sample solved its first anchor to a false point with VBG at 0.24 V, so the anchor is tried again 15 °C below and above the band's middle before a run fails.
+The 40 fixed-seed mismatch samples at ss and 3.5 V all pass, so `mc_yield` is 1, with trip errors from −4.45 to +3.51 °C, widths from 12.40 to 17.52 °C and σ(ΔH) of 0.820 °C at 175 °C against the stretch row's 1.71 °C (`signoff sim signoff/tsd.toml hyst --schematic --corner ss --at vdd=3.5 --samples 40`). One sample solved its first anchor to a false point with VBG at 0.24 V, so the anchor is tried again 15 °C below and above the band's middle before a run fails. These samples use the same library, and with the declared TC the yield fails, as described under the resistor TC study of the monitor.
 
 ### The behavioural loop
 
@@ -406,7 +408,7 @@ Every other row of the three decks is met at tt, ss and ff. The band is the size
 
 `make restc` runs `puktrip restc specs/tsd.toml`, which repeats `hyst` and `iq` with every `sky130_fd_pr__res_xhigh_po` instance of the monitor and the bandgap replaced by a plain resistor carrying the kit's declared tc1 and tc2. `Replacement::rewrite_deck` in `src/restc.rs` rewrites a whole deck, cells and bench, as `make peak-restc` does for the peaking source. It measures each unit at the corner at 27 °C, checks each plain resistor in ngspice against its unit and its TC, and refuses a deck that holds no kit resistor or keeps one after the rewrite.
 
-At each corner of the specification, the study runs `hyst` at 3.5, 4.5 and 5.5 V and `iq` at 5.5 V, and holds `trip_err`, `dh`, `dh_spread` and `iq_max` to the limits of their locked rows. It writes `doc/restc.md`, then stops with an error when a row fails. It reads every netlist in `build/cells/` and the sizing in `build/size/`, and until `tsd_monitor` and `tsd_bandgap` are built it stops with a message that names the missing netlist. `--corner NAME` and `--vdd V` narrow the study to one corner or one supply, and `iq` runs only when its supply is among those taken. At tt and 4.5 V alone (`puktrip restc specs/tsd.toml --corner tt --vdd 4.5`) the sized monitor with its bandgap trips at +5.97, +6.38 and +7.04 °C with widths of 15.33, 16.21 and 17.22 °C, so `dh_185` fails its limit by 0.72 °C, against +0.43, +0.11 and −0.08 °C and 14.33, 15.03 and 15.78 °C with the kit's flat resistors.
+At each corner of the specification, the study runs `hyst` at 3.5, 4.5 and 5.5 V and `iq` at 5.5 V, and holds `trip_err`, `dh`, `dh_spread` and `iq_max` to the limits of their locked rows. It writes `doc/restc.md`, then stops with an error when a row fails. It reads every netlist in `build/cells/` and the sizing in `build/size/`, and until `tsd_monitor` and `tsd_bandgap` are built it stops with a message that names the missing netlist. `--corner NAME` and `--vdd V` narrow the study to one corner or one supply, and `iq` runs only when its supply is among those taken. At tt and 4.5 V alone (`puktrip restc specs/tsd.toml --corner tt --vdd 4.5`) the sized monitor with its bandgap trips at +5.97, +6.38 and +7.04 °C with widths of 15.33, 16.21 and 17.22 °C, so `dh_185` fails its limit by 0.72 °C, against +0.43, +0.11 and −0.08 °C and 14.33, 15.03 and 15.78 °C with the kit's flat resistors. At other corners and supplies CODE 10's width fails as well, and there the width difference of CODE 10 and CODE 00 fails its 2 °C limit. The 40-sample Monte Carlo at ss and 3.5 V fails its yield with the declared TC, because CODE 10 trips late in some samples.
 
 `cargo test --release --test restc_monitor` runs the study on behavioural cells with 17 kit units. At 205 °C a plain unit reads 81515.3 Ω in ngspice against 126172.0 Ω·0.646065 = 81515.3 Ω by hand. `iq_max` reads 18.1253, 17.7808 and 18.6067 µA at tt, ss and ff, each as the hand figure gives it, and a monitor whose `iq_max` is 23.9993 µA with flat resistors reads 25.3165 µA with the declared TC and fails the row.
 
