@@ -145,6 +145,8 @@ pub const IMPLANT_WIDTH: i64 = 380;
 pub const IMPLANT_SPACING: i64 = 380;
 /// Implant enclosure of diffusion and tap (nsd.5a, psd.5a)
 pub const IMPLANT_ENCLOSURE: i64 = 125;
+/// HVI enclosure of diffusion and tap (diff/tap.22)
+pub const HVI_ENCLOSURE: i64 = 180;
 /// HVNTM around 5 V n+ diffusion, as the kit's devices draw it
 pub const HVNTM_ENCLOSURE: i64 = 185;
 /// HVNTM spacing (hvntm.2)

@@ -103,6 +103,11 @@ pub fn tapsel_views(s: &TapselSizing) -> Result<Vec<OutputFile>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::PeakSizing;
+    use crate::kit::layers::Layer;
+    use crate::kit::rules::HVI_ENCLOSURE;
+    use crate::tiler::geometry::Rect;
+    use crate::tiler::views::peak_layout;
 
     #[test]
     fn example_cells_lay_out_with_every_port_and_inner_net() {
@@ -119,6 +124,22 @@ mod tests {
         let comp = comp_layout(&CompSizing::example()).unwrap();
         for net in ["G", "T1", "TAIL", "D1", "O1", "O2", "H", "RDY"] {
             assert!(comp.labels.iter().any(|l| l.text == net), "no label for {net}");
+        }
+    }
+
+    #[test]
+    fn example_cells_mark_every_diffusion_and_tap_as_5v() {
+        for layout in [
+            comp_layout(&CompSizing::example()).expect("comp layout"),
+            tapsel_layout(&TapselSizing::example()).expect("tapsel layout"),
+            peak_layout(&PeakSizing::example()).expect("peak layout"),
+        ] {
+            let markers: Vec<Rect> = layout.shapes.iter().filter(|s| s.layer == Layer::Hvi).map(|s| s.rect).collect();
+            for shape in layout.shapes.iter().filter(|s| matches!(s.layer, Layer::Diff | Layer::Tap)) {
+                let needed = shape.rect.grow(HVI_ENCLOSURE);
+                let marked = markers.iter().any(|m| m.x0 <= needed.x0 && m.y0 <= needed.y0 && needed.x1 <= m.x1 && needed.y1 <= m.y1);
+                assert!(marked, "{}: {:?} at {:?} lies within {HVI_ENCLOSURE} nm of the HVI edge", layout.name, shape.layer, shape.rect);
+            }
         }
     }
 

@@ -213,7 +213,7 @@ pub fn mos_row(spec: &RowSpec) -> MosRow {
             layout.add(Layer::Hvntm, diffusion.grow(HVNTM_ENCLOSURE));
         }
     }
-    let all = layout.bbox().expect("row has shapes");
+    let all = layout.bbox().expect("row has shapes").union(&diffusion.grow(HVI_ENCLOSURE));
     layout.add(Layer::Hvi, all);
     MosRow { layout, pads, fingers }
 }

@@ -138,7 +138,7 @@ pub fn ring(kind: TapKind, inner: Rect, net: &str) -> Ring {
 
     // Fill an n+ ring with its well, and mark the whole ring as 5 V
     let marked = match kind {
-        TapKind::P => outer.grow(IMPLANT_ENCLOSURE),
+        TapKind::P => outer.grow(HVI_ENCLOSURE.max(IMPLANT_ENCLOSURE)),
         TapKind::N => {
             let well = outer.grow(NWELL_MV_ENCLOSURE);
             layout.add_net(Layer::Nwell, well, net);
@@ -165,6 +165,16 @@ mod tests {
             }
             let span = sides.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
             assert!(span.x0 < ring.inner.x0 && span.x1 > ring.inner.x1 && span.y0 < ring.inner.y0 && span.y1 > ring.inner.y1);
+        }
+    }
+
+    #[test]
+    fn marker_encloses_the_tap() {
+        for kind in [TapKind::P, TapKind::N] {
+            let ring = ring(kind, Rect::new(0, 0, 10_000, 6_000), "VSS");
+            let marker = ring.layout.bbox_of(Layer::Hvi).expect("ring has a marker");
+            assert!(marker.x0 <= ring.outer.x0 - HVI_ENCLOSURE && marker.x1 >= ring.outer.x1 + HVI_ENCLOSURE, "{kind:?}: {marker:?}");
+            assert!(marker.y0 <= ring.outer.y0 - HVI_ENCLOSURE && marker.y1 >= ring.outer.y1 + HVI_ENCLOSURE, "{kind:?}: {marker:?}");
         }
     }
 
