@@ -34,7 +34,7 @@ Plan review
      - The trip-error budget left out the bandgap opamp offset, which reaches the tap at about 1.7 °C per mV. With inputs of W/L 100 at L 0.5 µm, σ_trip is about 6.2 °C and the 40-sample yield about 89 % against 90 %.
      - medium
      - Size the bandgap opamp and the comparator for an offset σ of at most 1 mV, about 300 µm² of gate per 5 V PMOS input. The sizer prints σ_trip from the kit's mismatch data.
-     - Covered for the comparator. ``puktrip size specs/tsd.toml`` prints the offset σ of ``tsd_comp`` from the spread of its devices in the kit's mismatch models, 0.698 mV for 26 input units of 20/1.5 µm a side. The row ``comp_offset_sigma`` holds the σ of 40 fixed-seed samples of the ``compmc`` bench to 1 mV after extraction, with 0.736 mV at tt as the worst corner (``signoff run signoff/tsd.toml``). ``tests/comp_vs_ngspice.rs`` reads 0.638 mV over 40 samples of its own on the schematic at tt and 175 °C, within 30 % of the sizer and within 40 % of 0.608 mV by hand from 12 mV·µm over the inputs' gate area (``make comp-check``). On the schematic of ``tsd_monitor`` with ``tsd_bandgap``, the 40 fixed-seed samples of the ``hyst`` bench at ss and 3.5 V all pass, ``mc_yield`` 1, with trip errors from −4.45 to +3.51 °C and σ(ΔH) of 0.820 °C at 175 °C (``signoff sim signoff/tsd.toml hyst --schematic --corner ss --at vdd=3.5 --samples 40``). Open: the same rows after extraction. Covered on ``tsd_bandgap`` by its sizer, which takes the fewest opamp input units that hold the input offset σ within 1 mV and σ(VBG) within 7.5 mV (36 units of 10/2.5 µm a side, 0.71 mV, 7.49 mV from ``puktrip size specs/tsd.toml``), with the unit tests ``offset_just_past_either_target_is_refused`` in ``src/sizer/bandgap.rs``. Covered by the own row ``vbg_sigma``, σ(VBG) of at most 10 mV over 40 fixed-seed samples of ``benches/bandgap_mc.sp``, and by ``sigma_matches_a_mismatch_run`` in ``tests/bandgap_vs_ngspice.rs``, which holds the sizer's σ within 30 % of its own 40-sample run. The trip budget of ``puktrip size specs/tsd.toml`` now takes σ(VBG) of the sized bandgap, 1.59 °C, and the offset σ of the sized comparator, 0.40 °C, in place of the plan's estimates.
+     - Covered for the comparator. ``puktrip size specs/tsd.toml`` prints the offset σ of ``tsd_comp`` from the spread of its devices in the kit's mismatch models, 0.698 mV for 26 input units of 20/1.5 µm a side. The row ``comp_offset_sigma`` holds the σ of 40 fixed-seed samples of the ``compmc`` bench to 1 mV after extraction, with 0.629 mV at tt as the worst corner (``signoff run signoff/tsd.toml``). ``tests/comp_vs_ngspice.rs`` reads 0.638 mV over 40 samples of its own on the schematic at tt and 175 °C, within 30 % of the sizer and within 40 % of 0.608 mV by hand from 12 mV·µm over the inputs' gate area (``make comp-check``). On the schematic of ``tsd_monitor`` with ``tsd_bandgap``, the 40 fixed-seed samples of the ``hyst`` bench at ss and 3.5 V all pass, ``mc_yield`` 1, with trip errors from −4.45 to +3.51 °C and σ(ΔH) of 0.820 °C at 175 °C (``signoff sim signoff/tsd.toml hyst --schematic --corner ss --at vdd=3.5 --samples 40``). Open: the same rows after extraction. Covered on ``tsd_bandgap`` by its sizer, which takes the fewest opamp input units that hold the input offset σ within 1 mV and σ(VBG) within 7.5 mV (36 units of 10/2.5 µm a side, 0.71 mV, 7.49 mV from ``puktrip size specs/tsd.toml``), with the unit tests ``offset_just_past_either_target_is_refused`` in ``src/sizer/bandgap.rs``. Covered by the own row ``vbg_sigma``, σ(VBG) of at most 10 mV over 40 fixed-seed samples of ``benches/bandgap_mc.sp``, and by ``sigma_matches_a_mismatch_run`` in ``tests/bandgap_vs_ngspice.rs``, which holds the sizer's σ within 30 % of its own 40-sample run. The trip budget of ``puktrip size specs/tsd.toml`` now takes σ(VBG) of the sized bandgap, 1.59 °C, and the offset σ of the sized comparator, 0.40 °C, in place of the plan's estimates.
    * - 5
      - The planted fault that flips the sign of the PNP TC could pass. The sizer sized R4 from an absolute slope, and the wrongly extrapolated V_NTC is off by only 37 mV at 165 and 185 °C, inside a 15 % tolerance.
      - medium

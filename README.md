@@ -199,7 +199,7 @@ The fault `hold_removed` of `signoff/tsd.toml` feeds VDD to the NAND gates in pl
 | Figure | Limit | Worst | Corner |
 |---|---|---|---|
 | `offset_mv` | −0.5 to 0.5 mV | −0.125 mV | ss |
-| `offset_mv` of `compmc`, σ of 40 samples | at most 1 mV | 0.736 mV | tt |
+| `offset_mv` of `compmc`, σ of 40 samples | at most 1 mV | 0.629 mV | tt |
 | `decision_us` | at most 10 µs | 5.96 µs | tt |
 | `level_mv` | at most 100 mV | 25.2 mV | ss |
 | `idd_ua` | at most 4 µA | 3.42 µA | ff |
