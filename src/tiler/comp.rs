@@ -137,7 +137,7 @@ mod tests {
             let markers: Vec<Rect> = layout.shapes.iter().filter(|s| s.layer == Layer::Hvi).map(|s| s.rect).collect();
             for shape in layout.shapes.iter().filter(|s| matches!(s.layer, Layer::Diff | Layer::Tap)) {
                 let needed = shape.rect.grow(HVI_ENCLOSURE);
-                let marked = markers.iter().any(|m| m.x0 <= needed.x0 && m.y0 <= needed.y0 && needed.x1 <= m.x1 && needed.y1 <= m.y1);
+                let marked = markers.iter().any(|m| m.contains(&needed));
                 assert!(marked, "{}: {:?} at {:?} lies within {HVI_ENCLOSURE} nm of the HVI edge", layout.name, shape.layer, shape.rect);
             }
         }

@@ -48,6 +48,11 @@ impl Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
+    /// True when `other` lies wholly inside
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
+    }
+
     /// True when the two share area or touch
     pub fn touches(&self, other: &Rect) -> bool {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
@@ -170,6 +175,16 @@ mod tests {
         assert!(a.touches(&b));
         assert!(!a.touches(&Rect::new(11, 0, 20, 5)));
         assert_eq!(a.union(&b), Rect::new(0, 0, 20, 10));
+    }
+
+    #[test]
+    fn contains_holds_edges_and_refuses_a_step_past_any() {
+        let outer = Rect::new(0, 0, 10, 10);
+        assert!(outer.contains(&outer));
+        for past in [Rect::new(-1, 0, 10, 10), Rect::new(0, -1, 10, 10), Rect::new(0, 0, 11, 10), Rect::new(0, 0, 10, 11)] {
+            assert!(!outer.contains(&past), "{past:?}");
+            assert!(past.contains(&outer), "{past:?}");
+        }
     }
 
     #[test]

@@ -65,7 +65,7 @@ fn clearance(kind: TapKind, layer: Layer, in_well: bool) -> Option<i64> {
 /// Smallest inner tap edge of a ring of `kind` around `content`
 pub fn inner_edge(kind: TapKind, content: &Layout) -> Rect {
     let wells: Vec<Rect> = content.shapes.iter().filter(|s| s.layer == Layer::Nwell).map(|s| s.rect).collect();
-    let inside = |rect: &Rect| wells.iter().any(|w| w.x0 <= rect.x0 && w.y0 <= rect.y0 && rect.x1 <= w.x1 && rect.y1 <= w.y1);
+    let inside = |rect: &Rect| wells.iter().any(|w| w.contains(rect));
     content
         .shapes
         .iter()
@@ -138,7 +138,7 @@ pub fn ring(kind: TapKind, inner: Rect, net: &str) -> Ring {
 
     // Fill an n+ ring with its well, and mark the whole ring as 5 V
     let marked = match kind {
-        TapKind::P => outer.grow(HVI_ENCLOSURE.max(IMPLANT_ENCLOSURE)),
+        TapKind::P => outer.grow(HVI_ENCLOSURE),
         TapKind::N => {
             let well = outer.grow(NWELL_MV_ENCLOSURE);
             layout.add_net(Layer::Nwell, well, net);
@@ -173,8 +173,7 @@ mod tests {
         for kind in [TapKind::P, TapKind::N] {
             let ring = ring(kind, Rect::new(0, 0, 10_000, 6_000), "VSS");
             let marker = ring.layout.bbox_of(Layer::Hvi).expect("ring has a marker");
-            assert!(marker.x0 <= ring.outer.x0 - HVI_ENCLOSURE && marker.x1 >= ring.outer.x1 + HVI_ENCLOSURE, "{kind:?}: {marker:?}");
-            assert!(marker.y0 <= ring.outer.y0 - HVI_ENCLOSURE && marker.y1 >= ring.outer.y1 + HVI_ENCLOSURE, "{kind:?}: {marker:?}");
+            assert!(marker.contains(&ring.outer.grow(HVI_ENCLOSURE)), "{kind:?}: {marker:?}");
         }
     }
 
